@@ -1,0 +1,91 @@
+use std::path::PathBuf;
+use std::process::ExitCode;
+
+use anyhow::{bail, Context};
+use lexopt::prelude::*;
+
+use manvel::{layout, netlist, record};
+
+const USAGE: &str = "\
+usage:
+  manvel netlist [--design FILE] [--out DIR]
+  manvel layout [--design FILE] [--cells DIR] [--out DIR]
+  manvel help
+
+defaults:
+  --design designs/vga.toml
+  --out    build/spice (netlist), build/gds (layout)
+  --cells  build/cells
+";
+
+fn main() -> ExitCode {
+    match run() {
+        Ok(()) => ExitCode::SUCCESS,
+        Err(error) => {
+            eprintln!("manvel: {error:#}");
+            ExitCode::FAILURE
+        }
+    }
+}
+
+fn run() -> anyhow::Result<()> {
+    let mut parser = lexopt::Parser::from_env();
+    let command = match parser.next()? {
+        Some(Value(command)) => command.string()?,
+        Some(Long("help")) | Some(Short('h')) => "help".to_string(),
+        Some(other) => return Err(other.unexpected().into()),
+        None => bail!("no command given\n{USAGE}"),
+    };
+    match command.as_str() {
+        "netlist" => run_netlist(&mut parser),
+        "layout" => run_layout(&mut parser),
+        "help" => {
+            print!("{USAGE}");
+            Ok(())
+        }
+        other => bail!("unknown command `{other}`\n{USAGE}"),
+    }
+}
+
+// COMMANDS
+
+fn run_netlist(parser: &mut lexopt::Parser) -> anyhow::Result<()> {
+    let mut design = PathBuf::from("designs/vga.toml");
+    let mut out = PathBuf::from("build/spice");
+    while let Some(arg) = parser.next()? {
+        match arg {
+            Long("design") => design = parser.value()?.into(),
+            Long("out") => out = parser.value()?.into(),
+            _ => return Err(arg.unexpected().into()),
+        }
+    }
+
+    let record = record::load(&design)?;
+    let path = out.join(format!("{}.spice", record.cell));
+    std::fs::create_dir_all(&out).with_context(|| format!("cannot make {}", out.display()))?;
+    std::fs::write(&path, netlist::text(&record, &design))
+        .with_context(|| format!("cannot write {}", path.display()))?;
+    println!("wrote {}", path.display());
+    Ok(())
+}
+
+fn run_layout(parser: &mut lexopt::Parser) -> anyhow::Result<()> {
+    let mut design = PathBuf::from("designs/vga.toml");
+    let mut cells = PathBuf::from("build/cells");
+    let mut out = PathBuf::from("build/gds");
+    while let Some(arg) = parser.next()? {
+        match arg {
+            Long("design") => design = parser.value()?.into(),
+            Long("cells") => cells = parser.value()?.into(),
+            Long("out") => out = parser.value()?.into(),
+            _ => return Err(arg.unexpected().into()),
+        }
+    }
+
+    let record = record::load(&design)?;
+    let gds = out.join(format!("{}.gds", record.cell));
+    std::fs::create_dir_all(&out).with_context(|| format!("cannot make {}", out.display()))?;
+    layout::write(&record, &cells, &gds)?;
+    println!("wrote {}", gds.display());
+    Ok(())
+}

@@ -1,0 +1,272 @@
+use std::fmt::Display;
+use std::ops::Range;
+use std::path::Path;
+
+use anyhow::{anyhow, Context};
+use serde::Deserialize;
+use toml::Spanned;
+
+pub const KIT: &str = "ihp-sg13g2";
+
+// RECORD
+
+#[derive(Debug, Clone)]
+pub struct Record {
+    pub kit: String,
+    pub cell: String,
+    pub tail: Tail,
+    pub input_pair: Pair,
+    pub cascode: Pair,
+    pub degeneration: Resistor,
+    pub load: Resistor,
+    pub substrate: Substrate,
+}
+
+#[derive(Debug, Clone)]
+pub struct Tail {
+    pub min_ma: f64,
+    pub max_ma: f64,
+}
+
+#[derive(Debug, Clone)]
+pub struct Pair {
+    pub nx: u32,
+    pub parallel: u32,
+}
+
+#[derive(Debug, Clone)]
+pub struct Resistor {
+    pub w_um: f64,
+    pub l_um: f64,
+}
+
+#[derive(Debug, Clone)]
+pub struct Substrate {
+    pub tap_um: f64,
+}
+
+// LIMITS
+
+pub const NX_MAX: u32 = 10;
+pub const PARALLEL_MAX: u32 = 4;
+pub const RPPD_W_MIN_UM: f64 = 0.5;
+pub const RPPD_L_MIN_UM: f64 = 0.5;
+
+/// A ptap1 0.3 um wide fails the kit's DRC, and 0.78 um passes.
+pub const TAP_MIN_UM: f64 = 0.78;
+
+/// The tail budget at gain code 5.
+pub const TAIL_MAX_MA: f64 = 22.6;
+
+// FILE FORMAT
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct RecordFile {
+    kit: Spanned<String>,
+    cell: Spanned<String>,
+    tail: TailFile,
+    input_pair: PairFile,
+    cascode: PairFile,
+    degeneration: ResistorFile,
+    load: ResistorFile,
+    substrate: SubstrateFile,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct TailFile {
+    min_ma: Spanned<f64>,
+    max_ma: Spanned<f64>,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct PairFile {
+    nx: Spanned<u32>,
+    parallel: Spanned<u32>,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct ResistorFile {
+    w_um: Spanned<f64>,
+    l_um: Spanned<f64>,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct SubstrateFile {
+    tap_um: Spanned<f64>,
+}
+
+// LOADING
+
+pub fn load(path: &Path) -> anyhow::Result<Record> {
+    let text = std::fs::read_to_string(path)
+        .with_context(|| format!("cannot read design record {}", path.display()))?;
+    let source = Source { path, text: &text };
+
+    let file: RecordFile = toml::from_str(&text).map_err(|error| {
+        let offset = error.span().map_or(0, |span| span.start);
+        source.error(offset..offset, error.message())
+    })?;
+
+    if file.kit.get_ref() != KIT {
+        return Err(source.error(
+            file.kit.span(),
+            format!(
+                "kit = \"{}\" is not {KIT}, the only kit manvel knows",
+                file.kit.get_ref()
+            ),
+        ));
+    }
+    let cell = file.cell.get_ref();
+    if cell.is_empty() || !cell.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
+        return Err(source.error(
+            file.cell.span(),
+            format!("cell = \"{cell}\" is not a name of letters, digits and underscores"),
+        ));
+    }
+
+    let tail = source.tail(&file.tail)?;
+    let input_pair = source.pair("input_pair", &file.input_pair)?;
+    let cascode = source.pair("cascode", &file.cascode)?;
+    let degeneration = source.resistor("degeneration", &file.degeneration)?;
+    let load = source.resistor("load", &file.load)?;
+    let tap_um = source.at_least(
+        "substrate.tap_um",
+        &file.substrate.tap_um,
+        TAP_MIN_UM,
+        "the narrowest ptap1 that passes the kit's DRC",
+    )?;
+
+    Ok(Record {
+        kit: KIT.to_string(),
+        cell: cell.clone(),
+        tail,
+        input_pair,
+        cascode,
+        degeneration,
+        load,
+        substrate: Substrate { tap_um },
+    })
+}
+
+// CHECKS
+
+struct Source<'a> {
+    path: &'a Path,
+    text: &'a str,
+}
+
+impl Source<'_> {
+    fn line(&self, offset: usize) -> usize {
+        let end = offset.min(self.text.len());
+        self.text.as_bytes()[..end]
+            .iter()
+            .filter(|&&byte| byte == b'\n')
+            .count()
+            + 1
+    }
+
+    fn error(&self, span: Range<usize>, message: impl Display) -> anyhow::Error {
+        anyhow!(
+            "{}:{}: {message}",
+            self.path.display(),
+            self.line(span.start)
+        )
+    }
+
+    fn tail(&self, tail: &TailFile) -> anyhow::Result<Tail> {
+        let min_ma = *tail.min_ma.get_ref();
+        let max_ma = *tail.max_ma.get_ref();
+        if !(min_ma > 0.0 && min_ma.is_finite()) {
+            return Err(self.error(
+                tail.min_ma.span(),
+                format!("tail.min_ma = {min_ma} must be above 0"),
+            ));
+        }
+        if max_ma.is_nan() || max_ma > TAIL_MAX_MA {
+            return Err(self.error(
+                tail.max_ma.span(),
+                format!(
+                    "tail.max_ma = {max_ma} is above {TAIL_MAX_MA}, the tail budget at gain code 5"
+                ),
+            ));
+        }
+        if min_ma >= max_ma {
+            return Err(self.error(
+                tail.min_ma.span(),
+                format!("tail.min_ma = {min_ma} must be below tail.max_ma = {max_ma}"),
+            ));
+        }
+        Ok(Tail { min_ma, max_ma })
+    }
+
+    fn pair(&self, table: &str, pair: &PairFile) -> anyhow::Result<Pair> {
+        let nx = self.count(
+            &format!("{table}.nx"),
+            &pair.nx,
+            NX_MAX,
+            "the range of npn13G2",
+        )?;
+        let parallel = self.count(
+            &format!("{table}.parallel"),
+            &pair.parallel,
+            PARALLEL_MAX,
+            "the devices the netlist names A to D",
+        )?;
+        Ok(Pair { nx, parallel })
+    }
+
+    fn resistor(&self, table: &str, resistor: &ResistorFile) -> anyhow::Result<Resistor> {
+        let w_um = self.at_least(
+            &format!("{table}.w_um"),
+            &resistor.w_um,
+            RPPD_W_MIN_UM,
+            "the kit's rppd minimum",
+        )?;
+        let l_um = self.at_least(
+            &format!("{table}.l_um"),
+            &resistor.l_um,
+            RPPD_L_MIN_UM,
+            "the kit's rppd minimum",
+        )?;
+        Ok(Resistor { w_um, l_um })
+    }
+
+    fn count(
+        &self,
+        key: &str,
+        value: &Spanned<u32>,
+        max: u32,
+        reason: &str,
+    ) -> anyhow::Result<u32> {
+        let count = *value.get_ref();
+        if !(1..=max).contains(&count) {
+            return Err(self.error(
+                value.span(),
+                format!("{key} = {count} is outside 1 to {max}, {reason}"),
+            ));
+        }
+        Ok(count)
+    }
+
+    fn at_least(
+        &self,
+        key: &str,
+        value: &Spanned<f64>,
+        min: f64,
+        reason: &str,
+    ) -> anyhow::Result<f64> {
+        let length = *value.get_ref();
+        if !(length >= min && length.is_finite()) {
+            return Err(self.error(
+                value.span(),
+                format!("{key} = {length} is below {min}, {reason}"),
+            ));
+        }
+        Ok(length)
+    }
+}

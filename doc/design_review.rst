@@ -1,0 +1,121 @@
+Design review
+=============
+
+This is the project's table of the faults found in the plan before any circuit existed, with the fix
+the plan carries and the test or run that covers each one. The first ten come from the design review of
+the first plan. The last two come from a second reading of the plan and the specification. "Not built
+yet" means the part that carries the fix comes in a later issue, and that part stands in
+``signoff/pending``.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - One-hot switches between a VDD-fed tap string and the mirror reference see about 3 V across an
+       off switch, and an on switch gets only 0.35 V of drive from a 0.9 V input.
+     - Blocks the release
+     - The tail is a base leg plus five unary legs whose sources are switched to VSS, with leg j enabled
+       by parallel switches driven by D_j to D5. Every switch stays within 1.2 V of VSS.
+     - Not built yet. The 64-word dc bench at VIH/VIL and at 1.08 V and 1.32 V comes with the DAC
+       (``vga:spec:mos_dc`` in pending).
+   * - 2
+     - The IIP3 power and the gain can each be read two ways, 3.01 dB and 6.02 dB apart, so a right model
+       can fail trust while the gm3-flipped one passes.
+     - Wrong result
+     - Power is the differential available power and gain is 20 log10(2 Vout/Vemf), both in the model and
+       in the benches.
+     - Not built yet. The ideal cubic element test comes with the Volterra model
+       (``manvel:model:volterra``).
+   * - 3
+     - gm1 = IC/VT ignores high injection, so the model is about 0.8 dB high at the top codes and a design
+       sized to the guard band misses the gain row on the schematic.
+     - Blocks the release
+     - IC/IKF at most 0.3 for every npn13G2, and sizing confirms each candidate with ngspice and carries
+       the model error into its targets.
+     - The record keeps IC/IKF at 0.22 for every device with 10 mA a side (two Nx = 10 devices for each
+       of Q1 to Q4). The trust test and the sizing report are not built yet (``manvel:trust:codes``,
+       ``manvel:size:search``).
+   * - 4
+     - Operating points taken before the design exists give a prediction of another design.
+     - Wrong result
+     - ``manvel op`` runs on the written record, and predictions carry the record's hash.
+     - Not built yet (``manvel:model:volterra``).
+   * - 5
+     - Halving Re moved IIP3 by only its own margin, and a half-width tail left the gain above the row, so
+       named faults were not sure to fail.
+     - Blocks the release
+     - Drawn Re at least the device's own emitter resistance, and the tail fault at a quarter width.
+     - The record's Re is 3.3 ohm against 1.8 ohm of device emitter resistance at hbt_wcs for the two
+       parallel Nx = 10 devices. The two faults are not built yet (``vga:spec:iip3``, ``vga:spec:gain``).
+   * - 6
+     - A bench that probes an unlabelled inner node crashes under a layout fault, and a crash is no catch.
+     - Blocks the release
+     - The layout labels the collector and emitter nets of every npn13G2 in its top cell, and the
+       benches probe those nets.
+     - The layout test ``collector_and_emitter_nets_are_labelled``. signoff can't extract a layout whose
+       ports are shorted, so the cascode short is caught by lvs, and the cargo test
+       ``cascode_short_lifts_vce_over_the_row`` stands in for ``spec:vce_dc``
+       (``vga:faults:cascode_short_vce``).
+   * - 7
+     - A cascode base at 2.75 V saturates Q3 at code 5, and the legal window for a fixed divider is only
+       tens of millivolts over the corners.
+     - Wrong result
+     - Sizing holds both bounds at every corner. The cascode base may follow the code, or RL may drop
+       toward 50 ohm. The divider time constant is at most 20 ns.
+     - In part. The dc bench holds VCE at 1.38 V at the smallest tail with the cascode base near 2.64 V
+       and RL at 55 ohm. The bias networks and the ramp bench are not built yet (``vga:spec:vce_ramp``).
+   * - 8
+     - A reference set by an rppd rises with 1/rsh, so the supply current does not close at the fast
+       corner.
+     - Blocks the release
+     - The code-5 tail is budgeted at 22.6 mA at the fast corner, with a mirror ratio of at least 50.
+     - The record refuses a largest tail above 22.6 mA, and the layout sizes every wire and via for it.
+       The supply row waits for the DAC (``vga:spec:supply``).
+   * - 9
+     - At each detector threshold the falling XOR output may beat the rising one, leaving no DAC line hot.
+     - Weak now
+     - A make-before-break XOR row, and the time with no output high printed as a stretch row.
+     - Not built yet (``detector:cell:xor``, ``detector:bench:ramp``).
+   * - 10
+     - The work plan was too coarse.
+     - Weak
+     - The order of work is split into issues of about three hours, with each fault added with its part.
+     - This landing follows the first item of that order.
+
+Cases of the second review
+--------------------------
+
+These cases were found by reading, and nothing was simulated for them here. Both concern parts that are
+not built yet, so each stands in ``signoff/pending`` under the row it will bear on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - The input bias must follow VDD within 20 ns, but the user's input coupling capacitor sits on that
+       node. With 1 nF on a 1 kohm bias the inputs lag at start-up and the input pair sees about 1.9 V
+       of VCE.
+     - The port table states the largest input coupling capacitor. The input and cascode bias time
+       constants match with it fitted, and the ramp bench runs with that value and with the smallest.
+     - Not built yet (``vga:spec:vce_ramp``).
+   * - 2
+     - Gain, range, step and IIP3 have no stated logic level. A switch that passes at 1.2 V drops more at
+       VIH, which can take the whole gain guard band, and near-threshold off switches at VIL raise the
+       code 0 current.
+     - The ac and twotone benches run at VIH/VIL as well as at 0/1.08 V and 0/1.32 V, and each row takes
+       its worst figure.
+     - Not built yet (``vga:spec:gain`` and the rows after it).

@@ -1,0 +1,108 @@
+import json
+import os
+import sys
+import tomllib
+
+import pya
+
+RECORD = os.environ.get("RECORD", "designs/vga.toml")
+OUT = os.environ.get("OUT", "build/cells")
+
+PIN_LAYERS = {"Metal1": (8, 2), "Metal2": (10, 2)}
+
+
+def size_name(value):
+    text = f"{value:g}"
+    return text.replace(".", "p")
+
+
+def um(value):
+    return f"{value:g}u"
+
+
+# DEVICE LIST
+def devices(record):
+    cells = []
+    for group in ("input_pair", "cascode"):
+        nx = record[group]["nx"]
+        cells.append((f"npn13G2_nx{nx}", "npn13G2", {"Nx": nx}))
+    for group in ("degeneration", "load"):
+        w = record[group]["w_um"]
+        l = record[group]["l_um"]
+        cells.append((f"rppd_w{size_name(w)}_l{size_name(l)}", "rppd", {"w": um(w), "l": um(l)}))
+    tap = record["substrate"]["tap_um"]
+    cells.append((f"ptap1_w{size_name(tap)}", "ptap1", {"w": um(tap), "l": um(tap)}))
+    unique = {}
+    for name, pcell, params in cells:
+        unique[name] = (pcell, params)
+    return unique
+
+
+# TERMINALS
+def boxes(layout, cell, layer):
+    index = layout.find_layer(*layer)
+    if index is None:
+        return []
+    region = pya.Region(cell.begin_shapes_rec(index)).merged()
+    return [polygon.bbox() for polygon in region.each()]
+
+
+def box_list(box):
+    return [box.left, box.bottom, box.right, box.top]
+
+
+def terminals(layout, cell, pcell):
+    metal1 = boxes(layout, cell, PIN_LAYERS["Metal1"])
+    metal2 = boxes(layout, cell, PIN_LAYERS["Metal2"])
+    if pcell == "npn13G2":
+        if len(metal1) != 2 or len(metal2) != 1:
+            raise SystemExit(f"npn13G2: expected two Metal1 pins and one Metal2 pin, found {len(metal1)} and {len(metal2)}")
+        base, collector = sorted(metal1, key=lambda box: box.bottom)
+        return {"C": ("Metal1", collector), "B": ("Metal1", base), "E": ("Metal2", metal2[0])}
+    if pcell == "rppd":
+        if len(metal1) != 2:
+            raise SystemExit(f"rppd: expected two Metal1 pins, found {len(metal1)}")
+        first, second = sorted(metal1, key=lambda box: (box.bottom, box.left))
+        return {"A": ("Metal1", first), "B": ("Metal1", second)}
+    if pcell == "ptap1":
+        if len(metal1) != 1:
+            raise SystemExit(f"ptap1: expected one Metal1 pin, found {len(metal1)}")
+        return {"T": ("Metal1", metal1[0])}
+    raise SystemExit(f"no terminal rule for {pcell}")
+
+
+# WRITE CELLS
+def main():
+    with open(RECORD, "rb") as handle:
+        record = tomllib.load(handle)
+    os.makedirs(OUT, exist_ok=True)
+
+    for name, (pcell, params) in devices(record).items():
+        layout = pya.Layout()
+        layout.technology_name = "sg13g2"
+        device = layout.create_cell(pcell, "SG13_dev", params)
+        if device is None:
+            raise SystemExit(f"SG13_dev has no PCell {pcell}")
+        top = layout.create_cell(name)
+        top.copy_tree(device)
+        layout.delete_cell(device.cell_index())
+        layout.cleanup()
+
+        view = {
+            "name": name,
+            "pcell": pcell,
+            "params": {key: str(value) for key, value in params.items()},
+            "dbu_nm": round(layout.dbu * 1000),
+            "bbox": box_list(top.bbox()),
+            "terminals": {
+                terminal: {"layer": layer, "box": box_list(box)}
+                for terminal, (layer, box) in terminals(layout, top, pcell).items()
+            },
+        }
+        layout.write(os.path.join(OUT, f"{name}.gds"))
+        with open(os.path.join(OUT, f"{name}.json"), "w") as handle:
+            json.dump(view, handle, indent=1)
+        print(f"{name}: {view['bbox']}")
+
+
+main()
