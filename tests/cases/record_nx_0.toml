@@ -11,14 +11,14 @@ parallel = 4
 
 [cascode]
 nx = 0
-parallel = 1
+parallel = 2
 
 [degeneration]
-w_um = 0.5
+w_um = 9.42
 l_um = 0.5
 
 [load]
-w_um = 0.5
+w_um = 9.42
 l_um = 0.5
 
 [substrate]

@@ -10,15 +10,15 @@ nx = 10
 parallel = 4
 
 [cascode]
-nx = 1
-parallel = 1
+nx = 9
+parallel = 2
 
 [degeneration]
-w_um = 0.5
+w_um = 9.42
 l_um = 0.5
 
 [load]
-w_um = 0.5
+w_um = 9.42
 l_um = 0.5
 
 [substrate]

@@ -61,7 +61,7 @@ pub fn draw(record: &Record, cells: &Path) -> Result<Tile> {
     let re_y = input_box.bottom - ROW_GAP - re_box.top;
     let re_x = -CENTRE_GAP / 2 - re_box.right;
     let re_left = tile.place("RE1", re, Point::new(re_x, re_y), Orientation::R0)?;
-    let re_right = tile.place("RE2", re, Point::new(-re_x, re_y), Orientation::MirrorY)?;
+    tile.place("RE2", re, Point::new(-re_x, re_y), Orientation::MirrorY)?;
 
     // the load sits high enough above the cascodes for the OUTN plate to carry half a side sideways
     let rl_box = tile.views[rl].bbox;
@@ -74,7 +74,7 @@ pub fn draw(record: &Record, cells: &Path) -> Result<Tile> {
         .union(&tile.bbox_of(&tile.instances[*cascode_row.left.last().unwrap()]));
     let rl_x = pair_span.center().x - rl_box.center().x;
     let rl_left = tile.place("RL1", rl, Point::new(rl_x, rl_y), Orientation::R0)?;
-    let rl_right = tile.place("RL2", rl, Point::new(-rl_x, rl_y), Orientation::MirrorY)?;
+    tile.place("RL2", rl, Point::new(-rl_x, rl_y), Orientation::MirrorY)?;
 
     // INPUT BASES
     let base = span(&tile, &input_row.left, "B")?;
@@ -96,7 +96,6 @@ pub fn draw(record: &Record, cells: &Path) -> Result<Tile> {
     let e1_label = Rect::new(e1.left, inp.bottom - LABEL, e1.left + LABEL, inp.bottom - STRIP_SPACE);
     tile.net_label(Layer::Metal2, "E1", e1_label);
     tile.net_label(Layer::Metal2, "E2", e1_label.mirror_y());
-    let _ = re_right;
 
     // TAIL PLATE
     let re_bottom = tile.terminal(re_left, "A")?.rect;
@@ -127,7 +126,7 @@ pub fn draw(record: &Record, cells: &Path) -> Result<Tile> {
     let c1 = Rect::new(collector.left, collector.bottom, collector.right, c1_top);
     tile.wire(Layer::Metal1, c1, c1.width(), side_ma)?;
     tile.wire(Layer::Metal1, c1.mirror_y(), c1.width(), side_ma)?;
-    let via_depth = 3 * 410 - 220 + 100;
+    let via_depth = tiler::via1_span(tiler::VIA1_MAX_ROWS);
     let c1_strap = Rect::new(cascode_emitter.left, c1_top - via_depth, cascode_emitter.right, cascode_emitter.top);
     tile.wire(Layer::Metal2, c1_strap, c1_strap.width(), side_ma)?;
     tile.wire(Layer::Metal2, c1_strap.mirror_y(), c1_strap.width(), side_ma)?;
@@ -154,7 +153,6 @@ pub fn draw(record: &Record, cells: &Path) -> Result<Tile> {
     let supply = Rect::new(load_top.left, load_top.bottom, -load_top.left, load_top.bottom + supply_depth.max(load_top.height()));
     tile.wire(Layer::Metal1, supply, supply.height(), side_ma)?;
     tile.port(Layer::Metal1, "VDD", centred(0, supply.top - LABEL / 2));
-    let _ = rl_right;
 
     Ok(tile)
 }

@@ -55,8 +55,15 @@ pub const RPPD_L_MIN_UM: f64 = 0.5;
 /// A ptap1 0.3 um wide fails the kit's DRC, and 0.78 um passes.
 pub const TAP_MIN_UM: f64 = 0.78;
 
-/// The tail budget at gain code 5.
+/// The tail budget at gain code 5 at the fast corner. Devices and wires are sized for it.
 pub const TAIL_MAX_MA: f64 = 22.6;
+
+// DESIGN RULES
+
+/// ikf of npn13G2 for each unit of Nx (0.009 x Nx/4 A in the kit's model card, at every corner).
+pub const IKF_PER_NX_MA: f64 = 2.25;
+pub const IC_IKF_MAX: f64 = 0.3;
+pub const RPPD_MA_PER_UM_MAX: f64 = 1.2;
 
 // FILE FORMAT
 
@@ -134,6 +141,10 @@ pub fn load(path: &Path) -> anyhow::Result<Record> {
     let cascode = source.pair("cascode", &file.cascode)?;
     let degeneration = source.resistor("degeneration", &file.degeneration)?;
     let load = source.resistor("load", &file.load)?;
+    source.ic_over_ikf("input_pair", &file.input_pair, &input_pair)?;
+    source.ic_over_ikf("cascode", &file.cascode, &cascode)?;
+    source.current_density("degeneration", &file.degeneration, &degeneration)?;
+    source.current_density("load", &file.load, &load)?;
     let tap_um = source.at_least(
         "substrate.tap_um",
         &file.substrate.tap_um,
@@ -234,6 +245,37 @@ impl Source<'_> {
             "the kit's rppd minimum",
         )?;
         Ok(Resistor { w_um, l_um })
+    }
+
+    /// Each device of a side carries its share of half the tail budget.
+    fn ic_over_ikf(&self, table: &str, file: &PairFile, pair: &Pair) -> anyhow::Result<()> {
+        let device_ma = TAIL_MAX_MA / 2.0 / pair.parallel as f64;
+        let ratio = device_ma / (IKF_PER_NX_MA * pair.nx as f64);
+        if ratio > IC_IKF_MAX {
+            return Err(self.error(
+                file.nx.span(),
+                format!(
+                    "{table}: {device_ma:.3} mA a device on Nx = {} is IC/IKF {ratio:.3}, above {IC_IKF_MAX}",
+                    pair.nx
+                ),
+            ));
+        }
+        Ok(())
+    }
+
+    fn current_density(&self, table: &str, file: &ResistorFile, resistor: &Resistor) -> anyhow::Result<()> {
+        let density = TAIL_MAX_MA / 2.0 / resistor.w_um;
+        if density > RPPD_MA_PER_UM_MAX {
+            return Err(self.error(
+                file.w_um.span(),
+                format!(
+                    "{table}: {:.2} mA a side in w = {} um is {density:.4} mA per um, above {RPPD_MA_PER_UM_MAX}",
+                    TAIL_MAX_MA / 2.0,
+                    resistor.w_um
+                ),
+            ));
+        }
+        Ok(())
     }
 
     fn count(

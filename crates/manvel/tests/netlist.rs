@@ -53,7 +53,7 @@ fn parallel_devices_are_lettered() {
             "{name} missing from\n{text}"
         );
     }
-    assert!(!text.contains("XQ3B"), "{text}");
+    assert!(text.contains("XQ3B ") && !text.contains("XQ3C"), "{text}");
     assert!(!text.contains("ptap1"), "{text}");
 }
 

@@ -43,10 +43,10 @@ fn vga_record_loads() {
 fn limits_pass() {
     let record = record::load(&case("record_limits.toml")).unwrap();
     assert_eq!((record.input_pair.nx, record.input_pair.parallel), (10, 4));
-    assert_eq!((record.cascode.nx, record.cascode.parallel), (1, 1));
+    assert_eq!((record.cascode.nx, record.cascode.parallel), (9, 2));
     assert_eq!(
         (record.degeneration.w_um, record.degeneration.l_um),
-        (0.5, 0.5)
+        (9.42, 0.5)
     );
     assert_eq!(record.substrate.tap_um, 0.78);
     assert_eq!(record.tail.max_ma, 22.6);
@@ -101,4 +101,14 @@ fn values_past_limits_fail() {
     assert_fails_at("record_max_ma_22.7.toml", 6, "tail.max_ma = 22.7");
     assert_fails_at("record_min_ma_0.toml", 5, "tail.min_ma = 0");
     assert_fails_at("record_min_ma_max.toml", 5, "tail.min_ma = 22.6");
+}
+
+// DESIGN RULES
+
+#[test]
+fn rules_past_their_limits_fail() {
+    // 5.65 mA on Nx = 8 is IC/IKF 0.314, where Nx = 9 in record_limits.toml gives 0.279
+    assert_fails_at("record_ic_ikf_0.31.toml", 13, "IC/IKF 0.314");
+    // 11.3 mA in 9.41 um is 1.2009 mA per um, where 9.42 um gives 1.1996
+    assert_fails_at("record_density_9.41.toml", 21, "1.2009 mA per um");
 }

@@ -12,7 +12,7 @@ use gds21::{
 use serde::Deserialize;
 
 pub use geometry::{nm, um, Nm, Orientation, Point, Rect, Transform};
-pub use rules::{clearance, vias_for, wire_width, Clearance, DeviceKind, Layer};
+pub use rules::{clearance, via1_span, vias_for, wire_width, Clearance, DeviceKind, Layer, VIA1_MAX_ROWS};
 
 // DEVICE VIEWS
 
@@ -313,6 +313,9 @@ impl Tile {
             }));
         }
         library.structs.push(top);
+
+        // a fixed stamp keeps two builds of one record byte for byte equal
+        library.set_all_dates(&[1970, 1, 1, 0, 0, 0]);
         Ok(library)
     }
 

@@ -105,6 +105,11 @@ pub fn wire_width(layer: Layer, ma: f64) -> Nm {
     (width + GRID - 1) / GRID * GRID
 }
 
+/// Metal length that holds `count` Via1 cuts in a line, enclosure included.
+pub fn via1_span(count: usize) -> Nm {
+    count as Nm * (VIA1_SIZE + VIA1_SPACE) - VIA1_SPACE + 2 * VIA1_ENCLOSURE
+}
+
 pub fn vias_for(ma: f64) -> usize {
     ((ma / VIA1_MAX_MA) - 1e-9).ceil().max(1.0) as usize
 }

@@ -102,6 +102,7 @@ fn via_arrays_hold_0_4_ma_a_cut() {
 
     // one row of 15 cuts at a 0.41 um pitch with 0.05 um enclosure at each end
     let fifteen = 15 * 410 - 220 + 100;
+    assert_eq!(tiler::via1_span(15), fifteen);
     let mut tile = Tile::new("vias");
     assert_eq!(tile.via1_array(Rect::new(0, 0, fifteen, 300), 5.65).unwrap(), 15);
     assert!(tile.via1_array(Rect::new(0, 0, fifteen - 10, 300), 5.65).is_err());
