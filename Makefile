@@ -8,7 +8,7 @@ KLAYOUT ?= klayout
 MANVEL := target/release/manvel
 DESIGN := designs/vga.toml
 
-.PHONY: all tool cells netlist layout signoff test check pending clean
+.PHONY: all tool cells netlist layout signoff test check pending study-coupling clean
 
 all: signoff
 
@@ -41,6 +41,14 @@ check: test signoff pending
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# STUDIES
+# Case 1 of the second review, run by hand: the start-up VCE against the input coupling capacitor.
+study-coupling: netlist
+	rm -rf build/study/coupling
+	mkdir -p build/study/coupling
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit benches/vga/startup_coupling.sp build/spice/vga_core.spice build/study/coupling/
+	cd build/study/coupling && ngspice -b startup_coupling.sp | grep -E '^(input coupling|vce1_v|vce3_v|inp_at_top_v)'
 
 clean:
 	rm -rf build

@@ -94,8 +94,15 @@ Findings
 Cases of the second review
 --------------------------
 
-These cases were found by reading, and nothing was simulated for them here. Both concern parts that are
-not built yet, so each stands in ``signoff/pending`` under the row it will bear on.
+These cases were found by reading. Both concern parts that are not built yet, so each stands in
+``signoff/pending`` under the row it will bear on.
+
+We ran the shortest simulation that shows case 1 (``make study-coupling``, the deck
+``benches/vga/startup_coupling.sp``). It ramps VDD from 0 to 3.3 V in 1 us over vga_core at the typical
+corner, with bench-side bias of about 1.8 kohm on each input, a 1 kohm cascode divider, and a 2 mA tail
+that follows VDD above 1 V. With 10 pF of input coupling the input pair's VCE peaks at 1.19 V. With 1 nF
+the inputs sit at 0.25 V when VDD reaches 3.3 V, and the input pair's VCE peaks at 2.39 V against the
+1.5 V row. The case holds for the plan. Case 2 needs the DAC's switches, so nothing was simulated for it.
 
 .. list-table::
    :header-rows: 1
@@ -107,8 +114,8 @@ not built yet, so each stands in ``signoff/pending`` under the row it will bear 
      - Covered by
    * - 1
      - The input bias must follow VDD within 20 ns, but the user's input coupling capacitor sits on that
-       node. With 1 nF on a 1 kohm bias the inputs lag at start-up and the input pair sees about 1.9 V
-       of VCE.
+       node. With 1 nF on the input bias the inputs lag at start-up and the input pair sees 2.39 V of VCE
+       in our study run.
      - The port table states the largest input coupling capacitor. The input and cascode bias time
        constants match with it fitted, and the ramp bench runs with that value and with the smallest.
      - Not built yet (``vga:spec:vce_ramp``).
