@@ -1,8 +1,6 @@
 vga_core start-up with an input coupling capacitor
 
-* Study deck for case 1 of the second review, run by make study-coupling with plain ngspice at the
-* typical corner. The bias is bench-side: a 1 kohm VCAS divider, and an 818 ohm common-mode divider
-* feeding each input through 1 kohm. The tail follows VDD above 1 V, as a mirror fed from VDD would.
+* The tail follows VDD above 1 V, as a mirror fed from VDD would, so that it is on before the inputs settle.
 .lib cornerRES.lib res_typ
 .lib cornerHBT.lib hbt_typ
 .include vga_core.spice

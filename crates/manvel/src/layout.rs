@@ -3,7 +3,7 @@ use std::path::Path;
 use anyhow::Result;
 use tiler::{DeviceView, Layer, Nm, Orientation, Point, Rect, Tile};
 
-use crate::record::{Record, TAIL_MAX_MA};
+use crate::record::{Record, SIDE_MAX_MA};
 
 /// Gap between the two halves, and between device rows.
 const CENTRE_GAP: Nm = 1000;
@@ -47,7 +47,7 @@ pub fn draw(record: &Record, cells: &Path) -> Result<Tile> {
     let rl = tile.add_view(DeviceView::load(cells, &rl_name)?);
     let tap = tile.add_view(DeviceView::load(cells, &tap_name)?);
 
-    let side_ma = TAIL_MAX_MA / 2.0;
+    let side_ma = SIDE_MAX_MA;
     let base_ma = side_ma / BETA_FLOOR;
 
     // DEVICE ROWS

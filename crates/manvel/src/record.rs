@@ -57,6 +57,7 @@ pub const TAP_MIN_UM: f64 = 0.78;
 
 /// The tail budget at gain code 5 at the fast corner. Devices and wires are sized for it.
 pub const TAIL_MAX_MA: f64 = 22.6;
+pub const SIDE_MAX_MA: f64 = TAIL_MAX_MA / 2.0;
 
 // DESIGN RULES
 
@@ -249,7 +250,7 @@ impl Source<'_> {
 
     /// Each device of a side carries its share of half the tail budget.
     fn ic_over_ikf(&self, table: &str, file: &PairFile, pair: &Pair) -> anyhow::Result<()> {
-        let device_ma = TAIL_MAX_MA / 2.0 / pair.parallel as f64;
+        let device_ma = SIDE_MAX_MA / pair.parallel as f64;
         let ratio = device_ma / (IKF_PER_NX_MA * pair.nx as f64);
         if ratio > IC_IKF_MAX {
             return Err(self.error(
@@ -264,13 +265,13 @@ impl Source<'_> {
     }
 
     fn current_density(&self, table: &str, file: &ResistorFile, resistor: &Resistor) -> anyhow::Result<()> {
-        let density = TAIL_MAX_MA / 2.0 / resistor.w_um;
+        let density = SIDE_MAX_MA / resistor.w_um;
         if density > RPPD_MA_PER_UM_MAX {
             return Err(self.error(
                 file.w_um.span(),
                 format!(
                     "{table}: {:.2} mA a side in w = {} um is {density:.4} mA per um, above {RPPD_MA_PER_UM_MAX}",
-                    TAIL_MAX_MA / 2.0,
+                    SIDE_MAX_MA,
                     resistor.w_um
                 ),
             ));
