@@ -3,6 +3,7 @@ use std::path::Path;
 use anyhow::Result;
 use tiler::{DeviceView, Layer, Nm, Orientation, Point, Rect, Tile};
 
+use crate::kit;
 use crate::record::{Record, SIDE_MAX_MA};
 
 /// Gap between the two halves, and between device rows.
@@ -17,6 +18,7 @@ const WIDE_SPACE: Nm = 600;
 const STRIP_SPACE: Nm = 500;
 const STRIP_DEPTH: Nm = 540;
 const LABEL: Nm = 2000;
+const MARKER: Nm = 400;
 
 pub fn view_name(pcell: &str, sizes: &[(&str, f64)]) -> String {
     let mut name = pcell.to_string();
@@ -49,6 +51,7 @@ pub fn draw(record: &Record, cells: &Path) -> Result<Tile> {
 
     let side_ma = SIDE_MAX_MA;
     let base_ma = side_ma / BETA_FLOOR;
+    let via_depth = tiler::via1_span(tiler::VIA1_MAX_ROWS);
 
     // DEVICE ROWS
     let input_row = place_row(&mut tile, input, ["Q1", "Q2"], record.input_pair.parallel, 0)?;
@@ -57,9 +60,12 @@ pub fn draw(record: &Record, cells: &Path) -> Result<Tile> {
     let cascode_y = input_box.top + ROW_GAP - cascode_box.bottom;
     let cascode_row = place_row(&mut tile, cascode, ["Q3", "Q4"], record.cascode.parallel, cascode_y)?;
 
+    // Each Re sits centred under its pair, so that the emitter current runs straight down.
     let re_box = tile.views[re].bbox;
     let re_y = input_box.bottom - ROW_GAP - re_box.top;
-    let re_x = -CENTRE_GAP / 2 - re_box.right;
+    let input_span = tile.bbox_of(&tile.instances[input_row.left[0]])
+        .union(&tile.bbox_of(&tile.instances[*input_row.left.last().unwrap()]));
+    let re_x = (input_span.center().x - re_box.center().x).min(-CENTRE_GAP / 2 - re_box.right);
     let re_left = tile.place("RE1", re, Point::new(re_x, re_y), Orientation::R0)?;
     tile.place("RE2", re, Point::new(-re_x, re_y), Orientation::MirrorY)?;
 
@@ -85,21 +91,32 @@ pub fn draw(record: &Record, cells: &Path) -> Result<Tile> {
     tile.port(Layer::Metal1, "INN", Rect::new(inp.left, inp.bottom, inp.left + LABEL, inp.top).mirror_y());
 
     // EMITTERS TO DEGENERATION
+    // The Metal1 landing covers the whole Re terminal and holds Via1 rows along all of it, so that the PCell's
+    // 0.3 um strip carries no current along its length.
     let emitter = span(&tile, &input_row.left, "E")?;
     let re_top = tile.terminal(re_left, "B")?.rect;
-    let e1 = Rect::new(emitter.left, re_top.bottom, emitter.right, emitter.top);
-    tile.wire(Layer::Metal2, e1, e1.width(), side_ma)?;
-    tile.wire(Layer::Metal2, e1.mirror_y(), e1.width(), side_ma)?;
-    let landing = re_top.intersection(&e1).expect("emitter plate misses Re");
+    let landing = Rect::new(re_top.left, re_top.bottom, re_top.right, re_top.bottom + via_depth);
+    tile.wire(Layer::Metal1, landing, landing.width(), side_ma)?;
+    tile.wire(Layer::Metal1, landing.mirror_y(), landing.width(), side_ma)?;
     tile.via1_array(landing, side_ma)?;
     tile.via1_array(landing.mirror_y(), side_ma)?;
-    let e1_label = Rect::new(e1.left, inp.bottom - LABEL, e1.left + LABEL, inp.bottom - STRIP_SPACE);
+    let e1 = Rect::new(emitter.left.min(landing.left), landing.bottom, emitter.right.max(landing.right), emitter.top);
+    tile.wire(Layer::Metal2, e1, e1.width(), side_ma)?;
+    tile.wire(Layer::Metal2, e1.mirror_y(), e1.width(), side_ma)?;
+
+    // Magic hangs the net's resistance from its label, so the label sits where the emitters are centred.
+    let e1_label = marker(emitter.center());
     tile.net_label(Layer::Metal2, "E1", e1_label);
     tile.net_label(Layer::Metal2, "E2", e1_label.mirror_y());
 
     // TAIL PLATE
     let re_bottom = tile.terminal(re_left, "A")?.rect;
-    let tail_depth = tiler::wire_width(Layer::Metal1, side_ma);
+    // The differential current crosses the tail plate from one Re to the other, so the plate is tall enough
+    // that the Metal1 from the centre to each Re adds no more than the wiring share of Re.
+    let re_ohm = kit::rppd_ohm(record.degeneration.w_um, record.degeneration.l_um);
+    let reach_um = tiler::um(re_bottom.center().x.abs());
+    let reach_depth = tiler::nm(kit::METAL1_SHEET_OHM * reach_um / (kit::DEGENERATION_WIRING_SHARE * re_ohm));
+    let tail_depth = tiler::wire_width(Layer::Metal1, side_ma).max(snap_up(reach_depth));
     let tail = Rect::new(re_bottom.left, re_bottom.bottom - tail_depth, -re_bottom.left, re_bottom.top);
     tile.wire(Layer::Metal1, tail, tail.height(), side_ma)?;
     tile.port(Layer::Metal1, "TAIL", centred(0, tail.bottom + LABEL / 2));
@@ -126,7 +143,6 @@ pub fn draw(record: &Record, cells: &Path) -> Result<Tile> {
     let c1 = Rect::new(collector.left, collector.bottom, collector.right, c1_top);
     tile.wire(Layer::Metal1, c1, c1.width(), side_ma)?;
     tile.wire(Layer::Metal1, c1.mirror_y(), c1.width(), side_ma)?;
-    let via_depth = tiler::via1_span(tiler::VIA1_MAX_ROWS);
     let c1_strap = Rect::new(cascode_emitter.left, c1_top - via_depth, cascode_emitter.right, cascode_emitter.top);
     tile.wire(Layer::Metal2, c1_strap, c1_strap.width(), side_ma)?;
     tile.wire(Layer::Metal2, c1_strap.mirror_y(), c1_strap.width(), side_ma)?;
@@ -182,6 +198,15 @@ fn span(tile: &Tile, devices: &[usize], terminal: &str) -> Result<Rect> {
         found = Some(found.map_or(rect, |known| known.union(&rect)));
     }
     Ok(found.expect("a row has at least one device"))
+}
+
+fn snap_up(value: Nm) -> Nm {
+    let grid = tiler::rules::GRID;
+    (value + grid - 1) / grid * grid
+}
+
+fn marker(at: Point) -> Rect {
+    Rect::new(at.x - MARKER / 2, at.y - MARKER / 2, at.x + MARKER / 2, at.y + MARKER / 2)
 }
 
 fn centred(x: Nm, y: Nm) -> Rect {

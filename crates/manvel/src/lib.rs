@@ -1,3 +1,5 @@
+pub mod extracted;
+pub mod kit;
 pub mod layout;
 pub mod netlist;
 pub mod record;

@@ -1,4 +1,5 @@
 pub mod geometry;
+pub mod nets;
 pub mod rules;
 
 use std::collections::BTreeMap;
@@ -12,6 +13,7 @@ use gds21::{
 use serde::Deserialize;
 
 pub use geometry::{nm, um, Nm, Orientation, Point, Rect, Transform};
+pub use nets::{Member, Nets, Piece};
 pub use rules::{clearance, via1_span, vias_for, wire_width, Clearance, DeviceKind, Layer, VIA1_MAX_ROWS};
 
 // DEVICE VIEWS
@@ -90,6 +92,22 @@ impl DeviceView {
             bail!("{}: the cell is not named {name}", gds_path.display());
         }
         Ok(DeviceView { name: name.to_string(), kind, bbox: Rect::from_list(file.bbox), terminals, gds })
+    }
+
+    /// The bounding boxes of the boundaries that the device's GDS draws on one layer and datatype.
+    pub fn drawn(&self, layer: i16, datatype: i16) -> Vec<Rect> {
+        let Some(cell) = &self.gds else { return Vec::new() };
+        cell.elems
+            .iter()
+            .filter_map(|element| match element {
+                GdsElement::GdsBoundary(boundary) if boundary.layer == layer && boundary.datatype == datatype => {
+                    let xs = boundary.xy.iter().map(|point| point.x as Nm);
+                    let ys = boundary.xy.iter().map(|point| point.y as Nm);
+                    Some(Rect::new(xs.clone().min()?, ys.clone().min()?, xs.max()?, ys.max()?))
+                }
+                _ => None,
+            })
+            .collect()
     }
 
     /// A view with no GDS behind it, for placement studies and tests.
