@@ -110,28 +110,35 @@ impl fmt::Display for Subckt {
 
 // NAME = VALUE READER
 
-/// A line that is neither blank nor `name = value`.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub enum ReadFault {
+    NotNameValue,
+    NotFinite,
+}
+
+/// A line that is neither blank nor `name = value` with a finite value.
 #[derive(Debug, Clone, PartialEq)]
 pub struct ReadError {
     pub line: usize,
     pub text: String,
+    pub fault: ReadFault,
 }
 
 impl fmt::Display for ReadError {
     fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
-        write!(
-            f,
-            "line {}: cannot read `{}` as name = value",
-            self.line, self.text
-        )
+        let reason = match self.fault {
+            ReadFault::NotNameValue => "cannot read it as name = value",
+            ReadFault::NotFinite => "its value is not a finite number",
+        };
+        write!(f, "line {}: `{}`: {reason}", self.line, self.text)
     }
 }
 
 impl std::error::Error for ReadError {}
 
-/// Reads ngspice `print` output such as `vce_v = 1.376842e+00`, in the order given.
-/// Blank lines are skipped. Any other line fails, so that a value that ngspice
-/// did not print never reads as missing or zero.
+/// Reads lines such as `vce_v = 1.376842e+00`, in the order given. Blank lines are skipped.
+/// Any other line fails, and so does nan or inf, so that a value that was not printed or not
+/// computed never reads as missing, zero or a pass.
 pub fn read_values(text: &str) -> Result<Vec<(String, f64)>, ReadError> {
     let mut values = Vec::new();
     for (index, line) in text.lines().enumerate() {
@@ -139,16 +146,25 @@ pub fn read_values(text: &str) -> Result<Vec<(String, f64)>, ReadError> {
         if trimmed.is_empty() {
             continue;
         }
-        let failure = || ReadError {
+        let failure = |fault| ReadError {
             line: index + 1,
             text: trimmed.to_string(),
+            fault,
         };
-        let (name, value) = trimmed.split_once('=').ok_or_else(failure)?;
+        let (name, value) = trimmed
+            .split_once('=')
+            .ok_or_else(|| failure(ReadFault::NotNameValue))?;
         let name = name.trim();
         if name.is_empty() || name.contains(char::is_whitespace) {
-            return Err(failure());
+            return Err(failure(ReadFault::NotNameValue));
         }
-        let value: f64 = value.trim().parse().map_err(|_| failure())?;
+        let value: f64 = value
+            .trim()
+            .parse()
+            .map_err(|_| failure(ReadFault::NotNameValue))?;
+        if !value.is_finite() {
+            return Err(failure(ReadFault::NotFinite));
+        }
         values.push((name.to_string(), value));
     }
     Ok(values)

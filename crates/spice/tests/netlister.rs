@@ -1,4 +1,4 @@
-use spice::{read_values, Device, Nmos, Npn, Rppd, Subckt};
+use spice::{read_values, Device, Nmos, Npn, ReadFault, Rppd, Subckt};
 
 #[test]
 fn npn_is_written_with_nx() {
@@ -84,6 +84,18 @@ fn values_are_read_in_order() {
 fn garbled_value_line_fails() {
     let error = read_values("vce_v = 1.376842e+00\nError: no such vector vbe\n").unwrap_err();
     assert_eq!(error.line, 2);
+    assert_eq!(error.fault, ReadFault::NotNameValue);
     let error = read_values("vce_v = \n").unwrap_err();
     assert_eq!(error.line, 1);
+}
+
+#[test]
+fn non_finite_value_fails() {
+    for text in ["nan", "NaN", "inf", "-inf", "infinity"] {
+        let error = read_values(&format!("vce_v = 1.2\nvbc_v = {text}\n")).unwrap_err();
+        assert_eq!((error.line, error.fault), (2, ReadFault::NotFinite), "{text}");
+    }
+    let error = read_values("vbc_v = 1e400\n").unwrap_err();
+    assert_eq!(error.fault, ReadFault::NotFinite);
+    assert_eq!(read_values("vbc_v = -1e-300\n").unwrap(), vec![("vbc_v".to_string(), -1e-300)]);
 }
