@@ -1,3 +1,4 @@
 pub mod layout;
 pub mod netlist;
 pub mod record;
+pub mod show;
