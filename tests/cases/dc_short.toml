@@ -1,12 +1,20 @@
 include = "signoff/vga.limits.toml"
 name = "dc_short"
 
+# The tests give each run its own folder, deck and manvel with -D.
+[vars]
+folder = "build/tests/short"
+deck = "benches/vga/dc.sp"
+manvel = "target/release/manvel"
+
 [[cell]]
 name = "vga_core"
 layout = ""
-schematic = "build/tests/short/vga_core.spice"
+schematic = "$folder/vga_core.spice"
 ports = "VDD VSS INP INN OUTP OUTN VCAS TAIL"
 
 [[bench]]
 name = "dc"
-deck = "benches/vga/dc.sp"
+deck = "$deck"
+post = "$manvel vbc"
+as_printed = ["vbc_v"]
