@@ -71,8 +71,10 @@ Findings
      - Wrong result
      - Sizing holds both bounds at every corner. The cascode base may follow the code, or RL may drop
        toward 50 ohm. The divider time constant is at most 20 ns.
-     - In part. The dc bench holds VCE at 1.38 V at the smallest tail with the cascode base near 2.64 V
-       and RL at 55 ohm. The bias networks and the ramp bench are not built yet (``vga:spec:vce_ramp``).
+     - In part. With the cascode base at 2.61 V and RL at 50 ohm, the dc bench holds VCE at 1.413 V at
+       the smallest tail and the row ``vbc`` holds the internal base-collector junction at -5.9 mV at the
+       22.6 mA budget, both at the slow corner on the extracted netlist. The bias networks and the ramp
+       bench are not built yet (``vga:spec:vce_ramp``).
    * - 8
      - A reference set by an rppd rises with 1/rsh, so the supply current does not close at the fast
        corner.

@@ -56,19 +56,30 @@ views.
 | check | result |
 |---|---|
 | drc, lvs, pex on vga_core | pass |
-| vce_dc on the extracted netlist | 1.382 V at the slow corner, 1.374 V to 1.382 V over the corners, against at most 1.5 V |
+| vce_dc on the extracted netlist | 1.413 V at the slow corner, 1.407 V to 1.413 V over the corners, against at most 1.5 V |
+| vbc on the extracted netlist | -5.9 mV at the slow corner, -115 mV to -5.9 mV over the corners, against at most 0 V |
 | vga_core area | 5725 um2 |
 | vga_core wiring capacitance | 230 fF |
 | cascode_short_lvs fault | caught by lvs |
 | cascode_short_vce fault | open, see below |
 
+The dc bench steps the tail at the record's 2 mA and 20 mA and at the 22.6 mA budget, with the cascode
+base held at 2.61 V by an ideal source that follows VDD. After each step ngspice writes `show q : vbc` for
+every npn13G2 into the run folder, and the bench's post step `manvel vbc` prints the largest as `vbc_v`.
+We read every device this way because the extraction renames the parallel devices, so a probe by
+schematic name would void the run.
+
 The largest VCE is that of the cascode at the smallest tail current, where its collector sits highest and
-its VBE is smallest. A cargo test holds the bench's 1.377 V at the typical corner to a hand calculation
-from the record (1.370 V) within 12 mV.
+its VBE is smallest. The largest vbc is that of the cascode at 22.6 mA, where its collector sits lowest.
+At the slow corner the junction is reverse-biased by only 5.9 mV there. A cargo test holds the cascode
+VCE at 22.6 mA on the schematic at the typical corner (0.9745 V) to a hand calculation from the record
+(0.9696 V) within 20 mV. A factor of 2 in the tail or in RL moves the hand figure by at least 256 mV.
 
 signoff can't extract a layout whose ports are shorted, so the cascode-short fault gives no vce_dc
 value there. It stays open with a 'tool:' reason, and the cargo test `cascode_short_lifts_vce_over_the_row`
-stands in. That test runs the dc bench with the same short in the schematic and sees 1.71 V.
+stands in. That test runs the dc bench with the same short in the schematic and with the cascode base fed
+through 1 kohm, and sees 1.72 V. With the bench's ideal cascode base the short would hold OUTN at 2.61 V
+and lift no VCE.
 
 Every row, cell, bench and fault of the plan that is not built yet is listed in `signoff/pending`,
 which CI prints on every run.
@@ -101,10 +112,11 @@ CI runs `bash .ci/run`, which installs what it uses and calls `make check`.
 |---|---|
 | `crates/spice` | the netlister and the reader of `name = value` lines |
 | `crates/tiler` | placement with the kit's spacing rules, wires, vias, labels and GDS through gds21 |
-| `crates/manvel` | the command line, the design record and the vga_core netlist and layout |
+| `crates/manvel` | the command line, the design record, the vga_core netlist and layout, and the dc bench's post step |
 | `pcells/` | KLayout Python that writes SG13_dev device cells |
 | `designs/` | design records |
 | `benches/vga` | ngspice decks that signoff runs |
 | `signoff/` | the configuration, the locked limits and `pending` |
 | `doc/` | the design review table |
 | `tests/cases`, `tests/faults` | test inputs we write and the planted fault patches |
+| `tests/fixtures` | ngspice output captured for the tests |
