@@ -35,6 +35,7 @@ signoff: netlist layout
 
 test: tool cells
 	$(CARGO) test --release --locked
+	python3 benches/test_spectrum.py
 
 check: test signoff pending
 
