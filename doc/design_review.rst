@@ -101,7 +101,7 @@ These cases were found by reading. Both concern parts that are not built yet, so
 
 We ran the shortest simulation that shows case 1 (``make study-coupling``, the deck
 ``benches/vga/startup_coupling.sp``). It ramps VDD from 0 to 3.3 V in 1 us over vga_core at the typical
-corner, with bench-side bias of about 1.8 kohm on each input, a 1 kohm cascode divider, and a 2 mA tail
+corner, with bench-side bias of about 2.0 kohm on each input, a 1 kohm cascode divider, and a 2 mA tail
 that follows VDD above 1 V. With 10 pF of input coupling the input pair's VCE peaks at 1.19 V. With 1 nF
 the inputs sit at 0.25 V when VDD reaches 3.3 V, and the input pair's VCE peaks at 2.39 V against the
 1.5 V row. The case holds for the plan. Case 2 needs the DAC's switches, so nothing was simulated for it.

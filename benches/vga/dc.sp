@@ -20,6 +20,9 @@ ITAIL tail 0 2m
 xdut core 0 cm cm outp outn vcas tail vga_core
 
 .control
+* ngspice runs two OpenMP threads unless told, even under OMP_NUM_THREADS=1.
+set num_threads=1
+
 set vce_runs = ( )
 set core_runs = ( )
 let top_tail = 0

@@ -27,6 +27,9 @@ RSN sn 0 50
 xdut vdd 0 inp inn outp outn vcas tail vga_core
 
 .control
+* ngspice runs two OpenMP threads unless told, even under OMP_NUM_THREADS=1.
+set num_threads=1
+
 foreach coupling 10p 1n
   alterparam cin = $coupling
   reset

@@ -34,7 +34,7 @@ RLN ln 0 50
 xdut vdd 0 inp inn outp outn vcas tail vga_core
 
 .control
-* We ask for one thread here, because ngspice otherwise runs two OpenMP threads, even under OMP_NUM_THREADS=1.
+* ngspice runs two OpenMP threads unless told, even under OMP_NUM_THREADS=1.
 set num_threads=1
 op
 let input_common_mode = (v(inp) + v(inn)) / 2
