@@ -27,11 +27,14 @@ that benches can probe every collector-emitter voltage on the extracted netlist 
 | device | size | from |
 |---|---|---|
 | Q1 to Q4 | 2 x npn13G2 Nx = 10 each | IC/IKF at most 0.3 |
-| Re | rppd w = 60 um, l = 0.5 um, 3.3 ohm | at least the device's 1.8 ohm at hbt_wcs |
-| RL | rppd w = 12 um, l = 2.27 um, 55 ohm | 1 mA per um in the Metal1 that feeds it |
+| Re | rppd w = 45 um, l = 0.5 um, 4.4 ohm | IIP3 at the fast corner, and at least the device's 1.8 ohm at hbt_wcs |
+| RL | rppd w = 12 um, l = 2.04 um, 50 ohm | gain and the cascode-base window, 1 mA per um in the Metal1 that feeds it |
 | tail | 2 mA to 20 mA | the supply budget of 22.6 mA at code 5, fast corner |
+| cascode base | 2.61 V at VDD = 3.3 V, from the bench | the window between vbc at 22.6 mA and VCE at 2 mA |
 
-`designs/vga.toml` holds these numbers. It is written by hand until `manvel size` exists.
+`designs/vga.toml` holds these numbers. It is written by hand until `manvel size` exists. The first core
+had Re = 3.3 ohm and RL = 55 ohm, which left IIP3 at -5.56 dBm at the fast corner. Re, RL and the cascode
+base now follow the schematic study of the first review (design review, finding 11).
 
 ## Flow
 
@@ -58,8 +61,8 @@ views.
 | drc, lvs, pex on vga_core | pass |
 | vce_dc on the extracted netlist | 1.413 V at the slow corner, 1.407 V to 1.413 V over the corners, against at most 1.5 V |
 | vbc on the extracted netlist | -5.9 mV at the slow corner, -115 mV to -5.9 mV over the corners, against at most 0 V |
-| vga_core area | 5725 um2 |
-| vga_core wiring capacitance | 230 fF |
+| vga_core area | 6135 um2 |
+| vga_core wiring capacitance | 270 fF |
 | cascode_short_lvs fault | caught by lvs |
 | cascode_short_vce fault | open, see below |
 
@@ -74,6 +77,54 @@ its VBE is smallest. The largest vbc is that of the cascode at 22.6 mA, where it
 At the slow corner the junction is reverse-biased by only 5.9 mV there. A cargo test holds the cascode
 VCE at 22.6 mA on the schematic at the typical corner (0.9745 V) to a hand calculation from the record
 (0.9696 V) within 20 mV. A factor of 2 in the tail or in RL moves the hand figure by at least 256 mV.
+
+### Emitter and tail wiring
+
+vga_core is extracted with wire resistance (`parasitics = "rc"`). Wiring in series with Re adds to the
+degeneration without tracking the rppd over corners, so we hold it under 2 % of Re (0.089 ohm).
+
+- A Metal1 landing covers each Re terminal from end to end, and 327 Via1 cuts in three rows run along all
+  of it, so no PCell strip carries branch current. The Metal2 plate above spans the emitters and the
+  landing.
+- The differential current crosses the tail plate from one Re to the other. The plate is 29.5 um tall, so
+  its Metal1 from the centre to each Re is 0.088 ohm.
+- signoff attaches the terminals of an npn13G2 at its net's label, with no wire resistance (its pex note),
+  and Magic hangs the net's resistance from there. The E1 and E2 labels therefore sit at the centre of
+  their pair's emitters.
+
+The cargo test `emitter_and_tail_paths_match_the_hand_calculation` runs `signoff extract` in its own
+folder and solves the extracted wire resistors between the emitters and Re, and between the TAIL label
+and Re. It compares each with a hand calculation from the drawn plates, the Via1 count and the PCell's
+contact bar, using the sheet and cut resistances of Magic's rules in the kit (typical).
+
+| path, each side | Magic | by hand | added over the schematic |
+|---|---|---|---|
+| emitters to Re | 0.1426 ohm | 0.1491 ohm | 0.0426 ohm, 0.96 % of Re |
+| TAIL label to Re | 0.2021 ohm | 0.2016 ohm | 0.1021 ohm, 2.3 % of Re |
+
+Most of each figure is the rppd's own contact bar (0.1136 ohm by hand, 132 cuts at 15 ohm). The kit's
+rppd model takes 4.5 ohm um off each end on an extracted netlist (`postsim=1`, 0.100 ohm at w = 45 um)
+for that bar, so the last column is Magic's figure less that credit. The emitter wiring meets the 2 %
+bound. On the tail side the plate itself adds 0.088 ohm, and the contact bar's share above the credit
+takes the path to 2.3 %.
+
+### IIP3 study
+
+The two-tone bench of the specification comes later, so `make study-iip3` confirms IIP3 on the extracted
+core. It runs `benches/vga/twotone_study.sp` at code 5 with an ideal 20 mA tail, the cascode base at
+2.61 V and the inputs biased through 5 kohm from 1.5 V, with tones at 2.35 and 2.45 GHz of -30 dBm each.
+`benches/spectrum.py` takes the gain and IIP3 from a numpy FFT over the last 40 ns, and an ac analysis of
+the same netlist gives the gain a second time. These figures come from that run on this landing.
+
+| corner | gain, FFT | gain, ac | IIP3 | row |
+|---|---|---|---|---|
+| typical | 14.52 dB | 14.57 dB | -2.43 dBm | at least 12 dB and -5 dBm |
+| slow | 14.19 dB | 14.22 dB | -1.41 dBm | at least 12 dB and -5 dBm |
+| fast | 14.82 dB | 14.88 dB | -3.50 dBm | at least 12 dB and -5 dBm |
+
+The iip3 row itself stays pending until the twotone bench exists.
+
+### Faults
 
 signoff can't extract a layout whose ports are shorted, so the cascode-short fault gives no vce_dc
 value there. It stays open with a 'tool:' reason, and the cargo test `cascode_short_lifts_vce_over_the_row`
@@ -100,22 +151,25 @@ layout, and runs `signoff run signoff/vga.toml`.
 
     make
 
-Run the tests and everything CI runs. This adds `cargo test` and prints `signoff/pending`.
+Run the tests and everything CI runs. This adds `cargo test` and the tests of `benches/spectrum.py`, and
+prints `signoff/pending`.
 
     make check
 
-CI runs `bash .ci/run`, which installs what it uses and calls `make check`.
+CI runs `bash .ci/run`, which installs what it uses and calls `make check`. The studies `make
+study-coupling` and `make study-iip3` are run by hand.
 
 ## Repository
 
 | path | contents |
 |---|---|
 | `crates/spice` | the netlister and the reader of `name = value` lines |
-| `crates/tiler` | placement with the kit's spacing rules, wires, vias, labels and GDS through gds21 |
-| `crates/manvel` | the command line, the design record, the vga_core netlist and layout, and the dc bench's post step |
+| `crates/tiler` | placement with the kit's spacing rules, wires, vias, labels, net tracing and GDS through gds21 |
+| `crates/manvel` | the command line, the design record, the vga_core netlist and layout, the dc bench's post step and the reader of extracted netlists |
 | `pcells/` | KLayout Python that writes SG13_dev device cells |
 | `designs/` | design records |
-| `benches/vga` | ngspice decks that signoff runs |
+| `benches/vga` | ngspice decks that signoff runs, and the study decks |
+| `benches/spectrum.py` | the numpy FFT of the two-tone runs, with its tests |
 | `signoff/` | the configuration, the locked limits and `pending` |
 | `doc/` | the design review table |
 | `tests/cases`, `tests/faults` | test inputs we write and the planted fault patches |
