@@ -3,9 +3,9 @@ Design review
 
 This is the project's table of the faults found in the plan before any circuit existed, with the fix
 the plan carries and the test or run that covers each one. The first ten come from the design review of
-the first plan. The last two come from a second reading of the plan and the specification. "Not built
-yet" means the part that carries the fix comes in a later issue, and that part stands in
-``signoff/pending``.
+the first plan. Two cases come from a second reading of the plan and the specification, and findings
+11 to 19 from the review of the first core. "Not built yet" means the part that carries the fix comes in
+a later issue, and that part stands in ``signoff/pending``.
 
 Findings
 --------
@@ -128,3 +128,97 @@ the inputs sit at 0.25 V when VDD reaches 3.3 V, and the input pair's VCE peaks 
      - The ac and twotone benches run at VIH/VIL as well as at 0/1.08 V and 0/1.32 V, and each row takes
        its worst figure.
      - Not built yet (``vga:spec:gain`` and the rows after it).
+
+Repairs from the first review of the core
+-----------------------------------------
+
+The first core was reviewed on its extracted netlist at the three corners, with an ideal tail and
+bench-side bias. Its findings are numbered as in the plan's design review. The repairs landed with the
+core's second revision, and the figures here come from the runs named in each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - With Re = 3.3 ohm and a 20 mA tail, IIP3 is -5.56 dBm at the fast corner against -5 dBm.
+     - Blocks the release
+     - Re = 4.4 ohm (rppd 45 x 0.5 um), RL = 50 ohm (12 x 2.04 um) and a 2.61 V cascode base.
+     - ``make study-iip3`` on the extracted core at code 5 with an ideal 20 mA tail gives -3.50 dBm at
+       fast, -2.43 dBm at typical and -1.41 dBm at slow, with at least 14.19 dB of gain. The iip3 row
+       waits for the twotone bench (``vga:spec:iip3``).
+   * - 12
+     - The cascode's internal base-collector junction is 7 mV from forward bias at slow and 20 mA, and
+       forward-biased at the 22.6 mA budget. The divider's 1 kohm source hid 49 mV of it.
+     - Wrong result
+     - The dc bench steps 2, 20 and 22.6 mA, drives the cascode base from an ideal source (no drop), and
+       prints ``vbc_v``. The project's row ``vbc`` holds it at most 0 V.
+     - The row ``vbc`` on the extracted netlist: -5.9 mV at slow, -60 mV at typical and -115 mV at fast,
+       each at 22.6 mA. The margin at slow is thin, and the cascode bias network has to keep it.
+   * - 13
+     - The outer part of each Re terminal is fed only through the PCell's 0.3 um Metal1 strip.
+     - Wrong result
+     - A Metal1 landing covers each Re terminal from end to end, with three rows of Via1 along all of it.
+     - The layout tests ``resistor_terminals_are_fed_end_to_end`` and ``vias_over_part_of_re_are_caught``.
+   * - 14
+     - The extraction has no wire resistance. With it, Magic put 2.7 to 3.0 ohm between each side's
+       emitters and Re.
+     - Blocks the release
+     - ``parasitics = "rc"`` on vga_core, the landing above, and the E1 and E2 labels at the centre of
+       their emitters, where signoff attaches the npn13G2 terminals.
+     - The test ``emitter_and_tail_paths_match_the_hand_calculation``: 0.1426 ohm from Magic against
+       0.1491 ohm by hand. Less the 0.100 ohm that the rppd model takes off an extracted end, the wiring
+       adds 0.0426 ohm, 0.96 % of Re.
+   * - 15
+     - With 0.44 ohm of emitter wiring, halving Re moves IIP3 by only 0.59 dB at fast.
+     - Wrong result
+     - The emitter wiring stays under 2 % of Re. The tail plate is sized so that its Metal1 adds at most
+       2 % of Re a side (0.088 ohm), since the differential current crosses it.
+     - Not built yet. The halved-degeneration fault comes with the twotone bench (``vga:spec:iip3``).
+   * - 16
+     - A probe by device name voids the dc bench on the extracted netlist, where the parallel devices are
+       renamed.
+     - Blocks the release
+     - The bench writes ``show q : vbc`` after each step, and the post step ``manvel vbc`` prints the
+       largest.
+     - The row ``vbc`` after extraction, and the tests of ``manvel vbc`` on captured ngspice output.
+   * - 17
+     - Under the cascode short on the whole block, a net that is not labelled with its flattened name
+       loses it, and the fault run voids.
+     - Blocks the release
+     - Every probed net is labelled with its flattened name in the whole block's top cell.
+     - Not built yet (the whole vga, ``vga:faults:cascode_short_vce``).
+   * - 18
+     - One 20 ns time constant for both bias networks is too slow for the cascode base and too costly
+       for the input.
+     - Wrong result
+     - Each network has its own bound, and both draw at most 0.4 mA at fast.
+     - Not built yet (``vga_bias``, ``vga:spec:vce_ramp``).
+   * - 19
+     - Seven of ten code mutations, and swapped E1 and E2 labels, passed every test.
+     - Wrong result
+     - A test that kills each, in the table below.
+     - Each mutation was applied by hand, the named test failed, and the change was reverted.
+
+Mutations that passed every test before these repairs, and the test that fails under each now:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Mutation
+     - Failing test
+   * - the side current quartered in the layout
+     - ``wires_carry_the_budget_current`` (VDD plate 2.825 um high against 11.3 um, OUTN and OUTP
+       3.55 um against 5.65 um)
+   * - the E1 and E2 labels swapped
+     - ``every_terminal_sits_on_the_net_its_label_names``
+   * - the dc bench takes its first tail step for ``vce_v``
+     - ``reversed_steps_give_the_same_worst`` (1.4098 V in order, 1.1354 V reversed)
+   * - the largest step no longer compared with the record
+     - ``tail_check_refuses_wrong_decks`` (the 2m 18m 22.6m deck)
