@@ -112,3 +112,23 @@ fn rules_past_their_limits_fail() {
     // 11.3 mA in 9.41 um is 1.2009 mA per um, where 9.42 um gives 1.1996
     assert_fails_at("record_density_9.41.toml", 21, "1.2009 mA per um");
 }
+
+#[test]
+fn input_pair_past_ic_ikf_fails() {
+    // the cascode stays at 0.279 in both, so only the input pair's check can refuse the first
+    assert_fails_at("record_input_pair_ic_ikf_0.31.toml", 9, "input_pair: 5.650 mA a device on Nx = 8 is IC/IKF 0.314");
+    let record = record::load(&case("record_input_pair_ic_ikf_0.28.toml")).unwrap();
+    assert_eq!((record.input_pair.nx, record.input_pair.parallel), (9, 2));
+}
+
+#[test]
+fn degeneration_past_density_fails() {
+    // the load stays at 9.42 um, which passes in record_limits.toml
+    assert_fails_at("record_degeneration_density_9.41.toml", 17, "degeneration: 11.30 mA a side in w = 9.41 um is 1.2009 mA per um");
+}
+
+#[test]
+fn single_device_carries_the_whole_side() {
+    // 11.3 mA on one Nx = 10 is IC/IKF 0.502, where half of it would pass at 0.251
+    assert_fails_at("record_parallel_1.toml", 13, "cascode: 11.300 mA a device on Nx = 10 is IC/IKF 0.502");
+}
