@@ -8,7 +8,7 @@ KLAYOUT ?= klayout
 MANVEL := target/release/manvel
 DESIGN := designs/vga.toml
 
-.PHONY: all tool cells netlist layout signoff test check pending study-coupling clean
+.PHONY: all tool cells netlist layout signoff test check pending study-coupling study-tap-spacing clean
 
 all: signoff
 
@@ -49,6 +49,30 @@ study-coupling: netlist
 	mkdir -p build/study/coupling
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit benches/vga/startup_coupling.sp build/spice/vga_core.spice build/study/coupling/
 	cd build/study/coupling && ngspice -b startup_coupling.sp | grep -E '^(input coupling|vce1_v|vce3_v|inp_at_top_v)'
+
+# The clearance of the ptap1 to npn13G2 and rppd, run by hand. Each test cell takes one run of the kit's
+# DRC, one at a time, about 25 s each. A cell whose log has no final count prints "no result" and fails
+# the target.
+TAP_STUDY := build/study/tap_spacing
+TAP_DRC := $(KLAYOUT_PATH)/tech/drc/run_drc.py
+
+study-tap-spacing:
+	test -n "$(PYTHON_EXE)"
+	rm -rf $(TAP_STUDY)
+	mkdir -p $(TAP_STUDY)
+	OUT=$(TAP_STUDY) $(KLAYOUT) -zz -r pcells/tap_spacing.py
+	status=0; \
+	for gds in $(TAP_STUDY)/*.gds; do \
+		name=$$(basename $$gds .gds); \
+		$(PYTHON_EXE) $(TAP_DRC) --path=$$gds --run_dir=$(TAP_STUDY)/$$name --no_density --mp=1 --density_thr=2 \
+			> $(TAP_STUDY)/$$name.log 2>&1; \
+		if ! grep -q 'Number of DRC errors for maximum rule set' $(TAP_STUDY)/$$name.log; then \
+			echo "$$name: no result"; status=1; continue; \
+		fi; \
+		rules=$$(grep -o 'Rule [^ ]*: [1-9][0-9]* error' $(TAP_STUDY)/$$name.log | sort -u | sed 's/^Rule //; s/: / x/; s/ error//' | tr '\n' ' '); \
+		echo "$$name: $${rules:-clean}"; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build
