@@ -33,8 +33,12 @@ pub fn clearance(a: DeviceKind, b: DeviceKind) -> Clearance {
         (Npn, Npn) => Clearance { abut: true, min_nm: 310 },
         (Npn, Rppd) | (Rppd, Npn) => Clearance { abut: false, min_nm: 310 },
         (Rppd, Rppd) => Clearance { abut: false, min_nm: 420 },
-        // not measured for the tap; the largest of the measured rules stands in
-        _ => Clearance { abut: false, min_nm: 420 },
+        // pSD.b below 0.31 um but not at abutment, from make study-tap-spacing
+        (Ptap, Npn) | (Npn, Ptap) => Clearance { abut: true, min_nm: 310 },
+        // EXTB.c below 0.31 um at the rppd's ends and pSD.b along its sides, from make study-tap-spacing
+        (Ptap, Rppd) | (Rppd, Ptap) => Clearance { abut: false, min_nm: 310 },
+        // not measured, since a cell has one tap, so the largest measured rule stands in
+        (Ptap, Ptap) => Clearance { abut: false, min_nm: 420 },
     }
 }
 

@@ -10,14 +10,28 @@ fn rppd() -> DeviceView {
     DeviceView::outline("rppd", DeviceKind::Rppd, Rect::new(0, 0, 12_400, 3_490))
 }
 
+fn ptap() -> DeviceView {
+    DeviceView::outline("ptap", DeviceKind::Ptap, Rect::new(0, 0, 840, 840))
+}
+
 /// Places `first` at the origin and `second` `gap_um` to its right, returning the refusal if any.
 fn side_by_side(first: DeviceView, second: DeviceView, gap_um: f64) -> Result<(), String> {
-    let mut tile = Tile::new("pair");
     let width = first.bbox.width();
+    pair(first, second, Point::new(width + nm(gap_um), 0))
+}
+
+/// Places `first` at the origin and `second` `gap_um` above it.
+fn stacked(first: DeviceView, second: DeviceView, gap_um: f64) -> Result<(), String> {
+    let height = first.bbox.height();
+    pair(first, second, Point::new(0, height + nm(gap_um)))
+}
+
+fn pair(first: DeviceView, second: DeviceView, at: Point) -> Result<(), String> {
+    let mut tile = Tile::new("pair");
     let a = tile.add_view(first);
     let b = tile.add_view(second);
     tile.place("A", a, Point::new(0, 0), Orientation::R0).map_err(|error| error.to_string())?;
-    tile.place("B", b, Point::new(width + nm(gap_um), 0), Orientation::R0)
+    tile.place("B", b, at, Orientation::R0)
         .map(|_| ())
         .map_err(|error| error.to_string())
 }
@@ -47,6 +61,32 @@ fn rppd_pairs_keep_0_42_um() {
     assert!(side_by_side(rppd(), rppd(), 0.42).is_ok());
     let error = side_by_side(rppd(), rppd(), 0.41).unwrap_err();
     assert!(error.contains("needs 0.420 um"), "{error}");
+}
+
+// The 5 nm grid puts 0.305 um just below each 0.31 um tap rule.
+#[test]
+fn ptap_abuts_npn_or_keeps_0_31_um_in_both_orders() {
+    for (first, second) in [(npn(), ptap()), (ptap(), npn())] {
+        for place in [side_by_side, stacked] {
+            assert!(place(first.clone(), second.clone(), 0.0).is_ok());
+            assert!(place(first.clone(), second.clone(), 0.31).is_ok());
+            let error = place(first.clone(), second.clone(), 0.305).unwrap_err();
+            assert!(error.contains("needs abutment or 0.310 um"), "{error}");
+            assert!(place(first.clone(), second.clone(), 0.005).is_err());
+        }
+    }
+}
+
+#[test]
+fn ptap_keeps_0_31_um_from_rppd_in_both_orders() {
+    for (first, second) in [(rppd(), ptap()), (ptap(), rppd())] {
+        for place in [side_by_side, stacked] {
+            assert!(place(first.clone(), second.clone(), 0.31).is_ok());
+            let error = place(first.clone(), second.clone(), 0.305).unwrap_err();
+            assert!(error.contains("needs 0.310 um"), "{error}");
+            assert!(place(first.clone(), second.clone(), 0.0).is_err());
+        }
+    }
 }
 
 #[test]
