@@ -222,3 +222,22 @@ Mutations that passed every test before these repairs, and the test that fails u
      - ``reversed_steps_give_the_same_worst`` (1.4098 V in order, 1.1354 V reversed)
    * - the largest step no longer compared with the record
      - ``tail_check_refuses_wrong_decks`` (the 2m 18m 22.6m deck)
+   * - the input pair's IC/IKF check deleted
+     - ``input_pair_past_ic_ikf_fails`` (Nx = 8 with two devices, IC/IKF 0.314)
+   * - the degeneration's current-density check deleted
+     - ``degeneration_past_density_fails`` (w = 9.41 um, 1.2009 mA per um)
+   * - the parallel count ignored in the IC/IKF check
+     - ``single_device_carries_the_whole_side`` (one Nx = 10 cascode a side, IC/IKF 0.502)
+   * - the unmeasured tap clearance set to zero
+     - the tiler's tap tests in ``placement.rs``. The clearance is now measured (0.31 um to npn13G2 and
+       rppd, see the tap spacing note), and only ptap1 beside ptap1 keeps the 0.42 um stand-in.
+
+Smaller points of the same review:
+
+- The hand calculation of VCE is now compared with the cascode at 22.6 mA on the schematic (0.9696 V by
+  hand, 0.9745 V from the bench, band 20 mV). A factor of 2 in the tail or in RL moves the hand figure by
+  at least 256 mV.
+- ``spice::read_values`` refuses nan and inf, and the tests read the post step's output and signoff's
+  figure line through it.
+- Each cargo test that runs a tool works in a folder of its own under the target's temporary folder.
+- Every ngspice deck sets ``num_threads=1``, since ngspice otherwise runs two threads.

@@ -177,7 +177,7 @@ struct Row {
     left: Vec<usize>,
 }
 
-/// Places `parallel` devices a side, abutting, from the centre gap outwards; the right side is the mirror image.
+/// Places `parallel` devices a side, abutting, from the centre gap outwards. The right side is the mirror image.
 fn place_row(tile: &mut Tile, view: usize, names: [&str; 2], parallel: u32, y: Nm) -> Result<Row> {
     let bbox = tile.views[view].bbox;
     let mut left = Vec::new();

@@ -9,7 +9,7 @@ fn root() -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR")).join("../..")
 }
 
-/// The device cells come from `make cells`; without them the test fails and says so.
+/// The device cells come from `make cells`, and without them the test fails and says so.
 fn drawn() -> (record::Record, Tile) {
     let root = root();
     let record = record::load(&root.join("designs/vga.toml")).unwrap();

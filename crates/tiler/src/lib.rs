@@ -273,7 +273,7 @@ impl Tile {
         self.labels.push(Label { layer, text: text.to_string(), rect, pin: true });
     }
 
-    /// An inner net named in the top cell so that benches can probe it; no pin box.
+    /// An inner net named in the top cell so that benches can probe it, with no pin box.
     pub fn net_label(&mut self, layer: Layer, text: &str, rect: Rect) {
         self.labels.push(Label { layer, text: text.to_string(), rect, pin: false });
     }

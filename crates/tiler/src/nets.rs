@@ -116,7 +116,7 @@ fn joined(a: &Member, b: &Member) -> bool {
     }
 }
 
-/// Overlap, or a shared edge of some length; corners that only meet do not join.
+/// Overlap, or a shared edge of some length. Corners that only meet do not join.
 fn touches(a: &Rect, b: &Rect) -> bool {
     let x = a.right.min(b.right) - a.left.max(b.left);
     let y = a.top.min(b.top) - a.bottom.max(b.bottom);

@@ -156,8 +156,8 @@ prints `signoff/pending`.
 
     make check
 
-CI runs `bash .ci/run`, which installs what it uses and calls `make check`. The studies `make
-study-coupling` and `make study-iip3` are run by hand.
+CI runs `bash .ci/run`, which installs what it uses and calls `make check`. The studies
+`make study-coupling`, `make study-iip3` and `make study-tap-spacing` are run by hand.
 
 ## Repository
 
@@ -166,11 +166,11 @@ study-coupling` and `make study-iip3` are run by hand.
 | `crates/spice` | the netlister and the reader of `name = value` lines |
 | `crates/tiler` | placement with the kit's spacing rules, wires, vias, labels, net tracing and GDS through gds21 |
 | `crates/manvel` | the command line, the design record, the vga_core netlist and layout, the dc bench's post step and the reader of extracted netlists |
-| `pcells/` | KLayout Python that writes SG13_dev device cells |
+| `pcells/` | KLayout Python that writes SG13_dev device cells, and the tap spacing study |
 | `designs/` | design records |
 | `benches/vga` | ngspice decks that signoff runs, and the study decks |
 | `benches/spectrum.py` | the numpy FFT of the two-tone runs, with its tests |
 | `signoff/` | the configuration, the locked limits and `pending` |
-| `doc/` | the design review table |
+| `doc/` | the design review table and the tap spacing note |
 | `tests/cases`, `tests/faults` | test inputs we write and the planted fault patches |
 | `tests/fixtures` | ngspice output captured for the tests |
