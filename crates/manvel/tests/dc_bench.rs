@@ -1,14 +1,12 @@
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
+use manvel::kit;
 use manvel::record::{self, TAIL_MAX_MA};
 
 // KIT CONSTANTS
-// rppd at res_typ (rsh_rppd in the corner library, rzspec of the rppd subcircuit) and npn13G2 at
-// hbt_typ (is, nf and re of npn13G2_NX_vbic, which scale with Nx/4)
+// npn13G2 at hbt_typ (is, nf and re of npn13G2_NX_vbic, which scale with Nx/4)
 
-const RPPD_SHEET_OHM: f64 = 260.0;
-const RPPD_END_OHM_UM: f64 = 35.0;
 const NPN_NF: f64 = 1.018;
 const NPN_IS_PER_NX4_A: f64 = 4.81e-17;
 const NPN_RE_PER_NX4_OHM: f64 = 7.13;
@@ -257,7 +255,7 @@ fn cascode_vce_matches_hand_calculation() {
     let (volts, nominal) = source.split_once('/').expect("no ratio in the cascode source");
     let vcas = vdd * volts.parse::<f64>().unwrap() / nominal.parse::<f64>().unwrap();
 
-    let load_ohm = (RPPD_SHEET_OHM * record.load.l_um + 2.0 * RPPD_END_OHM_UM) / record.load.w_um;
+    let load_ohm = kit::rppd_ohm(record.load.w_um, record.load.l_um);
     let tail_a = TAIL_MAX_MA * 1e-3;
     let load_drop_v = tail_a / 2.0 * load_ohm;
 
