@@ -132,9 +132,9 @@ the inputs sit at 0.25 V when VDD reaches 3.3 V, and the input pair's VCE peaks 
 Repairs from the first review of the core
 -----------------------------------------
 
-The first core was reviewed on its extracted netlist at the three corners, with an ideal tail and
-bench-side bias. Its findings are numbered as in the plan's design review. The repairs landed with the
-core's second revision, and the figures here come from the runs named in each row.
+The review of the first core simulated it on its extracted netlist at the three corners, with an ideal
+tail and bench-side bias. Its findings are numbered as in the plan's design review. The repairs landed
+with the core's second revision, and the figures here come from the runs named in each row.
 
 .. list-table::
    :header-rows: 1
