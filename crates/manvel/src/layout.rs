@@ -116,7 +116,7 @@ pub fn draw(record: &Record, cells: &Path) -> Result<Tile> {
     let re_ohm = kit::rppd_ohm(record.degeneration.w_um, record.degeneration.l_um);
     let reach_um = tiler::um(re_bottom.center().x.abs());
     let reach_depth = tiler::nm(kit::METAL1_SHEET_OHM * reach_um / (kit::DEGENERATION_WIRING_SHARE * re_ohm));
-    let tail_depth = tiler::wire_width(Layer::Metal1, side_ma).max(snap_up(reach_depth));
+    let tail_depth = tiler::wire_width(Layer::Metal1, side_ma).max(tiler::rules::snap_up(reach_depth));
     let tail = Rect::new(re_bottom.left, re_bottom.bottom - tail_depth, -re_bottom.left, re_bottom.top);
     tile.wire(Layer::Metal1, tail, tail.height(), side_ma)?;
     tile.port(Layer::Metal1, "TAIL", centred(0, tail.bottom + LABEL / 2));
@@ -198,11 +198,6 @@ fn span(tile: &Tile, devices: &[usize], terminal: &str) -> Result<Rect> {
         found = Some(found.map_or(rect, |known| known.union(&rect)));
     }
     Ok(found.expect("a row has at least one device"))
-}
-
-fn snap_up(value: Nm) -> Nm {
-    let grid = tiler::rules::GRID;
-    (value + grid - 1) / grid * grid
 }
 
 fn marker(at: Point) -> Rect {

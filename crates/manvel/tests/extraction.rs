@@ -3,7 +3,7 @@ use std::process::Command;
 
 use manvel::extracted::Extracted;
 use manvel::{kit, layout, netlist, record};
-use tiler::{Layer, Nets, Piece, Point, Rect, Tile};
+use tiler::{Layer, Nets, Point, Rect, Tile};
 
 /// Magic and the hand figure agree within this share, which a factor of 2 in either whole figure, or in the
 /// contact bar that holds most of both, lies far outside. A factor of 2 in the Via1 count moves the emitter
@@ -59,18 +59,8 @@ fn label_at(tile: &Tile, text: &str) -> Point {
     tile.labels.iter().find(|label| label.text == text).unwrap_or_else(|| panic!("no label {text}")).rect.center()
 }
 
-fn holds(rect: &Rect, at: Point) -> bool {
-    rect.left <= at.x && at.x <= rect.right && rect.bottom <= at.y && at.y <= rect.top
-}
-
-/// The top-cell shape of `layer` on `net` that holds `at`.
 fn shape_at(nets: &Nets, net: &str, layer: Layer, at: Point) -> Rect {
-    nets.net(net)
-        .into_iter()
-        .filter(|member| matches!(member.piece, Piece::Shape(_)) && member.layer == layer && holds(&member.rect, at))
-        .map(|member| member.rect)
-        .max_by_key(|rect| rect.width() * rect.height())
-        .unwrap_or_else(|| panic!("no {layer:?} of {net} at {at:?}"))
+    nets.plate(net, layer, at).unwrap_or_else(|| panic!("no {layer:?} of {net} at {at:?}"))
 }
 
 /// Magic's cut count for the rppd's contact bar on one end.

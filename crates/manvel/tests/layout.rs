@@ -195,21 +195,12 @@ fn side_ma() -> f64 {
 }
 
 /// The top-cell shape of `layer` under the label of `net`.
-fn plate(tile: &Tile, net: &str, layer: Layer) -> Rect {
-    let nets = Nets::trace(tile).unwrap();
+fn plate(tile: &Tile, nets: &Nets, net: &str, layer: Layer) -> Rect {
     let label = tile.labels.iter().find(|label| label.text == net).unwrap_or_else(|| panic!("no label {net}"));
-    let at = label.rect.center();
-    nets.net(net)
-        .into_iter()
-        .filter(|member| matches!(member.piece, Piece::Shape(_)) && member.layer == layer)
-        .map(|member| member.rect)
-        .filter(|rect| rect.left <= at.x && at.x <= rect.right && rect.bottom <= at.y && at.y <= rect.top)
-        .max_by_key(|rect| rect.width() * rect.height())
-        .unwrap_or_else(|| panic!("no {layer:?} under the label {net}"))
+    nets.plate(net, layer, label.rect.center()).unwrap_or_else(|| panic!("no {layer:?} under the label {net}"))
 }
 
-fn widest(tile: &Tile, net: &str, layer: Layer) -> Rect {
-    let nets = Nets::trace(tile).unwrap();
+fn widest(nets: &Nets, net: &str, layer: Layer) -> Rect {
     nets.net(net)
         .into_iter()
         .filter(|member| matches!(member.piece, Piece::Shape(_)) && member.layer == layer)
@@ -218,8 +209,7 @@ fn widest(tile: &Tile, net: &str, layer: Layer) -> Rect {
         .unwrap_or_else(|| panic!("net {net} has no {layer:?} of its own"))
 }
 
-fn cuts(tile: &Tile, net: &str) -> usize {
-    let nets = Nets::trace(tile).unwrap();
+fn cuts(nets: &Nets, net: &str) -> usize {
     nets.net(net).into_iter().filter(|member| member.layer == Layer::Via1).count()
 }
 
@@ -232,6 +222,11 @@ fn width_faults(tile: &Tile) -> Vec<String> {
     let side = side_ma();
     let base = side / BETA_FLOOR;
     let vias = (side / VIA1_MA).ceil() as usize;
+    let nets = match Nets::trace(tile) {
+        Ok(nets) => nets,
+        Err(error) => return vec![format!("{error:#}")],
+    };
+    let nets = &nets;
     let mut found = Vec::new();
     let mut check = |what: &str, drawn: i64, need: i64| {
         if drawn < need {
@@ -241,36 +236,36 @@ fn width_faults(tile: &Tile) -> Vec<String> {
 
     // the tail and supply plates carry a side's current sideways to their centre
     for net in ["TAIL", "VDD"] {
-        check(&format!("{net} Metal1 height"), plate(tile, net, Layer::Metal1).height(), needs_um(side, METAL1_MA_PER_UM));
+        check(&format!("{net} Metal1 height"), plate(tile, nets, net, Layer::Metal1).height(), needs_um(side, METAL1_MA_PER_UM));
     }
 
     // the emitter plates carry a side down to Re
     for net in ["E1", "E2"] {
-        check(&format!("{net} Metal2 width"), plate(tile, net, Layer::Metal2).width(), needs_um(side, METAL2_MA_PER_UM));
+        check(&format!("{net} Metal2 width"), plate(tile, nets, net, Layer::Metal2).width(), needs_um(side, METAL2_MA_PER_UM));
     }
 
     // the collector plates carry a side up, and their Metal2 straps into the cascode emitters
     for net in ["C1", "C2"] {
-        check(&format!("{net} Metal1 width"), plate(tile, net, Layer::Metal1).width(), needs_um(side, METAL1_MA_PER_UM));
-        check(&format!("{net} Metal2 width"), widest(tile, net, Layer::Metal2).width(), needs_um(side, METAL2_MA_PER_UM));
+        check(&format!("{net} Metal1 width"), plate(tile, nets, net, Layer::Metal1).width(), needs_um(side, METAL1_MA_PER_UM));
+        check(&format!("{net} Metal2 width"), widest(nets, net, Layer::Metal2).width(), needs_um(side, METAL2_MA_PER_UM));
     }
 
     // the output plates take a side down from RL and spread half of it each way to the collectors
     for net in ["OUTN", "OUTP"] {
-        let output = plate(tile, net, Layer::Metal1);
+        let output = plate(tile, nets, net, Layer::Metal1);
         check(&format!("{net} Metal1 width"), output.width(), needs_um(side, METAL1_MA_PER_UM));
         check(&format!("{net} Metal1 height"), output.height(), needs_um(side / 2.0, METAL1_MA_PER_UM));
     }
 
     // base strips
     for net in ["INP", "INN"] {
-        check(&format!("{net} Metal1 height"), plate(tile, net, Layer::Metal1).height(), needs_um(base, METAL1_MA_PER_UM));
+        check(&format!("{net} Metal1 height"), plate(tile, nets, net, Layer::Metal1).height(), needs_um(base, METAL1_MA_PER_UM));
     }
-    check("VCAS Metal1 height", plate(tile, "VCAS", Layer::Metal1).height(), needs_um(2.0 * base, METAL1_MA_PER_UM));
+    check("VCAS Metal1 height", plate(tile, nets, "VCAS", Layer::Metal1).height(), needs_um(2.0 * base, METAL1_MA_PER_UM));
 
     // via groups
     for net in ["E1", "E2", "C1", "C2"] {
-        let count = cuts(tile, net);
+        let count = cuts(nets, net);
         if count < vias {
             found.push(format!("{net} has {count} Via1 cuts, needs {vias}"));
         }
@@ -288,7 +283,7 @@ fn wires_carry_the_budget_current() {
 #[test]
 fn a_narrowed_supply_plate_is_caught() {
     let (_, mut tile) = drawn();
-    let supply = plate(&tile, "VDD", Layer::Metal1);
+    let supply = plate(&tile, &Nets::trace(&tile).unwrap(), "VDD", Layer::Metal1);
     let narrowed = Rect::new(supply.left, supply.top - tiler::nm(side_ma() / 4.0), supply.right, supply.top);
     for shape in &mut tile.shapes {
         if shape.0 == Layer::Metal1 && shape.1 == supply {

@@ -52,6 +52,11 @@ impl Rect {
         self.top - self.bottom
     }
 
+    /// The point lies inside or on the edge.
+    pub fn contains(&self, point: Point) -> bool {
+        self.left <= point.x && point.x <= self.right && self.bottom <= point.y && point.y <= self.top
+    }
+
     pub fn center(&self) -> Point {
         Point::new((self.left + self.right) / 2, (self.bottom + self.top) / 2)
     }

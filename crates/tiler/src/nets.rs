@@ -65,7 +65,7 @@ impl Nets {
             let at = label.rect.center();
             let under = members
                 .iter()
-                .position(|member| member.layer == label.layer && contains(&member.rect, at));
+                .position(|member| member.layer == label.layer && member.rect.contains(at));
             let Some(under) = under else {
                 bail!("{}: label {} at {} sits on no {:?}", tile.name, label.text, label.rect, label.layer);
             };
@@ -104,6 +104,15 @@ impl Nets {
             .map(|(_, member)| member)
             .collect()
     }
+
+    /// The largest top-cell shape of `layer` on the net named `name` that holds `at`.
+    pub fn plate(&self, name: &str, layer: Layer, at: Point) -> Option<Rect> {
+        self.net(name)
+            .into_iter()
+            .filter(|member| matches!(member.piece, Piece::Shape(_)) && member.layer == layer && member.rect.contains(at))
+            .map(|member| member.rect)
+            .max_by_key(|rect| rect.width() * rect.height())
+    }
 }
 
 fn joined(a: &Member, b: &Member) -> bool {
@@ -125,10 +134,6 @@ fn touches(a: &Rect, b: &Rect) -> bool {
 
 fn covers(outer: &Rect, inner: &Rect) -> bool {
     outer.intersection(inner) == Some(*inner)
-}
-
-fn contains(rect: &Rect, point: Point) -> bool {
-    rect.left <= point.x && point.x <= rect.right && rect.bottom <= point.y && point.y <= rect.top
 }
 
 fn find(parent: &mut [usize], index: usize) -> usize {

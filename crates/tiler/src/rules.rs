@@ -106,7 +106,12 @@ pub fn wire_width(layer: Layer, ma: f64) -> Nm {
     let per_um = layer.max_ma_per_um().expect("a via layer has no wire width");
     let width = ((ma / per_um) * 1000.0).ceil() as Nm;
     let width = width.max(layer.min_width_nm());
-    (width + GRID - 1) / GRID * GRID
+    snap_up(width)
+}
+
+/// The next point of the 5 nm grid at or above `value`.
+pub fn snap_up(value: Nm) -> Nm {
+    (value + GRID - 1).div_euclid(GRID) * GRID
 }
 
 /// Metal length that holds `count` Via1 cuts in a line, enclosure included.

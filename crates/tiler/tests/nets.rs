@@ -93,3 +93,21 @@ fn a_net_lists_its_pieces() {
     assert_eq!(nets.net("A").len(), 2, "the plate and the A terminal");
     assert!(nets.net("NOWHERE").is_empty());
 }
+
+#[test]
+fn the_plate_at_a_point_is_the_largest_shape_there_in_either_order() {
+    for larger_first in [true, false] {
+        let mut tile = tile();
+        let small = Rect::new(4_000, -1_500, 6_000, -500);
+        let large = Rect::new(0, -3_000, 10_000, 300);
+        tile.shapes.retain(|&(layer, _)| layer != Layer::Metal1);
+        let order = if larger_first { [large, small] } else { [small, large] };
+        for rect in order {
+            tile.rect(Layer::Metal1, rect).unwrap();
+        }
+        let nets = Nets::trace(&tile).unwrap();
+        assert_eq!(nets.plate("A", Layer::Metal1, Point::new(5_000, -1_000)), Some(large));
+        assert_eq!(nets.plate("A", Layer::Metal1, Point::new(5_000, 1_000)), None);
+        assert_eq!(nets.plate("A", Layer::Metal2, Point::new(5_000, -1_000)), None);
+    }
+}

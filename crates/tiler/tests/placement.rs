@@ -124,6 +124,9 @@ fn wires_are_sized_per_metal() {
     assert_eq!(tiler::wire_width(Layer::Metal2, 5.65), 2_825);
     assert_eq!(tiler::wire_width(Layer::Metal2, 11.3), 5_650);
     assert_eq!(tiler::wire_width(Layer::Metal1, 0.01), 160);
+    assert_eq!(tiler::rules::snap_up(29_505), 29_505);
+    assert_eq!(tiler::rules::snap_up(29_506), 29_510);
+    assert_eq!(tiler::rules::snap_up(-7), -5);
 
     let mut tile = Tile::new("wires");
     let rect = Rect::new(0, 0, 40_000, 5_650);
