@@ -126,6 +126,68 @@ fn tail_path(tile: &Tile, nets: &Nets, resistor: &str) -> (Figure, f64) {
     (path, metal1)
 }
 
+// JUDGEMENT
+
+/// The figures of one side, in ohm.
+struct Side {
+    magic_emitter: f64,
+    hand_emitter: f64,
+    magic_tail: f64,
+    hand_tail: f64,
+    tail_metal: f64,
+}
+
+impl Side {
+    /// Magic against the hand figure on both paths, and the wiring against its share of Re. The extracted rppd
+    /// takes its credit off each end, so what the emitter wiring adds over the schematic is Magic's figure
+    /// less that credit.
+    fn faults(&self, emitter: &str, credit_ohm: f64, share_ohm: f64) -> Vec<String> {
+        let mut found = Vec::new();
+        for (what, magic, hand) in [
+            ("emitter path", self.magic_emitter, self.hand_emitter),
+            ("tail path", self.magic_tail, self.hand_tail),
+        ] {
+            if !((magic / hand - 1.0).abs() <= AGREEMENT) {
+                found.push(format!("{emitter} {what}: Magic {magic:.4} ohm against {hand:.4} ohm by hand"));
+            }
+        }
+        let added = self.magic_emitter - credit_ohm;
+        if !(added <= share_ohm) {
+            found.push(format!("{emitter}: the emitter wiring adds {added:.4} ohm, above {share_ohm:.4}"));
+        }
+        if !(self.tail_metal <= share_ohm) {
+            found.push(format!("{emitter}: the tail plate adds {:.4} ohm of Metal1, above {share_ohm:.4}", self.tail_metal));
+        }
+        found
+    }
+}
+
+fn inside() -> Side {
+    Side { magic_emitter: 0.14, hand_emitter: 0.15, magic_tail: 0.20, hand_tail: 0.20, tail_metal: 0.08 }
+}
+
+#[test]
+fn sides_just_past_each_limit_fail() {
+    let (credit, share) = (0.1, 0.09);
+    assert!(inside().faults("E1", credit, share).is_empty());
+
+    let cases: [(&str, fn(&mut Side)); 7] = [
+        ("Magic 0.1880 ohm against 0.1500", |side| side.magic_emitter = 0.188),
+        ("Magic 0.1120 ohm against 0.1500", |side| side.magic_emitter = 0.112),
+        ("Magic 0.2000 ohm against 0.1590", |side| side.hand_tail = 0.159),
+        ("Magic 0.2000 ohm against 0.2680", |side| side.hand_tail = 0.268),
+        ("adds 0.0910 ohm", |side| side.magic_emitter = 0.191),
+        ("adds 0.0910 ohm of Metal1", |side| side.tail_metal = 0.091),
+        ("against NaN ohm", |side| side.hand_emitter = f64::NAN),
+    ];
+    for (words, change) in cases {
+        let mut side = inside();
+        change(&mut side);
+        let found = side.faults("E1", credit, share);
+        assert!(found.iter().any(|line| line.contains(words)), "expected `{words}` in {found:#?}");
+    }
+}
+
 // EMITTER AND TAIL PATHS
 
 #[test]
@@ -169,25 +231,16 @@ fn emitter_and_tail_paths_match_the_hand_calculation() {
             hand_tail.hand_ohm, hand_tail.parts
         );
 
-        for (what, magic, hand) in [
-            ("emitter path", magic_emitter, hand_emitter.hand_ohm),
-            ("tail path", magic_tail, hand_tail.hand_ohm),
-        ] {
-            if (magic / hand - 1.0).abs() > AGREEMENT {
-                faults.push(format!("{emitter} {what}: Magic {magic:.4} ohm against {hand:.4} ohm by hand"));
-            }
-        }
-
-        // The extracted rppd takes its credit off each end, so what the emitter wiring adds over the schematic
-        // is Magic's figure less that credit.
         let added = magic_emitter - credit_ohm;
         println!("{emitter}: the emitter wiring adds {added:.4} ohm, {:.2} % of Re", 100.0 * added / re_ohm);
-        if added > share_ohm {
-            faults.push(format!("{emitter}: the emitter wiring adds {added:.4} ohm, above {share_ohm:.4}"));
-        }
-        if tail_metal > share_ohm {
-            faults.push(format!("{emitter}: the tail plate adds {tail_metal:.4} ohm of Metal1, above {share_ohm:.4}"));
-        }
+        let side = Side {
+            magic_emitter,
+            hand_emitter: hand_emitter.hand_ohm,
+            magic_tail,
+            hand_tail: hand_tail.hand_ohm,
+            tail_metal,
+        };
+        faults.extend(side.faults(emitter, credit_ohm, share_ohm));
     }
     assert!(faults.is_empty(), "{faults:#?}");
 }

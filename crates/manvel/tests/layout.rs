@@ -366,3 +366,13 @@ fn vias_over_part_of_re_are_caught() {
     let found = plate_faults(&tile);
     assert!(found.iter().any(|line| line.starts_with("RE1 B: Via1 cuts run")), "{found:#?}");
 }
+
+#[test]
+fn a_missing_landing_is_caught() {
+    let (_, mut tile) = drawn();
+    let re = tile.instances.iter().position(|instance| instance.name == "RE2").unwrap();
+    let terminal = tile.terminal(re, "B").unwrap().rect;
+    tile.shapes.retain(|&(layer, rect)| !(layer == Layer::Metal1 && rect.intersection(&terminal).is_some()));
+    let found = plate_faults(&tile);
+    assert!(found.iter().any(|line| line.starts_with("RE2 B at") && line.contains("no Metal1 plate")), "{found:#?}");
+}
