@@ -49,6 +49,10 @@ fn a_via_beside_the_metal_joins_nothing() {
     tile.net_label(Layer::Metal2, "TOP", Rect::new(100, -2_900, 300, -2_100));
     tile.shapes.push((Layer::Via1, Rect::new(1_000, -1_950, 1_190, -1_760)));
     assert!(Nets::trace(&tile).is_ok());
+
+    // a cut that hangs over the Metal2 edge is not enclosed, so it joins nothing either
+    tile.shapes.push((Layer::Via1, Rect::new(2_000, -2_100, 2_190, -1_910)));
+    assert!(Nets::trace(&tile).is_ok());
 }
 
 #[test]
