@@ -116,13 +116,13 @@ impl Nets {
 }
 
 fn joined(a: &Member, b: &Member) -> bool {
-    match (a.layer, b.layer) {
-        (Layer::Via1, Layer::Via1) => false,
-        (Layer::Via1, Layer::Metal1 | Layer::Metal2) => covers(&b.rect, &a.rect),
-        (Layer::Metal1 | Layer::Metal2, Layer::Via1) => covers(&a.rect, &b.rect),
-        (first, second) if first == second => touches(&a.rect, &b.rect),
-        _ => false,
-    }
+    let (metal, cut) = match (a.layer, b.layer) {
+        (Layer::Via1, Layer::Via1) => return false,
+        (Layer::Via1, _) => (b, a),
+        (_, Layer::Via1) => (a, b),
+        (first, second) => return first == second && touches(&a.rect, &b.rect),
+    };
+    covers(&metal.rect, &cut.rect)
 }
 
 /// Overlap, or a shared edge of some length. Corners that only meet do not join.
