@@ -59,6 +59,16 @@ fn a_netlist_without_its_subcircuit_fails() {
     assert!(error.contains("no complete .subckt"), "{error}");
 }
 
+#[test]
+fn a_net_holds_its_name_and_its_rc_pieces_only() {
+    assert!(Extracted::is_on("e1", "E1"));
+    assert!(Extracted::is_on("e1__label10xt0", "E1"));
+    assert!(Extracted::is_on("TAIL", "tail"));
+    assert!(!Extracted::is_on("e10", "E1"));
+    assert!(!Extracted::is_on("e1_x", "E1"));
+    assert!(!Extracted::is_on("xcore_e1", "E1"));
+}
+
 // RESISTANCE
 
 #[test]
@@ -92,6 +102,7 @@ fn an_open_path_fails() {
 fn empty_or_shared_ends_fail() {
     let wires = [resistor("a", "b", 1.0)];
     assert!(resistance(&wires, &[], &nodes(&["b"])).is_err());
-    assert!(resistance(&wires, &nodes(&["a"]), &nodes(&["a", "b"])).is_err());
+    let error = resistance(&wires, &nodes(&["a"]), &nodes(&["a", "b"])).unwrap_err().to_string();
+    assert!(error.contains("share a node"), "{error}");
     assert!(resistance(&[resistor("a", "b", 0.0)], &nodes(&["a"]), &nodes(&["b"])).is_err());
 }
