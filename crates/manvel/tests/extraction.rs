@@ -6,9 +6,9 @@ use manvel::{kit, layout, netlist, record};
 use tiler::{Layer, Nets, Point, Rect, Tile};
 
 /// Magic and the hand figure agree within this share, which a factor of 2 in either whole figure, or in the
-/// contact bar that holds most of both, lies far outside. A factor of 2 in the Via1 count moves the emitter
-/// figure by only 18 %, and the plates hold under 5 % of it.
-const AGREEMENT: f64 = 0.25;
+/// contact bar that holds most of both, lies far outside. Twice the Via1 term lifts the emitter figure by
+/// 18 % and lies outside it too, but half of it lowers the figure by only 9 %, and the plates hold under 5 %.
+const AGREEMENT: f64 = 0.15;
 
 // The kit's Cont is 0.16 um square at 0.18 um spacing, and Magic counts a contact bar's cuts on that pitch.
 const CONT_SIZE: i64 = 160;
@@ -172,10 +172,10 @@ fn sides_just_past_each_limit_fail() {
     assert!(inside().faults("E1", credit, share).is_empty());
 
     let cases: [(&str, fn(&mut Side)); 7] = [
-        ("Magic 0.1880 ohm against 0.1500", |side| side.magic_emitter = 0.188),
-        ("Magic 0.1120 ohm against 0.1500", |side| side.magic_emitter = 0.112),
-        ("Magic 0.2000 ohm against 0.1590", |side| side.hand_tail = 0.159),
-        ("Magic 0.2000 ohm against 0.2680", |side| side.hand_tail = 0.268),
+        ("Magic 0.1730 ohm against 0.1500", |side| side.magic_emitter = 0.173),
+        ("Magic 0.1270 ohm against 0.1500", |side| side.magic_emitter = 0.127),
+        ("Magic 0.2000 ohm against 0.1735", |side| side.hand_tail = 0.1735),
+        ("Magic 0.2000 ohm against 0.2360", |side| side.hand_tail = 0.236),
         ("adds 0.0910 ohm", |side| side.magic_emitter = 0.191),
         ("adds 0.0910 ohm of Metal1", |side| side.tail_metal = 0.091),
         ("against NaN ohm", |side| side.hand_emitter = f64::NAN),
