@@ -318,13 +318,18 @@ fn plate_faults(tile: &Tile) -> Vec<String> {
                 continue;
             }
             let net = nets.terminal_net(index, end).unwrap_or("unnamed");
-            let cuts: Vec<Rect> = nets
-                .net(net)
-                .into_iter()
+            // only a cut under Metal2 of the same net carries current down to the terminal
+            let members = nets.net(net);
+            let under_metal2 = |cut: &Rect| {
+                members.iter().any(|member| member.layer == Layer::Metal2 && member.rect.intersection(cut) == Some(*cut))
+            };
+            let cuts: Vec<Rect> = members
+                .iter()
                 .filter(|member| member.layer == Layer::Via1)
                 .map(|member| member.rect)
                 .filter(|cut| cut.right > terminal.left && cut.left < terminal.right)
                 .filter(|cut| (cut.center().y - terminal.center().y).abs() < reach)
+                .filter(under_metal2)
                 .collect();
             if cuts.is_empty() {
                 continue;
