@@ -172,8 +172,9 @@ with the core's second revision, and the figures here come from the runs named i
      - ``parasitics = "rc"`` on vga_core, the landing above, and the E1 and E2 labels at the centre of
        their emitters, where signoff attaches the npn13G2 terminals.
      - The test ``emitter_and_tail_paths_match_the_hand_calculation``: 0.1426 ohm from Magic against
-       0.1491 ohm by hand. Less the 0.100 ohm that the rppd model takes off an extracted end, the wiring
-       adds 0.0426 ohm, 0.96 % of Re.
+       0.1491 ohm by hand, within a 15 % band. Less the 0.100 ohm that the rppd model takes off an
+       extracted end, the wiring adds 0.0426 ohm, 0.96 % of Re. A known miss: a hand term with half the
+       Via1 resistance moves the figure by only 9 % and stays inside the band.
    * - 15
      - With 0.44 ohm of emitter wiring, halving Re moves IIP3 by only 0.59 dB at fast.
      - Wrong result
