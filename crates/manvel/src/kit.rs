@@ -20,3 +20,6 @@ pub const CONT_OHM: f64 = 15.0;
 
 /// Wiring in series with Re adds at most this share of it, since metal does not track the rppd over corners.
 pub const DEGENERATION_WIRING_SHARE: f64 = 0.02;
+
+/// rsh_rppd falls from 260 to 234 ohm at res_bcs.
+pub const RPPD_SPREAD: f64 = 0.1;

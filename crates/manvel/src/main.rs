@@ -64,11 +64,12 @@ fn run_netlist(parser: &mut lexopt::Parser) -> anyhow::Result<()> {
     }
 
     let record = record::load(&design)?;
-    let path = out.join(format!("{}.spice", record.cell));
     std::fs::create_dir_all(&out).with_context(|| format!("cannot make {}", out.display()))?;
-    std::fs::write(&path, netlist::text(&record, &design))
-        .with_context(|| format!("cannot write {}", path.display()))?;
-    println!("wrote {}", path.display());
+    for (cell, text) in netlist::files(&record, &design) {
+        let path = out.join(format!("{cell}.spice"));
+        std::fs::write(&path, text).with_context(|| format!("cannot write {}", path.display()))?;
+        println!("wrote {}", path.display());
+    }
     Ok(())
 }
 

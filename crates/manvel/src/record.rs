@@ -6,6 +6,8 @@ use anyhow::{anyhow, Context};
 use serde::Deserialize;
 use toml::Spanned;
 
+use crate::kit;
+
 pub const KIT: &str = "ihp-sg13g2";
 
 // RECORD
@@ -20,6 +22,7 @@ pub struct Record {
     pub degeneration: Resistor,
     pub load: Resistor,
     pub substrate: Substrate,
+    pub dac: Dac,
 }
 
 #[derive(Debug, Clone)]
@@ -45,10 +48,54 @@ pub struct Substrate {
     pub tap_um: f64,
 }
 
+/// The tail mirror and its switches. A step is (I_max - I_min)/18, the unit of the leg currents.
+#[derive(Debug, Clone)]
+pub struct Dac {
+    pub units_per_step: u32,
+    pub reference_units: u32,
+    pub unit: Mos,
+    pub reference: Resistor,
+    pub switch_w_um_per_step: f64,
+    pub switch_l_um: f64,
+    pub switch_fingers_per_step: u32,
+}
+
+#[derive(Debug, Clone)]
+pub struct Mos {
+    pub w_um: f64,
+    pub l_um: f64,
+    pub ng: u32,
+}
+
+impl Dac {
+    /// Unit devices of the base leg, which carries I_min at every code.
+    pub fn base_units(&self, tail: &Tail) -> u32 {
+        (base_steps(tail) * self.units_per_step as f64).round() as u32
+    }
+
+    /// Unit devices of unary leg j, for j = 1 to 5.
+    pub fn leg_units(&self, leg: usize) -> u32 {
+        LEG_STEPS[leg - 1] * self.units_per_step
+    }
+
+    /// Output unit devices at code 5 over reference unit devices.
+    pub fn mirror_ratio(&self, tail: &Tail) -> f64 {
+        let output = self.base_units(tail) + STEPS * self.units_per_step;
+        output as f64 / self.reference_units as f64
+    }
+}
+
+/// I_min in steps of (I_max - I_min)/18.
+pub fn base_steps(tail: &Tail) -> f64 {
+    tail.min_ma * STEPS as f64 / (tail.max_ma - tail.min_ma)
+}
+
 // LIMITS
 
 pub const NX_MAX: u32 = 10;
 pub const PARALLEL_MAX: u32 = 4;
+pub const UNITS_MAX: u32 = 16;
+pub const FINGERS_MAX: u32 = 64;
 pub const RPPD_W_MIN_UM: f64 = 0.5;
 pub const RPPD_L_MIN_UM: f64 = 0.5;
 
@@ -66,6 +113,16 @@ pub const IKF_PER_NX_MA: f64 = 2.25;
 pub const IC_IKF_MAX: f64 = 0.3;
 pub const RPPD_MA_PER_UM_MAX: f64 = 1.2;
 
+// BIAS DAC
+// The legs keep the spacing of the reference's six control voltages: code k adds legs 1 to k.
+
+pub const STEPS: u32 = 18;
+pub const LEG_STEPS: [u32; 5] = [3, 2, 2, 3, 8];
+pub const MIRROR_RATIO_MIN: f64 = 50.0;
+pub const MOS_L_MIN_UM: f64 = 0.13;
+pub const MOS_FINGER_MIN_UM: f64 = 0.15;
+pub const VDD_V: f64 = 3.3;
+
 // FILE FORMAT
 
 #[derive(Deserialize)]
@@ -79,6 +136,7 @@ struct RecordFile {
     degeneration: ResistorFile,
     load: ResistorFile,
     substrate: SubstrateFile,
+    dac: DacFile,
 }
 
 #[derive(Deserialize)]
@@ -106,6 +164,21 @@ struct ResistorFile {
 #[serde(deny_unknown_fields)]
 struct SubstrateFile {
     tap_um: Spanned<f64>,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct DacFile {
+    units_per_step: Spanned<u32>,
+    reference_units: Spanned<u32>,
+    unit_w_um: Spanned<f64>,
+    unit_l_um: Spanned<f64>,
+    unit_ng: Spanned<u32>,
+    reference_w_um: Spanned<f64>,
+    reference_l_um: Spanned<f64>,
+    switch_w_um_per_step: Spanned<f64>,
+    switch_l_um: Spanned<f64>,
+    switch_fingers_per_step: Spanned<u32>,
 }
 
 // LOADING
@@ -153,6 +226,8 @@ pub fn load(path: &Path) -> anyhow::Result<Record> {
         "the narrowest ptap1 that passes the kit's DRC",
     )?;
 
+    let dac = source.dac(&file.dac, &tail)?;
+
     Ok(Record {
         kit: KIT.to_string(),
         cell: cell.clone(),
@@ -162,6 +237,7 @@ pub fn load(path: &Path) -> anyhow::Result<Record> {
         degeneration,
         load,
         substrate: Substrate { tap_um },
+        dac,
     })
 }
 
@@ -277,6 +353,94 @@ impl Source<'_> {
             ));
         }
         Ok(())
+    }
+
+    fn dac(&self, file: &DacFile, tail: &Tail) -> anyhow::Result<Dac> {
+        let units_per_step = self.count("dac.units_per_step", &file.units_per_step, UNITS_MAX, "a sane unit count")?;
+        let reference_units = self.count("dac.reference_units", &file.reference_units, UNITS_MAX, "a sane unit count")?;
+        let unit = Mos {
+            w_um: self.at_least("dac.unit_w_um", &file.unit_w_um, MOS_FINGER_MIN_UM, "the kit's narrowest finger")?,
+            l_um: self.at_least("dac.unit_l_um", &file.unit_l_um, MOS_L_MIN_UM, "the kit's sg13_lv_nmos minimum")?,
+            ng: self.count("dac.unit_ng", &file.unit_ng, FINGERS_MAX, "a sane finger count")?,
+        };
+        if unit.w_um / (unit.ng as f64) < MOS_FINGER_MIN_UM {
+            return Err(self.error(
+                file.unit_ng.span(),
+                format!(
+                    "dac.unit_ng = {} leaves fingers of {:.3} um, below {MOS_FINGER_MIN_UM}, the kit's narrowest finger",
+                    unit.ng,
+                    unit.w_um / unit.ng as f64
+                ),
+            ));
+        }
+        let reference = Resistor {
+            w_um: self.at_least("dac.reference_w_um", &file.reference_w_um, RPPD_W_MIN_UM, "the kit's rppd minimum")?,
+            l_um: self.at_least("dac.reference_l_um", &file.reference_l_um, RPPD_L_MIN_UM, "the kit's rppd minimum")?,
+        };
+        let switch_w_um_per_step = self.at_least(
+            "dac.switch_w_um_per_step",
+            &file.switch_w_um_per_step,
+            MOS_FINGER_MIN_UM,
+            "the kit's narrowest finger",
+        )?;
+        let switch_l_um = self.at_least("dac.switch_l_um", &file.switch_l_um, MOS_L_MIN_UM, "the kit's sg13_lv_nmos minimum")?;
+        let switch_fingers_per_step = self.count(
+            "dac.switch_fingers_per_step",
+            &file.switch_fingers_per_step,
+            FINGERS_MAX,
+            "a sane finger count",
+        )?;
+        if switch_w_um_per_step / (switch_fingers_per_step as f64) < MOS_FINGER_MIN_UM {
+            return Err(self.error(
+                file.switch_fingers_per_step.span(),
+                format!(
+                    "dac.switch_fingers_per_step = {switch_fingers_per_step} leaves fingers of {:.3} um, below {MOS_FINGER_MIN_UM}, the kit's narrowest finger",
+                    switch_w_um_per_step / switch_fingers_per_step as f64
+                ),
+            ));
+        }
+        let dac = Dac {
+            units_per_step,
+            reference_units,
+            unit,
+            reference,
+            switch_w_um_per_step,
+            switch_l_um,
+            switch_fingers_per_step,
+        };
+
+        // I_min must be a whole number of unit devices, so that the base leg is made of the unit too.
+        let base = base_steps(tail) * units_per_step as f64;
+        if (base - base.round()).abs() > 1e-6 || base.round() < 1.0 {
+            return Err(self.error(
+                file.units_per_step.span(),
+                format!(
+                    "dac.units_per_step = {units_per_step} gives a base leg of {base:.3} unit devices for tail.min_ma = {} and tail.max_ma = {}, not a whole number",
+                    tail.min_ma, tail.max_ma
+                ),
+            ));
+        }
+        let ratio = dac.mirror_ratio(tail);
+        if ratio < MIRROR_RATIO_MIN {
+            return Err(self.error(
+                file.reference_units.span(),
+                format!("dac: the mirror ratio is {ratio:.2}, below {MIRROR_RATIO_MIN}"),
+            ));
+        }
+
+        // The reference current is at most VDD over the resistor at its lowest, with the diode shorted.
+        let reference_ohm = kit::rppd_ohm(dac.reference.w_um, dac.reference.l_um) * (1.0 - kit::RPPD_SPREAD);
+        let density = VDD_V / reference_ohm * 1000.0 / dac.reference.w_um;
+        if density > RPPD_MA_PER_UM_MAX {
+            return Err(self.error(
+                file.reference_w_um.span(),
+                format!(
+                    "dac: the reference carries at most {density:.4} mA per um of w = {} um, above {RPPD_MA_PER_UM_MAX}",
+                    dac.reference.w_um
+                ),
+            ));
+        }
+        Ok(dac)
     }
 
     fn count(

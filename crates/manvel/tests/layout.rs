@@ -137,7 +137,7 @@ fn terminal_mismatches(record: &record::Record, tile: &Tile) -> Vec<String> {
                     found.push(format!("{} ends sit on {drawn:?}, the schematic says {wanted:?}", r.name));
                 }
             }
-            Device::Nmos(_) => found.push("vga_core draws no nmos".to_string()),
+            Device::Nmos(_) | Device::Instance(_) => found.push("vga_core draws no nmos or cell instance".to_string()),
         }
     }
     let tap = instance("TAP").map(|at| nets.terminal_net(at, "T"));

@@ -37,13 +37,23 @@ pub struct Nmos {
     pub ng: u32,
 }
 
+/// A call of another cell of the project, such as `xcore` for vga_core.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Instance {
+    pub name: String,
+    pub nets: Vec<String>,
+    pub cell: String,
+}
+
 /// A device instance. Every kit device is a subcircuit, so the writer puts
-/// an `X` before the name: `Q1A` is written as `XQ1A`.
+/// an `X` before the name: `Q1A` is written as `XQ1A`. A cell instance is
+/// written as named, and its name must begin with `x`.
 #[derive(Debug, Clone, PartialEq)]
 pub enum Device {
     Npn(Npn),
     Rppd(Rppd),
     Nmos(Nmos),
+    Instance(Instance),
 }
 
 impl fmt::Display for Device {
@@ -76,6 +86,7 @@ impl fmt::Display for Device {
                 microns(m.l_um),
                 m.ng
             ),
+            Device::Instance(x) => write!(f, "{} {} {}", x.name, x.nets.join(" "), x.cell),
         }
     }
 }

@@ -1,8 +1,7 @@
-use std::path::Path;
+use spice::{Device, Npn, Subckt};
 
-use spice::{Device, Npn, Rppd, Subckt};
-
-use crate::record::{Pair, Record, Resistor};
+use super::rppd;
+use crate::record::{Pair, Record};
 
 pub const PORTS: [&str; 8] = ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "VCAS", "TAIL"];
 
@@ -34,15 +33,6 @@ pub fn vga_core(record: &Record) -> Subckt {
     }
 }
 
-/// The text of the netlist file, with a first line that names its source.
-pub fn text(record: &Record, design: &Path) -> String {
-    format!(
-        "* manvel netlist wrote this file from {}\n{}",
-        design.display(),
-        vga_core(record)
-    )
-}
-
 fn npn(devices: &mut Vec<Device>, name: &str, pair: &Pair, c: &str, b: &str, e: &str) {
     for copy in &COPIES[..pair.parallel as usize] {
         devices.push(Device::Npn(Npn {
@@ -54,15 +44,4 @@ fn npn(devices: &mut Vec<Device>, name: &str, pair: &Pair, c: &str, b: &str, e: 
             nx: pair.nx,
         }));
     }
-}
-
-fn rppd(name: &str, resistor: &Resistor, a: &str, b: &str) -> Device {
-    Device::Rppd(Rppd {
-        name: name.to_string(),
-        a: a.to_string(),
-        b: b.to_string(),
-        sub: "VSS".to_string(),
-        w_um: resistor.w_um,
-        l_um: resistor.l_um,
-    })
 }

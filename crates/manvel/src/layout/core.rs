@@ -3,6 +3,7 @@ use std::path::Path;
 use anyhow::Result;
 use tiler::{DeviceView, Layer, Nm, Orientation, Point, Rect, Tile};
 
+use super::view_name;
 use crate::kit;
 use crate::record::{Record, SIDE_MAX_MA};
 
@@ -19,18 +20,6 @@ const STRIP_SPACE: Nm = 500;
 const STRIP_DEPTH: Nm = 540;
 const LABEL: Nm = 2000;
 const MARKER: Nm = 400;
-
-pub fn view_name(pcell: &str, sizes: &[(&str, f64)]) -> String {
-    let mut name = pcell.to_string();
-    for (key, value) in sizes {
-        name.push_str(&format!("_{key}{}", format!("{value}").replace('.', "p")));
-    }
-    name
-}
-
-pub fn write(record: &Record, cells: &Path, gds: &Path) -> Result<()> {
-    draw(record, cells)?.write_gds(gds)
-}
 
 /// Draws vga_core, mirror-symmetric about x = 0: input pair, cascodes above, loads at the top, degeneration
 /// and the tail plate below, the substrate tap at the bottom. Every wire is sized for the code-5 tail at its
