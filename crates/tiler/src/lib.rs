@@ -1,3 +1,4 @@
+mod compose;
 pub mod geometry;
 pub mod nets;
 pub mod rules;
