@@ -1,3 +1,6 @@
+pub mod ac;
+pub mod bench;
+pub mod dc;
 pub mod extracted;
 pub mod kit;
 pub mod layout;

@@ -4,13 +4,15 @@ use std::process::ExitCode;
 use anyhow::{bail, Context};
 use lexopt::prelude::*;
 
-use manvel::{layout, netlist, record, show};
+use manvel::{ac, dc, layout, netlist, record, show};
 
 const USAGE: &str = "\
 usage:
   manvel netlist [--design FILE] [--out DIR]
   manvel layout [--design FILE] [--cells DIR] [--out DIR]
   manvel vbc [--show FILE]
+  manvel dc [--folder DIR]
+  manvel ac [--folder DIR]
   manvel help
 
 defaults:
@@ -18,6 +20,7 @@ defaults:
   --out    build/spice (netlist), build/gds (layout)
   --cells  build/cells
   --show   $SIGNOFF_DIR/vbc.txt
+  --folder $SIGNOFF_DIR, the run folder of the bench
 ";
 
 fn main() -> ExitCode {
@@ -42,6 +45,8 @@ fn run() -> anyhow::Result<()> {
         "netlist" => run_netlist(&mut parser),
         "layout" => run_layout(&mut parser),
         "vbc" => run_vbc(&mut parser),
+        "dc" => run_dc(&mut parser),
+        "ac" => run_ac(&mut parser),
         "help" => {
             print!("{USAGE}");
             Ok(())
@@ -118,4 +123,45 @@ fn run_vbc(parser: &mut lexopt::Parser) -> anyhow::Result<()> {
     eprintln!("largest vbc in {} at step {}", largest.device, largest.step);
     println!("vbc_v = {}", largest.value);
     Ok(())
+}
+
+/// The post step of the dc bench: the worst of table.txt and vbc.txt over all 64 words at every level
+/// pair, and the tail of each one-hot code.
+fn run_dc(parser: &mut lexopt::Parser) -> anyhow::Result<()> {
+    let folder = run_folder(parser)?;
+    let figures = dc::read_folder(&folder)?;
+    print_figures(&figures.notes(), &figures.printed());
+    Ok(())
+}
+
+/// The post step of the ac bench: gain, range, step and bandwidth from gain.txt and sweep.txt, each the
+/// worst over the level pairs.
+fn run_ac(parser: &mut lexopt::Parser) -> anyhow::Result<()> {
+    let folder = run_folder(parser)?;
+    let figures = ac::read_folder(&folder)?;
+    print_figures(&figures.notes(), &figures.printed());
+    Ok(())
+}
+
+fn run_folder(parser: &mut lexopt::Parser) -> anyhow::Result<PathBuf> {
+    let mut folder: Option<PathBuf> = None;
+    while let Some(arg) = parser.next()? {
+        match arg {
+            Long("folder") => folder = Some(parser.value()?.into()),
+            _ => return Err(arg.unexpected().into()),
+        }
+    }
+    match folder.or_else(|| std::env::var_os("SIGNOFF_DIR").map(PathBuf::from)) {
+        Some(folder) => Ok(folder),
+        None => bail!("no --folder DIR given and SIGNOFF_DIR is not set"),
+    }
+}
+
+fn print_figures(notes: &[String], figures: &[(String, f64)]) {
+    for note in notes {
+        eprintln!("{note}");
+    }
+    for (name, value) in figures {
+        println!("{name} = {value}");
+    }
 }
