@@ -1,82 +1,146 @@
-vga_core dc bench with bench-side bias
+vga_amp dc bench over the 64 words of D0 to D5 at four logic-level pairs
 
 * SUPPLY
 VDD vdd 0 {vdd}
-VCORE vdd core 0
+
+* VSS RETURN
+* Every current that enters the block leaves through this source, so less the reference branch it is
+* the tail current.
+VRETURN vss 0 0
 
 * CASCODE BASE
-* An ideal source that follows VDD, so the cascode base sits at 2.61 V at 3.3 V with no drop for the
-* base current of Q3 and Q4. The bias network that comes later states its own drop.
+* An ideal source of its own that follows VDD, so the cascode base sits at 2.61 V at 3.3 V with no
+* drop for the base current of Q3 and Q4, and the VDD source carries the block's current alone.
 VCAS vcas 0 {vdd*2.61/3.3}
 
 * INPUT COMMON MODE
-RCMTOP vdd cm 1.8k
-RCMBOTTOM cm 0 1.5k
+* The ac bench feeds the inputs the same way, so both benches share one operating point.
+VCM cm 0 {vdd*1.5/3.3}
+RBIASP cm inp 5k
+RBIASN cm inn 5k
 
-* TAIL
-ITAIL tail 0 2m
+* DAC LINES
+VD0 d0 0 0
+VD1 d1 0 0
+VD2 d2 0 0
+VD3 d3 0 0
+VD4 d4 0 0
+VD5 d5 0 0
 
-* CORE
-xdut core 0 cm cm outp outn vcas tail vga_core
+xdut vdd vss inp inn outp outn vcas d0 d1 d2 d3 d4 d5 vga_amp
 
 .control
 * ngspice runs two OpenMP threads unless told, even under OMP_NUM_THREADS=1.
 set num_threads=1
 
-set vce_runs = ( )
-set core_runs = ( )
-let top_tail = 0
-let cascode_top = 0
+* LOGIC-LEVEL PAIRS
+* VIH/VIL of the port table, then the detector's 1.2 V output and its slow and fast supplies
+set level_high = ( 0.9 1.2 1.08 1.32 )
+set level_low = ( 0.3 0 0 0 )
 
-* The post step reads vbc.txt, which holds `show q : vbc` of every npn13G2 after each step.
+* WORD ORDER
+set first_word = 0
+set word_step = 1
+
+* REFERENCE BRANCH
+* With the inputs at 0 V the core is off, so the return carries the reference current alone. The
+* reference does not depend on the word, so one operating point serves all. The cascode base stays
+* up, since with it at 0 V as well ngspice needs gmin stepping at this point.
+let common_mode_v = @vcm[dc]
+alter vcm dc = 0
+op
+let reference_ma = i(vreturn) * 1000
+set reference_ma = "$&reference_ma"
+echo "reference_ma = $reference_ma"
+alter vcm dc = $&common_mode_v
+
+* TABLES
+* The post step reads table.txt, one row a word at each level pair, and vbc.txt, which holds
+* `show q : vbc` of every npn13G2 after each operating point.
+echo "vih_v vil_v word idd_ma vce_v mos_v tail_ma" > table.txt
 echo > vbc.txt
 
-* TAIL CURRENT STEPS
-* the record's smallest and largest tail, and the budget of 22.6 mA
-foreach tail_current 2m 20m 22.6m
-  alter itail dc = $tail_current
-  op
+* Loop state lives in shell variables, because each operating point opens a new plot.
+foreach pair 1 2 3 4
+  set vih = $level_high[$pair]
+  set vil = $level_low[$pair]
 
-  * collector-emitter voltages
-  let vce1 = v(xdut.c1) - v(xdut.e1)
-  let vce2 = v(xdut.c2) - v(xdut.e2)
-  let vce3 = v(outn) - v(xdut.c1)
-  let vce4 = v(outp) - v(xdut.c2)
-  let vce = vector(4)
-  let vce[0] = vce1
-  let vce[1] = vce2
-  let vce[2] = vce3
-  let vce[3] = vce4
-  let vce_run = vecmax(vce)
-  let core_run = i(vcore) * 1000
-  echo "tail $tail_current vce1 $&vce1 vce2 $&vce2 vce3 $&vce3 vce4 $&vce4 core_ma $&core_run"
+  set word = $first_word
+  repeat 64
 
-  set vce_runs = ( $vce_runs "$&vce_run" )
-  set core_runs = ( $core_runs "$&core_run" )
+    * DAC LINES
+    * bit k of the word drives Dk
+    foreach line 0 1 2 3 4 5
+      let bit = floor($word / 2^$line) - 2 * floor($word / 2^($line + 1))
+      let level = $vil + bit * ($vih - $vil)
+      alter vd$line dc = $&level
+    end
+    op
 
-  * every device's internal base-collector voltage
-  echo "step tail $tail_current" >> vbc.txt
-  show q : vbc >> vbc.txt
+    * SUPPLY AND TAIL
+    let idd_ma = -i(vdd) * 1000
+    let tail_ma = i(vreturn) * 1000 - $reference_ma
 
-  * cascode at the largest step
-  let step_tail = @itail[dc]
-  if step_tail > top_tail
-    let top_tail = step_tail
-    let cascode_top = vce3
+    * COLLECTOR-EMITTER VOLTAGES
+    let vce1 = v(xdut.xcore.c1) - v(xdut.xcore.e1)
+    let vce2 = v(xdut.xcore.c2) - v(xdut.xcore.e2)
+    let vce3 = v(outn) - v(xdut.xcore.c1)
+    let vce4 = v(outp) - v(xdut.xcore.c2)
+    let vce_v = vce1
+    let vce_v = vce_v + (vce2 - vce_v) * pos(vce2 - vce_v)
+    let vce_v = vce_v + (vce3 - vce_v) * pos(vce3 - vce_v)
+    let vce_v = vce_v + (vce4 - vce_v) * pos(vce4 - vce_v)
+
+    * MOS TERMINAL VOLTAGES
+    * MREF and MB between GATE, TAIL and VSS, each leg between GATE, TAIL and its source, and each
+    * switch between its line, its leg source and VSS
+    let gate = v(xdut.xdac.gate)
+    let tail = v(xdut.tail)
+    let ground = v(vss)
+    let mos_v = abs(gate - ground)
+    let term = abs(tail - ground)
+    let mos_v = mos_v + (term - mos_v) * pos(term - mos_v)
+    let term = abs(gate - tail)
+    let mos_v = mos_v + (term - mos_v) * pos(term - mos_v)
+    foreach leg 1 2 3 4 5
+      let source = v(xdut.xdac.s$leg)
+      let term = abs(gate - source)
+      let mos_v = mos_v + (term - mos_v) * pos(term - mos_v)
+      let term = abs(tail - source)
+      let mos_v = mos_v + (term - mos_v) * pos(term - mos_v)
+      let term = abs(source - ground)
+      let mos_v = mos_v + (term - mos_v) * pos(term - mos_v)
+      foreach line 1 2 3 4 5
+        if $line >= $leg
+          let term = abs(v(d$line) - source)
+          let mos_v = mos_v + (term - mos_v) * pos(term - mos_v)
+        end
+      end
+    end
+    foreach line 1 2 3 4 5
+      let term = abs(v(d$line) - ground)
+      let mos_v = mos_v + (term - mos_v) * pos(term - mos_v)
+    end
+
+    echo "$vih $vil $word $&idd_ma $&vce_v $&mos_v $&tail_ma" >> table.txt
+    echo "step word $word vih $vih vil $vil" >> vbc.txt
+    show q : vbc >> vbc.txt
+
+    * CASCODE AT CODE 5
+    * VCE of Q3 and the tail with D5 alone hot at VIH/VIL, for the hand calculation of the tests
+    if $word = 32 & $pair = 1
+      set cascode_vce_v = "$&vce3"
+      set cascode_tail_ma = "$&tail_ma"
+    end
+
+    destroy all
+    let next = $word + $word_step
+    set word = "$&next"
   end
 end
 
-* FIGURES
-compose vce_steps values $vce_runs
-compose core_steps values $core_runs
-let vce_v = vecmax(vce_steps)
-let core_ma = vecmax(core_steps)
-let top_tail_ma = top_tail * 1000
-let cascode_vce_v = cascode_top
-print vce_v
-print core_ma
-print top_tail_ma
-print cascode_vce_v
+echo "cascode_vce_v = $cascode_vce_v"
+echo "cascode_tail_ma = $cascode_tail_ma"
 .endc
 
 .end
