@@ -1,8 +1,12 @@
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
+use manvel::bench::{levels_name, LEVEL_PAIRS};
+use manvel::dc::{self, Row, WORDS};
 use manvel::kit;
-use manvel::record::{self, TAIL_MAX_MA};
+use manvel::record;
+
+const CONFIG: &str = "tests/cases/amp_bench.toml";
 
 // KIT CONSTANTS
 // npn13G2 at hbt_typ (is, nf and re of npn13G2_NX_vbic, which scale with Nx/4)
@@ -13,14 +17,20 @@ const NPN_RE_PER_NX4_OHM: f64 = 7.13;
 const BOLTZMANN_J_PER_K: f64 = 1.380649e-23;
 const ELECTRON_CHARGE_C: f64 = 1.602176634e-19;
 
-/// The cascode VCE at 22.6 mA by hand is 0.9696 V and the bench gives 0.9745 V on the schematic at
-/// the typical corner, 4.9 mV apart. Twice the tail moves the hand figure by -531 mV and half of it
-/// by +256 mV, twice RL by -565 mV and half of it by +283 mV, so a 20 mV band catches every one.
-const AGREEMENT_V: f64 = 0.020;
 const VCE_LIMIT_V: f64 = 1.5;
 
-/// Two runs of one deck agree to the 5 digits that signoff prints.
-const SAME_V: f64 = 5e-4;
+/// The cascode VCE at code 5 by hand is 1.0618 V with the bench's own 18.60 mA, and the bench gives
+/// 1.0658 V on the schematic at the typical corner, 4 mV apart. Twice the tail moves the hand figure by
+/// -434 mV and half of it by +208 mV, twice RL by -465 mV and half of it by +233 mV, so a 20 mV band
+/// catches every one.
+const CASCODE_AGREEMENT_V: f64 = 0.020;
+
+/// signoff prints five digits, and two runs of one deck agree to them.
+const SAME_SHARE: f64 = 5e-4;
+
+/// Two words of one level need agree only to a tenth of the smallest step of the record, two units of
+/// (20 mA - 2 mA)/18.
+const LEVEL_TOLERANCE_MA: f64 = 0.2;
 
 fn root() -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR")).join("../..")
@@ -50,111 +60,21 @@ fn derived_deck(folder: &Path, name: &str, edit: impl Fn(&str) -> String) -> Pat
     path
 }
 
-fn spice_number(text: &str) -> Option<f64> {
-    let lower = text.to_ascii_lowercase();
-    let (digits, scale) = match lower.chars().last()? {
-        'k' => (&lower[..lower.len() - 1], 1e3),
-        'm' => (&lower[..lower.len() - 1], 1e-3),
-        'u' => (&lower[..lower.len() - 1], 1e-6),
-        _ => (lower.as_str(), 1.0),
-    };
-    digits.parse::<f64>().ok().filter(|number| number.is_finite()).map(|number| number * scale)
-}
-
-// TAIL CURRENTS
-
-const FOREACH: &str = "foreach tail_current";
-
-fn deck_tail_currents_ma(deck: &Path) -> Result<Vec<f64>, String> {
-    let text = read(deck);
-    let line = text
-        .lines()
-        .map(str::trim)
-        .find(|line| line.starts_with(FOREACH))
-        .ok_or_else(|| format!("{} has no `{FOREACH}` line", deck.display()))?;
-    let currents = line
-        .split_whitespace()
-        .skip(2)
-        .map(|word| spice_number(word).map(|amps| (amps * 1e9).round() / 1e6).ok_or_else(|| format!("`{word}` in {}", deck.display())))
-        .collect::<Result<Vec<_>, _>>()?;
-    if currents.is_empty() {
-        return Err(format!("{} steps no tail current", deck.display()));
-    }
-    Ok(currents)
-}
-
-/// The deck steps the record's smallest tail, its largest and the 22.6 mA budget, and nothing
-/// below the first or above the last.
-fn tail_agreement(record: &record::Record, deck: &Path) -> Result<(), String> {
-    let currents = deck_tail_currents_ma(deck)?;
-    let same = |a: f64, b: f64| (a - b).abs() <= 1e-6;
-    let smallest = currents.iter().cloned().fold(f64::INFINITY, f64::min);
-    let largest = currents.iter().cloned().fold(f64::NEG_INFINITY, f64::max);
-    if !same(smallest, record.tail.min_ma) {
-        return Err(format!("bench steps from {smallest} mA, record's smallest tail is {} mA", record.tail.min_ma));
-    }
-    if !currents.iter().any(|&current| same(current, record.tail.max_ma)) {
-        return Err(format!("bench steps {currents:?} mA, without the record's largest tail of {} mA", record.tail.max_ma));
-    }
-    if !same(largest, TAIL_MAX_MA) {
-        return Err(format!("bench steps up to {largest} mA, the tail budget is {TAIL_MAX_MA} mA"));
-    }
-    Ok(())
-}
-
-fn reversed_steps(text: &str) -> String {
-    text.lines()
-        .map(|line| match line.trim().strip_prefix(FOREACH) {
-            Some(steps) => {
-                let indent = &line[..line.len() - line.trim_start().len()];
-                let reversed: Vec<&str> = steps.split_whitespace().rev().collect();
-                format!("{indent}{FOREACH} {}\n", reversed.join(" "))
-            }
-            None => format!("{line}\n"),
-        })
-        .collect()
-}
-
-#[test]
-fn bench_tail_currents_follow_record() {
-    let root = root();
-    let record = record::load(&root.join("designs/vga.toml")).unwrap();
-    tail_agreement(&record, &root.join("benches/vga/dc.sp")).unwrap();
-    assert_eq!(deck_tail_currents_ma(&root.join("benches/vga/dc.sp")).unwrap().len(), 3);
-
-    let folder = test_folder("bench_tail_currents_follow_record");
-    let reversed = derived_deck(&folder, "dc_reversed.sp", reversed_steps);
-    tail_agreement(&record, &reversed).unwrap();
-}
-
-#[test]
-fn tail_check_refuses_wrong_decks() {
-    let root = root();
-    let record = record::load(&root.join("designs/vga.toml")).unwrap();
-    let failure = |case: &str| match tail_agreement(&record, &root.join("tests/cases").join(case)) {
-        Ok(()) => panic!("{case} passed the tail check"),
-        Err(error) => error,
-    };
-
-    for (case, words) in [
-        ("dc_bench_no_tail.sp", "foreach tail_current"),
-        ("dc_bench_tail_garbled.sp", "`20x`"),
-        ("dc_bench_tail_4m.sp", "from 4 mA"),
-        ("dc_bench_tail_smallest_2.1m.sp", "from 2.1 mA"),
-        ("dc_bench_tail_largest_18m.sp", "[2.0, 18.0, 22.6] mA, without the record's largest tail of 20 mA"),
-        ("dc_bench_tail_largest_20.1m.sp", "[2.0, 20.1, 22.6] mA, without the record's largest tail of 20 mA"),
-        ("dc_bench_tail_no_budget.sp", "up to 20 mA"),
-        ("dc_bench_tail_budget_22.7m.sp", "up to 22.7 mA"),
-    ] {
-        let error = failure(case);
-        assert!(error.contains(words), "{case}: expected `{words}` in `{error}`");
-    }
+fn typical_corner() -> (f64, f64) {
+    let limits: toml::Table = read(&root().join("signoff/vga.limits.toml")).parse().unwrap();
+    let typical = limits["corner"]
+        .as_array()
+        .unwrap()
+        .iter()
+        .find(|corner| corner["name"].as_str() == Some("typical"))
+        .expect("no typical corner");
+    (typical["vdd"].as_float().unwrap(), typical["temp"].as_integer().unwrap() as f64)
 }
 
 // BENCH RUNS
 
-/// Writes the schematic into `folder`, with `extra` lines before `.ends`.
-fn schematic(folder: &Path, extra: &str) -> PathBuf {
+/// Writes the three schematics into `folder`, with `extra` lines before the `.ends` of vga_core.
+fn schematic(folder: &Path, extra: &str) {
     let run = Command::new(env!("CARGO_BIN_EXE_manvel"))
         .args(["netlist", "--out"])
         .arg(folder)
@@ -165,85 +85,116 @@ fn schematic(folder: &Path, extra: &str) -> PathBuf {
     let path = folder.join("vga_core.spice");
     let text = read(&path).replace(".ends vga_core", &format!("{extra}.ends vga_core"));
     std::fs::write(&path, text).unwrap();
-    path
 }
 
-/// Runs a dc deck on the schematic in `folder` at the typical corner through `signoff sim`, with
-/// a configuration of the tests that takes the folder, the deck and the manvel of this build, and
-/// returns every figure that signoff read. signoff's own run folder is `folder`/`run`.
-fn bench_figures(config: &str, folder: &Path, deck: &Path, run: &str) -> Vec<(String, f64)> {
+struct Run {
+    figures: Vec<(String, f64)>,
+    folder: PathBuf,
+}
+
+impl Run {
+    fn figure(&self, name: &str) -> f64 {
+        self.figures
+            .iter()
+            .find_map(|(seen, value)| (seen == name).then_some(*value))
+            .unwrap_or_else(|| panic!("no {name} in {:?}", self.figures))
+    }
+
+    fn rows(&self) -> Vec<Row> {
+        dc::read_table(&read(&self.folder.join(dc::TABLE))).unwrap_or_else(|error| panic!("{}: {error}", self.folder.display()))
+    }
+}
+
+/// Runs a dc deck on the schematic in `folder` at the typical corner through `signoff sim`, with the
+/// tests' configuration given the folder, the deck and the manvel of this build, on one core. signoff's
+/// own run folder is `folder`/`run`.
+fn bench(folder: &Path, deck: &Path, run: &str) -> Run {
     let define = |name: &str, value: &Path| format!("{name}={}", value.display());
-    let run = Command::new("signoff")
-        .args(["sim", config, "dc", "--schematic", "--corner", "typical"])
+    let out = folder.join(run);
+    let command = Command::new("signoff")
+        .args(["sim", CONFIG, "dc", "--schematic", "--corner", "typical", "-j", "1"])
         .arg("-D")
         .arg(define("folder", folder))
         .arg("-D")
-        .arg(define("deck", deck))
+        .arg(define("dc_deck", deck))
         .arg("-D")
         .arg(define("manvel", Path::new(env!("CARGO_BIN_EXE_manvel"))))
         .arg("--out")
-        .arg(folder.join(run))
+        .arg(&out)
         .current_dir(root())
         .output()
         .expect("cannot run signoff");
-    let stdout = String::from_utf8_lossy(&run.stdout);
-    let stderr = String::from_utf8_lossy(&run.stderr);
+    let stdout = String::from_utf8_lossy(&command.stdout);
+    let stderr = String::from_utf8_lossy(&command.stderr);
 
-    // signoff sim exits 1 while the dc rows idd_ma and mos_v are not printed yet, so only an
-    // error exit fails here. A missing figure fails where it is asked for.
-    assert!(matches!(run.status.code(), Some(0) | Some(1)), "signoff sim failed ({:?}):\n{stdout}\n{stderr}", run.status);
+    // signoff sim exits 1 when a row fails, as under the cascode short, so only an error exit fails
+    // here. A missing figure fails where it is asked for.
+    assert!(
+        matches!(command.status.code(), Some(0) | Some(1)),
+        "signoff sim failed ({:?}):\n{stdout}\n{stderr}",
+        command.status
+    );
     let line = stdout
         .lines()
         .find_map(|line| line.strip_prefix("dc typical:"))
         .unwrap_or_else(|| panic!("no figures at typical in signoff's output:\n{stdout}\n{stderr}"));
-    spice::read_values(&line.split(',').collect::<Vec<_>>().join("\n"))
-        .unwrap_or_else(|error| panic!("signoff's line `{line}`: {error}"))
+    let figures = spice::read_values(&line.split(',').collect::<Vec<_>>().join("\n"))
+        .unwrap_or_else(|error| panic!("signoff's line `{line}`: {error}"));
+    Run { figures, folder: out.join("spec/dc/typical") }
 }
 
-fn figure(figures: &[(String, f64)], name: &str) -> f64 {
-    figures
-        .iter()
-        .find_map(|(seen, value)| (seen == name).then_some(*value))
-        .unwrap_or_else(|| panic!("no {name} in {figures:?}"))
+// ORDER OF WORDS
+
+fn reversed_words(text: &str) -> String {
+    text.replace("set first_word = 0\n", "set first_word = 63\n")
+        .replace("set word_step = 1\n", "set word_step = -1\n")
+        .replace("foreach pair 1 2 3 4\n", "foreach pair 4 3 2 1\n")
 }
 
-// ORDER OF STEPS
-
-/// vce_v and vbc_v are the worst over all steps, so the deck with its steps reversed gives the same.
+/// Every figure is a worst over the words or a value at one word, so the deck with its words and level
+/// pairs in reverse order gives the same figures, and the same row for each word.
 #[test]
-fn reversed_steps_give_the_same_worst() {
-    let folder = test_folder("reversed_steps_give_the_same_worst");
+fn reversed_words_give_the_same_worst() {
+    let folder = test_folder("reversed_words_give_the_same_worst");
     schematic(&folder, "");
-    let reversed = derived_deck(&folder, "dc_reversed.sp", reversed_steps);
+    let reversed = derived_deck(&folder, "dc_reversed.sp", reversed_words);
 
-    let forward = bench_figures("tests/cases/dc_clean.toml", &folder, &root().join("benches/vga/dc.sp"), "forward");
-    let backward = bench_figures("tests/cases/dc_clean.toml", &folder, &reversed, "reversed");
-    for name in ["vce_v", "vbc_v", "cascode_vce_v", "top_tail_ma", "core_ma"] {
-        let (a, b) = (figure(&forward, name), figure(&backward, name));
+    let forward = bench(&folder, &root().join("benches/vga/dc.sp"), "forward");
+    let backward = bench(&folder, &reversed, "reversed");
+    let names: Vec<&str> = forward.figures.iter().map(|(name, _)| name.as_str()).collect();
+    for name in ["idd_ma", "vce_v", "vbc_v", "mos_v", "tail0_ma", "tail5_ma", "cascode_vce_v", "cascode_tail_ma"] {
+        assert!(names.contains(&name), "no {name} in {names:?}");
+    }
+    for name in names {
+        let (a, b) = (forward.figure(name), backward.figure(name));
         println!("{name}: {a} forward, {b} reversed");
-        assert!((a - b).abs() <= SAME_V, "{name} is {a} forward and {b} with the steps reversed");
+        assert!((a - b).abs() <= SAME_SHARE * a.abs().max(1.0), "{name} is {a} forward and {b} with the words reversed");
+    }
+
+    let forward_rows = forward.rows();
+    let backward_rows = backward.rows();
+    assert_eq!(forward_rows[0].word, 0);
+    assert_eq!(backward_rows[0].word, WORDS - 1);
+    for row in &forward_rows {
+        let other = backward_rows.iter().find(|other| other.pair == row.pair && other.word == row.word).unwrap();
+        for (a, b) in [(row.idd_ma, other.idd_ma), (row.vce_v, other.vce_v), (row.mos_v, other.mos_v), (row.tail_ma, other.tail_ma)] {
+            assert!((a - b).abs() <= SAME_SHARE * a.abs().max(1.0), "word {} at {}: {row:?} against {other:?}", row.word, levels_name(row.pair));
+        }
     }
 }
 
 // CASCODE VCE BY HAND
 
-// At the 22.6 mA step the cascode's collector sits (I/2) x RL below VDD and its emitter one VBE
-// below the cascode base, so VCE3 = VDD - (I/2) RL - VCAS + VBE3, and a wrong tail or RL moves it
-// by hundreds of millivolts. VBE3 is the ideal law plus the drop across the kit's re. Self-heating
-// and high injection are left out and move it by a few millivolts in opposite directions.
+// At code 5 the cascode's collector sits (I/2) x RL below VDD and its emitter one VBE below the cascode
+// base, so VCE3 = VDD - (I/2) RL - VCAS + VBE3, and a wrong tail or RL moves it by hundreds of
+// millivolts. I is the bench's own tail at D5 alone and VIH/VIL. VBE3 is the ideal law plus the drop
+// across the kit's re. Self-heating and high injection are left out and move it by a few millivolts
+// in opposite directions.
 #[test]
 fn cascode_vce_matches_hand_calculation() {
     let root = root();
     let record = record::load(&root.join("designs/vga.toml")).unwrap();
-    let limits: toml::Table = read(&root.join("signoff/vga.limits.toml")).parse().unwrap();
-    let typical = limits["corner"]
-        .as_array()
-        .unwrap()
-        .iter()
-        .find(|corner| corner["name"].as_str() == Some("typical"))
-        .expect("no typical corner");
-    let vdd = typical["vdd"].as_float().unwrap();
-    let temp_c = typical["temp"].as_integer().unwrap() as f64;
+    let (vdd, temp_c) = typical_corner();
 
     // cascode base as the deck states it, {vdd*V/VNOM}
     let deck = read(&root.join("benches/vga/dc.sp"));
@@ -255,35 +206,143 @@ fn cascode_vce_matches_hand_calculation() {
     let (volts, nominal) = source.split_once('/').expect("no ratio in the cascode source");
     let vcas = vdd * volts.parse::<f64>().unwrap() / nominal.parse::<f64>().unwrap();
 
-    let load_ohm = kit::rppd_ohm(record.load.w_um, record.load.l_um);
-    let tail_a = TAIL_MAX_MA * 1e-3;
-    let load_drop_v = tail_a / 2.0 * load_ohm;
+    let folder = test_folder("cascode_vce_matches_hand_calculation");
+    schematic(&folder, "");
+    let run = bench(&folder, &root.join("benches/vga/dc.sp"), "signoff");
+    let tail_a = run.figure("cascode_tail_ma") * 1e-3;
 
+    let load_ohm = kit::rppd_ohm(record.load.w_um, record.load.l_um);
+    let load_drop_v = tail_a / 2.0 * load_ohm;
     let thermal_v = BOLTZMANN_J_PER_K * (temp_c + 273.15) / ELECTRON_CHARGE_C;
     let collector_a = tail_a / (2.0 * record.cascode.parallel as f64);
     let saturation_a = NPN_IS_PER_NX4_A * record.cascode.nx as f64 / 4.0;
     let emitter_ohm = NPN_RE_PER_NX4_OHM * 4.0 / record.cascode.nx as f64;
     let vbe3 = NPN_NF * thermal_v * (collector_a / saturation_a).ln() + collector_a * emitter_ohm;
     let hand_v = vdd - load_drop_v - vcas + vbe3;
-    println!("RL {load_ohm:.3} ohm, drop {:.1} mV, VCAS {vcas:.4} V, VBE3 {vbe3:.4} V", load_drop_v * 1e3);
-    println!("VCE3 at {TAIL_MAX_MA} mA by hand {hand_v:.4} V");
+    println!("tail {:.3} mA, RL {load_ohm:.3} ohm, drop {:.1} mV, VCAS {vcas:.4} V, VBE3 {vbe3:.4} V", tail_a * 1e3, load_drop_v * 1e3);
+    println!("VCE3 at code 5 by hand {hand_v:.4} V");
 
-    let folder = test_folder("cascode_vce_matches_hand_calculation");
-    schematic(&folder, "");
-    let figures = bench_figures("tests/cases/dc_clean.toml", &folder, &root.join("benches/vga/dc.sp"), "signoff");
-    assert_eq!(figure(&figures, "top_tail_ma"), TAIL_MAX_MA);
-    let simulated_v = figure(&figures, "cascode_vce_v");
+    let simulated_v = run.figure("cascode_vce_v");
     println!("VCE3 from the bench {simulated_v:.4} V");
-    assert!((simulated_v - hand_v).abs() <= AGREEMENT_V, "bench VCE3 {simulated_v} V against {hand_v} V by hand");
+    assert!((simulated_v - hand_v).abs() <= CASCODE_AGREEMENT_V, "bench VCE3 {simulated_v} V against {hand_v} V by hand");
+}
+
+// CODE-5 TAIL BY HAND
+
+// The reference branch carries (VDD - VGS)/RREF, and the mirror gives 80 unit devices of output at
+// code 5 for one of reference: the base leg's 2 mA and 18 steps of 1 mA, four units to a step. We take
+// VGS = 0.7 V for the diode, a 1.2 V nmos at 33 uA per um, and any VGS from 0.5 V to 0.9 V moves
+// the hand figure by 8 %. The switch drops lower the bench's tail by a few per cent more. The band is
+// 15 %, and a factor of 2 in the ratio or in RREF is -50 % or +100 %.
+const REFERENCE_VGS_V: f64 = 0.7;
+const MIRROR_UNITS: f64 = 8.0 + 18.0 * 4.0;
+const TAIL_BAND: f64 = 0.15;
+
+#[test]
+fn tail_of_code_5_matches_hand_calculation() {
+    let record = record::load(&root().join("designs/vga.toml")).unwrap();
+    assert_eq!(record.dac.mirror_ratio(&record.tail), MIRROR_UNITS, "the record's mirror is not the hand's");
+    let (vdd, _) = typical_corner();
+    let reference_ohm = kit::rppd_ohm(record.dac.reference.w_um, record.dac.reference.l_um);
+    let reference_ma = (vdd - REFERENCE_VGS_V) / reference_ohm * 1e3;
+    let hand_ma = MIRROR_UNITS * reference_ma;
+    println!("RREF {reference_ohm:.0} ohm, reference {reference_ma:.4} mA, code-5 tail by hand {hand_ma:.3} mA");
+
+    let folder = test_folder("tail_of_code_5_matches_hand_calculation");
+    schematic(&folder, "");
+    let run = bench(&folder, &root().join("benches/vga/dc.sp"), "signoff");
+    let bench_ma = run.figure("tail5_ma");
+    println!("code-5 tail from the bench {bench_ma:.3} mA, {:+.1} %", (bench_ma / hand_ma - 1.0) * 100.0);
+    assert!((bench_ma / hand_ma - 1.0).abs() <= TAIL_BAND, "bench tail {bench_ma} mA against {hand_ma} mA by hand");
+}
+
+// WORD TO LEVEL
+
+/// The level of each word, the highest hot line among D1 to D5, or 0 where none is hot. Bit k of the
+/// word is Dk.
+const LEVEL_OF_WORD: [usize; 64] = [
+    0, 0, 1, 1, 2, 2, 2, 2, 3, 3, 3, 3, 3, 3, 3, 3, //
+    4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4, //
+    5, 5, 5, 5, 5, 5, 5, 5, 5, 5, 5, 5, 5, 5, 5, 5, //
+    5, 5, 5, 5, 5, 5, 5, 5, 5, 5, 5, 5, 5, 5, 5, 5, //
+];
+
+/// The tail of each code at each pair, from its one-hot word, with the smallest step between them.
+fn one_hot_levels(rows: &[Row]) -> Vec<[f64; dc::CODES]> {
+    let mut levels = vec![[f64::NAN; dc::CODES]; LEVEL_PAIRS.len()];
+    for row in rows {
+        if let Some(code) = (0..dc::CODES).find(|&code| dc::one_hot(code) == row.word) {
+            levels[row.pair][code] = row.tail_ma;
+        }
+    }
+    for (pair, codes) in levels.iter().enumerate() {
+        let step = codes.windows(2).map(|pair| pair[1] - pair[0]).fold(f64::INFINITY, f64::min);
+        println!("{}: one-hot tails {codes:?} mA, smallest step {step:.3} mA", levels_name(pair));
+        assert!(step > 5.0 * LEVEL_TOLERANCE_MA, "the tolerance is not much smaller than the step of {step} mA");
+    }
+    levels
+}
+
+/// No hot line, and D0 alone, give the base leg's I_min, at every level pair. D0 drives nothing, so
+/// D0 beside any other line leaves that word's level.
+#[test]
+fn no_line_and_d0_alone_give_the_base_level() {
+    let folder = test_folder("no_line_and_d0_alone_give_the_base_level");
+    schematic(&folder, "");
+    let rows = bench(&folder, &root().join("benches/vga/dc.sp"), "signoff").rows();
+    let levels = one_hot_levels(&rows);
+
+    for row in &rows {
+        if row.word == 0 {
+            let base = levels[row.pair][0];
+            assert!((row.tail_ma - base).abs() <= LEVEL_TOLERANCE_MA, "no line gives {} mA and D0 alone {base} mA at {}", row.tail_ma, levels_name(row.pair));
+        }
+        if row.word % 2 == 1 {
+            let without = rows.iter().find(|other| other.pair == row.pair && other.word == row.word - 1).unwrap();
+            assert!(
+                (row.tail_ma - without.tail_ma).abs() <= LEVEL_TOLERANCE_MA,
+                "word {} gives {} mA and without D0 {} mA at {}",
+                row.word,
+                row.tail_ma,
+                without.tail_ma,
+                levels_name(row.pair)
+            );
+        }
+    }
+}
+
+/// Every word gives the one-hot level of its highest hot line among D1 to D5, so several hot lines give
+/// the largest of their levels, at every level pair.
+#[test]
+fn every_word_takes_the_level_of_its_highest_line() {
+    let folder = test_folder("every_word_takes_the_level_of_its_highest_line");
+    schematic(&folder, "");
+    let rows = bench(&folder, &root().join("benches/vga/dc.sp"), "signoff").rows();
+    let levels = one_hot_levels(&rows);
+
+    let mut misses = Vec::new();
+    for row in &rows {
+        let level = LEVEL_OF_WORD[row.word as usize];
+        let expected = levels[row.pair][level];
+        let error = row.tail_ma - expected;
+        if error.abs() > LEVEL_TOLERANCE_MA {
+            misses.push((error, row.word, row.pair, level));
+        }
+    }
+    misses.sort_by(|a, b| b.0.abs().total_cmp(&a.0.abs()));
+    for (error, word, pair, level) in &misses {
+        println!("word {word:2} at {}: {error:+.3} mA from the level of D{level}", levels_name(*pair));
+    }
+    assert!(misses.is_empty(), "{} of {} words are more than {LEVEL_TOLERANCE_MA} mA from their level", misses.len(), rows.len());
 }
 
 // CASCODE SHORT
 
-/// Stands in for the cascode_short_vce fault, which signoff can't extract: the same short drawn
-/// in the schematic must lift the dc bench's VCE over the row. The bench's ideal cascode base would
-/// hold the shorted output at 2.61 V, so here the base is fed through 1 kohm. That is the old bench
-/// divider's source resistance, and below the 1.36 kohm of a divider from 3.3 V to 2.61 V that
-/// draws the whole 0.4 mA that the plan leaves to both bias networks.
+/// Stands in for the cascode_short_vce fault, which signoff can't extract: the same short drawn in the
+/// vga_core schematic must lift the dc bench's VCE over the row. The bench's ideal cascode base would
+/// hold the shorted output at 2.61 V, so here the base is fed through 1 kohm. That is below the
+/// 1.36 kohm of a divider from 3.3 V to 2.61 V that draws the whole 0.4 mA that the plan leaves to both
+/// bias networks.
 #[test]
 fn cascode_short_lifts_vce_over_the_row() {
     let folder = test_folder("cascode_short_lifts_vce_over_the_row");
@@ -291,7 +350,7 @@ fn cascode_short_lifts_vce_over_the_row() {
     let deck = derived_deck(&folder, "dc_cascode_1k.sp", |text| {
         text.replace("VCAS vcas 0 ", "RCAS vcas_source vcas 1k\nVCAS vcas_source 0 ")
     });
-    let shorted_v = figure(&bench_figures("tests/cases/dc_short.toml", &folder, &deck, "signoff"), "vce_v");
+    let shorted_v = bench(&folder, &deck, "signoff").figure("vce_v");
     println!("VCE with VCAS shorted to OUTN {shorted_v:.4} V");
     assert!(shorted_v > VCE_LIMIT_V + 0.1, "the short gives only {shorted_v} V");
 }

@@ -1,0 +1,135 @@
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+use manvel::kit;
+use manvel::record::{self, IKF_PER_NX_MA};
+
+const CONFIG: &str = "tests/cases/amp_bench.toml";
+
+// KIT CONSTANTS
+// npn13G2 at hbt_typ (nf and re of npn13G2_NX_vbic, re scaling with 4/Nx)
+
+const NPN_NF: f64 = 1.018;
+const NPN_RE_PER_NX4_OHM: f64 = 7.13;
+const BOLTZMANN_J_PER_K: f64 = 1.380649e-23;
+const ELECTRON_CHARGE_C: f64 = 1.602176634e-19;
+
+// HAND TERMS
+// The code-5 tail as in the dc bench test: 80 units of (VDD - 0.7 V)/RREF. Each load sees RL in parallel
+// with the 50 ohm of its side, and the input is not terminated, so the base sees the whole EMF.
+const REFERENCE_VGS_V: f64 = 0.7;
+const MIRROR_UNITS: f64 = 80.0;
+const LOAD_OHM: f64 = 50.0;
+
+/// By hand the code-5 gain is 15.03 dB and the bench gives 14.45 dB at its worst level pair on the
+/// schematic at the typical corner. The hand leaves out self-heating, the switch drop of VIH = 0.9 V,
+/// the base resistance and the input's loss at 2.4 GHz, and each lowers the bench's figure. A factor of
+/// 2 in the gain is 6 dB, twice RL is +2.5 dB and twice Re is -3.5 dB, all outside a band of 1 dB.
+const GAIN_BAND_DB: f64 = 1.0;
+
+fn root() -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("../..")
+}
+
+fn read(path: &Path) -> String {
+    std::fs::read_to_string(path).unwrap_or_else(|error| panic!("cannot read {}: {error}", path.display()))
+}
+
+/// A fresh folder for one test in one process, so that two runs in one checkout never share files.
+fn test_folder(test: &str) -> PathBuf {
+    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join(format!("{test}-{}", std::process::id()));
+    if folder.exists() {
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+    std::fs::create_dir_all(&folder).unwrap();
+    folder
+}
+
+fn typical_corner() -> (f64, f64) {
+    let limits: toml::Table = read(&root().join("signoff/vga.limits.toml")).parse().unwrap();
+    let typical = limits["corner"]
+        .as_array()
+        .unwrap()
+        .iter()
+        .find(|corner| corner["name"].as_str() == Some("typical"))
+        .expect("no typical corner");
+    (typical["vdd"].as_float().unwrap(), typical["temp"].as_integer().unwrap() as f64)
+}
+
+/// Runs the ac bench on the schematics written into `folder` at the typical corner through `signoff sim`,
+/// on one core and without the mismatch samples, and returns every figure that signoff read.
+fn bench(folder: &Path) -> Vec<(String, f64)> {
+    let netlist = Command::new(env!("CARGO_BIN_EXE_manvel"))
+        .args(["netlist", "--out"])
+        .arg(folder)
+        .current_dir(root())
+        .output()
+        .expect("cannot run manvel");
+    assert!(netlist.status.success(), "manvel netlist failed: {}", String::from_utf8_lossy(&netlist.stderr));
+
+    let define = |name: &str, value: &Path| format!("{name}={}", value.display());
+    let run = Command::new("signoff")
+        .args(["sim", CONFIG, "ac", "--schematic", "--corner", "typical", "--samples", "0", "-j", "1"])
+        .arg("-D")
+        .arg(define("folder", folder))
+        .arg("-D")
+        .arg(define("ac_deck", &root().join("benches/vga/ac.sp")))
+        .arg("-D")
+        .arg(define("manvel", Path::new(env!("CARGO_BIN_EXE_manvel"))))
+        .arg("--out")
+        .arg(folder.join("signoff"))
+        .current_dir(root())
+        .output()
+        .expect("cannot run signoff");
+    let stdout = String::from_utf8_lossy(&run.stdout);
+    let stderr = String::from_utf8_lossy(&run.stderr);
+    assert!(matches!(run.status.code(), Some(0) | Some(1)), "signoff sim failed ({:?}):\n{stdout}\n{stderr}", run.status);
+    let line = stdout
+        .lines()
+        .find_map(|line| line.strip_prefix("ac typical:"))
+        .unwrap_or_else(|| panic!("no figures at typical in signoff's output:\n{stdout}\n{stderr}"));
+    spice::read_values(&line.split(',').collect::<Vec<_>>().join("\n")).unwrap_or_else(|error| panic!("signoff's line `{line}`: {error}"))
+}
+
+fn figure(figures: &[(String, f64)], name: &str) -> f64 {
+    figures
+        .iter()
+        .find_map(|(seen, value)| (seen == name).then_some(*value))
+        .unwrap_or_else(|| panic!("no {name} in {figures:?}"))
+}
+
+// CODE-5 GAIN BY HAND
+
+// Each side carries half the tail. Its gm is IC/(nf VT), lowered by high injection to
+// gm (1 + r)/(1 + 2r) with r = IC/IKF of a device, and the emitter sees 1/gm, Re and the devices' own
+// re in series. The differential gain is that transconductance into RL parallel with 50 ohm, and the
+// transducer gain is 20 log10(2 Vout/Vemf), with Vemf across the unterminated input.
+#[test]
+fn gain_of_code_5_matches_hand_calculation() {
+    let record = record::load(&root().join("designs/vga.toml")).unwrap();
+    assert_eq!(record.dac.mirror_ratio(&record.tail), MIRROR_UNITS, "the record's mirror is not the hand's");
+    let (vdd, temp_c) = typical_corner();
+
+    let reference_a = (vdd - REFERENCE_VGS_V) / kit::rppd_ohm(record.dac.reference.w_um, record.dac.reference.l_um);
+    let side_a = MIRROR_UNITS * reference_a / 2.0;
+    let thermal_v = BOLTZMANN_J_PER_K * (temp_c + 273.15) / ELECTRON_CHARGE_C;
+    let injection = side_a / record.input_pair.parallel as f64 / (IKF_PER_NX_MA * 1e-3 * record.input_pair.nx as f64);
+    let gm = side_a / (NPN_NF * thermal_v) * (1.0 + injection) / (1.0 + 2.0 * injection);
+    let device_re_ohm = NPN_RE_PER_NX4_OHM * 4.0 / record.input_pair.nx as f64 / record.input_pair.parallel as f64;
+    let degeneration_ohm = kit::rppd_ohm(record.degeneration.w_um, record.degeneration.l_um);
+    let transconductance = 1.0 / (1.0 / gm + degeneration_ohm + device_re_ohm);
+    let rl = kit::rppd_ohm(record.load.w_um, record.load.l_um);
+    let output_ohm = rl * LOAD_OHM / (rl + LOAD_OHM);
+    let hand_db = 20.0 * (2.0 * transconductance * output_ohm).log10();
+    println!(
+        "side {:.3} mA, IC/IKF {injection:.3}, 1/gm {:.3} ohm, Re {degeneration_ohm:.3} ohm, re {device_re_ohm:.3} ohm, load {output_ohm:.2} ohm",
+        side_a * 1e3,
+        1.0 / gm
+    );
+    println!("code-5 gain by hand {hand_db:.2} dB");
+
+    let folder = test_folder("gain_of_code_5_matches_hand_calculation");
+    let bench_db = figure(&bench(&folder), "gain_db");
+    println!("code-5 gain from the bench {bench_db:.2} dB");
+    assert!((bench_db - hand_db).abs() <= GAIN_BAND_DB, "bench gain {bench_db} dB against {hand_db} dB by hand");
+}

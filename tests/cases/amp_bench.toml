@@ -1,0 +1,38 @@
+include = "signoff/vga.limits.toml"
+name = "amp_bench"
+
+# The tests give each run its own folder, decks and manvel with -D.
+[vars]
+folder = "build/tests/amp"
+dc_deck = "benches/vga/dc.sp"
+ac_deck = "benches/vga/ac.sp"
+manvel = "target/release/manvel"
+
+[[cell]]
+name = "vga_core"
+layout = ""
+schematic = "$folder/vga_core.spice"
+ports = "VDD VSS INP INN OUTP OUTN VCAS TAIL"
+
+[[cell]]
+name = "vga_dac"
+layout = ""
+schematic = "$folder/vga_dac.spice"
+ports = "VDD VSS TAIL D0 D1 D2 D3 D4 D5"
+
+[[cell]]
+name = "vga_amp"
+layout = ""
+schematic = "$folder/vga_amp.spice"
+ports = "VDD VSS INP INN OUTP OUTN VCAS D0 D1 D2 D3 D4 D5"
+
+[[bench]]
+name = "dc"
+deck = "$dc_deck"
+post = "$manvel dc"
+as_printed = ["vbc_v"]
+
+[[bench]]
+name = "ac"
+deck = "$ac_deck"
+post = "$manvel ac"
