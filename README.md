@@ -66,17 +66,21 @@ views.
 | cascode_short_lvs fault | caught by lvs |
 | cascode_short_vce fault | open, see below |
 
-The dc bench steps the tail at the record's 2 mA and 20 mA and at the 22.6 mA budget, with the cascode
-base held at 2.61 V by an ideal source that follows VDD. After each step ngspice writes `show q : vbc` for
-every npn13G2 into the run folder, and the bench's post step `manvel vbc` prints the largest as `vbc_v`.
+At this landing the dc bench stepped an ideal tail at the record's 2 mA and 20 mA and at the 22.6 mA
+budget, with the cascode base held at 2.61 V by an ideal source that follows VDD. After each step ngspice
+wrote `show q : vbc` for every npn13G2 into the run folder, and the post step took the largest as `vbc_v`.
 We read every device this way because the extraction renames the parallel devices, so a probe by
 schematic name would void the run.
 
-The largest VCE is that of the cascode at the smallest tail current, where its collector sits highest and
-its VBE is smallest. The largest vbc is that of the cascode at 22.6 mA, where its collector sits lowest.
-At the slow corner the junction is reverse-biased by only 5.9 mV there. A cargo test holds the cascode
-VCE at 22.6 mA on the schematic at the typical corner (0.9745 V) to a hand calculation from the record
-(0.9696 V) within 20 mV. A factor of 2 in the tail or in RL moves the hand figure by at least 256 mV.
+The largest VCE was that of the cascode at the smallest tail current, where its collector sits highest and
+its VBE is smallest. The largest vbc was that of the cascode at 22.6 mA, where its collector sits lowest.
+At the slow corner the junction is reverse-biased by only 5.9 mV there.
+
+The ac and dc benches now run on `vga_amp` with the DAC in place of the ideal tail, over every word and
+code at four logic-level pairs. `doc/benches.md` describes them, with their figures on the schematic. A
+cargo test holds the cascode VCE at code 5 on the schematic at the typical corner (1.0658 V) to a hand
+calculation with the bench's own tail (1.0618 V) within 20 mV. A factor of 2 in the tail or in RL moves
+the hand figure by at least 208 mV.
 
 ### Emitter and tail wiring
 
@@ -129,7 +133,7 @@ The iip3 row itself stays pending until the twotone bench exists.
 signoff can't extract a layout whose ports are shorted, so the cascode-short fault gives no vce_dc
 value there. It stays open with a 'tool:' reason, and the cargo test `cascode_short_lifts_vce_over_the_row`
 stands in. That test runs the dc bench with the same short in the schematic and with the cascode base fed
-through 1 kohm, and sees 1.72 V. With the bench's ideal cascode base the short would hold OUTN at 2.61 V
+through 1 kohm, and sees 1.71 V. With the bench's ideal cascode base the short would hold OUTN at 2.61 V
 and lift no VCE.
 
 Every row, cell, bench and fault of the plan that is not built yet is listed in `signoff/pending`,
@@ -165,12 +169,12 @@ CI runs `bash .ci/run`, which installs what it uses and calls `make check`. The 
 |---|---|
 | `crates/spice` | the netlister and the reader of `name = value` lines |
 | `crates/tiler` | placement with the kit's spacing rules, wires, vias, labels, net tracing and GDS through gds21 |
-| `crates/manvel` | the command line, the design record, the vga_core netlist and layout, the dc bench's post step and the reader of extracted netlists |
+| `crates/manvel` | the command line, the design record, the netlists, the vga_core layout, the post steps of the ac and dc benches and the reader of extracted netlists |
 | `pcells/` | KLayout Python that writes SG13_dev device cells, and the tap spacing study |
 | `designs/` | design records |
 | `benches/vga` | ngspice decks that signoff runs, and the study decks |
 | `benches/spectrum.py` | the numpy FFT of the two-tone runs, with its tests |
 | `signoff/` | the configuration, the locked limits and `pending` |
-| `doc/` | the design review table and the tap spacing note |
+| `doc/` | the design review table, the tap spacing note and the note on the ac and dc benches |
 | `tests/cases`, `tests/faults` | test inputs we write and the planted fault patches |
 | `tests/fixtures` | ngspice output captured for the tests |

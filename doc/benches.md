@@ -1,0 +1,123 @@
+# The ac and dc benches of vga_amp
+
+The ac and dc benches run on `vga_amp`, the gain core joined to the six-level bias DAC at TAIL. Both drive
+the DAC lines D0 to D5 at four logic-level pairs, since the review's case 2 asks every gain, range and step
+figure to hold at each of them. Each deck writes tables into its run folder, and a Rust post step reads
+them and prints the figures that signoff judges.
+
+| VIH | VIL | source of the levels |
+|---|---|---|
+| 0.9 V | 0.3 V | the port table's VIH and VIL |
+| 1.2 V | 0 V | the detector's output at its typical 1.2 V supply |
+| 1.08 V | 0 V | the detector's output at its slow supply |
+| 1.32 V | 0 V | the detector's output at its fast supply |
+
+## Bench circuit
+
+The VDD source feeds the block alone. The input common mode and the cascode base come from bench sources
+of their own until the bias networks exist, so the supply current is the block's own.
+
+| net | source |
+|---|---|
+| VDD | {vdd} |
+| VCAS | ideal {vdd x 2.61/3.3}, 2.61 V at 3.3 V |
+| INP, INN | 5 kohm each from a common-mode source of {vdd x 1.5/3.3} |
+| D0 to D5 | one ideal source each, at VIH or VIL |
+| VSS | ground through a 0 V source (dc bench) |
+
+The ac bench adds a 50 ohm source on each side, in antiphase with 1 V of differential EMF and coupled
+through 1 nF, and a 50 ohm load on each output, coupled through 1 nF. The input is not terminated, so the
+5 kohm bias resistors load each 50 ohm side by 1 %. The gain is 20 log10(2 |Vout_diff|/|Vemf_diff|).
+
+## dc bench
+
+`benches/vga/dc.sp` runs one operating point for each of the 64 words at each level pair, 256 in all, with
+bit k of the word on Dk. After each point it writes one row of `table.txt` and `show q : vbc` of every
+npn13G2 into `vbc.txt`.
+
+| column | meaning |
+|---|---|
+| vih_v, vil_v, word | the levels and the word |
+| idd_ma | current of the VDD source |
+| vce_v | largest VCE of Q1 to Q4, from OUTP, OUTN and the labelled C1, C2, E1 and E2 |
+| mos_v | largest \|VGS\|, \|VDS\| or \|VGD\| of any sg13_lv_nmos, from GATE, TAIL, S1 to S5, D1 to D5 and VSS |
+| tail_ma | tail current |
+
+Every current that enters the block leaves through the 0 V source in its VSS return. We take the tail as
+that current less the reference branch's. The reference is measured once, in an extra operating point with
+the inputs at 0 V, where the core is off and the return carries the reference alone. The reference does not
+depend on the word. On the schematic this tail agrees with the sum of the mirror legs' drain currents to
+the 0.1 uA that the table prints. The cascode base stays at its value in that point, because with it at 0 V
+as well ngspice needs gmin stepping there.
+
+`manvel dc` reads both files and prints `idd_ma`, `vce_v`, `vbc_v` and `mos_v`, each the largest over all
+256 rows, and `tail0_ma` to `tail5_ma`, the tail of each one-hot word (Dk alone) at the level pair where it
+is largest. It refuses a table with a missing, extra, repeated or garbled row, levels other than the four
+pairs, a value that is not a finite number, or a `vbc.txt` whose operating points are not the table's rows
+in the same order. The deck also prints `reference_ma`, and the VCE of Q3 and the tail with D5 alone at
+0.9/0.3 V as `cascode_vce_v` and `cascode_tail_ma`, for the hand calculation of the tests.
+
+## ac bench
+
+`benches/vga/ac.sp` takes the gain at 2.4 GHz for each one-hot code at each level pair into `gain.txt`.
+At each pair it then sweeps code 5 from 2.4 GHz to 100 GHz at 40 points a decade into `sweep.txt`. One run
+takes about 2 s, so the 40 mismatch samples of gain_sigma stay cheap.
+
+`manvel ac` prints each figure as the worst over the level pairs.
+
+| figure | meaning |
+|---|---|
+| gain_db | code-5 gain |
+| range_db | code 5 less code 0 |
+| step_db | smallest step between adjacent codes, signed, so that a falling step is negative |
+| bw_ghz | first frequency where the code-5 gain is 3 dB below its 2.4 GHz value, linear in dB over log frequency between the two points around it |
+| gain0_db to gain5_db | the gain of each code at the level pair of the worst gain_db |
+
+The sweep must start at 2.4 GHz, rise in frequency, and start at the gain of its pair's code-5 row, which
+shows that it ran at code 5. If the gain has not fallen by 3 dB at the sweep's last point, `manvel ac` says
+so on stderr and prints that frequency, which is then a lower bound.
+
+## Figures on the schematic
+
+We ran `signoff sim` on both benches at the three corners with a private configuration that adds vga_dac
+and vga_amp as cells without layout. signoff/vga.toml holds no vga_amp cell yet, and refuses both benches
+until it does.
+
+| figure | typical | slow | fast | row |
+|---|---|---|---|---|
+| gain_db | 14.455 | 13.805 | 15.105 | at least 12 |
+| range_db | 10.121 | 10.466 | 9.0671 | at least 6 |
+| step_db | 1.0602 | 1.076 | 0.9966 | at least 0.1 |
+| bw_ghz | 26.338 | 23.766 | 29.502 | at least 8 |
+| idd_ma | 20.205 | 17.97 | 22.757 | at most 24 |
+| vce_v | 1.4082 | 1.4149 | 1.4034 | at most 1.5 |
+| vbc_v | -0.13985 | -0.15686 | -0.12603 | at most 0 |
+| mos_v | 1.32 | 1.32 | 1.32 | at most 1.32 |
+| tail0_ma | 2.2787 | 1.935 | 3.0086 | |
+| tail1_ma | 5.0995 | 4.5742 | 5.9649 | |
+| tail2_ma | 7.0604 | 6.3314 | 7.9493 | |
+| tail3_ma | 9.0114 | 8.077 | 10.091 | |
+| tail4_ma | 11.919 | 10.673 | 13.352 | |
+| tail5_ma | 19.554 | 17.449 | 21.947 | at most 22.6 (tail_budget) |
+
+gain_sigma over 40 mismatch samples at typical is 0.088 dB against at most 0.3 dB.
+
+- mos_v is the 1.32 V of the highest level pair on the lines D1 to D5, exactly at the row.
+- Gain, range and bandwidth are worst at 0.9/0.3 V at every corner, and so is the step except at slow,
+  where it is worst at 1.32/0 V from code 3 to code 4. At 0.9/0.3 V the switches are least on, and the
+  off switches at VIL = 0.3 V leak. That lifts the code-0 tail from 2.40 mA to 3.01 mA at the fast
+  corner and takes 1.6 dB from the range there.
+
+## Known miss
+
+Several hot lines do not give exactly the level of the highest one. Each extra hot line puts another switch
+in parallel in the lower legs, so their sources sit closer to VSS and they carry more. With all of D1 to D5
+hot the tail is above the D5 level by 0.78 mA at 0.9/0.3 V and 0.44 mA at 1.32/0 V (typical), and by up to
+0.85 mA at the fast corner. The smallest step between levels is 1.82 mA, so the test
+`every_word_takes_the_level_of_its_highest_line`, which holds every word to 0.2 mA of its level, fails for
+162 of the 256 rows. With all lines hot at 1.32/0 V the fast-corner tail is 22.49 mA, 0.11 mA inside the
+budget, while `tail5_ma` reads 21.95 mA.
+
+A schematic trial with switches twice and four times as wide left 0.42 mA and 0.22 mA at 0.9/0.3 V, and at
+four times the leakage at VIL = 0.3 V lifted the code-0 tail to 2.65 mA at typical. The switch size belongs
+to the DAC's design, and the test stays in until it is settled.
