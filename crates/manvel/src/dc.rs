@@ -136,7 +136,7 @@ pub fn largest<'a>(rows: impl IntoIterator<Item = &'a Row>, value: impl Fn(&Row)
 
 pub fn figures(rows: &[Row], steps: &[Step]) -> Result<Figures, TableError> {
     check_steps(rows, steps)?;
-    let empty = || TableError::Count { rows: 0, expected: LEVEL_PAIRS.len() * WORDS as usize, missing: None };
+    let lacking = |what: String| TableError::Disagrees { what: format!("{TABLE} has no row for {what}") };
     let vbc_v = show::largest(steps).ok_or_else(|| TableError::Disagrees {
         what: format!("{SHOW} holds no device values"),
     })?;
@@ -144,13 +144,14 @@ pub fn figures(rows: &[Row], steps: &[Step]) -> Result<Figures, TableError> {
     let mut tails_ma = Vec::new();
     for code in 0..CODES {
         let word = one_hot(code);
-        tails_ma.push(largest(rows.iter().filter(|row| row.word == word), |row| row.tail_ma).ok_or_else(empty)?);
+        let tail = largest(rows.iter().filter(|row| row.word == word), |row| row.tail_ma);
+        tails_ma.push(tail.ok_or_else(|| lacking(format!("word {word}")))?);
     }
 
     Ok(Figures {
-        idd_ma: largest(rows, |row| row.idd_ma).ok_or_else(empty)?,
-        vce_v: largest(rows, |row| row.vce_v).ok_or_else(empty)?,
-        mos_v: largest(rows, |row| row.mos_v).ok_or_else(empty)?,
+        idd_ma: largest(rows, |row| row.idd_ma).ok_or_else(|| lacking("any word".to_string()))?,
+        vce_v: largest(rows, |row| row.vce_v).ok_or_else(|| lacking("any word".to_string()))?,
+        mos_v: largest(rows, |row| row.mos_v).ok_or_else(|| lacking("any word".to_string()))?,
         vbc_v,
         tails_ma,
     })
