@@ -119,6 +119,7 @@ pub struct Figures {
     pub vce_v: Worst,
     pub mos_v: Worst,
     pub vbc_v: Largest,
+    pub tail_ma: Worst,
     pub tails_ma: Vec<Worst>,
 }
 
@@ -153,6 +154,7 @@ pub fn figures(rows: &[Row], steps: &[Step]) -> Result<Figures, TableError> {
         vce_v: largest(rows, |row| row.vce_v).ok_or_else(|| lacking("any word".to_string()))?,
         mos_v: largest(rows, |row| row.mos_v).ok_or_else(|| lacking("any word".to_string()))?,
         vbc_v,
+        tail_ma: largest(rows, |row| row.tail_ma).ok_or_else(|| lacking("any word".to_string()))?,
         tails_ma,
     })
 }
@@ -177,6 +179,7 @@ impl Figures {
             ("vce_v".to_string(), self.vce_v.value),
             ("vbc_v".to_string(), self.vbc_v.value),
             ("mos_v".to_string(), self.mos_v.value),
+            ("tail_ma".to_string(), self.tail_ma.value),
         ];
         for (code, tail) in self.tails_ma.iter().enumerate() {
             figures.push((format!("tail{code}_ma"), tail.value));
@@ -192,6 +195,7 @@ impl Figures {
             format!("largest VCE at {}", at(&self.vce_v)),
             format!("largest vbc in {} at step {}", self.vbc_v.device, self.vbc_v.step),
             format!("largest MOS terminal voltage at {}", at(&self.mos_v)),
+            format!("largest tail at {}", at(&self.tail_ma)),
         ];
         for (code, tail) in self.tails_ma.iter().enumerate() {
             notes.push(format!("largest tail of code {code} at {}", levels_name(tail.pair)));

@@ -141,12 +141,13 @@ fn captured_run_gives_its_figures() {
     let names: Vec<&str> = figures.iter().map(|(name, _)| name.as_str()).collect();
     assert_eq!(
         names,
-        ["idd_ma", "vce_v", "vbc_v", "mos_v", "tail0_ma", "tail1_ma", "tail2_ma", "tail3_ma", "tail4_ma", "tail5_ma"]
+        ["idd_ma", "vce_v", "vbc_v", "mos_v", "tail_ma", "tail0_ma", "tail1_ma", "tail2_ma", "tail3_ma", "tail4_ma", "tail5_ma"]
     );
     assert_eq!(figure(&figures, "idd_ma"), 20.2054);
     assert_eq!(figure(&figures, "vce_v"), 1.40816);
     assert_eq!(figure(&figures, "vbc_v"), -0.139851);
     assert_eq!(figure(&figures, "mos_v"), 1.32);
+    assert!(figure(&figures, "tail_ma") > 19.5542, "several hot lines carry more than code 5 alone");
     for (code, tail) in [2.27866, 5.09946, 7.06041, 9.01137, 11.919, 19.5542].into_iter().enumerate() {
         assert_eq!(figure(&figures, &format!("tail{code}_ma")), tail);
     }
@@ -198,6 +199,11 @@ fn largest_tail_of_each_code_over_the_pairs_in_either_order() {
         let name = format!("tail{code}_ma");
         largest_in_either_order(&format!("largest_{name}"), 6, &name, [(0, word), (2, word)], ["25.25", "25.5"]);
     }
+}
+
+#[test]
+fn largest_tail_of_any_word_in_either_order() {
+    largest_in_either_order("largest_tail", 6, "tail_ma", [(0, 9), (3, 62)], ["25.25", "25.5"]);
 }
 
 /// A larger tail in a word that is not one-hot leaves the code's tail alone.
