@@ -9,6 +9,10 @@ RECORD = os.environ.get("RECORD", "designs/vga.toml")
 OUT = os.environ.get("OUT", "build/cells")
 
 PIN_LAYERS = {"Metal1": (8, 2), "Metal2": (10, 2)}
+DRAWN_LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0)}
+
+# The steps of the DAC's unary legs, as LEG_STEPS in crates/manvel/src/record.rs.
+LEG_STEPS = (3, 2, 2, 3, 8)
 
 
 def size_name(value):
@@ -32,10 +36,31 @@ def devices(record):
         cells.append((f"rppd_w{size_name(w)}_l{size_name(l)}", "rppd", {"w": um(w), "l": um(l)}))
     tap = record["substrate"]["tap_um"]
     cells.append((f"ptap1_w{size_name(tap)}", "ptap1", {"w": um(tap), "l": um(tap)}))
+    cells.extend(dac_devices(record["dac"]))
     unique = {}
     for name, pcell, params in cells:
         unique[name] = (pcell, params)
     return unique
+
+
+def nmos_cell(w, l, ng):
+    name = f"nmos_w{size_name(w)}_l{size_name(l)}_ng{ng}"
+    return (name, "nmos", {"w": um(w), "l": um(l), "ng": ng})
+
+
+# The mirror unit, the reference resistor, and one piece of each switch size. The layout splits a switch with an
+# even finger count into two mirror halves, so such a switch is written at half its width and fingers.
+def dac_devices(dac):
+    cells = [nmos_cell(dac["unit_w_um"], dac["unit_l_um"], dac["unit_ng"])]
+    w = dac["reference_w_um"]
+    l = dac["reference_l_um"]
+    cells.append((f"rppd_w{size_name(w)}_l{size_name(l)}", "rppd", {"w": um(w), "l": um(l)}))
+    for steps in LEG_STEPS:
+        width = steps * dac["switch_w_um_per_step"]
+        fingers = steps * dac["switch_fingers_per_step"]
+        pieces = 2 if fingers % 2 == 0 else 1
+        cells.append(nmos_cell(width / pieces, dac["switch_l_um"], fingers // pieces))
+    return cells
 
 
 # TERMINALS
@@ -68,7 +93,26 @@ def terminals(layout, cell, pcell):
         if len(metal1) != 1:
             raise SystemExit(f"ptap1: expected one Metal1 pin, found {len(metal1)}")
         return {"T": ("Metal1", metal1[0])}
+    if pcell == "nmos":
+        return nmos_terminals(layout, cell)
     raise SystemExit(f"no terminal rule for {pcell}")
+
+
+# The PCell pins only its first gate, source and drain, so the view takes the drawn shapes: the active box,
+# every gate finger, and every stripe, which alternate from source at the left.
+def nmos_terminals(layout, cell):
+    active = boxes(layout, cell, DRAWN_LAYERS["Activ"])
+    gates = sorted(boxes(layout, cell, DRAWN_LAYERS["GatPoly"]), key=lambda box: box.left)
+    stripes = sorted(boxes(layout, cell, DRAWN_LAYERS["Metal1"]), key=lambda box: box.left)
+    if len(active) != 1 or len(stripes) != len(gates) + 1:
+        raise SystemExit(f"nmos: expected one active box and a stripe each side of {len(gates)} gates, found {len(active)} and {len(stripes)}")
+    found = {"active": ("Activ", active[0])}
+    for index, gate in enumerate(gates):
+        found[f"G{index + 1}"] = ("GatPoly", gate)
+    for index, stripe in enumerate(stripes):
+        kind = "S" if index % 2 == 0 else "D"
+        found[f"{kind}{index // 2 + 1}"] = ("Metal1", stripe)
+    return found
 
 
 # WRITE CELLS
