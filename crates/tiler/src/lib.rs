@@ -1,4 +1,5 @@
 pub mod geometry;
+pub mod mos;
 pub mod nets;
 pub mod rules;
 
@@ -13,6 +14,7 @@ use gds21::{
 use serde::Deserialize;
 
 pub use geometry::{nm, um, Nm, Orientation, Point, Rect, Transform};
+pub use mos::{stripe_max_ma, stripe_pad_count, stripe_peak_ma, Fingers, Side, Stripe};
 pub use nets::{Member, Nets, Piece};
 pub use rules::{clearance, via1_span, vias_for, wire_width, Clearance, DeviceKind, Layer, VIA1_MAX_ROWS};
 
@@ -225,25 +227,12 @@ impl Tile {
     /// Fills `region` with Via1 cuts at the enclosure the kit asks for, and fails when fewer than the
     /// current needs will fit.
     pub fn via1_array(&mut self, region: Rect, ma: f64) -> Result<usize> {
-        let inner = Rect::new(
-            region.left + rules::VIA1_ENCLOSURE,
-            region.bottom + rules::VIA1_ENCLOSURE,
-            region.right - rules::VIA1_ENCLOSURE,
-            region.top - rules::VIA1_ENCLOSURE,
-        );
-        let pitch = rules::VIA1_SIZE + rules::VIA1_SPACE;
-        let fit = |length: Nm| -> usize {
-            if length < rules::VIA1_SIZE {
-                0
-            } else {
-                ((length - rules::VIA1_SIZE) / pitch + 1) as usize
-            }
-        };
         if region.width() < 2 * rules::VIA1_ENCLOSURE || region.height() < 2 * rules::VIA1_ENCLOSURE {
             bail!("{}: via region {region} is too small", self.name);
         }
-        let columns = fit(inner.width());
-        let rows = fit(inner.height()).min(rules::VIA1_MAX_ROWS);
+        let inner = rules::via1_inner(&region);
+        let pitch = rules::VIA1_SIZE + rules::VIA1_SPACE;
+        let (columns, rows) = rules::via1_grid(&region);
         let need = vias_for(ma);
         if columns * rows < need {
             bail!(
@@ -276,6 +265,42 @@ impl Tile {
     /// An inner net named in the top cell so that benches can probe it, with no pin box.
     pub fn net_label(&mut self, layer: Layer, text: &str, rect: Rect) {
         self.labels.push(Label { layer, text: text.to_string(), rect, pin: false });
+    }
+
+    /// The spans of x between `left` and `right` that keep `gap` from every shape and device terminal of
+    /// `layer` that comes within `gap` of the band from `bottom` to `top`, from left to right.
+    pub fn free_spans(&self, layer: Layer, bottom: Nm, top: Nm, left: Nm, right: Nm, gap: Nm) -> Vec<(Nm, Nm)> {
+        let shapes = self.shapes.iter().filter(|(on, _)| *on == layer).map(|(_, rect)| *rect);
+        let terminals = self.instances.iter().flat_map(|instance| {
+            self.views[instance.view]
+                .terminals
+                .values()
+                .filter(|terminal| terminal.layer == layer)
+                .map(|terminal| instance.transform.apply(&terminal.rect))
+        });
+        let mut blocked: Vec<(Nm, Nm)> = shapes
+            .chain(terminals)
+            .filter(|rect| rect.bottom < top + gap && rect.top > bottom - gap)
+            .map(|rect| (rect.left - gap, rect.right + gap))
+            .collect();
+        blocked.sort();
+
+        let mut free = Vec::new();
+        let mut from = left;
+        for (start, end) in blocked {
+            if start > from {
+                free.push((from, start.min(right)));
+            }
+            from = from.max(end);
+            if from >= right {
+                break;
+            }
+        }
+        if from < right {
+            free.push((from, right));
+        }
+        free.retain(|(start, end)| end > start);
+        free
     }
 
     pub fn bbox(&self) -> Option<Rect> {

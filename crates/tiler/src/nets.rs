@@ -30,9 +30,10 @@ pub struct Nets {
 }
 
 impl Nets {
-    /// Joins metal that overlaps or shares an edge on one layer, and Metal1 to Metal2 through every Via1 cut
-    /// that both cover. A label names the group of the metal under its text point. Two labels of different
-    /// text on one group, or a label over no metal of its layer, fail.
+    /// Joins metal or GatPoly that overlaps or shares an edge on one layer, Metal1 to Metal2 through every
+    /// Via1 cut that both cover, and GatPoly to Metal1 through every Cont that both cover. Activ joins
+    /// nothing. A label names the group of the metal under its text point. Two labels of different text on
+    /// one group, or a label over no metal of its layer, fail.
     pub fn trace(tile: &Tile) -> Result<Nets> {
         let mut members = Vec::new();
         for (index, &(layer, rect)) in tile.shapes.iter().enumerate() {
@@ -50,9 +51,15 @@ impl Nets {
             }
         }
 
+        // sweep from left to right, so that only pieces whose x spans meet are compared
+        let mut order: Vec<usize> = (0..members.len()).collect();
+        order.sort_by_key(|&index| members[index].rect.left);
         let mut parent: Vec<usize> = (0..members.len()).collect();
-        for a in 0..members.len() {
-            for b in a + 1..members.len() {
+        for (position, &a) in order.iter().enumerate() {
+            for &b in &order[position + 1..] {
+                if members[b].rect.left > members[a].rect.right {
+                    break;
+                }
                 if joined(&members[a], &members[b]) {
                     union(&mut parent, a, b);
                 }
@@ -116,13 +123,16 @@ impl Nets {
 }
 
 fn joined(a: &Member, b: &Member) -> bool {
-    let (metal, cut) = match (a.layer, b.layer) {
-        (Layer::Via1, Layer::Via1) => return false,
-        (Layer::Via1, _) => (b, a),
-        (_, Layer::Via1) => (a, b),
-        (first, second) => return first == second && touches(&a.rect, &b.rect),
+    if !a.layer.conducts() || !b.layer.conducts() {
+        return false;
+    }
+    let (other, cut, pair) = match (a.layer.joins(), b.layer.joins()) {
+        (Some(_), Some(_)) => return false,
+        (Some(pair), None) => (b, a, pair),
+        (None, Some(pair)) => (a, b, pair),
+        (None, None) => return a.layer == b.layer && touches(&a.rect, &b.rect),
     };
-    covers(&metal.rect, &cut.rect)
+    (other.layer == pair.0 || other.layer == pair.1) && covers(&other.rect, &cut.rect)
 }
 
 /// Overlap, or a shared edge of some length. Corners that only meet do not join.

@@ -1,4 +1,4 @@
-use crate::geometry::Nm;
+use crate::geometry::{Nm, Rect};
 
 // DEVICE SPACING
 // Bounding-box clearances that the kit's DRC asked for on bare PCell instances.
@@ -8,6 +8,7 @@ pub enum DeviceKind {
     Npn,
     Rppd,
     Ptap,
+    Nmos,
 }
 
 impl DeviceKind {
@@ -16,6 +17,7 @@ impl DeviceKind {
             "npn13G2" => Some(DeviceKind::Npn),
             "rppd" => Some(DeviceKind::Rppd),
             "ptap1" => Some(DeviceKind::Ptap),
+            "nmos" => Some(DeviceKind::Nmos),
             _ => None,
         }
     }
@@ -39,6 +41,7 @@ pub fn clearance(a: DeviceKind, b: DeviceKind) -> Clearance {
         (Ptap, Rppd) | (Rppd, Ptap) => Clearance { abut: false, min_nm: 310 },
         // not measured, since a cell has one tap, so the largest measured rule stands in
         (Ptap, Ptap) => Clearance { abut: false, min_nm: 420 },
+        (Nmos, _) | (_, Nmos) => Clearance { abut: false, min_nm: 420 },
     }
 }
 
@@ -46,6 +49,9 @@ pub fn clearance(a: DeviceKind, b: DeviceKind) -> Clearance {
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Hash)]
 pub enum Layer {
+    Activ,
+    GatPoly,
+    Cont,
     Metal1,
     Via1,
     Metal2,
@@ -54,6 +60,9 @@ pub enum Layer {
 impl Layer {
     pub fn from_name(name: &str) -> Option<Layer> {
         match name {
+            "Activ" => Some(Layer::Activ),
+            "GatPoly" => Some(Layer::GatPoly),
+            "Cont" => Some(Layer::Cont),
             "Metal1" => Some(Layer::Metal1),
             "Via1" => Some(Layer::Via1),
             "Metal2" => Some(Layer::Metal2),
@@ -63,6 +72,9 @@ impl Layer {
 
     pub fn gds(&self) -> i16 {
         match self {
+            Layer::Activ => 1,
+            Layer::GatPoly => 5,
+            Layer::Cont => 6,
             Layer::Metal1 => 8,
             Layer::Via1 => 19,
             Layer::Metal2 => 10,
@@ -74,16 +86,33 @@ impl Layer {
         match self {
             Layer::Metal1 => Some(1.0),
             Layer::Metal2 => Some(2.0),
-            Layer::Via1 => None,
+            Layer::Activ | Layer::GatPoly | Layer::Cont | Layer::Via1 => None,
         }
     }
 
     pub fn min_width_nm(&self) -> Nm {
         match self {
+            Layer::Activ => 150,
+            Layer::GatPoly => 130,
+            Layer::Cont => CONT_SIZE,
             Layer::Metal1 => 160,
             Layer::Via1 => VIA1_SIZE,
             Layer::Metal2 => 200,
         }
+    }
+
+    /// The two layers that a cut joins where both cover it.
+    pub fn joins(&self) -> Option<(Layer, Layer)> {
+        match self {
+            Layer::Cont => Some((Layer::GatPoly, Layer::Metal1)),
+            Layer::Via1 => Some((Layer::Metal1, Layer::Metal2)),
+            _ => None,
+        }
+    }
+
+    /// Activ is drawn only inside device cells, where a view gives it as an outline, so it joins nothing.
+    pub fn conducts(&self) -> bool {
+        !matches!(self, Layer::Activ)
     }
 }
 
@@ -98,6 +127,24 @@ pub const VIA1_MAX_ROWS: usize = 3;
 /// Endcap enclosure on every side, which covers both V1.c1 and M2.c1.
 pub const VIA1_ENCLOSURE: Nm = 50;
 pub const VIA1_MAX_MA: f64 = 0.4;
+
+// GATE STRAP
+// The recipe of the kit notes: a GatPoly strap past the end of the fingers, one Cont per finger, and Metal1 over
+// the Conts kept 0.27 um clear of the source and drain stripes.
+
+pub const CONT_SIZE: Nm = 160;
+/// Cnt.d
+pub const CONT_POLY_ENCLOSURE: Nm = 70;
+/// M1.c1
+pub const CONT_METAL1_ENDCAP: Nm = 50;
+pub const STRAP_METAL1_CLEAR: Nm = 270;
+
+/// Metal1 and Metal2 pads over one Via1 cut on a 0.16 um stripe. Both stay under 0.3 um, where the wider
+/// spacing of M1.e would start.
+pub const STRIPE_PAD: Nm = 290;
+
+/// M1.b
+pub const METAL1_SPACE: Nm = 180;
 
 pub const GRID: Nm = 5;
 
@@ -117,6 +164,32 @@ pub fn snap_up(value: Nm) -> Nm {
 /// Metal length that holds `count` Via1 cuts in a line, enclosure included.
 pub fn via1_span(count: usize) -> Nm {
     count as Nm * (VIA1_SIZE + VIA1_SPACE) - VIA1_SPACE + 2 * VIA1_ENCLOSURE
+}
+
+/// The part of a region where Via1 cuts may sit, inside the enclosure.
+pub fn via1_inner(region: &Rect) -> Rect {
+    Rect::new(
+        region.left + VIA1_ENCLOSURE,
+        region.bottom + VIA1_ENCLOSURE,
+        region.right - VIA1_ENCLOSURE,
+        region.top - VIA1_ENCLOSURE,
+    )
+}
+
+/// Columns and rows of Via1 cuts that fit in a region, at most three rows.
+pub fn via1_grid(region: &Rect) -> (usize, usize) {
+    let pitch = VIA1_SIZE + VIA1_SPACE;
+    let fit = |length: Nm| -> usize {
+        if length < VIA1_SIZE {
+            0
+        } else {
+            ((length - VIA1_SIZE) / pitch + 1) as usize
+        }
+    };
+    let inner = via1_inner(region);
+    let columns = if region.width() < 2 * VIA1_ENCLOSURE { 0 } else { fit(inner.width()) };
+    let rows = if region.height() < 2 * VIA1_ENCLOSURE { 0 } else { fit(inner.height()).min(VIA1_MAX_ROWS) };
+    (columns, rows)
 }
 
 pub fn vias_for(ma: f64) -> usize {
