@@ -8,7 +8,7 @@ KLAYOUT ?= klayout
 MANVEL := target/release/manvel
 DESIGN := designs/vga.toml
 
-.PHONY: all tool cells netlist layout signoff test check pending study-coupling study-iip3 study-tap-spacing clean
+.PHONY: all tool cells netlist layout signoff test check pending study-coupling study-iip3 study-tap-spacing study-nmos-spacing clean
 
 all: signoff
 
@@ -102,6 +102,31 @@ study-tap-spacing:
 		fi; \
 		rules=$$(grep -o 'Rule [^ ]*: [1-9][0-9]* error' $(TAP_STUDY)/$$name.log | sort -u | sed 's/^Rule //; s/: / x/; s/ error//' | tr '\n' ' '); \
 		echo "$$name: $${rules:-clean}"; \
+	done; \
+	exit $$status
+
+# The clearance of the nmos to nmos, npn13G2, rppd and ptap1, run by hand. Each test cell takes one run of the
+# kit's DRC, about 25 s, and STUDY_JOBS of them run at a time. The summary prints the rules of the runner's
+# "Violated rules are" line, which covers the main and the maximal rule sets, and a cell whose log has no final
+# count prints "no result" and fails the target.
+NMOS_STUDY := build/study/nmos_spacing
+STUDY_JOBS ?= 3
+
+study-nmos-spacing:
+	test -n "$(PYTHON_EXE)"
+	rm -rf $(NMOS_STUDY)
+	mkdir -p $(NMOS_STUDY)
+	OUT=$(NMOS_STUDY) $(KLAYOUT) -zz -r pcells/nmos_spacing.py
+	ls $(NMOS_STUDY)/*.gds | xargs -P $(STUDY_JOBS) -I {} sh -c \
+		'name=$$(basename {} .gds); $(PYTHON_EXE) $(TAP_DRC) --path={} --run_dir=$(NMOS_STUDY)/$$name --no_density --mp=1 --density_thr=2 > $(NMOS_STUDY)/$$name.log 2>&1; true'
+	status=0; \
+	for gds in $(NMOS_STUDY)/*.gds; do \
+		name=$$(basename $$gds .gds); \
+		if ! grep -q 'Number of DRC errors for maximum rule set' $(NMOS_STUDY)/$$name.log; then \
+			echo "$$name: no result"; status=1; continue; \
+		fi; \
+		rules=$$(grep -o "Violated rules are : {.*}" $(NMOS_STUDY)/$$name.log | tr -d "{},'" | cut -d: -f2 | tr ' ' '\n' | sort | tr '\n' ' '); \
+		echo "$$name:$${rules:- clean}"; \
 	done; \
 	exit $$status
 
