@@ -87,10 +87,10 @@ fn run_layout(parser: &mut lexopt::Parser) -> anyhow::Result<()> {
     }
 
     let record = record::load(&design)?;
-    let gds = out.join(format!("{}.gds", record.cell));
     std::fs::create_dir_all(&out).with_context(|| format!("cannot make {}", out.display()))?;
-    layout::write(&record, &cells, &gds)?;
-    println!("wrote {}", gds.display());
+    for gds in layout::write_all(&record, &cells, &out)? {
+        println!("wrote {}", gds.display());
+    }
     Ok(())
 }
 
