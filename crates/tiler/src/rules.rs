@@ -41,7 +41,15 @@ pub fn clearance(a: DeviceKind, b: DeviceKind) -> Clearance {
         (Ptap, Rppd) | (Rppd, Ptap) => Clearance { abut: false, min_nm: 310 },
         // not measured, since a cell has one tap, so the largest measured rule stands in
         (Ptap, Ptap) => Clearance { abut: false, min_nm: 420 },
-        (Nmos, _) | (_, Nmos) => Clearance { abut: false, min_nm: 420 },
+        // Act.b across the fingers and Gat.b along them, from make study-nmos-spacing. Abutment fails Cnt.b and
+        // M1.b across the fingers, and along them it passes but joins the two devices' gates.
+        (Nmos, Nmos) => Clearance { abut: false, min_nm: 210 },
+        // npnG2.d.N_Activ across the fingers
+        (Nmos, Npn) | (Npn, Nmos) => Clearance { abut: false, min_nm: 310 },
+        // Sal.d across the fingers and pSD.j along them
+        (Nmos, Rppd) | (Rppd, Nmos) => Clearance { abut: false, min_nm: 200 },
+        // pSD.d and Act.b across the fingers and pSD.j along them
+        (Nmos, Ptap) | (Ptap, Nmos) => Clearance { abut: false, min_nm: 180 },
     }
 }
 

@@ -89,6 +89,25 @@ fn ptap_keeps_0_31_um_from_rppd_in_both_orders() {
     }
 }
 
+fn nmos() -> DeviceView {
+    DeviceView::outline("nmos", DeviceKind::Nmos, Rect::new(0, 0, 1_680, 7_860))
+}
+
+// The nmos limits from make study-nmos-spacing, each the larger of the two directions.
+#[test]
+fn nmos_keeps_its_measured_clearance_from_every_kind_in_both_orders() {
+    for (other, limit) in [(nmos(), 0.21), (npn(), 0.31), (rppd(), 0.20), (ptap(), 0.18)] {
+        for (first, second) in [(nmos(), other.clone()), (other.clone(), nmos())] {
+            for place in [side_by_side, stacked] {
+                assert!(place(first.clone(), second.clone(), limit).is_ok(), "{} at {limit}", other.name);
+                let error = place(first.clone(), second.clone(), limit - 0.005).unwrap_err();
+                assert!(error.contains(&format!("needs {limit:.3} um")), "{error}");
+                assert!(place(first.clone(), second.clone(), 0.0).is_err(), "{} abuts", other.name);
+            }
+        }
+    }
+}
+
 #[test]
 fn corner_to_corner_gap_is_the_diagonal() {
     let mut tile = Tile::new("diagonal");
