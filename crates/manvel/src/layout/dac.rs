@@ -8,7 +8,7 @@ use crate::kit;
 use crate::netlist::{switch_name, DAC_CELL};
 use crate::record::{Dac, Record, LEG_STEPS, TAIL_MAX_MA, VDD_V};
 
-/// Gaps between the unit row and the first rail, between rails, and between the rails and the switch collectors.
+// GAPS
 const ROW_TO_RAIL: Nm = 400;
 const RAIL_GAP: Nm = 300;
 const RAIL_TO_COLLECTOR: Nm = 400;
@@ -17,19 +17,20 @@ const BAR_TO_BUS: Nm = 300;
 const SIDE_GAP: Nm = 600;
 const PIECE_GAP: Nm = 1000;
 const LINE_GAP: Nm = 300;
-const LINE: Nm = 300;
 
 /// M2.e, for Metal2 wider than 0.39 um, and M1.e with a margin, for Metal1 wider than 0.3 um.
 const METAL2_WIDE_SPACE: Nm = 240;
 const METAL1_WIDE_SPACE: Nm = 300;
 
-/// The kit's latch-up rule LU.b asks for a substrate tie within 20 um of every nmos, and we keep the taps
-/// closer than that so that the octagon the deck grows around each tap still reaches.
+/// The kit's latch-up rule LU.b asks for a substrate tie within 20 um of every nmos. We keep 15 um, since
+/// the deck grows each tap by octagons, which fall short of a circle on the diagonals.
 pub const TAP_REACH: Nm = 15_000;
 
+// PINS AND LABELS
+const LINE: Nm = 300;
 const PIN: Nm = 1000;
-const LABEL: Nm = 2000;
 const PIN_PITCH: Nm = 8000;
+const LABEL: Nm = 2000;
 const MARKER: Nm = 400;
 
 /// The currents of vga_dac at the fast-corner budget, which size every wire.
@@ -66,7 +67,7 @@ struct Leg {
     units: u32,
 }
 
-/// A switch split into `pieces` (one, or two mirror halves), each of `fingers`.
+/// The view of one piece of a switch, and the pieces it is drawn as: one, or two mirror halves.
 struct SwitchSize {
     view: String,
     pieces: u32,
@@ -76,11 +77,8 @@ struct SwitchSize {
 const VSS_RAIL: usize = 0;
 const GATE_RAIL: usize = 1;
 
-/// Draws vga_dac, mirror-symmetric about x = 0 but for the reference resistor: the row of mirror units with
-/// MREF in the centre and a dummy at each end under the TAIL bus, the source rails below it, the switch row
-/// under the rails, and the VSS bus and the code lines at the bottom. VSS trunks at both ends and the
-/// reference resistor at the left reach the top edge. Every wire is sized for the code-5 tail at its
-/// fast-corner budget.
+/// Draws vga_dac, mirror-symmetric about x = 0 but for the reference resistor at the left end. Every wire is
+/// sized for the code-5 tail at its fast-corner budget.
 pub fn draw(record: &Record, cells: &Path) -> Result<Tile> {
     let dac = &record.dac;
     let budget = Budget::new(record);
@@ -128,12 +126,16 @@ pub fn draw(record: &Record, cells: &Path) -> Result<Tile> {
     let mut active = vec![mref];
     active.extend(units.iter().map(|&(instance, _)| instance));
     let gate_bar = tile.gate_strap(&active, Side::Above)?;
+
+    // The core's tail plate joins the bus from above, at worst only in the middle, so each half of the bus
+    // carries half the tail.
     let tail_depth = tiler::wire_width(Layer::Metal2, TAIL_MAX_MA / 2.0);
     let tail = Rect::new(-row_half, gate_bar.top + RAIL_GAP, row_half, gate_bar.top + RAIL_GAP + tail_depth);
     tile.wire(Layer::Metal2, tail, tail.height(), TAIL_MAX_MA / 2.0)?;
     let top = tail.top;
 
     // RAILS
+    // The level above joins both VSS pins, so each trunk carries half of all the current.
     let trunk_width = tiler::wire_width(Layer::Metal2, (TAIL_MAX_MA + budget.reference_ma) / 2.0);
     let trunk_inner = row_half + SIDE_GAP;
     let trunk_outer = trunk_inner + trunk_width;
@@ -162,6 +164,7 @@ pub fn draw(record: &Record, cells: &Path) -> Result<Tile> {
     }
     let rail_of = |leg: usize| if leg == 0 { VSS_RAIL } else { GATE_RAIL + leg };
 
+    // ROW TAPS
     // Taps sit under the VSS rail, which covers their Metal1, at most twice TAP_REACH apart.
     let vss_rail = rails[VSS_RAIL];
     let tap_y = snap(vss_rail.center().y - tap_box.center().y);
@@ -305,6 +308,7 @@ pub fn draw(record: &Record, cells: &Path) -> Result<Tile> {
         mirror_since(&mut tile, start);
     }
 
+    // SWITCH TAPS
     // Taps for the switch row sit in the VSS bus, each with one cut up to it.
     let tap_centre_y = bus.center().y;
     let steps = (span as f64 / (2 * TAP_REACH) as f64).ceil().max(1.0) as Nm;
@@ -332,7 +336,7 @@ pub fn draw(record: &Record, cells: &Path) -> Result<Tile> {
         }
     }
 
-    // Pins along the bottom edge, D0 to D5 from the left.
+    // PINS D0 TO D5
     let edge = line_rects[lines - 1].bottom - PIN - LINE_GAP;
     for code in 0..=lines {
         let name = format!("D{code}");

@@ -2,8 +2,8 @@
 
 MANVEL sizes, draws and signs off bias-controlled SiGe gain stages on IHP SG13G2. Its first product is a
 2.4 GHz differential variable-gain amplifier whose gain is set by a six-level tail-current DAC. This
-landing holds the VGA's central cells, `vga_core`, built from its design record through schematic,
-layout and sign-off.
+landing holds the VGA's central cells, `vga_core` and its bias DAC `vga_dac`, built from the design
+record through schematic, layout and sign-off.
 
 ## The design
 
@@ -36,16 +36,48 @@ that benches can probe every collector-emitter voltage on the extracted netlist 
 had Re = 3.3 ohm and RL = 55 ohm, which left IIP3 at -5.56 dBm at the fast corner. Re, RL and the cascode
 base now follow the schematic study of the first review (design review, finding 11).
 
+### Bias DAC
+
+`vga_dac` is the tail mirror and its six-level DAC. An rppd from VDD (RREF, w = 1 um, l = 38 um) feeds the
+diode-connected unit MREF. The base leg MB and the unary legs M1 to M5 mirror it into TAIL, and each
+unary leg's source S_j goes to VSS through one switch for each of D_j to D5, so the tail follows the
+highest hot line. A unit is sg13_lv_nmos with w = 7.5 um and l = 1 um.
+
+| port | direction | function |
+|---|---|---|
+| VDD | supply | 3.3 V, feeds RREF |
+| VSS | supply | ground and substrate |
+| TAIL | output | the drains of the mirror, joined to the TAIL plate of `vga_core` from above |
+| D0 to D5 | input | one-hot code, of which D0 drives nothing, since code 0 is the base leg alone |
+
+| device | size | carries at the 22.6 mA budget |
+|---|---|---|
+| MREF | 1 unit | 0.369 mA, VDD over RREF at its lowest |
+| MB, M1 to M5 | 8, 12, 8, 8, 12 and 32 units | 0.2825 mA a unit |
+| switches of leg j | (3, 2, 2, 3 or 8) x 40 um, l = 0.13 um, 4 fingers of 10 um a step | the whole leg, alone |
+
+The layout is 173.3 um by 51.5 um (8929 um2). One row of 83 units runs under the TAIL bus, with MREF in the
+centre, the legs interleaved in mirror pairs about it and a dummy at each end on VSS. One GatPoly strap
+with a Cont on every finger joins the gates. Rails for VSS, GATE and S1 to S5 run under the row, and the
+switches sit below them as mirror halves, each half rising to its leg's rail. The VSS bus and the code
+lines run along the bottom, VSS trunks at both ends and RREF at the left end reach the top edge, and D0 to
+D5 are pins on the bottom edge. GATE and S1 to S5 are labelled for the benches.
+
+Every Via1 pad, strip, rail, bus and trunk is sized for its current at the budget, and no length of a
+PCell's 0.16 um Metal1 stripe carries more than 0.16 mA. `doc/nmos_spacing.md` gives the clearances of the
+nmos, measured with the kit's DRC, and how the cell meets the latch-up rule LU.b.
+
 ## Flow
 
 1. `pcells/devices.py`, run by `klayout -zz`, writes one GDS per device size from the SG13_dev PCells,
    with a JSON view of its bounding box and pins, into `build/cells`.
-2. `manvel netlist` writes `build/spice/vga_core.spice` from the record.
+2. `manvel netlist` writes `build/spice/vga_core.spice`, `vga_dac.spice` and the joined `vga_amp.spice`
+   from the record.
 3. `manvel layout` places the device cells with the tiler (`crates/tiler`) and draws Metal1 and Metal2
    plates and Via1 arrays, each sized for the branch current at the 22.6 mA tail budget
    (1 mA per um on Metal1, 2 mA per um on Metal2 and 0.4 mA a Via1 cut, from the kit's process
-   specification). It writes `build/gds/vga_core.gds`. The floorplan is mirror-symmetric about its
-   vertical axis.
+   specification). It writes `build/gds/vga_core.gds` and `build/gds/vga_dac.gds`. Both floorplans are
+   mirror-symmetric about their vertical axis, but for the DAC's reference resistor.
 4. `signoff run signoff/vga.toml` judges DRC, LVS, extraction, every specification row at the three
    corners, and the planted faults.
 
@@ -157,7 +189,8 @@ prints `signoff/pending`.
     make check
 
 CI runs `bash .ci/run`, which installs what it uses and calls `make check`. The studies
-`make study-coupling`, `make study-iip3` and `make study-tap-spacing` are run by hand.
+`make study-coupling`, `make study-iip3`, `make study-tap-spacing` and `make study-nmos-spacing` are run
+by hand.
 
 ## Repository
 
@@ -166,11 +199,11 @@ CI runs `bash .ci/run`, which installs what it uses and calls `make check`. The 
 | `crates/spice` | the netlister and the reader of `name = value` lines |
 | `crates/tiler` | placement with the kit's spacing rules, wires, vias, labels, net tracing and GDS through gds21 |
 | `crates/manvel` | the command line, the design record, the vga_core netlist and layout, the dc bench's post step and the reader of extracted netlists |
-| `pcells/` | KLayout Python that writes SG13_dev device cells, and the tap spacing study |
+| `pcells/` | KLayout Python that writes SG13_dev device cells, and the tap and nmos spacing studies |
 | `designs/` | design records |
 | `benches/vga` | ngspice decks that signoff runs, and the study decks |
 | `benches/spectrum.py` | the numpy FFT of the two-tone runs, with its tests |
 | `signoff/` | the configuration, the locked limits and `pending` |
-| `doc/` | the design review table and the tap spacing note |
+| `doc/` | the design review table and the tap and nmos spacing notes |
 | `tests/cases`, `tests/faults` | test inputs we write and the planted fault patches |
 | `tests/fixtures` | ngspice output captured for the tests |
