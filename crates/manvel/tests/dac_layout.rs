@@ -157,22 +157,46 @@ fn a_dummy_gate_left_open_is_caught() {
 
 // SIZES
 
+/// The drawn width of every schematic nmos, the channel of each gate over its active summed over the
+/// device's units or halves, and the length of every gate.
+fn size_faults(record: &record::Record, tile: &Tile) -> Vec<String> {
+    let mut found = Vec::new();
+    for device in netlist::vga_dac(record).devices {
+        let Device::Nmos(m) = device else { continue };
+        let mut width_um = 0.0;
+        for index in drawn_as(tile, &m.name) {
+            let fingers = tile.fingers(index).unwrap();
+            for gate in &fingers.gates {
+                let Some(channel) = gate.intersection(&fingers.active) else {
+                    found.push(format!("{} has a gate off its active", tile.instances[index].name));
+                    continue;
+                };
+                width_um += tiler::um(channel.height());
+                if tiler::um(channel.width()) != m.l_um {
+                    found.push(format!("{} has a gate {} um long, the schematic says {}", tile.instances[index].name, tiler::um(channel.width()), m.l_um));
+                }
+            }
+        }
+        if (width_um - m.w_um).abs() > 1e-6 {
+            found.push(format!("{} draws {width_um} um, the schematic says {}", m.name, m.w_um));
+        }
+    }
+    found
+}
+
 #[test]
 fn every_leg_and_switch_has_its_schematic_width_and_length() {
     let (record, tile) = drawn();
-    for device in netlist::vga_dac(&record).devices {
-        let Device::Nmos(m) = device else { continue };
-        let mut width_um = 0.0;
-        for index in drawn_as(&tile, &m.name) {
-            let fingers = tile.fingers(index).unwrap();
-            for gate in &fingers.gates {
-                let channel = gate.intersection(&fingers.active).expect("a gate crosses its active");
-                width_um += tiler::um(channel.height());
-                assert_eq!(tiler::um(channel.width()), m.l_um, "{} length", tile.instances[index].name);
-            }
-        }
-        assert!((width_um - m.w_um).abs() < 1e-6, "{} draws {width_um} um, the schematic says {}", m.name, m.w_um);
-    }
+    let found = size_faults(&record, &tile);
+    assert!(found.is_empty(), "{found:#?}");
+}
+
+#[test]
+fn a_missing_unit_is_caught() {
+    let (record, mut tile) = drawn();
+    tile.instances.retain(|instance| instance.name != "M5_L16");
+    let found = size_faults(&record, &tile);
+    assert_eq!(found, vec!["M5 draws 232.5 um, the schematic says 240".to_string()]);
 }
 
 // CURRENTS
@@ -438,8 +462,26 @@ fn a_layout_for_a_quarter_of_the_current_is_caught() {
         label.rect = Rect::new(label.rect.left, quarter.bottom, label.rect.right, quarter.top);
     });
 
+    for net in ["VSS", "GATE"] {
+        let rail = longest(&nets, net, Layer::Metal1).unwrap();
+        redraw(&mut tile, Layer::Metal1, rail, Rect::new(rail.left, rail.top - rail.height() / 4, rail.right, rail.top));
+    }
+    let piece = tile.bbox_of(&tile.instances[instance(&tile, "S15_R")]);
+    let collector = shapes_of(&nets, "S1", Layer::Metal2)
+        .filter(|rect| rect.right > piece.left && rect.left < piece.right && rect.bottom >= piece.top)
+        .min_by_key(|rect| rect.top)
+        .unwrap();
+    redraw(&mut tile, Layer::Metal2, collector, Rect::new(collector.left, collector.top - collector.height() / 4, collector.right, collector.top));
+
     let found = width_faults(&record, &tile);
-    for what in ["TAIL Metal2 height", "VSS bus Metal2 height", "S5 rail Metal1 height"] {
+    for what in [
+        "TAIL Metal2 height",
+        "VSS bus Metal2 height",
+        "S5 rail Metal1 height",
+        "VSS rail Metal1 height",
+        "GATE rail Metal1 height",
+        "S15_R collector Metal2 height",
+    ] {
         assert!(found.iter().any(|line| line.starts_with(what)), "{what} missed: {found:#?}");
     }
 }
@@ -725,18 +767,45 @@ fn the_unit_row_is_mirror_symmetric() {
     assert!(found.is_empty(), "{found:#?}");
 }
 
-#[test]
-fn every_leg_sits_on_both_sides_of_the_centre() {
-    let (record, tile) = drawn();
-    for device in netlist::vga_dac(&record).devices {
+/// Each mirror leg has half its units on each side, with its centroid on the axis.
+fn centroid_faults(record: &record::Record, tile: &Tile) -> Vec<String> {
+    let mut found = Vec::new();
+    for device in netlist::vga_dac(record).devices {
         let Device::Nmos(m) = device else { continue };
         if m.g != "GATE" || m.name == "MREF" {
             continue;
         }
-        let centres: Vec<i64> = drawn_as(&tile, &m.name).iter().map(|&index| tile.bbox_of(&tile.instances[index]).center().x).collect();
-        assert_eq!(centres.iter().sum::<i64>(), 0, "{} is not centred", m.name);
-        assert_eq!(centres.iter().filter(|&&x| x < 0).count(), centres.len() / 2, "{}", m.name);
+        let centres: Vec<i64> = drawn_as(tile, &m.name).iter().map(|&index| tile.bbox_of(&tile.instances[index]).center().x).collect();
+        let sum: i64 = centres.iter().sum();
+        if sum != 0 {
+            found.push(format!("{} has its centroid {:.3} um off the axis", m.name, tiler::um(sum) / centres.len() as f64));
+        }
+        let left = centres.iter().filter(|&&x| x < 0).count();
+        if 2 * left != centres.len() {
+            found.push(format!("{} has {left} of its {} units on the left", m.name, centres.len()));
+        }
     }
+    found
+}
+
+#[test]
+fn every_leg_sits_on_both_sides_of_the_centre() {
+    let (record, tile) = drawn();
+    let found = centroid_faults(&record, &tile);
+    assert!(found.is_empty(), "{found:#?}");
+}
+
+#[test]
+fn two_units_swapped_across_legs_are_caught() {
+    let (record, mut tile) = drawn();
+    let base = instance(&tile, "MB_R1");
+    let wide = instance(&tile, "M5_R16");
+    let (first, second) = (tile.instances[base].transform, tile.instances[wide].transform);
+    tile.instances[base].transform = second;
+    tile.instances[wide].transform = first;
+    let found = centroid_faults(&record, &tile);
+    assert!(found.iter().any(|line| line.starts_with("MB has its centroid")), "{found:#?}");
+    assert!(found.iter().any(|line| line.starts_with("M5 has its centroid")), "{found:#?}");
 }
 
 #[test]
