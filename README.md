@@ -95,6 +95,9 @@ views.
 | vbc on the extracted netlist | -5.9 mV at the slow corner, -115 mV to -5.9 mV over the corners, against at most 0 V |
 | vga_core area | 6135 um2 |
 | vga_core wiring capacitance | 270 fF |
+| drc, lvs, pex on vga_dac | pass |
+| vga_dac area | 8929 um2 |
+| vga_dac wiring capacitance | 1525 fF |
 | cascode_short_lvs fault | caught by lvs |
 | cascode_short_vce fault | open, see below |
 
