@@ -55,12 +55,13 @@ pub fn stripe_max_ma(stripe: &Rect) -> f64 {
     per_um * um(stripe.width())
 }
 
-/// Via1 pads that a stripe carrying `ma` needs: enough cuts for the current, and enough exits that no length
-/// of the stripe carries more than its limit. With pads evenly spread, a length carries at most
-/// ma / (2 x pads).
+/// Via1 pads along a stripe that carries `ma`: enough cuts for the current, enough exits that no length of
+/// the stripe carries more than its limit, and one for every STRIPE_PAD_PITCH of its length. With pads evenly
+/// spread, a length carries at most ma / (2 x pads).
 pub fn stripe_pad_count(stripe: &Rect, ma: f64) -> usize {
     let exits = (ma / (2.0 * stripe_max_ma(stripe)) - 1e-9).ceil().max(1.0) as usize;
-    exits.max(rules::vias_for(ma))
+    let spread = (stripe.height() / rules::STRIPE_PAD_PITCH) as usize;
+    exits.max(rules::vias_for(ma)).max(spread)
 }
 
 /// The largest current along a stripe that carries `ma`, fed evenly along its length and leaving at the

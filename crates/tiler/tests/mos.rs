@@ -150,25 +150,27 @@ fn activ_joins_nothing() {
 
 #[test]
 fn pads_keep_every_length_of_a_stripe_within_its_limit() {
-    let stripe = Rect::new(70, 0, 230, 10_000);
-    assert!((tiler::stripe_max_ma(&stripe) - 0.16).abs() < 1e-12);
-    assert_eq!(tiler::stripe_pad_count(&stripe, 0.2), 1);
-    assert_eq!(tiler::stripe_pad_count(&stripe, 0.32), 1);
-    assert_eq!(tiler::stripe_pad_count(&stripe, 0.33), 2);
-    assert_eq!(tiler::stripe_pad_count(&stripe, 0.565), 2);
-    assert_eq!(tiler::stripe_pad_count(&stripe, 1.0), 4);
+    // a 2 um stripe takes two pads for their pitch, and more only for its current
+    let short = Rect::new(70, 0, 230, 2_000);
+    assert!((tiler::stripe_max_ma(&short) - 0.16).abs() < 1e-12);
+    assert_eq!(tiler::stripe_pad_count(&short, 0.2), 2);
+    assert_eq!(tiler::stripe_pad_count(&short, 0.64), 2);
+    assert_eq!(tiler::stripe_pad_count(&short, 0.65), 3);
+    assert_eq!(tiler::stripe_pad_count(&short, 1.0), 4);
 
+    let stripe = Rect::new(70, 0, 230, 10_000);
+    assert_eq!(tiler::stripe_pad_count(&stripe, 0.565), 10);
     let mut tile = Tile::new("pads");
     let cuts = tile.stripe_pads(stripe, 0.565).unwrap();
     let exits: Vec<_> = cuts.iter().map(|cut| cut.center().y).collect();
-    assert_eq!(exits, vec![2_500, 7_500]);
+    assert_eq!(exits, (0..10).map(|index| 500 + 1_000 * index).collect::<Vec<_>>());
     let peak = tiler::stripe_peak_ma(&stripe, 0.565, &exits);
-    assert!((peak - 0.14125).abs() < 1e-9, "{peak}");
-    assert!(tiler::stripe_peak_ma(&stripe, 0.565, &exits[..1]) > 0.16, "one pad at a quarter leaves 0.42 mA");
+    assert!((peak - 0.02825).abs() < 1e-9, "{peak}");
+    assert!(tiler::stripe_peak_ma(&stripe, 0.565, &[2_500]) > 0.16, "one pad at a quarter leaves 0.42 mA");
     assert!(tiler::stripe_peak_ma(&stripe, 0.565, &[]).is_infinite());
 
     let pads: Vec<_> = tile.shapes.iter().filter(|(layer, _)| *layer != Layer::Via1).map(|(_, rect)| *rect).collect();
-    assert_eq!(pads.len(), 4, "Metal1 and Metal2 over each cut");
+    assert_eq!(pads.len(), 20, "Metal1 and Metal2 over each cut");
     assert!(pads.iter().all(|pad| pad.width() == 290 && pad.height() == 290));
 }
 

@@ -212,11 +212,12 @@ pub fn draw(record: &Record, cells: &Path) -> Result<Tile> {
 
     // SWITCH ROW
     // Each switch is two mirror halves. Collectors gather the drain strips above each piece, and a riser
-    // climbs from each collector to its leg's rail through a column that no unit drop crosses.
+    // climbs from each collector to its leg's rail through a column that no unit drop crosses. The legs run
+    // from the centre outward in order, so that the largest currents meet the VSS bus nearest its trunks.
     let lowest_rail = rails[rails.len() - 1];
     let collector_top = lowest_rail.bottom - RAIL_TO_COLLECTOR;
     let mut switches = Vec::new();
-    for leg in (1..=LEG_STEPS.len()).rev() {
+    for leg in 1..=LEG_STEPS.len() {
         for line in leg..=LEG_STEPS.len() {
             let (view, pieces) = switch_views[leg - 1];
             switches.push((leg, line, view, pieces));
