@@ -97,7 +97,7 @@ views.
 | vga_core wiring capacitance | 270 fF |
 | drc, lvs, pex on vga_dac | pass |
 | vga_dac area | 8929 um2 |
-| vga_dac wiring capacitance | 1525 fF |
+| vga_dac wiring capacitance | 1562 fF |
 | cascode_short_lvs fault | caught by lvs |
 | cascode_short_vce fault | open, see below |
 
