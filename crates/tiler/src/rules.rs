@@ -151,9 +151,9 @@ pub const STRAP_METAL1_CLEAR: Nm = 270;
 /// spacing of M1.e would start.
 pub const STRIPE_PAD: Nm = 290;
 
-/// Pads sit about 1 um apart along a stripe whatever its current. One pad in the middle of a mirror unit's
-/// 7.5 um stripe met the current limit, but its 9 ohm cut and the stripe's length cost the extracted vga_dac
-/// 8 % of its code-5 tail, and a unit with fewer pads than its reference mirrors less current.
+/// Pads sit about 1 um apart along a stripe whatever its current, so that every unit of a mirror has the same
+/// low resistance to its strip. With only the pads that the current needs, the reference had two and each
+/// unit one, and the extracted vga_dac mirrored 1.1 % low at code 0 and 8.4 % low at code 5.
 pub const STRIPE_PAD_PITCH: Nm = 1000;
 
 /// M1.b
