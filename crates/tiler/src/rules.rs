@@ -153,7 +153,7 @@ pub const STRIPE_PAD: Nm = 290;
 
 /// Pads sit about 1 um apart along a stripe whatever its current, so that every unit of a mirror has the same
 /// low resistance to its strip. With only the pads that the current needs, the reference had two and each
-/// unit one, and the extracted vga_dac mirrored 1.1 % low at code 0 and 8.4 % low at code 5.
+/// unit one, and the extracted vga_dac mirrored 1.1 % low at code 0, against 0.3 % with a pad every 1 um.
 pub const STRIPE_PAD_PITCH: Nm = 1000;
 
 /// M1.b
