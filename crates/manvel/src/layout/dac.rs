@@ -47,11 +47,10 @@ impl Budget {
         let base_units = dac.base_units(&record.tail);
         let output_units = base_units + (1..=LEG_STEPS.len()).map(|leg| dac.leg_units(leg)).sum::<u32>();
         let unit_ma = TAIL_MAX_MA / output_units as f64;
-        let lowest_ohm = kit::rppd_ohm(dac.reference.w_um, dac.reference.l_um) * (1.0 - kit::RPPD_SPREAD);
         Budget {
             unit_ma,
             base_ma: base_units as f64 * unit_ma,
-            reference_ma: VDD_V / lowest_ohm * 1000.0,
+            reference_ma: reference_ma_max(record),
             leg_ma: (1..=LEG_STEPS.len()).map(|leg| dac.leg_units(leg) as f64 * unit_ma).collect(),
         }
     }
@@ -59,6 +58,13 @@ impl Budget {
     fn switch_ma(&self) -> f64 {
         self.leg_ma.iter().sum()
     }
+}
+
+/// The reference current with the resistor at its lowest and the diode shorted.
+pub fn reference_ma_max(record: &Record) -> f64 {
+    let reference = &record.dac.reference;
+    let lowest_ohm = kit::rppd_ohm(reference.w_um, reference.l_um) * (1.0 - kit::RPPD_SPREAD);
+    VDD_V / lowest_ohm * 1000.0
 }
 
 /// One leg's share of the row: its name and its units a side.

@@ -1,3 +1,4 @@
+pub mod amp;
 pub mod core;
 pub mod dac;
 
@@ -23,7 +24,7 @@ pub fn write(record: &Record, cells: &Path, gds: &Path) -> Result<()> {
 /// Draws every cell of the record and writes each as CELL.gds into `folder`. Returns the paths written.
 pub fn write_all(record: &Record, cells: &Path, folder: &Path) -> Result<Vec<PathBuf>> {
     let mut written = Vec::new();
-    for tile in [draw(record, cells)?, dac::draw(record, cells)?] {
+    for tile in [draw(record, cells)?, dac::draw(record, cells)?, amp::draw(record, cells)?] {
         let path = folder.join(format!("{}.gds", tile.name));
         tile.write_gds(&path)?;
         written.push(path);
