@@ -314,7 +314,7 @@ fn no_line_and_d0_alone_give_the_base_level() {
 /// Every word gives the one-hot level of its highest hot line among D1 to D5, so several hot lines give
 /// the largest of their levels, at every level pair. A known miss, listed in signoff/pending as
 /// manvel:test:word_levels: with several hot lines the lower legs see switches in parallel, and the
-/// tail sits up to 0.78 mA above the level at typical.
+/// tail sits up to 0.71 mA above the level at typical.
 #[test]
 #[ignore = "known miss manvel:test:word_levels, run with --ignored"]
 fn every_word_takes_the_level_of_its_highest_line() {
