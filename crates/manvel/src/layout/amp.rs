@@ -77,8 +77,9 @@ pub fn draw(record: &Record, cells: &Path) -> Result<Tile> {
     tile.wire(Layer::Metal1, bar, bar.height(), vss_ma)?;
     for trunk in &trunks {
         let trunk = trunk.translate(Point::new(0, dac_y));
-        let top = trunk.top.max(bar_top);
-        tile.rect(Layer::Metal2, Rect::new(trunk.left, trunk.bottom, trunk.right, top))?;
+        if trunk.top < bar_top {
+            tile.rect(Layer::Metal2, Rect::new(trunk.left, trunk.top, trunk.right, bar_top))?;
+        }
         tile.via1_array(Rect::new(trunk.left, bar_bottom, trunk.right, bar_top), vss_ma)?;
     }
 
