@@ -424,13 +424,13 @@ fn wires_carry_the_budget_current() {
 
 #[test]
 fn the_hand_figures_are_those_of_the_record() {
-    // 80 output units share 22.6 mA, and 3.3 V over 38 um of rppd at its lowest is 0.3685 mA
+    // 80 output units share 22.6 mA, and 3.3 V over 39 um of rppd at its lowest is 0.3591 mA
     let (record, _) = drawn();
     let currents = currents(&record);
     assert!((currents.device_ma["MB"] - 8.0 * 22.6 / 80.0).abs() < 1e-9);
     assert!((currents.device_ma["S55"] - 32.0 * 22.6 / 80.0).abs() < 1e-9);
     assert!((currents.device_ma["S15"] - 12.0 * 22.6 / 80.0).abs() < 1e-9);
-    assert!((currents.reference_ma - 3.3 / (9950.0 * 0.9) * 1000.0).abs() < 1e-9);
+    assert!((currents.reference_ma - 3.3 / (10210.0 * 0.9) * 1000.0).abs() < 1e-9);
 }
 
 /// Replaces every top-cell shape equal to `from` by `to`.

@@ -2,15 +2,53 @@
 
 MANVEL sizes, draws and signs off bias-controlled SiGe gain stages on IHP SG13G2. Its first product is a
 2.4 GHz differential variable-gain amplifier whose gain is set by a six-level tail-current DAC. This
-landing holds the VGA's central cells, `vga_core` and its bias DAC `vga_dac`, built from the design
-record through schematic, layout and sign-off.
+landing holds `vga_amp`, the VGA without its bias networks, built from the design record through
+schematic, layout and sign-off. It joins the gain core `vga_core` above the bias DAC `vga_dac`.
 
 ## The design
+
+### vga_amp
+
+`vga_amp` places `vga_core` above `vga_dac` and joins them at TAIL. The input common mode and the cascode
+base still come from outside until the bias networks exist, so VCAS is a port here and INP and INN take
+their DC level from the bench.
+
+| port | direction | function |
+|---|---|---|
+| VDD | supply | 3.3 V |
+| VSS | supply | ground and substrate |
+| INP, INN | input | differential input, DC level from the bench for now |
+| OUTP, OUTN | output | differential output into 100 ohm differential, AC coupled by the bench |
+| VCAS | input | cascode base, from the bench for now |
+| D0 to D5 | input | one-hot DAC code, VIH 0.9 V and VIL 0.3 V, D5 the highest gain |
+
+Under a layout fault a net keeps its name only where it is a port or carries a label, so every net that
+a bench probes is labelled in the top cell with the flattened name that signoff gives it.
+
+| label | net |
+|---|---|
+| xcore_c1, xcore_c2 | collectors of Q1 and Q2 |
+| xcore_e1, xcore_e2 | emitters of Q1 and Q2 |
+| TAIL | the mirror's drains and the core's tail plate |
+| xdac_gate | the mirror gate |
+| xdac_s1 to xdac_s5 | the sources of legs M1 to M5 |
+
+The join is drawn in `crates/manvel/src/layout/amp.rs`.
+
+- A Metal1 VSS bar runs between the two cells. It joins both VSS trunks of the DAC and the core's substrate
+  tap, and carries half the return on each side of the VSS port in its middle.
+- A Metal2 strap carries the tail from the DAC's TAIL bus up across the bar into the core's tail plate,
+  with Via1 cuts along the plate's lower edge.
+- A Metal2 riser outside the core takes VDD from the left end of the supply plate down to RREF.
+
+The cell is 173.3 um wide and 120.6 um tall (20899 um2). The DAC sets the width.
+
+### vga_core
 
 `vga_core` is a differential pair of npn13G2 with rppd emitter degeneration, cascoded by a second npn13G2
 pair and loaded by rppd resistors to VDD. Each of Q1 to Q4 is two Nx = 10 devices in parallel, which
 keeps IC/IKF at 0.22 with 10 mA a side. The tail current source, the cascode base and the input common
-mode come from outside the core, from the bench for now and from the DAC and bias networks later.
+mode come from outside the core. The DAC feeds TAIL inside vga_amp.
 
 | port | direction | function |
 |---|---|---|
@@ -29,7 +67,7 @@ that benches can probe every collector-emitter voltage on the extracted netlist 
 | Q1 to Q4 | 2 x npn13G2 Nx = 10 each | IC/IKF at most 0.3 |
 | Re | rppd w = 45 um, l = 0.5 um, 4.4 ohm | IIP3 at the fast corner, and at least the device's 1.8 ohm at hbt_wcs |
 | RL | rppd w = 12 um, l = 2.04 um, 50 ohm | gain and the cascode-base window, 1 mA per um in the Metal1 that feeds it |
-| tail | 2 mA to 20 mA | the supply budget of 22.6 mA at code 5, fast corner |
+| tail | 2 mA to 20 mA, by the DAC | the supply budget of 22.6 mA at code 5, fast corner |
 | cascode base | 2.61 V at VDD = 3.3 V, from the bench | the window between vbc at 22.6 mA and VCE at 2 mA |
 
 `designs/vga.toml` holds these numbers. It is written by hand until `manvel size` exists. The first core
@@ -38,10 +76,14 @@ base now follow the schematic study of the first review (design review, finding 
 
 ### Bias DAC
 
-`vga_dac` is the tail mirror and its six-level DAC. An rppd from VDD (RREF, w = 1 um, l = 38 um) feeds the
+`vga_dac` is the tail mirror and its six-level DAC. An rppd from VDD (RREF, w = 1 um, l = 39 um) feeds the
 diode-connected unit MREF. The base leg MB and the unary legs M1 to M5 mirror it into TAIL, and each
 unary leg's source S_j goes to VSS through one switch for each of D_j to D5, so the tail follows the
-highest hot line. A unit is sg13_lv_nmos with w = 7.5 um and l = 1 um.
+highest hot line. A unit is sg13_lv_nmos with w = 7.5 um and l = 1 um. A step of (I_max - I_min)/18 is four
+units, so every leg is an even count of units, and the mirror ratio is 80 against one reference unit. RREF
+sets the code-5 tail at 19.1 mA at typical on the schematic, and keeps the largest tail of any word within
+the 22.6 mA budget at the fast corner. The record loader refuses a DAC whose base leg is not a whole number
+of units, whose mirror ratio is under 50, or whose reference could carry more than 1.2 mA per um.
 
 | port | direction | function |
 |---|---|---|
@@ -52,7 +94,7 @@ highest hot line. A unit is sg13_lv_nmos with w = 7.5 um and l = 1 um.
 
 | device | size | carries at the 22.6 mA budget |
 |---|---|---|
-| MREF | 1 unit | 0.369 mA, VDD over RREF at its lowest |
+| MREF | 1 unit | 0.359 mA, VDD over RREF at its lowest |
 | MB, M1 to M5 | 8, 12, 8, 8, 12 and 32 units | 0.2825 mA a unit |
 | switches of leg j | (3, 2, 2, 3 or 8) x 40 um, l = 0.13 um, 4 fingers of 10 um a step | the whole leg, alone |
 

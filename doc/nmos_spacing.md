@@ -46,7 +46,7 @@ cell holds one nmos from SG13_dev with its partner on both sides.
 | nmos, the mirror unit | w = 7.5 um, l = 1 um, ng = 1 | 1.68 um by 7.86 um |
 | nmos, a switch piece | w = 40 um, l = 0.13 um, ng = 4 | 2.34 um by 10.36 um |
 | npn13G2 | Nx = 10 | 23.35 um by 7.11 um |
-| rppd | w = 1 um, l = 38 um, the DAC's reference | 1.40 um by 39.22 um |
+| rppd | w = 1 um, l = 38 um, the DAC's reference when the study ran | 1.40 um by 39.22 um |
 | ptap1 | w = l = 0.78 um | 0.84 um by 0.84 um |
 
 - The kit's latch-up rule LU.b flags any nmos with no substrate tie within 20 um, so every cell without a
