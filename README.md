@@ -118,8 +118,8 @@ nmos, measured with the kit's DRC, and how the cell meets the latch-up rule LU.b
 3. `manvel layout` places the device cells with the tiler (`crates/tiler`) and draws Metal1 and Metal2
    plates and Via1 arrays, each sized for the branch current at the 22.6 mA tail budget
    (1 mA per um on Metal1, 2 mA per um on Metal2 and 0.4 mA a Via1 cut, from the kit's process
-   specification). It writes `build/gds/vga_core.gds` and `build/gds/vga_dac.gds`. Both floorplans are
-   mirror-symmetric about their vertical axis, but for the DAC's reference resistor.
+   specification). It writes `build/gds/vga_core.gds`, `vga_dac.gds` and `vga_amp.gds`. Every floorplan is
+   mirror-symmetric about its vertical axis, but for the DAC's reference resistor and the VDD riser to it.
 4. `signoff run signoff/vga.toml` judges DRC, LVS, extraction, every specification row at the three
    corners, and the planted faults.
 
@@ -128,36 +128,62 @@ views.
 
 ## Results
 
-`signoff run signoff/vga.toml` at this landing ends SIGNOFF OPEN. These figures come from that run.
+`signoff run signoff/vga.toml` at this landing ends SIGNOFF OPEN. We ran it through `bash .ci/run` on a
+clean clone, and every figure here comes from that run, on the netlists that signoff extracted with wire
+resistance (`parasitics = "rc"`). Each row takes the worst of the four logic-level pairs.
+
+| row | typical | slow | fast | limit |
+|---|---|---|---|---|
+| gain | 14.19 dB | 13.56 dB | 14.82 dB | at least 12 dB |
+| gain_range | 9.86 dB | 10.37 dB | 8.53 dB | at least 6 dB |
+| monotonic | 1.049 dB | 1.076 dB | 0.969 dB | at least 0.1 dB |
+| bandwidth | 25.1 GHz | 22.7 GHz | 28.0 GHz | at least 8 GHz |
+| supply | 18.86 mA | 16.84 mA | 21.16 mA | at most 24 mA |
+| vce_dc | 1.4081 V | 1.4149 V | 1.4034 V | at most 1.5 V |
+| mos_dc | 1.32 V | 1.32 V | 1.32 V | at most 1.32 V |
+| vbc (own) | -170 mV | -185 mV | -158 mV | at most 0 V |
+| tail_budget (own) | 18.66 mA | 16.69 mA | 20.90 mA | at most 22.6 mA |
+
+The stretch row gain_sigma is 0.070 dB over 40 mismatch samples at typical, against at most 0.3 dB. The
+supply row holds the core, the DAC and its reference, and not yet the bias networks. mos_dc is the 1.32 V
+logic level on the gate of an on switch, exactly at the row. iip3, vce_ramp and mos_ramp wait for their
+benches, as `signoff/pending` says.
+
+The ac bench gives the gain of each code at the level pair of the worst code-5 gain, which is 0.9/0.3 V at
+every corner. The dc bench gives the tail of each one-hot code, the largest over the level pairs.
+
+| code | gain, typical | gain, slow | gain, fast | tail, typical | tail, slow | tail, fast |
+|---|---|---|---|---|---|---|
+| 0 | 4.33 dB | 3.19 dB | 6.29 dB | 2.27 mA | 1.89 mA | 3.12 mA |
+| 1 | 8.98 dB | 8.24 dB | 9.94 dB | 4.86 mA | 4.37 mA | 5.80 mA |
+| 2 | 10.52 dB | 9.84 dB | 11.30 dB | 6.69 mA | 6.01 mA | 7.61 mA |
+| 3 | 11.57 dB | 10.92 dB | 12.27 dB | 8.50 mA | 7.64 mA | 9.49 mA |
+| 4 | 12.64 dB | 12.01 dB | 13.29 dB | 11.19 mA | 10.05 mA | 12.49 mA |
+| 5 | 14.19 dB | 13.56 dB | 14.82 dB | 18.13 mA | 16.25 mA | 20.26 mA |
 
 | check | result |
 |---|---|
-| drc, lvs, pex on vga_core | pass |
-| vce_dc on the extracted netlist | 1.413 V at the slow corner, 1.407 V to 1.413 V over the corners, against at most 1.5 V |
-| vbc on the extracted netlist | -5.9 mV at the slow corner, -115 mV to -5.9 mV over the corners, against at most 0 V |
-| vga_core area | 6135 um2 |
-| vga_core wiring capacitance | 270 fF |
-| drc, lvs, pex on vga_dac | pass |
-| vga_dac area | 8929 um2 |
-| vga_dac wiring capacitance | 1562 fF |
-| cascode_short_lvs fault | caught by lvs |
+| drc, lvs, pex on vga_core, vga_dac and vga_amp | pass |
+| area | vga_core 6135 um2, vga_dac 8925 um2, vga_amp 20899 um2 |
+| wiring capacitance | vga_core 270 fF, vga_dac 1562 fF, vga_amp 1929 fF |
+| cascode_short_lvs fault | caught by lvs on vga_amp |
+| undersized_tail fault | caught by spec:gain, 8.42 dB at typical, 7.69 dB at slow and 9.16 dB at fast |
 | cascode_short_vce fault | open, see below |
 
-At this landing the dc bench stepped an ideal tail at the record's 2 mA and 20 mA and at the 22.6 mA
-budget, with the cascode base held at 2.61 V by an ideal source that follows VDD. After each step ngspice
-wrote `show q : vbc` for every npn13G2 into the run folder, and the post step took the largest as `vbc_v`.
-We read every device this way because the extraction renames the parallel devices, so a probe by
-schematic name would void the run.
+The benches are described in `doc/benches.md`. The dc bench runs all 64 words at the four level pairs,
+writes `show q : vbc` for every npn13G2 after each operating point, and the post step `manvel dc` prints the
+largest vbc. We read every device this way because the extraction renames the parallel devices, so a
+probe by schematic name would void the run. The largest VCE is that of the cascode at code 0, where its
+collector sits highest. The largest vbc is that of the cascode at the largest tail.
 
-The largest VCE was that of the cascode at the smallest tail current, where its collector sits highest and
-its VBE is smallest. The largest vbc was that of the cascode at 22.6 mA, where its collector sits lowest.
-At the slow corner the junction is reverse-biased by only 5.9 mV there.
+The tests compare each kind of figure that signoff does not simulate again with a hand calculation, on
+the schematic at typical.
 
-The ac and dc benches now run on `vga_amp` with the DAC in place of the ideal tail, over every word and
-code at four logic-level pairs. `doc/benches.md` describes them, with their figures on the schematic. A
-cargo test holds the cascode VCE at code 5 on the schematic at the typical corner (1.0658 V) to a hand
-calculation with the bench's own tail (1.0618 V) within 20 mV. A factor of 2 in the tail or in RL moves
-the hand figure by at least 208 mV.
+| figure | bench | by hand | band |
+|---|---|---|---|
+| cascode VCE at code 5, with the bench's own tail | 1.0658 V | 1.0618 V | 20 mV, where a factor of 2 in the tail or RL moves the hand figure by at least 208 mV |
+| code-5 tail, from RREF and the mirror ratio of 80, with 0.7 V for the diode | 19.17 mA | 20.37 mA | 15 %, where a factor of 2 is -50 % or +100 % |
+| code-5 gain, from gm, Re with the device's re, and RL in parallel with 50 ohm | 14.42 dB | 14.96 dB | 1 dB, where a factor of 2 is 6 dB |
 
 ### Emitter and tail wiring
 
@@ -207,11 +233,25 @@ The iip3 row itself stays pending until the twotone bench exists.
 
 ### Faults
 
+The fault `undersized_tail` draws every output leg of the mirror at a quarter of its width, in the
+schematic and in the layout, and signoff catches it by the gain row at all three corners, by 2.84 dB at
+the fast corner.
+
 signoff can't extract a layout whose ports are shorted, so the cascode-short fault gives no vce_dc
-value there. It stays open with a 'tool:' reason, and the cargo test `cascode_short_lifts_vce_over_the_row`
-stands in. That test runs the dc bench with the same short in the schematic and with the cascode base fed
-through 1 kohm, and sees 1.71 V. With the bench's ideal cascode base the short would hold OUTN at 2.61 V
-and lift no VCE.
+value on vga_amp, where VCAS is still a port. It stays open with a 'tool:' reason, and the cargo test
+`cascode_short_lifts_vce_over_the_row` stands in. That test runs the dc bench with the same short in the
+vga_core schematic and with the cascode base fed through 1 kohm, and sees 1.71 V. With the bench's ideal
+cascode base the short would hold OUTN at 2.61 V and lift no VCE.
+
+### Known misses
+
+- With several DAC lines hot the lower legs see their switches in parallel, so the tail sits above the
+  level of the highest line, by up to 0.71 mA at typical on the schematic. The test
+  `every_word_takes_the_level_of_its_highest_line` holds each word to 0.2 mA, fails, and is ignored, and
+  `signoff/pending` lists it as `manvel:test:word_levels`. Every word still lies nearer its own level than
+  any other.
+- The extracted DAC gives about 5 % less code-5 tail than the schematic, from the rails and risers in
+  series with the switches. The rows above are judged with that loss.
 
 Every row, cell, bench and fault of the plan that is not built yet is listed in `signoff/pending`,
 which CI prints on every run.
