@@ -132,3 +132,49 @@ fn single_device_carries_the_whole_side() {
     // 11.3 mA on one Nx = 10 is IC/IKF 0.502, where half of it would pass at 0.251
     assert_fails_at("record_parallel_1.toml", 13, "cascode: 11.300 mA a device on Nx = 10 is IC/IKF 0.502");
 }
+
+// BIAS DAC
+
+#[test]
+fn dac_past_its_limits_fails() {
+    assert_fails_at("record_dac_units_0.toml", 28, "dac.units_per_step = 0 is outside 1 to 16");
+    assert_fails_at("record_dac_switch_l_0.12.toml", 36, "dac.switch_l_um = 0.12 is below 0.13");
+    // 7.5 um in 51 fingers is 0.147 um a finger, where 50 fingers give 0.15 um
+    assert_fails_at("record_dac_unit_ng_51.toml", 32, "fingers of 0.147 um");
+    record::load(&case("record_dac_unit_ng_50.toml")).unwrap();
+    assert_fails_at("record_dac_switch_finger_0.148.toml", 37, "fingers of 0.148 um");
+}
+
+#[test]
+fn mirror_ratio_under_50_fails() {
+    // 24 base units and 216 leg units over 5 reference units is 48, where 20 and 180 over 4 give 50
+    assert_fails_at("record_dac_ratio_48.toml", 29, "the mirror ratio is 48.00, below 50");
+    let record = record::load(&case("record_dac_ratio_50.toml")).unwrap();
+    assert_eq!(record.dac.mirror_ratio(&record.tail), 50.0);
+}
+
+#[test]
+fn base_leg_of_a_fraction_of_units_fails() {
+    // a step of (22.5 - 2.26)/18 mA puts 2.01 steps, 8.04 units, in the base leg
+    assert_fails_at("record_dac_base_fraction.toml", 28, "a base leg of 8.040 unit devices");
+}
+
+#[test]
+fn reference_past_density_fails() {
+    // 3.3 V over 0.9 x 6068 ohm is 0.6043 mA, 1.2085 mA per um of 0.5 um, where l = 11.5 um gives 1.1983
+    assert_fails_at("record_dac_reference_11.4.toml", 33, "1.2085 mA per um");
+    record::load(&case("record_dac_reference_11.5.toml")).unwrap();
+}
+
+#[test]
+fn the_record_gives_the_plan_legs() {
+    let record = record::load(&root_case("designs/vga.toml")).unwrap();
+    let units: Vec<u32> = (1..=5).map(|leg| record.dac.leg_units(leg)).collect();
+    assert_eq!(units, [12, 8, 8, 12, 32]);
+    assert_eq!(record.dac.base_units(&record.tail), 8);
+    assert_eq!(record.dac.mirror_ratio(&record.tail), 80.0);
+}
+
+fn root_case(path: &str) -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("../..").join(path)
+}
