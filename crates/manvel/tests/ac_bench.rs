@@ -1,18 +1,13 @@
-use std::path::{Path, PathBuf};
+use std::path::Path;
 use std::process::Command;
 
 use manvel::kit;
 use manvel::record::{self, IKF_PER_NX_MA};
 
+mod common;
+use common::{root, read, test_folder, NPN_NF, NPN_RE_PER_NX4_OHM, BOLTZMANN_J_PER_K, ELECTRON_CHARGE_C};
+
 const CONFIG: &str = "tests/cases/amp_bench.toml";
-
-// KIT CONSTANTS
-// npn13G2 at hbt_typ (nf and re of npn13G2_NX_vbic, re scaling with 4/Nx)
-
-const NPN_NF: f64 = 1.018;
-const NPN_RE_PER_NX4_OHM: f64 = 7.13;
-const BOLTZMANN_J_PER_K: f64 = 1.380649e-23;
-const ELECTRON_CHARGE_C: f64 = 1.602176634e-19;
 
 // HAND TERMS
 // The code-5 tail as in the dc bench test: 80 units of (VDD - 0.7 V)/RREF. Each load sees RL in parallel
@@ -21,29 +16,11 @@ const REFERENCE_VGS_V: f64 = 0.7;
 const MIRROR_UNITS: f64 = 80.0;
 const LOAD_OHM: f64 = 50.0;
 
-/// By hand the code-5 gain is 15.03 dB and the bench gives 14.45 dB at its worst level pair on the
+/// By hand the code-5 gain is 14.96 dB and the bench gives 14.42 dB at its worst level pair on the
 /// schematic at the typical corner. The hand leaves out self-heating, the switch drop of VIH = 0.9 V,
 /// the base resistance and the input's loss at 2.4 GHz, and each lowers the bench's figure. A factor of
 /// 2 in the gain is 6 dB, twice RL is +2.5 dB and twice Re is -3.5 dB, all outside a band of 1 dB.
 const GAIN_BAND_DB: f64 = 1.0;
-
-fn root() -> PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR")).join("../..")
-}
-
-fn read(path: &Path) -> String {
-    std::fs::read_to_string(path).unwrap_or_else(|error| panic!("cannot read {}: {error}", path.display()))
-}
-
-/// A fresh folder for one test in one process, so that two runs in one checkout never share files.
-fn test_folder(test: &str) -> PathBuf {
-    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join(format!("{test}-{}", std::process::id()));
-    if folder.exists() {
-        std::fs::remove_dir_all(&folder).unwrap();
-    }
-    std::fs::create_dir_all(&folder).unwrap();
-    folder
-}
 
 fn typical_corner() -> (f64, f64) {
     let limits: toml::Table = read(&root().join("signoff/vga.limits.toml")).parse().unwrap();

@@ -1,26 +1,14 @@
-use std::path::{Path, PathBuf};
 use std::process::Command;
 
 use manvel::ac::{self, Point, CODES, DROP_DB, GAIN, REFERENCE_HZ, REFERENCE_TOLERANCE, SAME_GAIN_DB, SWEEP};
 use manvel::bench::{TableError, LEVEL_PAIRS};
 
-fn root() -> PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR")).join("../..")
-}
+mod common;
+use common::{root, test_folder};
 
 fn text(path: &str) -> String {
     let path = root().join(path);
     std::fs::read_to_string(&path).unwrap_or_else(|error| panic!("cannot read {}: {error}", path.display()))
-}
-
-/// A fresh folder for one test in one process, so that two runs in one checkout never share files.
-fn test_folder(test: &str) -> PathBuf {
-    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join(format!("{test}-{}", std::process::id()));
-    if folder.exists() {
-        std::fs::remove_dir_all(&folder).unwrap();
-    }
-    std::fs::create_dir_all(&folder).unwrap();
-    folder
 }
 
 /// Runs `manvel ac` on a folder holding `gains` and `sweep`, where given, as signoff's post step does.

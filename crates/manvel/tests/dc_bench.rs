@@ -6,22 +6,16 @@ use manvel::dc::{self, Row, WORDS};
 use manvel::kit;
 use manvel::record;
 
+mod common;
+use common::{root, read, test_folder, NPN_NF, NPN_IS_PER_NX4_A, NPN_RE_PER_NX4_OHM, BOLTZMANN_J_PER_K, ELECTRON_CHARGE_C};
+
 const CONFIG: &str = "tests/cases/amp_bench.toml";
-
-// KIT CONSTANTS
-// npn13G2 at hbt_typ (is, nf and re of npn13G2_NX_vbic, which scale with Nx/4)
-
-const NPN_NF: f64 = 1.018;
-const NPN_IS_PER_NX4_A: f64 = 4.81e-17;
-const NPN_RE_PER_NX4_OHM: f64 = 7.13;
-const BOLTZMANN_J_PER_K: f64 = 1.380649e-23;
-const ELECTRON_CHARGE_C: f64 = 1.602176634e-19;
 
 const VCE_LIMIT_V: f64 = 1.5;
 
-/// The cascode VCE at code 5 by hand is 1.0618 V with the bench's own 18.60 mA, and the bench gives
-/// 1.0658 V on the schematic at the typical corner, 4 mV apart. Twice the tail moves the hand figure by
-/// -434 mV and half of it by +208 mV, twice RL by -465 mV and half of it by +233 mV, so a 20 mV band
+/// The cascode VCE at code 5 by hand is 1.0677 V with the bench's own 18.34 mA, and the bench gives
+/// 1.0718 V on the schematic at the typical corner, 4 mV apart. Twice the tail moves the hand figure by
+/// -427 mV and half of it by +205 mV, twice RL by -459 mV and half of it by +229 mV, so a 20 mV band
 /// catches every one.
 const CASCODE_AGREEMENT_V: f64 = 0.020;
 
@@ -31,24 +25,6 @@ const SAME_SHARE: f64 = 5e-4;
 /// Two words of one level need agree only to a tenth of the smallest step of the record, two units of
 /// (20 mA - 2 mA)/18.
 const LEVEL_TOLERANCE_MA: f64 = 0.2;
-
-fn root() -> PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR")).join("../..")
-}
-
-fn read(path: &Path) -> String {
-    std::fs::read_to_string(path).unwrap_or_else(|error| panic!("cannot read {}: {error}", path.display()))
-}
-
-/// A fresh folder for one test in one process, so that two runs in one checkout never share files.
-fn test_folder(test: &str) -> PathBuf {
-    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join(format!("{test}-{}", std::process::id()));
-    if folder.exists() {
-        std::fs::remove_dir_all(&folder).unwrap();
-    }
-    std::fs::create_dir_all(&folder).unwrap();
-    folder
-}
 
 /// Writes a copy of the dc bench into `folder` after `edit`, which must change it.
 fn derived_deck(folder: &Path, name: &str, edit: impl Fn(&str) -> String) -> PathBuf {

@@ -1,27 +1,15 @@
-use std::path::{Path, PathBuf};
 use std::process::Command;
 
 use manvel::bench::{TableError, LEVEL_PAIRS, LEVEL_TOLERANCE_V};
 use manvel::dc::{self, HEADER, SHOW, TABLE, WORDS};
 use manvel::show;
 
-fn root() -> PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR")).join("../..")
-}
+mod common;
+use common::{root, test_folder};
 
 fn text(path: &str) -> String {
     let path = root().join(path);
     std::fs::read_to_string(&path).unwrap_or_else(|error| panic!("cannot read {}: {error}", path.display()))
-}
-
-/// A fresh folder for one test in one process, so that two runs in one checkout never share files.
-fn test_folder(test: &str) -> PathBuf {
-    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join(format!("{test}-{}", std::process::id()));
-    if folder.exists() {
-        std::fs::remove_dir_all(&folder).unwrap();
-    }
-    std::fs::create_dir_all(&folder).unwrap();
-    folder
 }
 
 // CAPTURED FROM NGSPICE

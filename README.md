@@ -181,7 +181,7 @@ the schematic at typical.
 
 | figure | bench | by hand | band |
 |---|---|---|---|
-| cascode VCE at code 5, with the bench's own tail | 1.0658 V | 1.0618 V | 20 mV, where a factor of 2 in the tail or RL moves the hand figure by at least 208 mV |
+| cascode VCE at code 5, with the bench's own tail | 1.0718 V | 1.0677 V | 20 mV, where a factor of 2 in the tail or RL moves the hand figure by at least 205 mV |
 | code-5 tail, from RREF and the mirror ratio of 80, with 0.7 V for the diode | 19.17 mA | 20.37 mA | 15 %, where a factor of 2 is -50 % or +100 % |
 | code-5 gain, from gm, Re with the device's re, and RL in parallel with 50 ohm | 14.42 dB | 14.96 dB | 1 dB, where a factor of 2 is 6 dB |
 
