@@ -193,9 +193,10 @@ with the core's second revision, and the figures here come from the runs named i
      - A probe by device name voids the dc bench on the extracted netlist, where the parallel devices are
        renamed.
      - Blocks the release
-     - The bench writes ``show q : vbc`` after each step, and the post step ``manvel vbc`` prints the
-       largest.
-     - The row ``vbc`` after extraction, and the tests of ``manvel vbc`` on captured ngspice output.
+     - The bench writes ``show q : vbc`` after each operating point, and the post step ``manvel dc``
+       prints the largest.
+     - The row ``vbc`` after extraction, and the tests of the show reader and of ``manvel dc`` on captured
+       ngspice output.
    * - 17
      - Under the cascode short on the whole block, a net that is not labelled with its flattened name
        loses it, and the fault run voids.

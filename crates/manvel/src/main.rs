@@ -4,13 +4,12 @@ use std::process::ExitCode;
 use anyhow::{bail, Context};
 use lexopt::prelude::*;
 
-use manvel::{ac, dc, layout, netlist, record, show};
+use manvel::{ac, dc, layout, netlist, record};
 
 const USAGE: &str = "\
 usage:
   manvel netlist [--design FILE] [--out DIR]
   manvel layout [--design FILE] [--cells DIR] [--out DIR]
-  manvel vbc [--show FILE]
   manvel dc [--folder DIR]
   manvel ac [--folder DIR]
   manvel help
@@ -19,7 +18,6 @@ defaults:
   --design designs/vga.toml
   --out    build/spice (netlist), build/gds (layout)
   --cells  build/cells
-  --show   $SIGNOFF_DIR/vbc.txt
   --folder $SIGNOFF_DIR, the run folder of the bench
 ";
 
@@ -44,7 +42,6 @@ fn run() -> anyhow::Result<()> {
     match command.as_str() {
         "netlist" => run_netlist(&mut parser),
         "layout" => run_layout(&mut parser),
-        "vbc" => run_vbc(&mut parser),
         "dc" => run_dc(&mut parser),
         "ac" => run_ac(&mut parser),
         "help" => {
@@ -96,32 +93,6 @@ fn run_layout(parser: &mut lexopt::Parser) -> anyhow::Result<()> {
     for gds in layout::write_all(&record, &cells, &out)? {
         println!("wrote {}", gds.display());
     }
-    Ok(())
-}
-
-/// The post step of the dc bench: the largest internal base-collector voltage of any npn13G2 over
-/// every step, from the `show q : vbc` tables that the deck writes into its run folder.
-fn run_vbc(parser: &mut lexopt::Parser) -> anyhow::Result<()> {
-    let mut file: Option<PathBuf> = None;
-    while let Some(arg) = parser.next()? {
-        match arg {
-            Long("show") => file = Some(parser.value()?.into()),
-            _ => return Err(arg.unexpected().into()),
-        }
-    }
-    let file = match file {
-        Some(file) => file,
-        None => match std::env::var_os("SIGNOFF_DIR") {
-            Some(folder) => PathBuf::from(folder).join("vbc.txt"),
-            None => bail!("no --show FILE given and SIGNOFF_DIR is not set"),
-        },
-    };
-
-    let text = std::fs::read_to_string(&file).with_context(|| format!("cannot read {}", file.display()))?;
-    let steps = show::read(&text, "VBIC", "vbc").with_context(|| format!("cannot read {}", file.display()))?;
-    let largest = show::largest(&steps).context("no device values")?;
-    eprintln!("largest vbc in {} at step {}", largest.device, largest.step);
-    println!("vbc_v = {}", largest.value);
     Ok(())
 }
 

@@ -1,5 +1,4 @@
 use std::path::{Path, PathBuf};
-use std::process::Command;
 
 use manvel::show::{self, Largest, ShowError};
 
@@ -22,22 +21,6 @@ fn failure(path: &str) -> ShowError {
         Ok(steps) => panic!("{path} read as {steps:?}"),
         Err(error) => error,
     }
-}
-
-/// Runs `manvel vbc` as signoff's post step does and reads what it prints.
-fn post(arguments: &[&str], signoff_dir: Option<&Path>) -> Result<Vec<(String, f64)>, String> {
-    let mut command = Command::new(env!("CARGO_BIN_EXE_manvel"));
-    command.arg("vbc").args(arguments).current_dir(root()).env_remove("SIGNOFF_DIR");
-    if let Some(folder) = signoff_dir {
-        command.env("SIGNOFF_DIR", folder);
-    }
-    let run = command.output().expect("cannot run manvel");
-    let stderr = String::from_utf8_lossy(&run.stderr).to_string();
-    if !run.status.success() {
-        return Err(stderr);
-    }
-    assert!(!stderr.contains("manvel:"), "an exit 0 with an error: {stderr}");
-    spice::read_values(&String::from_utf8_lossy(&run.stdout)).map_err(|error| error.to_string())
 }
 
 // CAPTURED FROM NGSPICE
@@ -138,34 +121,3 @@ fn cut_or_empty_tables_fail() {
 }
 
 // POST STEP
-
-#[test]
-fn post_prints_the_largest() {
-    let figures = post(&["--show", "tests/cases/show_vbc_last_step.txt"], None).unwrap();
-    assert_eq!(figures, vec![("vbc_v".to_string(), -0.0123)]);
-    let figures = post(&["--show", "tests/fixtures/show_vbc_schematic.txt"], None).unwrap();
-    assert_eq!(figures, vec![("vbc_v".to_string(), -0.0681983)]);
-}
-
-#[test]
-fn post_reads_the_run_folder() {
-    let folder = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join(format!("post_reads_the_run_folder-{}", std::process::id()));
-    std::fs::create_dir_all(&folder).unwrap();
-    std::fs::copy(root().join("tests/cases/show_vbc_first_device.txt"), folder.join("vbc.txt")).unwrap();
-    let figures = post(&[], Some(&folder)).unwrap();
-    assert_eq!(figures, vec![("vbc_v".to_string(), 1e-6)]);
-}
-
-#[test]
-fn post_fails_without_input() {
-    let error = post(&["--show", "tests/cases/no_such_file.txt"], None).unwrap_err();
-    assert!(error.contains("cannot read") && error.contains("no_such_file.txt"), "{error}");
-    let error = post(&[], None).unwrap_err();
-    assert!(error.contains("SIGNOFF_DIR"), "{error}");
-    let error = post(&["--show", "tests/cases/show_vbc_nan.txt"], None).unwrap_err();
-    assert!(error.contains("not a finite number"), "{error}");
-    let error = post(&["--show", "tests/cases/show_vbc_error_line.txt"], None).unwrap_err();
-    assert!(error.contains("Error: no such vector vbc"), "{error}");
-    let error = post(&["--show", "tests/fixtures/show_vbc_no_npn.txt"], None).unwrap_err();
-    assert!(error.contains("lists no devices"), "{error}");
-}
