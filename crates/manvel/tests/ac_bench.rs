@@ -5,7 +5,7 @@ use manvel::kit;
 use manvel::record::{self, IKF_PER_NX_MA};
 
 mod common;
-use common::{root, read, test_folder, NPN_NF, NPN_RE_PER_NX4_OHM, BOLTZMANN_J_PER_K, ELECTRON_CHARGE_C};
+use common::{root, test_folder, NPN_NF, NPN_RE_PER_NX4_OHM, BOLTZMANN_J_PER_K, ELECTRON_CHARGE_C, typical_corner};
 
 const CONFIG: &str = "tests/cases/amp_bench.toml";
 
@@ -21,17 +21,6 @@ const LOAD_OHM: f64 = 50.0;
 /// the base resistance and the input's loss at 2.4 GHz, and each lowers the bench's figure. A factor of
 /// 2 in the gain is 6 dB, twice RL is +2.5 dB and twice Re is -3.5 dB, all outside a band of 1 dB.
 const GAIN_BAND_DB: f64 = 1.0;
-
-fn typical_corner() -> (f64, f64) {
-    let limits: toml::Table = read(&root().join("signoff/vga.limits.toml")).parse().unwrap();
-    let typical = limits["corner"]
-        .as_array()
-        .unwrap()
-        .iter()
-        .find(|corner| corner["name"].as_str() == Some("typical"))
-        .expect("no typical corner");
-    (typical["vdd"].as_float().unwrap(), typical["temp"].as_integer().unwrap() as f64)
-}
 
 /// Runs the ac bench on the schematics written into `folder` at the typical corner through `signoff sim`,
 /// on one core and without the mismatch samples, and returns every figure that signoff read.

@@ -4,6 +4,9 @@ use manvel::{layout, netlist, record};
 use spice::Device;
 use tiler::{Layer, Nets, Rect, Tile};
 
+mod common;
+use common::terminals_of;
+
 fn root() -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR")).join("../..")
 }
@@ -43,15 +46,6 @@ fn drawn_as(tile: &Tile, cell: &str, device: &str) -> Vec<usize> {
             let drawn = &tile.instances[index].name;
             *drawn == name || drawn.starts_with(&prefix)
         })
-        .collect()
-}
-
-fn terminals_of(tile: &Tile, index: usize, kind: char) -> Vec<String> {
-    tile.views[tile.instances[index].view]
-        .terminals
-        .keys()
-        .filter(|name| name.len() > 1 && name.starts_with(kind) && name[1..].chars().all(|c| c.is_ascii_digit()))
-        .cloned()
         .collect()
 }
 

@@ -5,6 +5,9 @@ use manvel::{layout, netlist, record};
 use spice::Device;
 use tiler::{DeviceKind, Layer, Nets, Orientation, Piece, Rect, Tile};
 
+mod common;
+use common::terminals_of;
+
 fn root() -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR")).join("../..")
 }
@@ -36,16 +39,6 @@ fn instance(tile: &Tile, name: &str) -> usize {
 
 fn is_nmos(tile: &Tile, index: usize) -> bool {
     tile.views[tile.instances[index].view].kind == DeviceKind::Nmos
-}
-
-/// The terminal names of a placed device whose names begin with `kind`: G, S or D followed by a number.
-fn terminals_of(tile: &Tile, index: usize, kind: char) -> Vec<String> {
-    tile.views[tile.instances[index].view]
-        .terminals
-        .keys()
-        .filter(|name| name.starts_with(kind) && name[1..].chars().all(|c| c.is_ascii_digit()) && name.len() > 1)
-        .cloned()
-        .collect()
 }
 
 // NETS

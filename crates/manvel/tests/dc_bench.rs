@@ -7,7 +7,7 @@ use manvel::kit;
 use manvel::record;
 
 mod common;
-use common::{root, read, test_folder, NPN_NF, NPN_IS_PER_NX4_A, NPN_RE_PER_NX4_OHM, BOLTZMANN_J_PER_K, ELECTRON_CHARGE_C};
+use common::{root, read, test_folder, NPN_NF, NPN_IS_PER_NX4_A, NPN_RE_PER_NX4_OHM, BOLTZMANN_J_PER_K, ELECTRON_CHARGE_C, typical_corner};
 
 const CONFIG: &str = "tests/cases/amp_bench.toml";
 
@@ -34,17 +34,6 @@ fn derived_deck(folder: &Path, name: &str, edit: impl Fn(&str) -> String) -> Pat
     let path = folder.join(name);
     std::fs::write(&path, edited).unwrap();
     path
-}
-
-fn typical_corner() -> (f64, f64) {
-    let limits: toml::Table = read(&root().join("signoff/vga.limits.toml")).parse().unwrap();
-    let typical = limits["corner"]
-        .as_array()
-        .unwrap()
-        .iter()
-        .find(|corner| corner["name"].as_str() == Some("typical"))
-        .expect("no typical corner");
-    (typical["vdd"].as_float().unwrap(), typical["temp"].as_integer().unwrap() as f64)
 }
 
 // BENCH RUNS

@@ -5,7 +5,7 @@ use manvel::dc::{self, HEADER, SHOW, TABLE, WORDS};
 use manvel::show;
 
 mod common;
-use common::{root, test_folder};
+use common::{root, test_folder, post_output, figure};
 
 fn text(path: &str) -> String {
     let path = root().join(path);
@@ -40,22 +40,7 @@ fn post(test: &str, table: Option<&str>, show: Option<&str>) -> Result<(Vec<(Str
         .env("SIGNOFF_DIR", &folder)
         .output()
         .expect("cannot run manvel");
-    let stdout = String::from_utf8_lossy(&run.stdout).to_string();
-    let stderr = String::from_utf8_lossy(&run.stderr).to_string();
-    if !run.status.success() {
-        assert!(stdout.is_empty(), "a failed run printed figures: {stdout}");
-        return Err(stderr);
-    }
-    assert!(!stderr.contains("manvel:"), "an exit 0 with an error: {stderr}");
-    let figures = spice::read_values(&stdout).unwrap_or_else(|error| panic!("`{stdout}`: {error}"));
-    Ok((figures, stderr))
-}
-
-fn figure(figures: &[(String, f64)], name: &str) -> f64 {
-    figures
-        .iter()
-        .find_map(|(seen, value)| (seen == name).then_some(*value))
-        .unwrap_or_else(|| panic!("no {name} in {figures:?}"))
+    post_output(&run)
 }
 
 fn failure(table: &str) -> TableError {

@@ -28,3 +28,52 @@ pub const NPN_IS_PER_NX4_A: f64 = 4.81e-17;
 pub const NPN_RE_PER_NX4_OHM: f64 = 7.13;
 pub const BOLTZMANN_J_PER_K: f64 = 1.380649e-23;
 pub const ELECTRON_CHARGE_C: f64 = 1.602176634e-19;
+
+// CORNERS
+
+/// VDD and temperature of the typical corner of the locked limits.
+pub fn typical_corner() -> (f64, f64) {
+    let limits: toml::Table = read(&root().join("signoff/vga.limits.toml")).parse().unwrap();
+    let typical = limits["corner"]
+        .as_array()
+        .unwrap()
+        .iter()
+        .find(|corner| corner["name"].as_str() == Some("typical"))
+        .expect("no typical corner");
+    (typical["vdd"].as_float().unwrap(), typical["temp"].as_integer().unwrap() as f64)
+}
+
+// POST STEPS
+
+/// The figures and stderr of a post step that succeeded, or its stderr where it failed. A failed run must
+/// print no figure, and a run that exits 0 must report no error.
+pub fn post_output(run: &std::process::Output) -> Result<(Vec<(String, f64)>, String), String> {
+    let stdout = String::from_utf8_lossy(&run.stdout).to_string();
+    let stderr = String::from_utf8_lossy(&run.stderr).to_string();
+    if !run.status.success() {
+        assert!(stdout.is_empty(), "a failed run printed figures: {stdout}");
+        return Err(stderr);
+    }
+    assert!(!stderr.contains("manvel:"), "an exit 0 with an error: {stderr}");
+    let figures = spice::read_values(&stdout).unwrap_or_else(|error| panic!("`{stdout}`: {error}"));
+    Ok((figures, stderr))
+}
+
+pub fn figure(figures: &[(String, f64)], name: &str) -> f64 {
+    figures
+        .iter()
+        .find_map(|(seen, value)| (seen == name).then_some(*value))
+        .unwrap_or_else(|| panic!("no {name} in {figures:?}"))
+}
+
+// DEVICE VIEWS
+
+/// The terminal names of a placed device whose names begin with `kind` and a number: G1, S2, D3.
+pub fn terminals_of(tile: &tiler::Tile, index: usize, kind: char) -> Vec<String> {
+    tile.views[tile.instances[index].view]
+        .terminals
+        .keys()
+        .filter(|name| name.len() > 1 && name.starts_with(kind) && name[1..].chars().all(|c| c.is_ascii_digit()))
+        .cloned()
+        .collect()
+}
