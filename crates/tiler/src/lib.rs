@@ -244,8 +244,8 @@ impl Tile {
         }
         let used_width = columns as Nm * pitch - rules::VIA1_SPACE;
         let used_height = rows as Nm * pitch - rules::VIA1_SPACE;
-        let left = snap(inner.left + (inner.width() - used_width) / 2);
-        let bottom = snap(inner.bottom + (inner.height() - used_height) / 2);
+        let left = rules::snap_down(inner.left + (inner.width() - used_width) / 2);
+        let bottom = rules::snap_down(inner.bottom + (inner.height() - used_height) / 2);
         for row in 0..rows {
             for column in 0..columns {
                 let x = left + column as Nm * pitch;
@@ -381,9 +381,6 @@ fn touches_along_edge(a: &Rect, b: &Rect) -> bool {
     (x_touch && y_overlap) || (y_touch && x_overlap)
 }
 
-fn snap(value: Nm) -> Nm {
-    value.div_euclid(rules::GRID) * rules::GRID
-}
 
 fn point(x: Nm, y: Nm) -> Result<GdsPoint> {
     let x = i32::try_from(x).map_err(|_| anyhow!("coordinate {x} nm out of GDS range"))?;
@@ -402,4 +399,3 @@ fn boundary(layer: i16, datatype: i16, rect: &Rect) -> Result<GdsElement> {
     let xy = corners.iter().map(|&(x, y)| point(x, y)).collect::<Result<Vec<_>>>()?;
     Ok(GdsElement::GdsBoundary(GdsBoundary { layer, datatype, xy, ..Default::default() }))
 }
-

@@ -191,7 +191,7 @@ impl Tile {
         let cut = rules::VIA1_SIZE / 2;
         let mut cuts = Vec::new();
         for index in 0..count as Nm {
-            let y = snap(stripe.bottom + pitch * index + pitch / 2);
+            let y = rules::snap_down(stripe.bottom + pitch * index + pitch / 2);
             let pad_rect = Rect::new(x - pad, y - pad, x + pad, y + pad);
             self.rect(Layer::Metal1, pad_rect)?;
             self.rect(Layer::Metal2, pad_rect)?;
@@ -224,8 +224,4 @@ impl Tile {
         }
         Ok(strips)
     }
-}
-
-fn snap(value: Nm) -> Nm {
-    value.div_euclid(rules::GRID) * rules::GRID
 }

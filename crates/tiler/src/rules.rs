@@ -169,6 +169,11 @@ pub fn wire_width(layer: Layer, ma: f64) -> Nm {
     snap_up(width)
 }
 
+/// The point of the 5 nm grid at or below `value`.
+pub fn snap_down(value: Nm) -> Nm {
+    value.div_euclid(GRID) * GRID
+}
+
 /// The next point of the 5 nm grid at or above `value`.
 pub fn snap_up(value: Nm) -> Nm {
     (value + GRID - 1).div_euclid(GRID) * GRID

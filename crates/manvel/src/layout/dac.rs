@@ -173,11 +173,11 @@ pub fn draw(record: &Record, cells: &Path) -> Result<Tile> {
     // ROW TAPS
     // Taps sit under the VSS rail, which covers their Metal1, at most twice TAP_REACH apart.
     let vss_rail = rails[VSS_RAIL];
-    let tap_y = snap(vss_rail.center().y - tap_box.center().y);
+    let tap_y = tiler::rules::snap_down(vss_rail.center().y - tap_box.center().y);
     let steps = (row_half as f64 / (2 * TAP_REACH) as f64).ceil().max(1.0) as Nm;
     let mut taps = 0;
     for step in 0..=steps {
-        let x = snap(row_half * step / steps);
+        let x = tiler::rules::snap_down(row_half * step / steps);
         for at in if step == 0 { vec![0] } else { vec![x, -x] } {
             taps += 1;
             tile.place(&format!("TAP{taps}"), tap, Point::new(at - tap_box.center().x, tap_y), Orientation::R0)?;
@@ -288,7 +288,7 @@ pub fn draw(record: &Record, cells: &Path) -> Result<Tile> {
         tile.wire(Layer::Metal2, side, side.width(), (TAIL_MAX_MA + budget.reference_ma) / 2.0)?;
         let meet = Rect::new(side.left, vss_rail.bottom, side.right, vss_rail.top);
         tile.via1_array(meet, vss_ma)?;
-        let middle = snap(side.center().x);
+        let middle = tiler::rules::snap_down(side.center().x);
         tile.port(Layer::Metal2, "VSS", Rect::new(middle - LABEL / 2, top - LABEL, middle + LABEL / 2, top));
     }
 
@@ -308,7 +308,7 @@ pub fn draw(record: &Record, cells: &Path) -> Result<Tile> {
     for piece in &pieces_drawn {
         let line = line_rects[piece.line - 1];
         let start = tile.shapes.len();
-        let centre = snap(piece.bar.center().x);
+        let centre = tiler::rules::snap_down(piece.bar.center().x);
         let drop = Rect::new(centre - tiler::rules::STRIPE_PAD / 2, line.bottom, centre + tiler::rules::STRIPE_PAD / 2, piece.bar.top);
         tile.rect(Layer::Metal1, drop)?;
         tile.via1_array(Rect::new(drop.left, line.bottom, drop.right, line.top), 0.0)?;
@@ -330,9 +330,9 @@ pub fn draw(record: &Record, cells: &Path) -> Result<Tile> {
             METAL1_WIDE_SPACE,
         );
         let at = nearest(&spans, want, tap_box.width())
-            .map(snap)
+            .map(tiler::rules::snap_down)
             .ok_or_else(|| anyhow!("vga_dac: no room for a tap in the VSS bus near x = {:.3} um", tiler::um(want)))?;
-        let origin_y = snap(tap_centre_y - tap_box.center().y);
+        let origin_y = tiler::rules::snap_down(tap_centre_y - tap_box.center().y);
         let places = if at == 0 { vec![0] } else { vec![at.abs(), -at.abs()] };
         for at in places {
             let place = Point::new(at - tap_box.center().x, origin_y);
@@ -351,7 +351,7 @@ pub fn draw(record: &Record, cells: &Path) -> Result<Tile> {
         let reach = if code == 0 { edge + PIN } else { line_rects[code - 1].top };
         let spans = tile.free_spans(Layer::Metal1, edge, reach, -span, span, METAL1_WIDE_SPACE);
         let at = nearest(&spans, want, PIN).ok_or_else(|| anyhow!("vga_dac: no room for the {name} pin"))?;
-        let stub = Rect::new(snap(at - PIN / 2), edge, snap(at - PIN / 2) + PIN, reach);
+        let stub = Rect::new(tiler::rules::snap_down(at - PIN / 2), edge, tiler::rules::snap_down(at - PIN / 2) + PIN, reach);
         tile.rect(Layer::Metal1, stub)?;
         if code > 0 {
             let line = line_rects[code - 1];
@@ -465,7 +465,7 @@ fn riser(tile: &Tile, collector: Rect, rail: Rect, ma: f64) -> Result<Rect> {
     let at = nearest(&spans, collector.center().x, width).ok_or_else(|| {
         anyhow!("vga_dac: no column of {:.3} um for a riser above the collector {collector}", tiler::um(width))
     })?;
-    let left = snap(at - width / 2);
+    let left = tiler::rules::snap_down(at - width / 2);
     Ok(Rect::new(left, collector.bottom, left + width, rail.top))
 }
 
@@ -482,8 +482,4 @@ fn nearest(spans: &[(Nm, Nm)], want: Nm, width: Nm) -> Option<Nm> {
 fn mirror_since(tile: &mut Tile, start: usize) {
     let mirrored: Vec<_> = tile.shapes[start..].iter().map(|&(layer, rect)| (layer, rect.mirror_y())).collect();
     tile.shapes.extend(mirrored);
-}
-
-fn snap(value: Nm) -> Nm {
-    value.div_euclid(tiler::rules::GRID) * tiler::rules::GRID
 }
