@@ -146,6 +146,9 @@ fn wires_are_sized_per_metal() {
     assert_eq!(tiler::rules::snap_up(29_505), 29_505);
     assert_eq!(tiler::rules::snap_up(29_506), 29_510);
     assert_eq!(tiler::rules::snap_up(-7), -5);
+    assert_eq!(tiler::rules::snap_down(29_505), 29_505);
+    assert_eq!(tiler::rules::snap_down(29_509), 29_505);
+    assert_eq!(tiler::rules::snap_down(-7), -10);
 
     let mut tile = Tile::new("wires");
     let rect = Rect::new(0, 0, 40_000, 5_650);
