@@ -37,6 +37,7 @@ def devices(record):
     tap = record["substrate"]["tap_um"]
     cells.append((f"ptap1_w{size_name(tap)}", "ptap1", {"w": um(tap), "l": um(tap)}))
     cells.extend(dac_devices(record["dac"]))
+    cells.extend(bias_devices(record["bias"]))
     unique = {}
     for name, pcell, params in cells:
         unique[name] = (pcell, params)
@@ -60,6 +61,15 @@ def dac_devices(dac):
         fingers = steps * dac["switch_fingers_per_step"]
         pieces = 2 if fingers % 2 == 0 else 1
         cells.append(nmos_cell(width / pieces, dac["switch_l_um"], fingers // pieces))
+    return cells
+
+
+def bias_devices(bias):
+    w = bias["w_um"]
+    cells = []
+    for key in ("cascode_top_l_um", "cascode_bottom_l_um", "input_top_l_um", "input_bottom_l_um"):
+        l = bias[key]
+        cells.append((f"rppd_w{size_name(w)}_l{size_name(l)}", "rppd", {"w": um(w), "l": um(l)}))
     return cells
 
 

@@ -35,3 +35,10 @@ reference_l_um = 40.0
 switch_w_um_per_step = 40.0
 switch_l_um = 0.13
 switch_fingers_per_step = 8
+
+[bias]
+w_um = 0.5
+cascode_top_l_um = 9.21
+cascode_bottom_l_um = 36.96
+input_top_l_um = 32.8
+input_bottom_l_um = 29.0

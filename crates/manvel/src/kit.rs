@@ -3,12 +3,15 @@
 pub const RPPD_SHEET_OHM: f64 = 260.0;
 pub const RPPD_END_OHM_UM: f64 = 35.0;
 
+/// The body is wider than drawn by 6 nm in the kit's subcircuit and by 6 nm more in its model card (xw).
+pub const RPPD_WIDTH_GAIN_UM: f64 = 0.012;
+
 /// What the rppd model takes off each end on an extracted netlist (postsim = 1), since the extractor draws the
 /// contact bar that the end resistance already holds.
 pub const RPPD_POSTSIM_CREDIT_OHM_UM: f64 = 4.5;
 
 pub fn rppd_ohm(w_um: f64, l_um: f64) -> f64 {
-    (RPPD_SHEET_OHM * l_um + 2.0 * RPPD_END_OHM_UM) / w_um
+    RPPD_SHEET_OHM * l_um / (w_um + RPPD_WIDTH_GAIN_UM) + 2.0 * RPPD_END_OHM_UM / w_um
 }
 
 // WIRING

@@ -23,6 +23,7 @@ pub struct Record {
     pub load: Resistor,
     pub substrate: Substrate,
     pub dac: Dac,
+    pub bias: Bias,
 }
 
 #[derive(Debug, Clone)]
@@ -58,6 +59,76 @@ pub struct Dac {
     pub switch_w_um_per_step: f64,
     pub switch_l_um: f64,
     pub switch_fingers_per_step: u32,
+}
+
+/// The rppd networks on VDD. Each side of the mirror-symmetric cell holds half the cascode network, two top
+/// segments in series from VDD to VCAS and two bottom segments in series from VCAS to VSS, so that the two
+/// sides in parallel make one divider of a top and a bottom segment. Each input has a divider of its own.
+#[derive(Debug, Clone)]
+pub struct Bias {
+    pub w_um: f64,
+    pub cascode_top_l_um: f64,
+    pub cascode_bottom_l_um: f64,
+    pub input_top_l_um: f64,
+    pub input_bottom_l_um: f64,
+}
+
+impl Bias {
+    pub fn cascode_top(&self) -> Resistor {
+        Resistor { w_um: self.w_um, l_um: self.cascode_top_l_um }
+    }
+
+    pub fn cascode_bottom(&self) -> Resistor {
+        Resistor { w_um: self.w_um, l_um: self.cascode_bottom_l_um }
+    }
+
+    pub fn input_top(&self) -> Resistor {
+        Resistor { w_um: self.w_um, l_um: self.input_top_l_um }
+    }
+
+    pub fn input_bottom(&self) -> Resistor {
+        Resistor { w_um: self.w_um, l_um: self.input_bottom_l_um }
+    }
+
+    /// The cascode base at VDD_V with no base current, from the typical rppd.
+    pub fn cascode_v(&self) -> f64 {
+        divider_v(&self.cascode_top(), &self.cascode_bottom())
+    }
+
+    pub fn input_v(&self) -> f64 {
+        divider_v(&self.input_top(), &self.input_bottom())
+    }
+
+    /// The Thevenin resistance of the cascode network, in ohm.
+    pub fn cascode_ohm(&self) -> f64 {
+        parallel_ohm(&self.cascode_top(), &self.cascode_bottom())
+    }
+
+    /// The Thevenin resistance of one input's network, in ohm.
+    pub fn input_ohm(&self) -> f64 {
+        parallel_ohm(&self.input_top(), &self.input_bottom())
+    }
+
+    /// The current that both networks draw from VDD with no base current, in mA, with the rppd at `scale` times
+    /// its typical resistance.
+    pub fn supply_ma(&self, scale: f64) -> f64 {
+        let cascode = series_ohm(&self.cascode_top(), &self.cascode_bottom());
+        let input = series_ohm(&self.input_top(), &self.input_bottom());
+        VDD_V * (1.0 / cascode + 2.0 / input) * 1000.0 / scale
+    }
+}
+
+fn series_ohm(top: &Resistor, bottom: &Resistor) -> f64 {
+    kit::rppd_ohm(top.w_um, top.l_um) + kit::rppd_ohm(bottom.w_um, bottom.l_um)
+}
+
+fn parallel_ohm(top: &Resistor, bottom: &Resistor) -> f64 {
+    let (upper, lower) = (kit::rppd_ohm(top.w_um, top.l_um), kit::rppd_ohm(bottom.w_um, bottom.l_um));
+    upper * lower / (upper + lower)
+}
+
+fn divider_v(top: &Resistor, bottom: &Resistor) -> f64 {
+    VDD_V * kit::rppd_ohm(bottom.w_um, bottom.l_um) / series_ohm(top, bottom)
 }
 
 #[derive(Debug, Clone)]
@@ -123,6 +194,15 @@ pub const MOS_L_MIN_UM: f64 = 0.13;
 pub const MOS_FINGER_MIN_UM: f64 = 0.15;
 pub const VDD_V: f64 = 3.3;
 
+// BIAS NETWORKS
+
+/// Both networks together at the fast corner, which with the 22.6 mA tail and the reference leaves the supply
+/// within its 24 mA row.
+pub const BIAS_MA_MAX: f64 = 0.4;
+
+/// An input network's source resistance, which drops 0.2 V at 25 uA of base current.
+pub const INPUT_OHM_MAX: f64 = 8000.0;
+
 // FILE FORMAT
 
 #[derive(Deserialize)]
@@ -137,6 +217,7 @@ struct RecordFile {
     load: ResistorFile,
     substrate: SubstrateFile,
     dac: DacFile,
+    bias: BiasFile,
 }
 
 #[derive(Deserialize)]
@@ -179,6 +260,16 @@ struct DacFile {
     switch_w_um_per_step: Spanned<f64>,
     switch_l_um: Spanned<f64>,
     switch_fingers_per_step: Spanned<u32>,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct BiasFile {
+    w_um: Spanned<f64>,
+    cascode_top_l_um: Spanned<f64>,
+    cascode_bottom_l_um: Spanned<f64>,
+    input_top_l_um: Spanned<f64>,
+    input_bottom_l_um: Spanned<f64>,
 }
 
 // LOADING
@@ -227,6 +318,7 @@ pub fn load(path: &Path) -> anyhow::Result<Record> {
     )?;
 
     let dac = source.dac(&file.dac, &tail)?;
+    let bias = source.bias(&file.bias)?;
 
     Ok(Record {
         kit: KIT.to_string(),
@@ -238,6 +330,7 @@ pub fn load(path: &Path) -> anyhow::Result<Record> {
         load,
         substrate: Substrate { tap_um },
         dac,
+        bias,
     })
 }
 
@@ -441,6 +534,37 @@ impl Source<'_> {
             ));
         }
         Ok(dac)
+    }
+
+    fn bias(&self, file: &BiasFile) -> anyhow::Result<Bias> {
+        let length = |key: &str, value: &Spanned<f64>| {
+            self.at_least(&format!("bias.{key}"), value, RPPD_L_MIN_UM, "the kit's rppd minimum")
+        };
+        let bias = Bias {
+            w_um: self.at_least("bias.w_um", &file.w_um, RPPD_W_MIN_UM, "the kit's rppd minimum")?,
+            cascode_top_l_um: length("cascode_top_l_um", &file.cascode_top_l_um)?,
+            cascode_bottom_l_um: length("cascode_bottom_l_um", &file.cascode_bottom_l_um)?,
+            input_top_l_um: length("input_top_l_um", &file.input_top_l_um)?,
+            input_bottom_l_um: length("input_bottom_l_um", &file.input_bottom_l_um)?,
+        };
+
+        let input_ohm = bias.input_ohm();
+        if input_ohm > INPUT_OHM_MAX {
+            return Err(self.error(
+                file.input_top_l_um.span(),
+                format!(
+                    "bias: each input sees {input_ohm:.0} ohm, above {INPUT_OHM_MAX:.0} ohm, where 25 uA of base current drops 0.2 V"
+                ),
+            ));
+        }
+        let supply_ma = bias.supply_ma(1.0 - kit::RPPD_SPREAD);
+        if supply_ma > BIAS_MA_MAX {
+            return Err(self.error(
+                file.w_um.span(),
+                format!("bias: the networks draw {supply_ma:.4} mA at the fast corner, above {BIAS_MA_MAX}"),
+            ));
+        }
+        Ok(bias)
     }
 
     fn count(

@@ -161,9 +161,9 @@ fn base_leg_of_a_fraction_of_units_fails() {
 
 #[test]
 fn reference_past_density_fails() {
-    // 3.3 V over 0.9 x 6068 ohm is 0.6043 mA, 1.2085 mA per um of 0.5 um, where l = 11.5 um gives 1.1983
-    assert_fails_at("record_dac_reference_11.4.toml", 33, "1.2085 mA per um");
-    record::load(&case("record_dac_reference_11.5.toml")).unwrap();
+    // 3.3 V over 0.9 x 6081 ohm is 0.6030 mA, 1.2059 mA per um of 0.5 um, where l = 11.8 um gives 1.1958
+    assert_fails_at("record_dac_reference_11.7.toml", 33, "1.2059 mA per um");
+    record::load(&case("record_dac_reference_11.8.toml")).unwrap();
 }
 
 #[test]

@@ -4,7 +4,7 @@ use anyhow::{anyhow, Result};
 use tiler::{Label, Layer, Nm, Point, Rect, Tile};
 
 use super::dac::reference_ma_max;
-use crate::netlist::{AMP_CELL, AMP_PORTS};
+use crate::netlist::{VGA_CELL, VGA_PORTS};
 use crate::record::{Record, TAIL_MAX_MA};
 
 /// M1.e with a margin, for Metal1 wider than 0.3 um, and the core's own clearance to its tail plate.
@@ -32,7 +32,7 @@ pub const PROBED: [(&str, &str, &str); 10] = [
 pub fn draw(record: &Record, cells: &Path) -> Result<Tile> {
     let core = super::core::draw(record, cells)?;
     let dac = super::dac::draw(record, cells)?;
-    let mut tile = Tile::new(AMP_CELL);
+    let mut tile = Tile::new(VGA_CELL);
     let vss_ma = (TAIL_MAX_MA + reference_ma_max(record)) / 2.0;
     let via_depth = tiler::via1_span(tiler::VIA1_MAX_ROWS);
 
@@ -102,7 +102,7 @@ pub fn draw(record: &Record, cells: &Path) -> Result<Tile> {
     tile.via1_array(Rect::new(supply.left, run.bottom, run.right, run.top), reference_ma)?;
 
     // PORTS
-    for port in AMP_PORTS {
+    for port in VGA_PORTS {
         match port {
             "VSS" => tile.port(Layer::Metal1, port, centred(Point::new(0, bar.center().y))),
             "D0" | "D1" | "D2" | "D3" | "D4" | "D5" => {

@@ -1,6 +1,7 @@
-mod amp;
+mod bias;
 mod core;
 mod dac;
+mod vga;
 
 use std::path::Path;
 
@@ -8,13 +9,14 @@ use spice::{Device, Rppd};
 
 use crate::record::{Record, Resistor};
 
-pub use self::amp::{vga_amp, AMP_CELL, AMP_PORTS};
+pub use self::bias::{vga_bias, BIAS_CELL, BIAS_PORTS};
 pub use self::core::{vga_core, PORTS};
 pub use self::dac::{switch_name, vga_dac, DAC_CELL, DAC_PORTS};
+pub use self::vga::{vga, VGA_CELL, VGA_PORTS};
 
 /// Every cell of the record, each with the text of its file. The first line names the source.
 pub fn files(record: &Record, design: &Path) -> Vec<(String, String)> {
-    [vga_core(record), vga_dac(record), vga_amp(record)]
+    [vga_core(record), vga_dac(record), vga_bias(record), vga(record)]
         .into_iter()
         .map(|cell| {
             let text = format!("* manvel netlist wrote this file from {}\n{cell}", design.display());
