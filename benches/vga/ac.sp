@@ -1,25 +1,19 @@
-vga_amp ac bench of the transducer gain for each code at four logic-level pairs
+vga ac bench of the transducer gain for each code at four logic-level pairs
 
 * SUPPLY
 VDD vdd 0 {vdd}
 
-* CASCODE BASE
-* An ideal source of its own that follows VDD, as in the dc bench.
-VCAS vcas 0 {vdd*2.61/3.3}
-
 * SOURCE
-* 50 ohm a side in antiphase with 1 V of differential EMF, AC coupled through 1 nF. The inputs are
-* biased through 5 kohm a side from a common-mode source of their own, which loads each 50 ohm side
-* by 1 %. The input is not terminated, as in the architecture.
+* 50 ohm a side in antiphase with 1 V of differential EMF, AC coupled through the smallest input
+* coupling capacitor of the port table, where the gain is lowest. The block biases its inputs, and the
+* input is not terminated, as in the architecture.
+.param coupling=10p
 VEMFP emfp 0 dc 0 ac 0.5
 VEMFN emfn 0 dc 0 ac 0.5 180
 RSOURCEP emfp sourcep 50
 RSOURCEN emfn sourcen 50
-CINP sourcep inp 1n
-CINN sourcen inn 1n
-VCM cm 0 {vdd*1.5/3.3}
-RBIASP cm inp 5k
-RBIASN cm inn 5k
+CINP sourcep inp {coupling}
+CINN sourcen inn {coupling}
 
 * LOAD
 * 50 ohm a side, 100 ohm differential, AC coupled through 1 nF
@@ -36,7 +30,7 @@ VD3 d3 0 0
 VD4 d4 0 0
 VD5 d5 0 0
 
-xdut vdd 0 inp inn outp outn vcas d0 d1 d2 d3 d4 d5 vga_amp
+xdut vdd 0 inp inn outp outn d0 d1 d2 d3 d4 d5 vga
 
 .control
 * ngspice runs two OpenMP threads unless told, even under OMP_NUM_THREADS=1.

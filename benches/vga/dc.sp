@@ -1,23 +1,20 @@
-vga_amp dc bench over the 64 words of D0 to D5 at four logic-level pairs
+vga dc bench over the 64 words of D0 to D5 at four logic-level pairs
 
 * SUPPLY
 VDD vdd 0 {vdd}
 
 * VSS RETURN
-* Every current that enters the block leaves through this source, so less the reference branch it is
-* the tail current.
+* Every current that enters the block leaves through this source. Less the reference branch and the
+* bottom resistors of the bias networks it is the tail current.
 VRETURN vss 0 0
 
-* CASCODE BASE
-* An ideal source of its own that follows VDD, so the cascode base sits at 2.61 V at 3.3 V with no
-* drop for the base current of Q3 and Q4, and the VDD source carries the block's current alone.
-VCAS vcas 0 {vdd*2.61/3.3}
-
-* INPUT COMMON MODE
-* The ac bench feeds the inputs the same way, so both benches share one operating point.
-VCM cm 0 {vdd*1.5/3.3}
-RBIASP cm inp 5k
-RBIASN cm inn 5k
+* INPUT FORCING
+* The inputs take their level from the block. Only the reference points below pull them down, through
+* 1 mohm, and otherwise 1 Tohm leaves them free.
+RFORCEP inp forcep 1e12
+RFORCEN inn forcen 1e12
+VFORCEP forcep 0 0
+VFORCEN forcen 0 0
 
 * DAC LINES
 VD0 d0 0 0
@@ -27,7 +24,7 @@ VD3 d3 0 0
 VD4 d4 0 0
 VD5 d5 0 0
 
-xdut vdd vss inp inn outp outn vcas d0 d1 d2 d3 d4 d5 vga_amp
+xdut vdd vss inp inn outp outn d0 d1 d2 d3 d4 d5 vga
 
 .control
 * ngspice runs two OpenMP threads unless told, even under OMP_NUM_THREADS=1.
@@ -42,17 +39,29 @@ set level_low = ( 0.3 0 0 0 )
 set first_word = 0
 set word_step = 1
 
-* REFERENCE BRANCH
-* With the inputs at 0 V the core is off, so the return carries the reference current alone. The
-* reference does not depend on the word, so one operating point serves all. The cascode base stays
-* up, since with it at 0 V as well ngspice needs gmin stepping at this point.
-let common_mode_v = @vcm[dc]
-alter vcm dc = 0
+* REFERENCE POINTS
+* With both inputs forced to 0 V the core is off, and the return carries the reference branch and the
+* cascode network. Forced to 0.5 V the core stays off, and the return adds both input dividers' bottom
+* resistors at 0.5 V, which gives their conductance. Neither depends on the word, so two operating points
+* serve all. The tail then reads low by the cascode network's droop over its bottom resistor, a few uA.
+alter rforcep = 1e-3
+alter rforcen = 1e-3
 op
-let reference_ma = i(vreturn) * 1000
-set reference_ma = "$&reference_ma"
-echo "reference_ma = $reference_ma"
-alter vcm dc = $&common_mode_v
+let core_off_ma = i(vreturn) * 1000
+set core_off_ma = "$&core_off_ma"
+destroy all
+alter vforcep dc = 0.5
+alter vforcen dc = 0.5
+op
+let divider_ms = (i(vreturn) * 1000 - $core_off_ma) / 1.0
+set divider_ms = "$&divider_ms"
+destroy all
+alter vforcep dc = 0
+alter vforcen dc = 0
+alter rforcep = 1e12
+alter rforcen = 1e12
+echo "core_off_ma = $core_off_ma"
+echo "divider_ms = $divider_ms"
 
 * TABLES
 * The post step reads table.txt, one row a word at each level pair, and vbc.txt, which holds
@@ -79,7 +88,7 @@ foreach pair 1 2 3 4
 
     * SUPPLY AND TAIL
     let idd_ma = -i(vdd) * 1000
-    let tail_ma = i(vreturn) * 1000 - $reference_ma
+    let tail_ma = i(vreturn) * 1000 - $core_off_ma - $divider_ms * (v(inp) + v(inn))
 
     * COLLECTOR-EMITTER VOLTAGES
     let vce1 = v(xdut.xcore.c1) - v(xdut.xcore.e1)

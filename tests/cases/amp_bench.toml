@@ -6,6 +6,7 @@ name = "amp_bench"
 folder = "build/tests/amp"
 dc_deck = "benches/vga/dc.sp"
 ac_deck = "benches/vga/ac.sp"
+bias_deck = "tests/cases/bias_network.sp"
 manvel = "target/release/manvel"
 
 [[cell]]
@@ -21,10 +22,16 @@ schematic = "$folder/vga_dac.spice"
 ports = "VDD VSS TAIL D0 D1 D2 D3 D4 D5"
 
 [[cell]]
-name = "vga_amp"
+name = "vga_bias"
 layout = ""
-schematic = "$folder/vga_amp.spice"
-ports = "VDD VSS INP INN OUTP OUTN VCAS D0 D1 D2 D3 D4 D5"
+schematic = "$folder/vga_bias.spice"
+ports = "VDD VSS VCAS INP INN"
+
+[[cell]]
+name = "vga"
+layout = ""
+schematic = "$folder/vga.spice"
+ports = "VDD VSS INP INN OUTP OUTN D0 D1 D2 D3 D4 D5"
 
 [[bench]]
 name = "dc"
@@ -36,3 +43,7 @@ as_printed = ["vbc_v"]
 name = "ac"
 deck = "$ac_deck"
 post = "$manvel ac"
+
+[[bench]]
+name = "bias"
+deck = "$bias_deck"

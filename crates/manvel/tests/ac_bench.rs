@@ -1,68 +1,22 @@
-use std::path::Path;
-use std::process::Command;
-
 use manvel::kit;
 use manvel::record::{self, IKF_PER_NX_MA};
 
 mod common;
-use common::{root, test_folder, NPN_NF, NPN_RE_PER_NX4_OHM, BOLTZMANN_J_PER_K, ELECTRON_CHARGE_C, typical_corner};
-
-const CONFIG: &str = "tests/cases/amp_bench.toml";
+use common::{figure, root, simulate, test_folder, write_schematics, NPN_NF, NPN_RE_PER_NX4_OHM, BOLTZMANN_J_PER_K, ELECTRON_CHARGE_C, typical_corner};
 
 // HAND TERMS
 // The code-5 tail as in the dc bench test: 80 units of (VDD - 0.7 V)/RREF. Each load sees RL in parallel
-// with the 50 ohm of its side, and the input is not terminated, so the base sees the whole EMF.
+// with the 50 ohm of its side. The input is not terminated, so the base sees the EMF divided only between
+// the 50 ohm source and the input divider of the record.
 const REFERENCE_VGS_V: f64 = 0.7;
 const MIRROR_UNITS: f64 = 80.0;
 const LOAD_OHM: f64 = 50.0;
 
-/// By hand the code-5 gain is 14.96 dB and the bench gives 14.42 dB at its worst level pair on the
+/// By hand the code-5 gain is 14.94 dB and the bench gives 14.37 dB at its worst level pair on the
 /// schematic at the typical corner. The hand leaves out self-heating, the switch drop of VIH = 0.9 V,
 /// the base resistance and the input's loss at 2.4 GHz, and each lowers the bench's figure. A factor of
 /// 2 in the gain is 6 dB, twice RL is +2.5 dB and twice Re is -3.5 dB, all outside a band of 1 dB.
 const GAIN_BAND_DB: f64 = 1.0;
-
-/// Runs the ac bench on the schematics written into `folder` at the typical corner through `signoff sim`,
-/// on one core and without the mismatch samples, and returns every figure that signoff read.
-fn bench(folder: &Path) -> Vec<(String, f64)> {
-    let netlist = Command::new(env!("CARGO_BIN_EXE_manvel"))
-        .args(["netlist", "--out"])
-        .arg(folder)
-        .current_dir(root())
-        .output()
-        .expect("cannot run manvel");
-    assert!(netlist.status.success(), "manvel netlist failed: {}", String::from_utf8_lossy(&netlist.stderr));
-
-    let define = |name: &str, value: &Path| format!("{name}={}", value.display());
-    let run = Command::new("signoff")
-        .args(["sim", CONFIG, "ac", "--schematic", "--corner", "typical", "--samples", "0", "-j", "1"])
-        .arg("-D")
-        .arg(define("folder", folder))
-        .arg("-D")
-        .arg(define("ac_deck", &root().join("benches/vga/ac.sp")))
-        .arg("-D")
-        .arg(define("manvel", Path::new(env!("CARGO_BIN_EXE_manvel"))))
-        .arg("--out")
-        .arg(folder.join("signoff"))
-        .current_dir(root())
-        .output()
-        .expect("cannot run signoff");
-    let stdout = String::from_utf8_lossy(&run.stdout);
-    let stderr = String::from_utf8_lossy(&run.stderr);
-    assert!(matches!(run.status.code(), Some(0) | Some(1)), "signoff sim failed ({:?}):\n{stdout}\n{stderr}", run.status);
-    let line = stdout
-        .lines()
-        .find_map(|line| line.strip_prefix("ac typical:"))
-        .unwrap_or_else(|| panic!("no figures at typical in signoff's output:\n{stdout}\n{stderr}"));
-    spice::read_values(&line.split(',').collect::<Vec<_>>().join("\n")).unwrap_or_else(|error| panic!("signoff's line `{line}`: {error}"))
-}
-
-fn figure(figures: &[(String, f64)], name: &str) -> f64 {
-    figures
-        .iter()
-        .find_map(|(seen, value)| (seen == name).then_some(*value))
-        .unwrap_or_else(|| panic!("no {name} in {figures:?}"))
-}
 
 // CODE-5 GAIN BY HAND
 
@@ -86,16 +40,19 @@ fn gain_of_code_5_matches_hand_calculation() {
     let transconductance = 1.0 / (1.0 / gm + degeneration_ohm + device_re_ohm);
     let rl = kit::rppd_ohm(record.load.w_um, record.load.l_um);
     let output_ohm = rl * LOAD_OHM / (rl + LOAD_OHM);
-    let hand_db = 20.0 * (2.0 * transconductance * output_ohm).log10();
+    let input_share = record.bias.input_ohm() / (record.bias.input_ohm() + LOAD_OHM);
+    let hand_db = 20.0 * (2.0 * input_share * transconductance * output_ohm).log10();
     println!(
-        "side {:.3} mA, IC/IKF {injection:.3}, 1/gm {:.3} ohm, Re {degeneration_ohm:.3} ohm, re {device_re_ohm:.3} ohm, load {output_ohm:.2} ohm",
+        "side {:.3} mA, IC/IKF {injection:.3}, 1/gm {:.3} ohm, Re {degeneration_ohm:.3} ohm, re {device_re_ohm:.3} ohm, load {output_ohm:.2} ohm, input share {input_share:.4}",
         side_a * 1e3,
         1.0 / gm
     );
     println!("code-5 gain by hand {hand_db:.2} dB");
 
     let folder = test_folder("gain_of_code_5_matches_hand_calculation");
-    let bench_db = figure(&bench(&folder), "gain_db");
+    write_schematics(&folder);
+    let figures = simulate(&folder, "ac", "typical", "signoff", &[("ac_deck", &root().join("benches/vga/ac.sp"))]);
+    let bench_db = figure(&figures, "gain_db");
     println!("code-5 gain from the bench {bench_db:.2} dB");
     assert!((bench_db - hand_db).abs() <= GAIN_BAND_DB, "bench gain {bench_db} dB against {hand_db} dB by hand");
 }

@@ -1,5 +1,4 @@
 use std::path::{Path, PathBuf};
-use std::process::Command;
 
 use manvel::bench::{levels_name, LEVEL_PAIRS};
 use manvel::dc::{self, Row, WORDS};
@@ -7,9 +6,7 @@ use manvel::kit;
 use manvel::record;
 
 mod common;
-use common::{root, read, test_folder, NPN_NF, NPN_IS_PER_NX4_A, NPN_RE_PER_NX4_OHM, BOLTZMANN_J_PER_K, ELECTRON_CHARGE_C, typical_corner};
-
-const CONFIG: &str = "tests/cases/amp_bench.toml";
+use common::{root, read, simulate, test_folder, write_schematics, NPN_NF, NPN_IS_PER_NX4_A, NPN_RE_PER_NX4_OHM, BOLTZMANN_J_PER_K, ELECTRON_CHARGE_C, typical_corner};
 
 const VCE_LIMIT_V: f64 = 1.5;
 
@@ -38,15 +35,9 @@ fn derived_deck(folder: &Path, name: &str, edit: impl Fn(&str) -> String) -> Pat
 
 // BENCH RUNS
 
-/// Writes the three schematics into `folder`, with `extra` lines before the `.ends` of vga_core.
+/// Writes the schematics into `folder`, with `extra` lines before the `.ends` of vga_core.
 fn schematic(folder: &Path, extra: &str) {
-    let run = Command::new(env!("CARGO_BIN_EXE_manvel"))
-        .args(["netlist", "--out"])
-        .arg(folder)
-        .current_dir(root())
-        .output()
-        .expect("cannot run manvel");
-    assert!(run.status.success(), "manvel netlist failed: {}", String::from_utf8_lossy(&run.stderr));
+    write_schematics(folder);
     let path = folder.join("vga_core.spice");
     let text = read(&path).replace(".ends vga_core", &format!("{extra}.ends vga_core"));
     std::fs::write(&path, text).unwrap();
@@ -70,42 +61,11 @@ impl Run {
     }
 }
 
-/// Runs a dc deck on the schematic in `folder` at the typical corner through `signoff sim`, with the
-/// tests' configuration given the folder, the deck and the manvel of this build, on one core. signoff's
+/// Runs a dc deck on the schematic in `folder` at the typical corner through `signoff sim`. signoff's
 /// own run folder is `folder`/`run`.
 fn bench(folder: &Path, deck: &Path, run: &str) -> Run {
-    let define = |name: &str, value: &Path| format!("{name}={}", value.display());
-    let out = folder.join(run);
-    let command = Command::new("signoff")
-        .args(["sim", CONFIG, "dc", "--schematic", "--corner", "typical", "-j", "1"])
-        .arg("-D")
-        .arg(define("folder", folder))
-        .arg("-D")
-        .arg(define("dc_deck", deck))
-        .arg("-D")
-        .arg(define("manvel", Path::new(env!("CARGO_BIN_EXE_manvel"))))
-        .arg("--out")
-        .arg(&out)
-        .current_dir(root())
-        .output()
-        .expect("cannot run signoff");
-    let stdout = String::from_utf8_lossy(&command.stdout);
-    let stderr = String::from_utf8_lossy(&command.stderr);
-
-    // signoff sim exits 1 when a row fails, as under the cascode short, so only an error exit fails
-    // here. A missing figure fails where it is asked for.
-    assert!(
-        matches!(command.status.code(), Some(0) | Some(1)),
-        "signoff sim failed ({:?}):\n{stdout}\n{stderr}",
-        command.status
-    );
-    let line = stdout
-        .lines()
-        .find_map(|line| line.strip_prefix("dc typical:"))
-        .unwrap_or_else(|| panic!("no figures at typical in signoff's output:\n{stdout}\n{stderr}"));
-    let figures = spice::read_values(&line.split(',').collect::<Vec<_>>().join("\n"))
-        .unwrap_or_else(|error| panic!("signoff's line `{line}`: {error}"));
-    Run { figures, folder: out.join("spec/dc/typical") }
+    let figures = simulate(folder, "dc", "typical", run, &[("dc_deck", deck)]);
+    Run { figures, folder: folder.join(run).join("spec/dc/typical") }
 }
 
 // ORDER OF WORDS
@@ -152,29 +112,25 @@ fn reversed_words_give_the_same_worst() {
 
 // At code 5 the cascode's collector sits (I/2) x RL below VDD and its emitter one VBE below the cascode
 // base, so VCE3 = VDD - (I/2) RL - VCAS + VBE3, and a wrong tail or RL moves it by hundreds of
-// millivolts. I is the bench's own tail at D5 alone and VIH/VIL. VBE3 is the ideal law plus the drop
-// across the kit's re. Self-heating and high injection are left out and move it by a few millivolts
-// in opposite directions.
+// millivolts. I is the bench's own tail at D5 alone and VIH/VIL, and VCAS the cascode base that a copy
+// of the deck prints at that word, since the base current of Q3 and Q4 pulls the divider down there. VBE3
+// is the ideal law plus the drop across the kit's re. Self-heating and high injection are left out and
+// move it by a few millivolts in opposite directions.
 #[test]
 fn cascode_vce_matches_hand_calculation() {
     let root = root();
     let record = record::load(&root.join("designs/vga.toml")).unwrap();
     let (vdd, temp_c) = typical_corner();
 
-    // cascode base as the deck states it, {vdd*V/VNOM}
-    let deck = read(&root.join("benches/vga/dc.sp"));
-    let source = deck
-        .lines()
-        .find_map(|line| line.strip_prefix("VCAS vcas 0 {vdd*"))
-        .and_then(|rest| rest.strip_suffix('}'))
-        .unwrap_or_else(|| panic!("the dc bench has no `VCAS vcas 0 {{vdd*V/VNOM}}` line"));
-    let (volts, nominal) = source.split_once('/').expect("no ratio in the cascode source");
-    let vcas = vdd * volts.parse::<f64>().unwrap() / nominal.parse::<f64>().unwrap();
-
     let folder = test_folder("cascode_vce_matches_hand_calculation");
     schematic(&folder, "");
-    let run = bench(&folder, &root.join("benches/vga/dc.sp"), "signoff");
+    let deck = derived_deck(&folder, "dc_cascode_base.sp", |text| {
+        text.replace("      set cascode_tail_ma = \"$&tail_ma\"\n", "      set cascode_tail_ma = \"$&tail_ma\"\n      set cascode_base_v = \"$&v(xdut.vcas)\"\n")
+            .replace("echo \"cascode_tail_ma = $cascode_tail_ma\"\n", "echo \"cascode_tail_ma = $cascode_tail_ma\"\necho \"cascode_base_v = $cascode_base_v\"\n")
+    });
+    let run = bench(&folder, &deck, "signoff");
     let tail_a = run.figure("cascode_tail_ma") * 1e-3;
+    let vcas = run.figure("cascode_base_v");
 
     let load_ohm = kit::rppd_ohm(record.load.w_um, record.load.l_um);
     let load_drop_v = tail_a / 2.0 * load_ohm;
@@ -219,6 +175,33 @@ fn tail_of_code_5_matches_hand_calculation() {
     let bench_ma = run.figure("tail5_ma");
     println!("code-5 tail from the bench {bench_ma:.3} mA, {:+.1} %", (bench_ma / hand_ma - 1.0) * 100.0);
     assert!((bench_ma / hand_ma - 1.0).abs() <= TAIL_BAND, "bench tail {bench_ma} mA against {hand_ma} mA by hand");
+}
+
+// TAIL BY A SENSE SOURCE
+
+/// The tail that the dc bench takes from the VSS return, less the two reference points, agrees with a 0 V
+/// source in series with the tail in a copy of vga. It reads low by the cascode network's droop over its
+/// bottom resistor, 5 uA at code 5 on the schematic at typical. A factor of 2 in the input dividers'
+/// share would move it by 0.2 mA.
+const SENSE_AGREEMENT_MA: f64 = 0.02;
+
+#[test]
+fn tail_agrees_with_a_sense_source() {
+    let folder = test_folder("tail_agrees_with_a_sense_source");
+    schematic(&folder, "");
+    let top = folder.join("vga.spice");
+    let text = read(&top);
+    let sensed = text.replacen(" OUTP OUTN VCAS TAIL vga_core\n", " OUTP OUTN VCAS TAILSENSE vga_core\nVSENSE TAILSENSE TAIL 0\n", 1);
+    assert_ne!(sensed, text, "vga has no xcore line to sense");
+    std::fs::write(&top, sensed).unwrap();
+    let deck = derived_deck(&folder, "dc_sense.sp", |text| {
+        text.replace("      set cascode_tail_ma = \"$&tail_ma\"\n", "      set cascode_tail_ma = \"$&tail_ma\"\n      let sense = i(v.xdut.vsense) * 1000\n      set sense_tail_ma = \"$&sense\"\n")
+            .replace("echo \"cascode_tail_ma = $cascode_tail_ma\"\n", "echo \"cascode_tail_ma = $cascode_tail_ma\"\necho \"sense_tail_ma = $sense_tail_ma\"\n")
+    });
+    let run = bench(&folder, &deck, "signoff");
+    let (bench_ma, sense_ma) = (run.figure("cascode_tail_ma"), run.figure("sense_tail_ma"));
+    println!("code-5 tail {bench_ma:.4} mA from the return, {sense_ma:.4} mA in the sense source");
+    assert!((bench_ma - sense_ma).abs() <= SENSE_AGREEMENT_MA, "the bench gives {bench_ma} mA and the sense source {sense_ma} mA");
 }
 
 // WORD TO LEVEL
@@ -329,19 +312,13 @@ fn every_word_lies_nearest_the_level_of_its_highest_line() {
 
 // CASCODE SHORT
 
-/// Stands in for the cascode_short_vce fault, which signoff can't extract: the same short drawn in the
-/// vga_core schematic must lift the dc bench's VCE over the row. The bench's ideal cascode base would
-/// hold the shorted output at 2.61 V, so here the base is fed through 1 kohm. That is below the
-/// 1.36 kohm of a divider from 3.3 V to 2.61 V that draws the whole 0.4 mA that the plan leaves to both
-/// bias networks.
+/// The cascode_short_vce fault in the schematic: the same short drawn in vga_core, with the cascode base
+/// fed by the bias network of vga, must lift the dc bench's VCE over the row.
 #[test]
 fn cascode_short_lifts_vce_over_the_row() {
     let folder = test_folder("cascode_short_lifts_vce_over_the_row");
     schematic(&folder, "VSHORT VCAS OUTN 0\n");
-    let deck = derived_deck(&folder, "dc_cascode_1k.sp", |text| {
-        text.replace("VCAS vcas 0 ", "RCAS vcas_source vcas 1k\nVCAS vcas_source 0 ")
-    });
-    let shorted_v = bench(&folder, &deck, "signoff").figure("vce_v");
+    let shorted_v = bench(&folder, &root().join("benches/vga/dc.sp"), "signoff").figure("vce_v");
     println!("VCE with VCAS shorted to OUTN {shorted_v:.4} V");
     assert!(shorted_v > VCE_LIMIT_V + 0.1, "the short gives only {shorted_v} V");
 }

@@ -178,3 +178,42 @@ fn the_record_gives_the_plan_legs() {
 fn root_case(path: &str) -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("../..").join(path)
 }
+
+// BIAS NETWORKS
+
+#[test]
+fn input_network_past_its_resistance_fails() {
+    // 17163 ohm over 15121 ohm is 8014 ohm, where a bottom of l = 29.4 um gives 7999
+    assert_fails_at("record_bias_input_29.5.toml", 43, "each input sees 8014 ohm, above 8000 ohm");
+    let record = record::load(&case("record_bias_input_29.4.toml")).unwrap();
+    assert!((record.bias.input_ohm() - 7999.4).abs() < 0.1, "{}", record.bias.input_ohm());
+}
+
+#[test]
+fn networks_past_their_current_fail() {
+    // at 0.9 times the typical rppd the networks draw 0.4001 mA with a cascode bottom of 33.9 um, and 0.3997 with 34
+    assert_fails_at("record_bias_cascode_33.9.toml", 40, "the networks draw 0.4001 mA at the fast corner, above 0.4");
+    let record = record::load(&case("record_bias_cascode_34.0.toml")).unwrap();
+    assert!((record.bias.supply_ma(0.9) - 0.3997).abs() < 1e-4, "{}", record.bias.supply_ma(0.9));
+}
+
+#[test]
+fn record_without_bias_fails() {
+    assert!(failure("record_bias_missing.toml").contains("`bias`"), "{}", failure("record_bias_missing.toml"));
+}
+
+#[test]
+fn the_record_gives_the_plan_bias() {
+    // the cascode base near 2.61 V and the inputs near 1.5 V at 3.3 V, from the kit's typical rppd
+    let record = record::load(&root_case("designs/vga.toml")).unwrap();
+    let bias = &record.bias;
+    println!(
+        "cascode {:.4} V from {:.0} ohm, inputs {:.4} V from {:.0} ohm, {:.4} mA at typical",
+        bias.cascode_v(),
+        bias.cascode_ohm(),
+        bias.input_v(),
+        bias.input_ohm(),
+        bias.supply_ma(1.0)
+    );
+    assert!((bias.cascode_v() - 2.63).abs() < 0.01 && (bias.input_v() - 1.55).abs() < 0.01);
+}

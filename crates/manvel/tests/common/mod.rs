@@ -77,3 +77,44 @@ pub fn terminals_of(tile: &tiler::Tile, index: usize, kind: char) -> Vec<String>
         .cloned()
         .collect()
 }
+
+// SCHEMATIC RUNS
+
+pub const BENCH_CONFIG: &str = "tests/cases/amp_bench.toml";
+
+/// Writes every schematic of the record into `folder`.
+pub fn write_schematics(folder: &Path) {
+    let run = std::process::Command::new(env!("CARGO_BIN_EXE_manvel"))
+        .args(["netlist", "--out"])
+        .arg(folder)
+        .current_dir(root())
+        .output()
+        .expect("cannot run manvel");
+    assert!(run.status.success(), "manvel netlist failed: {}", String::from_utf8_lossy(&run.stderr));
+}
+
+/// Runs one bench of the tests' configuration on the schematics in `folder` at one corner through
+/// `signoff sim`, on one core and without mismatch samples, with `defines` for the configuration's
+/// variables, and returns the figures that signoff read. signoff's own run folder is `folder`/`run`.
+pub fn simulate(folder: &Path, bench: &str, corner: &str, run: &str, defines: &[(&str, &Path)]) -> Vec<(String, f64)> {
+    let mut command = std::process::Command::new("signoff");
+    command.args(["sim", BENCH_CONFIG, bench, "--schematic", "--corner", corner, "--samples", "0", "-j", "1"]);
+    command.arg("-D").arg(format!("folder={}", folder.display()));
+    command.arg("-D").arg(format!("manvel={}", env!("CARGO_BIN_EXE_manvel")));
+    for (name, value) in defines {
+        command.arg("-D").arg(format!("{name}={}", value.display()));
+    }
+    let output = command.arg("--out").arg(folder.join(run)).current_dir(root()).output().expect("cannot run signoff");
+    let stdout = String::from_utf8_lossy(&output.stdout);
+    let stderr = String::from_utf8_lossy(&output.stderr);
+
+    // signoff sim exits 1 when a row fails, so only an error exit fails here. A missing figure fails
+    // where it is asked for.
+    assert!(matches!(output.status.code(), Some(0) | Some(1)), "signoff sim failed ({:?}):\n{stdout}\n{stderr}", output.status);
+    let prefix = format!("{bench} {corner}:");
+    let line = stdout
+        .lines()
+        .find_map(|line| line.strip_prefix(prefix.as_str()))
+        .unwrap_or_else(|| panic!("no figures at {corner} in signoff's output:\n{stdout}\n{stderr}"));
+    spice::read_values(&line.split(',').collect::<Vec<_>>().join("\n")).unwrap_or_else(|error| panic!("signoff's line `{line}`: {error}"))
+}
