@@ -80,7 +80,7 @@ pub fn terminals_of(tile: &tiler::Tile, index: usize, kind: char) -> Vec<String>
 
 // SCHEMATIC RUNS
 
-pub const BENCH_CONFIG: &str = "tests/cases/amp_bench.toml";
+pub const BENCH_CONFIG: &str = "tests/cases/vga_bench.toml";
 
 /// Writes every schematic of the record into `folder`.
 pub fn write_schematics(folder: &Path) {

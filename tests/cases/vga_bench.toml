@@ -1,9 +1,9 @@
 include = "signoff/vga.limits.toml"
-name = "amp_bench"
+name = "vga_bench"
 
 # The tests give each run its own folder, decks and manvel with -D.
 [vars]
-folder = "build/tests/amp"
+folder = "build/tests/vga"
 dc_deck = "benches/vga/dc.sp"
 ac_deck = "benches/vga/ac.sp"
 bias_deck = "tests/cases/bias_network.sp"

@@ -1,6 +1,6 @@
-# The ac and dc benches of vga_amp
+# The ac and dc benches of vga
 
-The ac and dc benches run on `vga_amp`, the gain core joined to the six-level bias DAC at TAIL. Both drive
+The ac and dc benches run on `vga`, the whole block of gain core, six-level bias DAC and bias networks. Both drive
 the DAC lines D0 to D5 at four logic-level pairs, since the review's case 2 asks every gain, range and step
 figure to hold at each of them. Each deck writes tables into its run folder, and a Rust post step reads
 them and prints the figures that signoff judges.
@@ -14,20 +14,20 @@ them and prints the figures that signoff judges.
 
 ## Bench circuit
 
-The VDD source feeds the block alone. The input common mode and the cascode base come from bench sources
-of their own until the bias networks exist, so the supply current is the block's own.
+The VDD source feeds the block alone, and the block sets its own input common mode and cascode base, so
+the supply current holds the bias networks.
 
 | net | source |
 |---|---|
 | VDD | {vdd} |
-| VCAS | ideal {vdd x 2.61/3.3}, 2.61 V at 3.3 V |
-| INP, INN | 5 kohm each from a common-mode source of {vdd x 1.5/3.3} |
+| INP, INN | free in the dc bench but for its two reference points, coupled to the source in the ac bench |
 | D0 to D5 | one ideal source each, at VIH or VIL |
 | VSS | ground through a 0 V source (dc bench) |
 
 The ac bench adds a 50 ohm source on each side, in antiphase with 1 V of differential EMF and coupled
-through 1 nF, and a 50 ohm load on each output, coupled through 1 nF. The input is not terminated, so the
-5 kohm bias resistors load each 50 ohm side by 1 %. The gain is 20 log10(2 |Vout_diff|/|Vemf_diff|).
+through 10 pF, the smallest input coupling capacitor of the port table, where the gain is lowest. Each
+output drives 50 ohm through 1 nF. The input is not terminated, so each input's 7.9 kohm divider loads its
+50 ohm side by 0.6 %. The gain is 20 log10(2 |Vout_diff|/|Vemf_diff|).
 
 ## dc bench
 
@@ -43,19 +43,27 @@ npn13G2 into `vbc.txt`.
 | mos_v | largest \|VGS\|, \|VDS\| or \|VGD\| of any sg13_lv_nmos, from GATE, TAIL, S1 to S5, D1 to D5 and VSS |
 | tail_ma | tail current |
 
-Every current that enters the block leaves through the 0 V source in its VSS return. We take the tail as
-that current less the reference branch's. The reference is measured once, in an extra operating point with
-the inputs at 0 V, where the core is off and the return carries the reference alone. The reference does not
-depend on the word. On the schematic this tail agrees with the sum of the mirror legs' drain currents to
-the 0.1 uA that the table prints. The cascode base stays at its value in that point, because with it at 0 V
-as well ngspice needs gmin stepping there.
+Every current that enters the block leaves through the 0 V source in its VSS return. Besides the tail that
+current holds the reference branch, the cascode network's bottom resistors and the input dividers' bottom
+resistors. Two reference points before the words measure them, with the inputs forced through 1 mohm.
+
+- With both inputs at 0 V the core is off and the input dividers' bottom resistors carry nothing, so the
+  return holds the reference branch and the cascode network alone (`core_off_ma`).
+- With both inputs at 0.5 V the core is still off, and the return grows by the current of both bottom
+  resistors at 0.5 V, which gives their conductance (`divider_ms`, one input's).
+
+At each word the tail is the return less `core_off_ma` and less `divider_ms` times the sum of the two input
+levels. It reads low by the cascode network's droop over its bottom resistor, because the base current of
+Q3 and Q4 pulls the cascode base down at high codes. The test `tail_agrees_with_a_sense_source` puts a 0 V
+source in series with the tail in a copy of vga, and on the schematic at typical the two agree to 5 uA at
+code 5. Outside the reference points the forcing resistors are 1 Tohm.
 
 `manvel dc` reads both files and prints `idd_ma`, `vce_v`, `vbc_v` and `mos_v`, each the largest over all
 256 rows, and `tail0_ma` to `tail5_ma`, the tail of each one-hot word (Dk alone) at the level pair where it
 is largest. It refuses a table with a missing, extra, repeated or garbled row, levels other than the four
 pairs, a value that is not a finite number, or a `vbc.txt` whose operating points are not the table's rows
-in the same order. The deck also prints `reference_ma`, and the VCE of Q3 and the tail with D5 alone at
-0.9/0.3 V as `cascode_vce_v` and `cascode_tail_ma`, for the hand calculation of the tests.
+in the same order. The deck also prints `core_off_ma` and `divider_ms`, and the VCE of Q3 and the tail
+with D5 alone at 0.9/0.3 V as `cascode_vce_v` and `cascode_tail_ma`, for the hand calculation of the tests.
 
 ## ac bench
 
@@ -80,22 +88,22 @@ so on stderr and prints that frequency, which is then a lower bound.
 ## Figures on the schematic
 
 We ran `signoff sim` on both benches at the three corners with `--schematic` and a private configuration
-that gives vga_dac and vga_amp no layout, with RREF at 39 um. The README gives the same figures on the
-extracted netlist from `signoff run`.
+that gives every cell no layout. The README gives the same figures on the extracted netlist from
+`signoff run`.
 
 | figure | typical | slow | fast | row |
 |---|---|---|---|---|
-| gain_db | 14.397 | 13.748 | 15.047 | at least 12 |
-| range_db | 10.213 | 10.566 | 9.1385 | at least 6 |
-| step_db | 1.0713 | 1.0889 | 1.0063 | at least 0.1 |
-| bw_ghz | 26.296 | 23.721 | 29.463 | at least 8 |
-| idd_ma | 19.767 | 17.582 | 22.264 | at most 24 |
-| vce_v | 1.4087 | 1.4154 | 1.404 | at most 1.5 |
-| vbc_v | -0.15178 | -0.16836 | -0.13824 | at most 0 (vbc) |
+| gain_db | 14.365 | 13.7 | 15.022 | at least 12 |
+| range_db | 10.027 | 10.519 | 8.6727 | at least 6 |
+| step_db | 1.0581 | 1.0843 | 0.9733 | at least 0.1 |
+| bw_ghz | 25.792 | 23.305 | 28.832 | at least 8 |
+| idd_ma | 20.207 | 17.873 | 22.81 | at most 24 |
+| vce_v | 1.3967 | 1.4098 | 1.3887 | at most 1.5 |
+| vbc_v | -0.19149 | -0.19003 | -0.17455 | at most 0 (vbc) |
 | mos_v | 1.32 | 1.32 | 1.32 | at most 1.32 |
-| tail_ma | 19.562 | 17.433 | 22.007 | at most 22.6 (tail_budget) |
-| tail0_ma | 2.2294 | 1.8915 | 2.95 | |
-| tail5_ma | 19.134 | 17.076 | 21.476 | |
+| tail_ma | 19.614 | 17.345 | 22.143 | at most 22.6 (tail_budget) |
+| tail0_ma | 2.304 | 1.9119 | 3.1882 | |
+| tail5_ma | 19.202 | 17.011 | 21.623 | |
 
 - mos_v is the 1.32 V of the highest level pair on the lines D1 to D5, exactly at the row.
 - Gain, range and bandwidth are worst at 0.9/0.3 V at every corner. At 0.9/0.3 V the switches are least on,
@@ -110,7 +118,7 @@ Several hot lines do not give exactly the level of the highest one. Each extra h
 in parallel in the lower legs, so their sources sit closer to VSS and they carry more. On the schematic at
 typical, with all of D1 to D5 hot at 0.9/0.3 V, the tail is 0.71 mA above the D5 level. The smallest step
 between levels is about 1.8 mA, so the test `every_word_takes_the_level_of_its_highest_line`, which holds
-every word to 0.2 mA of its level, fails for 152 of the 256 rows. It is ignored in `cargo test` and listed
+every word to 0.2 mA of its level, fails for 154 of the 256 rows. It is ignored in `cargo test` and listed
 in `signoff/pending` as `manvel:test:word_levels`. The test
 `every_word_lies_nearest_the_level_of_its_highest_line` passes: every word lies nearer its own level than
 any other.
