@@ -31,6 +31,7 @@ pub enum TableError {
     NotFinite { line: usize, column: String, text: String },
     Levels { line: usize, vih: f64, vil: f64 },
     Repeated { line: usize, first: usize, what: String },
+    Outside { line: usize, what: String, runs: String },
     Count { rows: usize, expected: usize, missing: Option<String> },
     Disagrees { what: String },
 }
@@ -53,6 +54,9 @@ impl fmt::Display for TableError {
             }
             TableError::Repeated { line, first, what } => {
                 write!(f, "line {line}: {what} again, first on line {first}")
+            }
+            TableError::Outside { line, what, runs } => {
+                write!(f, "line {line}: {what} is not a run of this bench, which runs {runs}")
             }
             TableError::Count { rows, expected, missing } => {
                 write!(f, "{rows} rows where {expected} were expected")?;

@@ -5,5 +5,6 @@ pub mod extracted;
 pub mod kit;
 pub mod layout;
 pub mod netlist;
+pub mod ramp;
 pub mod record;
 pub mod show;

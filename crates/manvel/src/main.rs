@@ -4,7 +4,7 @@ use std::process::ExitCode;
 use anyhow::{bail, Context};
 use lexopt::prelude::*;
 
-use manvel::{ac, dc, layout, netlist, record};
+use manvel::{ac, dc, layout, netlist, ramp, record};
 
 const USAGE: &str = "\
 usage:
@@ -12,6 +12,7 @@ usage:
   manvel layout [--design FILE] [--cells DIR] [--out DIR]
   manvel dc [--folder DIR]
   manvel ac [--folder DIR]
+  manvel ramp [--folder DIR]
   manvel help
 
 defaults:
@@ -44,6 +45,7 @@ fn run() -> anyhow::Result<()> {
         "layout" => run_layout(&mut parser),
         "dc" => run_dc(&mut parser),
         "ac" => run_ac(&mut parser),
+        "ramp" => run_ramp(&mut parser),
         "help" => {
             print!("{USAGE}");
             Ok(())
@@ -110,6 +112,15 @@ fn run_dc(parser: &mut lexopt::Parser) -> anyhow::Result<()> {
 fn run_ac(parser: &mut lexopt::Parser) -> anyhow::Result<()> {
     let folder = run_folder(parser)?;
     let figures = ac::read_folder(&folder)?;
+    print_figures(&figures.notes(), &figures.printed());
+    Ok(())
+}
+
+/// The post step of the ramp bench: the largest VCE and MOS terminal voltage of ramp.txt over its eight runs,
+/// and the largest VCE with each coupling capacitor.
+fn run_ramp(parser: &mut lexopt::Parser) -> anyhow::Result<()> {
+    let folder = run_folder(parser)?;
+    let figures = ramp::read_folder(&folder)?;
     print_figures(&figures.notes(), &figures.printed());
     Ok(())
 }
