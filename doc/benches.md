@@ -1,4 +1,4 @@
-# The ac and dc benches of vga_amp
+# The ac, dc and ramp benches
 
 The ac and dc benches run on `vga_amp`, the gain core joined to the six-level bias DAC at TAIL. Both drive
 the DAC lines D0 to D5 at four logic-level pairs, since the review's case 2 asks every gain, range and step
@@ -118,3 +118,64 @@ any other.
 A schematic trial with switches twice and four times as wide left 0.42 mA and 0.22 mA at 0.9/0.3 V, and at
 four times the leakage at VIL = 0.3 V lifted the code-0 tail to 2.65 mA at typical. That trial ran with RREF
 at 38 um.
+
+## ramp bench
+
+`benches/vga/ramp.sp` runs on the whole cell `vga`, whose own rppd dividers set the cascode base and the
+input common mode, so both follow VDD through start-up. Each run is a transient of 3 us with steps of at
+most 1 ns, in which VDD rises from 0 to {vdd} in 1 us and then holds for 2 us.
+
+| net | source |
+|---|---|
+| VDD | 0 to {vdd} in 1 us, then held |
+| INP, INN | each through the coupling capacitor into 50 ohm to ground, with no signal |
+| OUTP, OUTN | each through 1 nF into 50 ohm |
+| D0 to D5 | one ideal source each, held through the ramp |
+| VSS | ground through a 0 V source |
+
+The coupling capacitors belong to the bench, and the port table states 10 pF as the smallest and 22 pF as
+the largest. The D lines come from the detector's own 1.2 V domain, so they hold their levels while VDD
+rises. We run eight transients, one for each combination of:
+
+- the 10 pF and the 22 pF capacitor,
+- code 0 (no line high) and code 5 (D5 alone high),
+- VIH/VIL 0.9/0.3 V, where the off switches leak most, and 1.32/0 V, the detector's highest gate level.
+
+The capacitor changes by alterparam and reset. The reset drops every alter, so the deck sets the D lines
+after it. Each run writes one row of `ramp.txt`.
+
+| column | meaning |
+|---|---|
+| vih_v, vil_v, code, coupling_pf | the run |
+| vce_v | largest VCE of Q1 to Q4 over the whole transient, from OUTP, OUTN and the labelled C1, C2, E1 and E2 |
+| mos_v | largest \|VGS\|, \|VDS\| or \|VGD\| of any sg13_lv_nmos over the whole transient, from the same nets as the dc bench |
+
+`manvel ramp` prints `vce_v` and `mos_v`, each the largest of the eight rows, and `vce_small_v` and
+`vce_large_v`, the largest VCE with the 10 pF and with the 22 pF capacitor. It refuses a missing table, a
+garbled or short row, a value that is not a finite number, and a missing, repeated or extra run, since the
+table must hold each of the eight runs once. The deck also prints the input and the cascode VCE at the end
+of the 10 pF run at code 0 and 0.9/0.3 V, as `input_end_v` and `cascode_end_v`, for the hand calculations
+of the tests.
+
+### Figures on the schematic
+
+We ran `signoff sim` at the three corners with `--schematic` and a private configuration that adds
+vga_bias and vga to the cells, none with a layout.
+
+| figure | typical | slow | fast | row |
+|---|---|---|---|---|
+| vce_v | 1.3967 | 1.4098 | 1.3887 | at most 1.5 (vce_ramp) |
+| mos_v | 1.32 | 1.32 | 1.32 | at most 1.32 (mos_ramp) |
+| vce_small_v | 1.3967 | 1.4098 | 1.3887 | |
+| vce_large_v | 1.3967 | 1.4098 | 1.3887 | |
+| code 5, 10 pF, largest of both pairs | 1.1911 | 1.2387 | 1.1828 | |
+| code 5, 22 pF, largest of both pairs | 1.3118 | 1.3093 | 1.3013 | |
+| input_end_v | 1.5381 | 1.5309 | 1.542 | |
+
+- At code 0 the largest VCE is the settled VCE of the cascode at the end of the run, so both capacitors give
+  the same figure.
+- The capacitor shows at code 5, where the input pair sets the 22 pF figure. The larger capacitor holds
+  the inputs back longer while the collectors rise, and the 22 pF runs peak 0.07 to 0.12 V above the 10 pF
+  runs.
+- mos_v is the gate level of D5 itself at 1.32/0 V. At code 0, with no line high, the largest terminal
+  voltage is 0.771 V (fast).
