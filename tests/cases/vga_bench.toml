@@ -7,6 +7,7 @@ folder = "build/tests/vga"
 dc_deck = "benches/vga/dc.sp"
 ac_deck = "benches/vga/ac.sp"
 bias_deck = "tests/cases/bias_network.sp"
+ramp_deck = "benches/vga/ramp.sp"
 manvel = "target/release/manvel"
 
 [[cell]]
@@ -47,3 +48,8 @@ post = "$manvel ac"
 [[bench]]
 name = "bias"
 deck = "$bias_deck"
+
+[[bench]]
+name = "ramp"
+deck = "$ramp_deck"
+post = "$manvel ramp"

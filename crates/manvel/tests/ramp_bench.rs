@@ -1,4 +1,4 @@
-use std::path::{Path, PathBuf};
+use std::path::PathBuf;
 use std::process::Command;
 use std::sync::OnceLock;
 
@@ -8,11 +8,9 @@ use manvel::record::{self, Record, VDD_V};
 
 mod common;
 use common::{
-    figure, post_output, read, root, test_folder, typical_corner, BOLTZMANN_J_PER_K, ELECTRON_CHARGE_C, NPN_IS_PER_NX4_A,
-    NPN_NF, NPN_RE_PER_NX4_OHM,
+    figure, post_output, read, root, simulate, test_folder, typical_corner, write_schematics, BOLTZMANN_J_PER_K,
+    ELECTRON_CHARGE_C, NPN_IS_PER_NX4_A, NPN_NF, NPN_RE_PER_NX4_OHM,
 };
-
-const CONFIG: &str = "tests/cases/ramp_bench.toml";
 
 const VCE_LIMIT_V: f64 = 1.5;
 
@@ -60,39 +58,9 @@ fn typical_run() -> &'static Run {
     static RUN: OnceLock<Run> = OnceLock::new();
     RUN.get_or_init(|| {
         let folder = test_folder("ramp_bench_typical");
-        let netlist = Command::new(env!("CARGO_BIN_EXE_manvel"))
-            .args(["netlist", "--out"])
-            .arg(&folder)
-            .current_dir(root())
-            .output()
-            .expect("cannot run manvel");
-        assert!(netlist.status.success(), "manvel netlist failed: {}", String::from_utf8_lossy(&netlist.stderr));
-
-        let define = |name: &str, value: &Path| format!("{name}={}", value.display());
-        let out = folder.join("signoff");
-        let command = Command::new("signoff")
-            .args(["sim", CONFIG, "ramp", "--schematic", "--corner", "typical", "-j", "1"])
-            .arg("-D")
-            .arg(define("folder", &folder))
-            .arg("-D")
-            .arg(define("ramp_deck", &root().join("benches/vga/ramp.sp")))
-            .arg("-D")
-            .arg(define("manvel", Path::new(env!("CARGO_BIN_EXE_manvel"))))
-            .arg("--out")
-            .arg(&out)
-            .current_dir(root())
-            .output()
-            .expect("cannot run signoff");
-        let stdout = String::from_utf8_lossy(&command.stdout);
-        let stderr = String::from_utf8_lossy(&command.stderr);
-        assert!(matches!(command.status.code(), Some(0) | Some(1)), "signoff sim failed ({:?}):\n{stdout}\n{stderr}", command.status);
-        let line = stdout
-            .lines()
-            .find_map(|line| line.strip_prefix("ramp typical:"))
-            .unwrap_or_else(|| panic!("no figures at typical in signoff's output:\n{stdout}\n{stderr}"));
-        let figures = spice::read_values(&line.split(',').collect::<Vec<_>>().join("\n"))
-            .unwrap_or_else(|error| panic!("signoff's line `{line}`: {error}"));
-        Run { figures, folder: out.join("spec/ramp/typical") }
+        write_schematics(&folder);
+        let figures = simulate(&folder, "ramp", "typical", "signoff", &[("ramp_deck", &root().join("benches/vga/ramp.sp"))]);
+        Run { figures, folder: folder.join("signoff/spec/ramp/typical") }
     })
 }
 
@@ -196,3 +164,4 @@ fn larger_coupling_lifts_the_code_5_peak() {
         assert!(large > small + COUPLING_LIFT_V, "{large} V with the large capacitor against {small} V with the small");
     }
 }
+

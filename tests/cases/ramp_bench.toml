@@ -1,37 +1,0 @@
-include = "signoff/vga.limits.toml"
-name = "ramp_bench"
-
-# The tests give each run its own folder, deck and manvel with -D.
-[vars]
-folder = "build/tests/ramp"
-ramp_deck = "benches/vga/ramp.sp"
-manvel = "target/release/manvel"
-
-[[cell]]
-name = "vga_core"
-layout = ""
-schematic = "$folder/vga_core.spice"
-ports = "VDD VSS INP INN OUTP OUTN VCAS TAIL"
-
-[[cell]]
-name = "vga_dac"
-layout = ""
-schematic = "$folder/vga_dac.spice"
-ports = "VDD VSS TAIL D0 D1 D2 D3 D4 D5"
-
-[[cell]]
-name = "vga_bias"
-layout = ""
-schematic = "$folder/vga_bias.spice"
-ports = "VDD VSS VCAS INP INN"
-
-[[cell]]
-name = "vga"
-layout = ""
-schematic = "$folder/vga.spice"
-ports = "VDD VSS INP INN OUTP OUTN D0 D1 D2 D3 D4 D5"
-
-[[bench]]
-name = "ramp"
-deck = "$ramp_deck"
-post = "$manvel ramp"
