@@ -43,9 +43,9 @@ set level_high = ( 0.9 1.32 )
 set level_low = ( 0.3 0 )
 
 * TABLE
-* The post step reads ramp.txt, one row a run, with the largest VCE and MOS terminal voltage over the
-* whole transient.
-echo "vih_v vil_v code coupling_pf vce_v mos_v" > ramp.txt
+* The post step reads ramp.txt, one row a run, with the largest VCE of Q1 to Q4, the largest VCE of the
+* input pair Q1 and Q2, and the largest MOS terminal voltage, each over the whole transient.
+echo "vih_v vil_v code coupling_pf vce_v input_vce_v mos_v" > ramp.txt
 
 * Loop state lives in shell variables, because each transient opens a new plot. The reset after
 * alterparam rebuilds the circuit and drops every alter, so the lines are set after it.
@@ -73,9 +73,10 @@ foreach coupling 10 22
       let vce2 = v(xdut.xcore.c2) - v(xdut.xcore.e2)
       let vce3 = v(outn) - v(xdut.xcore.c1)
       let vce4 = v(outp) - v(xdut.xcore.c2)
-      let vce_v = vecmax(vce1)
+      let input_vce_v = vecmax(vce1)
       let peak = vecmax(vce2)
-      let vce_v = vce_v + (peak - vce_v) * pos(peak - vce_v)
+      let input_vce_v = input_vce_v + (peak - input_vce_v) * pos(peak - input_vce_v)
+      let vce_v = input_vce_v
       let peak = vecmax(vce3)
       let vce_v = vce_v + (peak - vce_v) * pos(peak - vce_v)
       let peak = vecmax(vce4)
@@ -111,7 +112,7 @@ foreach coupling 10 22
         let mos_v = mos_v + (peak - mos_v) * pos(peak - mos_v)
       end
 
-      echo "$vih $vil $code $coupling $&vce_v $&mos_v" >> ramp.txt
+      echo "$vih $vil $code $coupling $&vce_v $&input_vce_v $&mos_v" >> ramp.txt
 
       * SETTLED LEVELS
       * The input and the cascode VCE at the end of the 10 pF run at code 0 and VIH/VIL, for the hand

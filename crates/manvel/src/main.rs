@@ -117,7 +117,7 @@ fn run_ac(parser: &mut lexopt::Parser) -> anyhow::Result<()> {
 }
 
 /// The post step of the ramp bench: the largest VCE and MOS terminal voltage of ramp.txt over its eight runs,
-/// and the largest VCE with each coupling capacitor.
+/// and the largest VCE of the input pair with each coupling capacitor.
 fn run_ramp(parser: &mut lexopt::Parser) -> anyhow::Result<()> {
     let folder = run_folder(parser)?;
     let figures = ramp::read_folder(&folder)?;

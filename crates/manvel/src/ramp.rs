@@ -6,7 +6,7 @@ use anyhow::Context;
 use crate::bench::{self, levels_name, TableError};
 
 pub const TABLE: &str = "ramp.txt";
-pub const HEADER: [&str; 6] = ["vih_v", "vil_v", "code", "coupling_pf", "vce_v", "mos_v"];
+pub const HEADER: [&str; 7] = ["vih_v", "vil_v", "code", "coupling_pf", "vce_v", "input_vce_v", "mos_v"];
 
 // RUNS
 
@@ -46,6 +46,7 @@ pub struct Row {
     pub code: u32,
     pub coupling: usize,
     pub vce_v: f64,
+    pub input_vce_v: f64,
     pub mos_v: f64,
 }
 
@@ -86,7 +87,8 @@ pub fn read_table(text: &str) -> Result<Vec<Row>, TableError> {
             code,
             coupling,
             vce_v: line.number(4, "vce_v")?,
-            mos_v: line.number(5, "mos_v")?,
+            input_vce_v: line.number(5, "input_vce_v")?,
+            mos_v: line.number(6, "mos_v")?,
         };
         if let Some(&first) = seen.get(&(pair, code, coupling)) {
             return Err(TableError::Repeated { line: line.number, first, what: run_name(pair, code, coupling) });
@@ -123,8 +125,8 @@ pub struct Worst {
 pub struct Figures {
     pub vce_v: Worst,
     pub mos_v: Worst,
-    pub vce_small_v: Worst,
-    pub vce_large_v: Worst,
+    pub input_vce_small_v: Worst,
+    pub input_vce_large_v: Worst,
 }
 
 /// The largest of `value` over `rows`. On a tie the first row read is kept.
@@ -142,14 +144,14 @@ pub fn largest<'a>(rows: impl IntoIterator<Item = &'a Row>, value: impl Fn(&Row)
 pub fn figures(rows: &[Row]) -> Result<Figures, TableError> {
     let lacking = |what: &str| TableError::Disagrees { what: format!("{TABLE} has no row {what}") };
     let with = |coupling: usize| {
-        largest(rows.iter().filter(|row| row.coupling == coupling), |row| row.vce_v)
+        largest(rows.iter().filter(|row| row.coupling == coupling), |row| row.input_vce_v)
             .ok_or_else(|| lacking(&format!("with {} pF", COUPLINGS_PF[coupling])))
     };
     Ok(Figures {
         vce_v: largest(rows, |row| row.vce_v).ok_or_else(|| lacking("at all"))?,
         mos_v: largest(rows, |row| row.mos_v).ok_or_else(|| lacking("at all"))?,
-        vce_small_v: with(SMALL)?,
-        vce_large_v: with(LARGE)?,
+        input_vce_small_v: with(SMALL)?,
+        input_vce_large_v: with(LARGE)?,
     })
 }
 
@@ -167,8 +169,8 @@ impl Figures {
         vec![
             ("vce_v".to_string(), self.vce_v.value),
             ("mos_v".to_string(), self.mos_v.value),
-            ("vce_small_v".to_string(), self.vce_small_v.value),
-            ("vce_large_v".to_string(), self.vce_large_v.value),
+            ("input_vce_small_v".to_string(), self.input_vce_small_v.value),
+            ("input_vce_large_v".to_string(), self.input_vce_large_v.value),
         ]
     }
 
@@ -176,13 +178,18 @@ impl Figures {
     pub fn notes(&self) -> Vec<String> {
         let at = |worst: &Worst| run_name(worst.pair, worst.code, worst.coupling);
         let with = |worst: &Worst| {
-            format!("largest VCE with {} pF at code {} at {}", COUPLINGS_PF[worst.coupling], worst.code, levels_name(worst.pair))
+            format!(
+                "largest input pair VCE with {} pF at code {} at {}",
+                COUPLINGS_PF[worst.coupling],
+                worst.code,
+                levels_name(worst.pair)
+            )
         };
         vec![
             format!("largest VCE at {}", at(&self.vce_v)),
             format!("largest MOS terminal voltage at {}", at(&self.mos_v)),
-            with(&self.vce_small_v),
-            with(&self.vce_large_v),
+            with(&self.input_vce_small_v),
+            with(&self.input_vce_large_v),
         ]
     }
 }

@@ -27,7 +27,8 @@ const NPN_BETA: f64 = 800.0;
 const SETTLED_BAND_V: f64 = 0.020;
 
 /// At code 5 the 22 pF runs peak at 1.3118 V and 1.3097 V and the 10 pF runs at 1.1911 V and 1.1902 V,
-/// since the larger capacitor holds the inputs back longer while the collectors rise. The settled
+/// since the larger capacitor holds the inputs back longer while the collectors rise. At code 0 the input
+/// pair peaks at 1.3453 V and 1.3456 V with 22 pF and at 1.2021 V and 1.2022 V with 10 pF. The settled
 /// levels do not depend on the capacitor, so a deck that read only the end of each run would show no
 /// difference.
 const COUPLING_LIFT_V: f64 = 0.05;
@@ -81,7 +82,7 @@ fn code_0_tail_a(record: &Record) -> f64 {
 #[test]
 fn post_step_reads_the_bench_run() {
     let run = typical_run();
-    for name in ["vce_v", "mos_v", "vce_small_v", "vce_large_v", "input_end_v", "cascode_end_v"] {
+    for name in ["vce_v", "mos_v", "input_vce_small_v", "input_vce_large_v", "input_end_v", "cascode_end_v"] {
         run.figure(name);
     }
     let again = Command::new(env!("CARGO_BIN_EXE_manvel"))
@@ -165,3 +166,34 @@ fn larger_coupling_lifts_the_code_5_peak() {
     }
 }
 
+// INPUT PAIR
+
+/// Q1 and Q2 are two of the four devices of vce_v, so no run's input pair VCE lies above its VCE. The
+/// larger capacitor lifts the input pair's peak in every run, and the two figures follow.
+#[test]
+fn larger_coupling_lifts_the_input_pair_peak() {
+    let run = typical_run();
+    let rows = run.rows();
+    for row in &rows {
+        assert!(row.input_vce_v <= row.vce_v, "line {}: input pair VCE {} V above the VCE {} V", row.line, row.input_vce_v, row.vce_v);
+    }
+
+    let peak = |pair: usize, code: u32, coupling: usize| {
+        rows.iter().find(|row| row.pair == pair && row.code == code && row.coupling == coupling).unwrap().input_vce_v
+    };
+    for pair in ramp::PAIRS {
+        for code in ramp::CODES {
+            let (small, large) = (peak(pair, code, SMALL), peak(pair, code, LARGE));
+            println!(
+                "input pair at code {code} at pair {pair}: {small:.4} V with {} pF, {large:.4} V with {} pF",
+                COUPLINGS_PF[SMALL],
+                COUPLINGS_PF[LARGE]
+            );
+            assert!(large > small + COUPLING_LIFT_V, "{large} V with the large capacitor against {small} V with the small");
+        }
+    }
+
+    let (small, large) = (run.figure("input_vce_small_v"), run.figure("input_vce_large_v"));
+    println!("input_vce_small_v {small:.4} V, input_vce_large_v {large:.4} V");
+    assert!(large > small + COUPLING_LIFT_V, "input_vce_large_v {large} V against input_vce_small_v {small} V");
+}
