@@ -114,35 +114,50 @@ after it. Each run writes one row of `ramp.txt`.
 |---|---|
 | vih_v, vil_v, code, coupling_pf | the run |
 | vce_v | largest VCE of Q1 to Q4 over the whole transient, from OUTP, OUTN and the labelled C1, C2, E1 and E2 |
+| input_vce_v | largest VCE of the input pair Q1 and Q2 over the whole transient, from C1, C2, E1 and E2 |
 | mos_v | largest \|VGS\|, \|VDS\| or \|VGD\| of any sg13_lv_nmos over the whole transient, from the same nets as the dc bench |
 
-`manvel ramp` prints `vce_v` and `mos_v`, each the largest of the eight rows, and `vce_small_v` and
-`vce_large_v`, the largest VCE with the 10 pF and with the 22 pF capacitor. It refuses a missing table, a
-garbled or short row, a value that is not a finite number, and a missing, repeated or extra run, since the
-table must hold each of the eight runs once. The deck also prints the input and the cascode VCE at the end
-of the 10 pF run at code 0 and 0.9/0.3 V, as `input_end_v` and `cascode_end_v`, for the hand calculations
-of the tests.
+`manvel ramp` prints `vce_v` and `mos_v`, each the largest of the eight rows, for the rows vce_ramp and
+mos_ramp. It also prints `input_vce_small_v` and `input_vce_large_v`, the largest input pair VCE of the
+four runs with the 10 pF and of the four with the 22 pF capacitor. It refuses a missing table, a garbled
+or short row, a value that is not a finite number, and a missing, repeated or extra run, since the table
+must hold each of the eight runs once. The deck also prints the input and the cascode VCE at the end of
+the 10 pF run at code 0 and 0.9/0.3 V, as `input_end_v` and `cascode_end_v`, for the hand calculations of
+the tests.
+
+We report the input pair on its own because vce_v cannot show the capacitor. In every run the largest VCE
+is the settled cascode at code 0, which does not depend on the capacitor, while the capacitor moves the
+input pair.
 
 ### Figures on the schematic
 
-We ran `signoff sim` at the three corners with `--schematic` and a private configuration that adds
-vga_bias and vga to the cells, none with a layout.
+We ran `signoff sim` at the three corners with `--schematic` and a private configuration that has the four
+cells of the tests' configuration, none with a layout.
 
 | figure | typical | slow | fast | row |
 |---|---|---|---|---|
 | vce_v | 1.3967 | 1.4098 | 1.3887 | at most 1.5 (vce_ramp) |
 | mos_v | 1.32 | 1.32 | 1.32 | at most 1.32 (mos_ramp) |
-| vce_small_v | 1.3967 | 1.4098 | 1.3887 | |
-| vce_large_v | 1.3967 | 1.4098 | 1.3887 | |
-| code 5, 10 pF, largest of both pairs | 1.1911 | 1.2387 | 1.1828 | |
-| code 5, 22 pF, largest of both pairs | 1.3118 | 1.3093 | 1.3013 | |
+| input_vce_small_v | 1.2022 | 1.2145 | 1.1892 | |
+| input_vce_large_v | 1.3456 | 1.3697 | 1.3196 | |
 | input_end_v | 1.5381 | 1.5309 | 1.542 | |
 
-- At code 0 the largest VCE is the settled VCE of the cascode at the end of the run, so both capacitors give
-  the same figure.
-- The capacitor shows at code 5, where the input pair sets the 22 pF figure. The larger capacitor holds
-  the inputs back longer while the collectors rise, and the 22 pF runs peak 0.07 to 0.12 V above the 10 pF
-  runs.
+The input pair's peak for each code and capacitor, the larger of the two level pairs, is as follows.
+
+| code | capacitor | typical | slow | fast |
+|---|---|---|---|---|
+| 0 | 10 pF | 1.2022 | 1.2145 | 1.1892 |
+| 0 | 22 pF | 1.3456 | 1.3697 | 1.3196 |
+| 5 | 10 pF | 1.1911 | 1.1938 | 1.1828 |
+| 5 | 22 pF | 1.3118 | 1.3093 | 1.3013 |
+
+- vce_v is the settled VCE of the cascode at code 0 at every corner, the same with both capacitors.
+- The larger capacitor holds the inputs back longer while the collectors rise. With 22 pF the input pair
+  peaks 0.13 to 0.16 V higher at code 0 and about 0.12 V higher at code 5 than with 10 pF.
+- Both input pair figures come from code 0 at every corner. The worst is 1.3697 V at slow with 22 pF,
+  0.13 V under the 1.5 V of vce_ramp and 0.04 V under vce_v there.
+- A trial at slow with 33 pF in place of 10 pF gave an input pair peak of 1.5011 V at code 0, over the
+  1.5 V of vce_ramp, so a 33 pF capacitor would fail that row.
 - mos_v is the gate level of D5 itself at 1.32/0 V. At code 0, with no line high, the largest terminal
   voltage is 0.771 V (fast).
 
