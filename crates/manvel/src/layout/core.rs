@@ -12,7 +12,7 @@ const CENTRE_GAP: Nm = 1000;
 const ROW_GAP: Nm = 310;
 
 /// Base current is taken as a fiftieth of the collector current, against a beta of 400 to 560 in the kit.
-const BETA_FLOOR: f64 = 50.0;
+pub const BETA_FLOOR: f64 = 50.0;
 
 /// Metal1 clearance to a plate over 10 um wide (M1.f is 0.6 um).
 const WIDE_SPACE: Nm = 600;

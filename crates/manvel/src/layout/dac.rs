@@ -3,7 +3,7 @@ use std::path::Path;
 use anyhow::{anyhow, bail, Result};
 use tiler::{DeviceKind, DeviceView, Layer, Nm, Orientation, Point, Rect, Side, Stripe, Tile};
 
-use super::view_name;
+use super::{mirror_since, view_name};
 use crate::kit;
 use crate::netlist::{switch_name, DAC_CELL};
 use crate::record::{Dac, Record, LEG_STEPS, TAIL_MAX_MA, VDD_V};
@@ -476,10 +476,4 @@ fn nearest(spans: &[(Nm, Nm)], want: Nm, width: Nm) -> Option<Nm> {
         .filter(|(start, end)| end - start >= width + 2 * tiler::rules::GRID)
         .map(|&(start, end)| want.clamp(start + width / 2 + tiler::rules::GRID, end - width / 2 - tiler::rules::GRID))
         .min_by_key(|at| (at - want).abs())
-}
-
-/// Adds the mirror image about x = 0 of every shape drawn since `start`.
-fn mirror_since(tile: &mut Tile, start: usize) {
-    let mirrored: Vec<_> = tile.shapes[start..].iter().map(|&(layer, rect)| (layer, rect.mirror_y())).collect();
-    tile.shapes.extend(mirrored);
 }

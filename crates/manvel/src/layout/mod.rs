@@ -1,10 +1,12 @@
-pub mod amp;
+pub mod bias;
 pub mod core;
 pub mod dac;
+pub mod vga;
 
 use std::path::{Path, PathBuf};
 
-use anyhow::Result;
+use anyhow::{anyhow, Result};
+use tiler::{Label, Rect, Tile};
 
 pub use self::core::draw;
 use crate::record::Record;
@@ -24,10 +26,38 @@ pub fn write(record: &Record, cells: &Path, gds: &Path) -> Result<()> {
 /// Draws every cell of the record and writes each as CELL.gds into `folder`. Returns the paths written.
 pub fn write_all(record: &Record, cells: &Path, folder: &Path) -> Result<Vec<PathBuf>> {
     let mut written = Vec::new();
-    for tile in [draw(record, cells)?, dac::draw(record, cells)?, amp::draw(record, cells)?] {
+    let tiles = [draw(record, cells)?, dac::draw(record, cells)?, bias::draw(record, cells)?, vga::draw(record, cells)?];
+    for tile in tiles {
         let path = folder.join(format!("{}.gds", tile.name));
         tile.write_gds(&path)?;
         written.push(path);
     }
     Ok(written)
+}
+
+// SHARED DRAWING STEPS
+
+/// The first label of `text` in a cell's labels.
+fn find<'a>(labels: &'a [Label], text: &str, cell: &str) -> Result<&'a Label> {
+    labels
+        .iter()
+        .find(|label| label.text == text)
+        .ok_or_else(|| anyhow!("{cell} has no label {text}"))
+}
+
+/// The widest shape on the label's layer under the label's text point.
+fn metal_under(tile: &Tile, label: &Label) -> Result<Rect> {
+    let at = label.rect.center();
+    tile.shapes
+        .iter()
+        .filter(|(layer, rect)| *layer == label.layer && rect.contains(at))
+        .map(|(_, rect)| *rect)
+        .max_by_key(|rect| rect.width())
+        .ok_or_else(|| anyhow!("no {:?} under the label {} at {at:?}", label.layer, label.text))
+}
+
+/// Adds the mirror image about x = 0 of every shape drawn since `start`.
+fn mirror_since(tile: &mut Tile, start: usize) {
+    let mirrored: Vec<_> = tile.shapes[start..].iter().map(|&(layer, rect)| (layer, rect.mirror_y())).collect();
+    tile.shapes.extend(mirrored);
 }

@@ -77,3 +77,47 @@ pub fn terminals_of(tile: &tiler::Tile, index: usize, kind: char) -> Vec<String>
         .cloned()
         .collect()
 }
+
+// BIAS CURRENTS
+// One side of vga_bias at the fast corner, from the schematic's rppd: 260 ohm a square and 35 ohm um at each
+// end at res_typ, on a body 12 nm wider than drawn in the kit's model, all 10 % lower at res_bcs, with 3.3 V
+// across. A base carries a fiftieth of its side's 11.3 mA at the tail budget.
+
+pub struct BiasCurrents {
+    pub input_ma: f64,
+    pub cascode_ma: f64,
+    pub base_ma: f64,
+}
+
+impl BiasCurrents {
+    /// VDD into one side: both dividers and the bases they feed.
+    pub fn supply_ma(&self) -> f64 {
+        self.input_ma + self.cascode_ma + 2.0 * self.base_ma
+    }
+
+    /// VSS out of one side, since the bases return through the tail.
+    pub fn ground_ma(&self) -> f64 {
+        self.input_ma + self.cascode_ma
+    }
+}
+
+pub fn bias_currents(record: &manvel::record::Record) -> BiasCurrents {
+    let devices = manvel::netlist::vga_bias(record).devices;
+    let lowest_ohm = |name: &str| -> f64 {
+        let resistor = devices
+            .iter()
+            .find_map(|device| match device {
+                spice::Device::Rppd(r) if r.name == name => Some(r),
+                _ => None,
+            })
+            .unwrap_or_else(|| panic!("vga_bias has no {name}"));
+        (260.0 * resistor.l_um / (resistor.w_um + 0.012) + 2.0 * 35.0 / resistor.w_um) * 0.9
+    };
+    let input_ohm = lowest_ohm("RIT1") + lowest_ohm("RIB1");
+    let cascode_ohm = ["RCT1A", "RCT1B", "RCB1A", "RCB1B"].iter().map(|name| lowest_ohm(name)).sum::<f64>();
+    BiasCurrents {
+        input_ma: 3.3 / input_ohm * 1000.0,
+        cascode_ma: 3.3 / cascode_ohm * 1000.0,
+        base_ma: 22.6 / 2.0 / 50.0,
+    }
+}
