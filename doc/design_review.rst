@@ -26,8 +26,9 @@ Findings
      - The tail is a base leg plus five unary legs whose sources are switched to VSS, with leg j enabled
        by parallel switches driven by D_j to D5. Every switch stays within 1.2 V of VSS.
      - vga_dac is built that way. The 64-word dc bench at VIH/VIL and at 1.08 V and 1.32 V holds every
-       nmos at or below 1.32 V on the extracted vga_amp at the three corners (row ``mos_dc``). The
-       largest is the 1.32 V logic level itself on an on switch's gate.
+       nmos at or below 1.32 V on the extracted vga at the three corners (row ``mos_dc``), and so does
+       the start-up ramp (row ``mos_ramp``). The largest is the 1.32 V logic level itself on an on
+       switch's gate.
    * - 2
      - The IIP3 power and the gain can each be read two ways, 3.01 dB and 6.02 dB apart, so a right model
        can fail trust while the gm3-flipped one passes.
@@ -65,28 +66,28 @@ Findings
      - Blocks the release
      - The layout labels the collector and emitter nets of every npn13G2 in its top cell, and the
        benches probe those nets.
-     - The layout test ``collector_and_emitter_nets_are_labelled``. signoff can't extract a layout whose
-       ports are shorted, so the cascode short is caught by lvs, and the cargo test
-       ``cascode_short_lifts_vce_over_the_row`` stands in for ``spec:vce_dc``
-       (``vga:faults:cascode_short_vce``).
+     - The layout test ``collector_and_emitter_nets_are_labelled``. On the whole vga, where the cascode
+       base is an inner net, the cascode short is caught by lvs and by ``spec:vce_dc`` (1.68 V to
+       1.70 V over the corners).
    * - 7
      - A cascode base at 2.75 V saturates Q3 at code 5, and the legal window for a fixed divider is only
        tens of millivolts over the corners.
      - Wrong result
      - Sizing holds both bounds at every corner. The cascode base may follow the code, or RL may drop
        toward 50 ohm. The divider time constant is at most 20 ns.
-     - In part. With the cascode base at 2.61 V, RL at 50 ohm and the DAC in place, the dc bench on the
-       extracted vga_amp holds VCE at 1.415 V at slow (code 0) and the row ``vbc`` holds the internal
-       base-collector junction at -158 mV or below over all 64 words at the three corners. The bias
-       networks and the ramp bench are not built yet (``vga:spec:vce_ramp``).
+     - The cascode network of ``vga_bias`` sits at 2.63 V with no load and 3.84 kohm, and the base
+       current of Q3 and Q4 pulls it down at high codes, which widens the window. On the extracted vga
+       the dc bench holds VCE at 1.412 V or below (slow, code 0) and vbc at -191 mV or below over all 64
+       words, and the ramp bench holds VCE at 1.412 V through start-up. With 1 pF on it the network's
+       time constant is 3.9 ns.
    * - 8
      - A reference set by an rppd rises with 1/rsh, so the supply current does not close at the fast
        corner.
      - Blocks the release
      - The code-5 tail is budgeted at 22.6 mA at the fast corner, with a mirror ratio of at least 50.
      - The mirror ratio is 80, and the record refuses one under 50. The project's row ``tail_budget``
-       holds the largest tail of any word within 22.6 mA at every corner after extraction (20.90 mA at
-       fast), and the supply row is met without the bias networks (21.16 mA at fast).
+       holds the largest tail of any word within 22.6 mA at every corner after extraction (21.02 mA at
+       fast), and the supply row is met with the bias networks (21.68 mA at fast).
    * - 9
      - At each detector threshold the falling XOR output may beat the rising one, leaving no DAC line hot.
      - Weak now
@@ -101,8 +102,8 @@ Findings
 Cases of the second review
 --------------------------
 
-These cases were found by reading. Case 1 concerns the bias networks, which are not built yet, and stands
-in ``signoff/pending`` under the row it will bear on. Case 2 is covered by the ac and dc benches of the DAC.
+These cases were found by reading. Case 1 is covered by the bias networks and the ramp bench, and case 2
+by the ac and dc benches of the DAC.
 
 We ran the shortest simulation that shows case 1 (``make study-coupling``, the deck
 ``benches/vga/startup_coupling.sp``). It ramps VDD from 0 to 3.3 V in 1 us over vga_core at the typical
@@ -125,7 +126,9 @@ the inputs sit at 0.25 V when VDD reaches 3.3 V, and the input pair's VCE peaks 
        in our study run.
      - The port table states the largest input coupling capacitor. The input and cascode bias time
        constants match with it fitted, and the ramp bench runs with that value and with the smallest.
-     - Not built yet (``vga:spec:vce_ramp``).
+     - The port table states 10 pF to 22 pF, and the ramp bench runs both at codes 0 and 5. On the
+       extracted vga the input pair peaks at 1.37 V with 22 pF at slow, and 33 pF gave 1.50 V on the
+       schematic. The row ``vce_ramp`` is met at 1.412 V, the settled cascode at code 0.
    * - 2
      - Gain, range, step and IIP3 have no stated logic level. A switch that passes at 1.2 V drops more at
        VIH, which can take the whole gain guard band, and near-threshold off switches at VIL raise the
@@ -167,7 +170,8 @@ with the core's second revision, and the figures here come from the runs named i
      - The dc bench steps 2, 20 and 22.6 mA, drives the cascode base from an ideal source (no drop), and
        prints ``vbc_v``. The project's row ``vbc`` holds it at most 0 V.
      - The row ``vbc`` on the extracted netlist: -5.9 mV at slow, -60 mV at typical and -115 mV at fast,
-       each at 22.6 mA. The margin at slow is thin, and the cascode bias network has to keep it.
+       each at 22.6 mA. The margin at slow is thin, and the cascode bias network has to keep it. On the
+       whole vga with its bias networks and the DAC's own tail the row holds at -191 mV or below.
    * - 13
      - The outer part of each Re terminal is fed only through the PCell's 0.3 um Metal1 strip.
      - Wrong result
@@ -202,13 +206,17 @@ with the core's second revision, and the figures here come from the runs named i
        loses it, and the fault run voids.
      - Blocks the release
      - Every probed net is labelled with its flattened name in the whole block's top cell.
-     - Not built yet (the whole vga, ``vga:faults:cascode_short_vce``).
+     - The layout test ``every_probed_net_is_labelled_with_its_flattened_name`` on vga, and the fault
+       ``cascode_short_vce``, which signoff now judges on vga and which fails ``spec:vce_dc``.
    * - 18
      - One 20 ns time constant for both bias networks is too slow for the cascode base and too costly
        for the input.
      - Wrong result
      - Each network has its own bound, and both draw at most 0.4 mA at fast.
-     - Not built yet (``vga_bias``, ``vga:spec:vce_ramp``).
+     - ``vga_bias``. The cascode network has 3.84 kohm and 3.9 ns with 1 pF, the input networks 7.89 kohm
+       each, and the port table states 22 pF as the largest input coupling capacitor. Both draw
+       0.386 mA at fast in ngspice, and the record loader refuses an input network over 8 kohm or
+       networks over 0.4 mA. The ramp bench holds VCE at 1.412 V or below (row ``vce_ramp``).
    * - 19
      - Seven of ten code mutations, and swapped E1 and E2 labels, passed every test.
      - Wrong result
@@ -256,7 +264,7 @@ The bias DAC
 ------------
 
 These points came up while the DAC was built and joined to the core, on the schematic and on the extracted
-``vga_amp``.
+``vga_amp``, the core over the DAC that the whole ``vga`` has since replaced.
 
 - Several hot lines put switches in parallel in the lower legs, so a word with several hot lines carries
   more than the level of its highest line, by up to 0.71 mA at typical (all of D1 to D5 at 0.9/0.3 V). The
@@ -270,4 +278,4 @@ These points came up while the DAC was built and joined to the core, on the sche
   in every figure of the results.
 - The joined cell labels every probed net with its flattened name. The test
   ``every_probed_net_is_labelled_with_its_flattened_name`` reads every ``xdut.`` probe of the ac and dc
-  decks and fails where vga_amp has no label for it.
+  decks and fails where vga has no label for it.

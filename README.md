@@ -2,25 +2,30 @@
 
 MANVEL sizes, draws and signs off bias-controlled SiGe gain stages on IHP SG13G2. Its first product is a
 2.4 GHz differential variable-gain amplifier whose gain is set by a six-level tail-current DAC. This
-landing holds `vga_amp`, the VGA without its bias networks, built from the design record through
-schematic, layout and sign-off. It joins the gain core `vga_core` above the bias DAC `vga_dac`.
+landing holds the whole block `vga`, built from the design record through schematic, layout and sign-off.
+It joins the gain core `vga_core`, the bias DAC `vga_dac` and the bias networks `vga_bias`.
 
 ## The design
 
-### vga_amp
+### vga
 
-`vga_amp` places `vga_core` above `vga_dac` and joins them at TAIL. The input common mode and the cascode
-base still come from outside until the bias networks exist, so VCAS is a port here and INP and INN take
-their DC level from the bench.
+`vga` places `vga_core` above `vga_dac` and joins them at TAIL. The bias networks of `vga_bias` set the
+cascode base VCAS and the DC level of each input from VDD, so both follow the supply during start-up.
+VCAS and TAIL are inner nets.
 
 | port | direction | function |
 |---|---|---|
 | VDD | supply | 3.3 V |
 | VSS | supply | ground and substrate |
-| INP, INN | input | differential input, DC level from the bench for now |
+| INP, INN | input | differential input, set on chip to 1.55 V through 7.9 kohm, AC coupled by the source through 10 pF to 22 pF |
 | OUTP, OUTN | output | differential output into 100 ohm differential, AC coupled by the bench |
-| VCAS | input | cascode base, from the bench for now |
 | D0 to D5 | input | one-hot DAC code, VIH 0.9 V and VIL 0.3 V, D5 the highest gain |
+
+The input coupling capacitors belong to the source. 22 pF is the largest that the start-up allows. A larger
+one holds the inputs low while VDD rises, and the input pair's VCE grows with it, to 1.37 V with 22 pF and
+1.50 V with 33 pF at the slow corner on the schematic (ramp bench). 10 pF is the smallest we state, 6.6 ohm
+at 2.4 GHz, and the ac bench runs with it, where the gain is lowest (0.05 dB below 22 pF on the schematic
+at typical).
 
 Under a layout fault a net keeps its name only where it is a port or carries a label, so every net that
 a bench probes is labelled in the top cell with the flattened name that signoff gives it.
@@ -29,26 +34,69 @@ a bench probes is labelled in the top cell with the flattened name that signoff 
 |---|---|
 | xcore_c1, xcore_c2 | collectors of Q1 and Q2 |
 | xcore_e1, xcore_e2 | emitters of Q1 and Q2 |
+| VCAS | the cascode base |
 | TAIL | the mirror's drains and the core's tail plate |
 | xdac_gate | the mirror gate |
 | xdac_s1 to xdac_s5 | the sources of legs M1 to M5 |
 
-The join is drawn in `crates/manvel/src/layout/amp.rs`.
+The join is drawn in `crates/manvel/src/layout/vga.rs`, and the cell is mirror-symmetric about its vertical
+axis but for RREF and the riser to it.
 
-- A Metal1 VSS bar runs between the two cells. It joins both VSS trunks of the DAC and the core's substrate
-  tap, and carries half the return on each side of the VSS port in its middle.
+- A Metal1 VSS bar runs between the core and the DAC. It joins both VSS trunks of the DAC, the core's
+  substrate tap and the lower ends of the bias networks, and carries half the return on each side of the
+  VSS port in its middle.
 - A Metal2 strap carries the tail from the DAC's TAIL bus up across the bar into the core's tail plate,
   with Via1 cuts along the plate's lower edge.
-- A Metal2 riser outside the core takes VDD from the left end of the supply plate down to RREF.
+- A Metal2 feed along the top takes VDD from cuts under the VDD port out to both sides of vga_bias and to
+  a riser outside the bias columns down to RREF, so the core's supply plate carries only its loads.
+- vga_bias stands beside the core above the bar. Each side is four columns of vertical rppd, 0.42 um apart
+  and 0.31 um from the core's outermost npn13G2. From the core outwards they are the input divider's
+  bottom and top resistors, the cascode chain and the last bottom segment.
+- The input joint sits about 5 um below Q1's base strip and meets its outer end with a short Metal1 join,
+  so the RF input's wiring stays short. The cascode joint is level with the cascode base strip and crosses
+  the input divider's top resistor in Metal2 to the strip's outer end.
 
-The cell is 173.3 um wide and 120.6 um tall (20899 um2). The DAC sets the width.
+The cell is 173.3 um wide and 120.8 um tall (20938 um2). The DAC sets the width, and the bias networks fit
+in the free space beside the core. In `vga_bias` alone the two sides are separate pieces, and signoff
+takes VDD, VSS and VCAS as joined by the level above (`joined` in `signoff/vga.toml`).
+
+### Bias networks
+
+`vga_bias` holds two rppd networks on VDD, all of w = 0.5 um. The cascode network is one divider of a top
+segment (l = 9.21 um) and a bottom segment (l = 36.96 um), built as two mirror halves in parallel, each half
+two top and two bottom segments in series. Each input has a divider of its own (l = 32.8 um and 29 um). One
+shared divider with a resistor to each input would draw more current for the same droop.
+
+| network | level at 3.3 V | source resistance | current, typical | current, fast | time constant |
+|---|---|---|---|---|---|
+| cascode base VCAS | 2.630 V | 3.84 kohm | 0.139 mA | 0.154 mA | 3.9 ns with 1 pF |
+| each input | 1.549 V | 7.89 kohm | 0.104 mA | 0.116 mA | 79 ns with 10 pF, 173 ns with 22 pF |
+| both | | | 0.348 mA | 0.386 mA | |
+
+The levels, source resistances and currents are the kit's typical rppd by hand, and the test
+`levels_and_resistances_match_hand_calculation` finds the same to 0.1 % in ngspice. The fast-corner
+currents come from ngspice (`networks_draw_within_their_share_at_the_fast_corner`). The time constants are
+the source resistance with a known load, and ngspice agrees to 0.8 %.
+
+- The cascode network sits at 2.63 V with no load. The base current of Q3 and Q4 pulls it down by about
+  0.1 V at code 5, where the output sits lowest, and by a few millivolts at code 0, where VCE of the cascode
+  is largest. The droop widens the window between vbc at code 5 and VCE at code 0.
+- VCAS carries well under 1 pF. The four cascode devices add about 76 fF each at code 5 in ngspice, and
+  the extraction of vga puts 22 fF of wiring on the net, so the network follows VDD within 4 ns, inside the
+  plan's 11 ns.
+- Each input network's 7.89 kohm is under the 8 kohm at which 25 uA of base current drops 0.2 V. It sets
+  the start-up time constant with the coupling capacitor, which bounds the capacitor at 22 pF.
+- Both networks draw 0.386 mA at the fast corner, within the 0.4 mA that the 24 mA supply row leaves them.
+
+The record loader refuses an input network over 8 kohm and networks that would draw more than 0.4 mA with
+the rppd 10 % under its typical sheet resistance.
 
 ### vga_core
 
 `vga_core` is a differential pair of npn13G2 with rppd emitter degeneration, cascoded by a second npn13G2
 pair and loaded by rppd resistors to VDD. Each of Q1 to Q4 is two Nx = 10 devices in parallel, which
 keeps IC/IKF at 0.22 with 10 mA a side. The tail current source, the cascode base and the input common
-mode come from outside the core. The DAC feeds TAIL inside vga_amp.
+mode come from outside the core. Inside vga the DAC feeds TAIL and the bias networks feed VCAS, INP and INN.
 
 | port | direction | function |
 |---|---|---|
@@ -68,7 +116,7 @@ that benches can probe every collector-emitter voltage on the extracted netlist 
 | Re | rppd w = 45 um, l = 0.5 um, 4.4 ohm | IIP3 at the fast corner, and at least the device's 1.8 ohm at hbt_wcs |
 | RL | rppd w = 12 um, l = 2.04 um, 50 ohm | gain and the cascode-base window, 1 mA per um in the Metal1 that feeds it |
 | tail | 2 mA to 20 mA, by the DAC | the supply budget of 22.6 mA at code 5, fast corner |
-| cascode base | 2.61 V at VDD = 3.3 V, from the bench | the window between vbc at 22.6 mA and VCE at 2 mA |
+| cascode base | 2.63 V at VDD = 3.3 V with no load, from vga_bias | the window between vbc at 22.6 mA and VCE at 2 mA |
 
 `designs/vga.toml` holds these numbers. It is written by hand until `manvel size` exists. The first core
 had Re = 3.3 ohm and RL = 55 ohm, which left IIP3 at -5.56 dBm at the fast corner. Re, RL and the cascode
@@ -113,13 +161,14 @@ nmos, measured with the kit's DRC, and how the cell meets the latch-up rule LU.b
 
 1. `pcells/devices.py`, run by `klayout -zz`, writes one GDS per device size from the SG13_dev PCells,
    with a JSON view of its bounding box and pins, into `build/cells`.
-2. `manvel netlist` writes `build/spice/vga_core.spice`, `vga_dac.spice` and the joined `vga_amp.spice`
-   from the record.
+2. `manvel netlist` writes `build/spice/vga_core.spice`, `vga_dac.spice`, `vga_bias.spice` and the whole
+   `vga.spice` from the record.
 3. `manvel layout` places the device cells with the tiler (`crates/tiler`) and draws Metal1 and Metal2
    plates and Via1 arrays, each sized for the branch current at the 22.6 mA tail budget
    (1 mA per um on Metal1, 2 mA per um on Metal2 and 0.4 mA a Via1 cut, from the kit's process
-   specification). It writes `build/gds/vga_core.gds`, `vga_dac.gds` and `vga_amp.gds`. Every floorplan is
-   mirror-symmetric about its vertical axis, but for the DAC's reference resistor and the VDD riser to it.
+   specification). It writes `build/gds/vga_core.gds`, `vga_dac.gds`, `vga_bias.gds` and `vga.gds`. Every
+   floorplan is mirror-symmetric about its vertical axis, but for the DAC's reference resistor and the VDD
+   riser to it.
 4. `signoff run signoff/vga.toml` judges DRC, LVS, extraction, every specification row at the three
    corners, and the planted faults.
 
@@ -130,60 +179,77 @@ views.
 
 `signoff run signoff/vga.toml` at this landing ends SIGNOFF OPEN. We ran it through `bash .ci/run` on a
 clean clone, and every figure here comes from that run, on the netlists that signoff extracted with wire
-resistance (`parasitics = "rc"`). Each row takes the worst of the four logic-level pairs.
+resistance (`parasitics = "rc"`). Each row takes the worst of the four logic-level pairs, and the ramp rows
+the worst of their eight runs.
 
 | row | typical | slow | fast | limit |
 |---|---|---|---|---|
-| gain | 14.19 dB | 13.56 dB | 14.82 dB | at least 12 dB |
-| gain_range | 9.86 dB | 10.37 dB | 8.53 dB | at least 6 dB |
-| monotonic | 1.049 dB | 1.076 dB | 0.969 dB | at least 0.1 dB |
-| bandwidth | 25.1 GHz | 22.7 GHz | 28.0 GHz | at least 8 GHz |
-| supply | 18.86 mA | 16.84 mA | 21.16 mA | at most 24 mA |
-| vce_dc | 1.4081 V | 1.4149 V | 1.4034 V | at most 1.5 V |
+| gain | 14.14 dB | 13.49 dB | 14.77 dB | at least 12 dB |
+| gain_range | 9.85 dB | 10.35 dB | 8.53 dB | at least 6 dB |
+| monotonic | 1.048 dB | 1.074 dB | 0.968 dB | at least 0.1 dB |
+| bandwidth | 24.5 GHz | 22.2 GHz | 27.3 GHz | at least 8 GHz |
+| supply | 19.29 mA | 17.13 mA | 21.68 mA | at most 24 mA |
+| vce_dc | 1.3988 V | 1.4117 V | 1.3911 V | at most 1.5 V |
+| vce_ramp | 1.3988 V | 1.4117 V | 1.3911 V | at most 1.5 V |
 | mos_dc | 1.32 V | 1.32 V | 1.32 V | at most 1.32 V |
-| vbc (own) | -170 mV | -185 mV | -158 mV | at most 0 V |
-| tail_budget (own) | 18.66 mA | 16.69 mA | 20.90 mA | at most 22.6 mA |
+| mos_ramp | 1.32 V | 1.32 V | 1.32 V | at most 1.32 V |
+| vbc (own) | -192 mV | -191 mV | -193 mV | at most 0 V |
+| tail_budget (own) | 18.69 mA | 16.60 mA | 21.02 mA | at most 22.6 mA |
 
-The stretch row gain_sigma is 0.070 dB over 40 mismatch samples at typical, against at most 0.3 dB. The
-supply row holds the core, the DAC and its reference, and not yet the bias networks. mos_dc is the 1.32 V
-logic level on the gate of an on switch, exactly at the row. iip3, vce_ramp and mos_ramp wait for their
-benches, as `signoff/pending` says.
+The stretch rows are met: gain_sigma is 0.096 dB over 40 mismatch samples at typical (at most 0.3 dB), and
+the area of vga is 20938 um2 (at most 40000 um2). nf and iip3 wait for their benches, as `signoff/pending`
+says.
+
+- The supply row now holds the bias networks, about 0.39 mA at fast.
+- mos_dc and mos_ramp are the 1.32 V logic level on the gate of an on switch, exactly at the row.
+- The largest VCE, in the dc bench and through the ramp alike, is that of the cascode at code 0 once VDD
+  has settled, where its collector sits highest. The largest vbc is that of the cascode at the largest
+  tail, where the base current of Q3 and Q4 has pulled the cascode base down.
+- The ramp's input pair peaks at 1.20 V, 1.21 V and 1.19 V with 10 pF of input coupling, and at 1.34 V,
+  1.37 V and 1.32 V with 22 pF (typical, slow, fast), both at code 0.
 
 The ac bench gives the gain of each code at the level pair of the worst code-5 gain, which is 0.9/0.3 V at
 every corner. The dc bench gives the tail of each one-hot code, the largest over the level pairs.
 
 | code | gain, typical | gain, slow | gain, fast | tail, typical | tail, slow | tail, fast |
 |---|---|---|---|---|---|---|
-| 0 | 4.33 dB | 3.19 dB | 6.29 dB | 2.27 mA | 1.89 mA | 3.12 mA |
-| 1 | 8.98 dB | 8.24 dB | 9.94 dB | 4.86 mA | 4.37 mA | 5.80 mA |
-| 2 | 10.52 dB | 9.84 dB | 11.30 dB | 6.69 mA | 6.01 mA | 7.61 mA |
-| 3 | 11.57 dB | 10.92 dB | 12.27 dB | 8.50 mA | 7.64 mA | 9.49 mA |
-| 4 | 12.64 dB | 12.01 dB | 13.29 dB | 11.19 mA | 10.05 mA | 12.49 mA |
-| 5 | 14.19 dB | 13.56 dB | 14.82 dB | 18.13 mA | 16.25 mA | 20.26 mA |
+| 0 | 4.29 dB | 3.14 dB | 6.24 dB | 2.29 mA | 1.90 mA | 3.13 mA |
+| 1 | 8.93 dB | 8.18 dB | 9.90 dB | 4.88 mA | 4.38 mA | 5.83 mA |
+| 2 | 10.47 dB | 9.78 dB | 11.26 dB | 6.72 mA | 6.03 mA | 7.65 mA |
+| 3 | 11.52 dB | 10.85 dB | 12.22 dB | 8.54 mA | 7.65 mA | 9.55 mA |
+| 4 | 12.59 dB | 11.94 dB | 13.25 dB | 11.23 mA | 10.05 mA | 12.56 mA |
+| 5 | 14.14 dB | 13.49 dB | 14.77 dB | 18.17 mA | 16.17 mA | 20.37 mA |
 
 | check | result |
 |---|---|
-| drc, lvs, pex on vga_core, vga_dac and vga_amp | pass |
-| area | vga_core 6135 um2, vga_dac 8925 um2, vga_amp 20899 um2 |
-| wiring capacitance | vga_core 270 fF, vga_dac 1562 fF, vga_amp 1929 fF |
-| cascode_short_lvs fault | caught by lvs on vga_amp |
-| undersized_tail fault | caught by spec:gain, 8.42 dB at typical, 7.69 dB at slow and 9.16 dB at fast |
-| cascode_short_vce fault | open, see below |
+| drc, lvs, pex on vga_core, vga_dac, vga_bias and vga | pass |
+| area | vga_core 6135 um2, vga_dac 8927 um2, vga_bias 6677 um2 (its box holds the core's place), vga 20938 um2 |
+| wiring capacitance | vga_core 270 fF, vga_dac 1562 fF, vga_bias 49 fF, vga 1986 fF |
+| cascode_short_lvs fault | caught by lvs on vga |
+| cascode_short_vce fault | caught by spec:vce_dc, 1.68 V to 1.70 V over the corners, 1.696 V at slow |
+| undersized_tail fault | caught by spec:gain, 7.63 dB at slow and 9.12 dB at fast |
 
 The benches are described in `doc/benches.md`. The dc bench runs all 64 words at the four level pairs,
 writes `show q : vbc` for every npn13G2 after each operating point, and the post step `manvel dc` prints the
 largest vbc. We read every device this way because the extraction renames the parallel devices, so a
-probe by schematic name would void the run. The largest VCE is that of the cascode at code 0, where its
-collector sits highest. The largest vbc is that of the cascode at the largest tail.
+probe by schematic name would void the run. The ramp bench runs codes 0 and 5 with 10 pF and 22 pF of
+input coupling at 0.9/0.3 V and 1.32/0 V, and `manvel ramp` prints the largest of the eight runs.
 
-The tests compare each kind of figure that signoff does not simulate again with a hand calculation, on
-the schematic at typical.
+The tests compare each kind of figure that signoff does not simulate again with a hand calculation or a
+second simulation, on the schematic at typical.
 
 | figure | bench | by hand | band |
 |---|---|---|---|
-| cascode VCE at code 5, with the bench's own tail | 1.0718 V | 1.0677 V | 20 mV, where a factor of 2 in the tail or RL moves the hand figure by at least 205 mV |
-| code-5 tail, from RREF and the mirror ratio of 80, with 0.7 V for the diode | 19.17 mA | 20.37 mA | 15 %, where a factor of 2 is -50 % or +100 % |
-| code-5 gain, from gm, Re with the device's re, and RL in parallel with 50 ohm | 14.42 dB | 14.96 dB | 1 dB, where a factor of 2 is 6 dB |
+| cascode VCE at code 5, with the bench's own tail and cascode base | 1.1476 V | 1.1445 V | 20 mV, where a factor of 2 in the tail or RL moves the hand figure by at least 205 mV |
+| code-5 tail, from RREF and the mirror ratio of 80, with 0.7 V for the diode | 19.20 mA | 20.61 mA | 15 %, where a factor of 2 is -50 % or +100 % |
+| code-5 tail, against a 0 V source in series with the tail | 18.370 mA | 18.375 mA in the source | 20 uA, where a factor of 2 in the input dividers' share is 0.2 mA |
+| code-5 gain, from gm, Re with the device's re, RL in parallel with 50 ohm and the input divider's share | 14.37 dB | 14.94 dB | 1 dB, where a factor of 2 is 6 dB |
+| levels of the bias networks, VCAS and each input | 2.6300 V, 1.5494 V | 2.6300 V, 1.5494 V | 5 mV |
+| source resistances of the bias networks | 3.839 kohm, 7.887 kohm | 3.839 kohm, 7.886 kohm | 1 %, where a factor of 2 in any resistor moves one by a tenth or more |
+| time constants with 1 pF on VCAS and 10 pF on each input | 3.87 ns, 78.9 ns | 3.84 ns, 78.9 ns | 5 % |
+| current of both networks | 0.3475 mA | 0.3475 mA | 1 % |
+| settled cascode VCE at code 0 at the end of the ramp | 1.3951 V | 1.3961 V | 20 mV |
+| input at the end of the ramp with 10 pF | 1.5381 V | 1.5396 V, the divider less 7.9 kohm times a base current at beta 800 | 20 mV |
 
 ### Emitter and tail wiring
 
@@ -219,9 +285,11 @@ takes the path to 2.3 %.
 
 The two-tone bench of the specification comes later, so `make study-iip3` confirms IIP3 on the extracted
 core. It runs `benches/vga/twotone_study.sp` at code 5 with an ideal 20 mA tail, the cascode base at
-2.61 V and the inputs biased through 5 kohm from 1.5 V, with tones at 2.35 and 2.45 GHz of -30 dBm each.
+2.61 V and the inputs biased through 5 kohm from 1.5 V, with tones at 2.35 and 2.45 GHz of -30 dBm
+each. It runs on vga_core alone, without the bias networks.
 `benches/spectrum.py` takes the gain and IIP3 from a numpy FFT over the last 40 ns, and an ac analysis of
-the same netlist gives the gain a second time. These figures come from that run on this landing.
+the same netlist gives the gain a second time. These figures come from that run at this landing, and they
+are those of the last landing to the last digit shown.
 
 | corner | gain, FFT | gain, ac | IIP3 | row |
 |---|---|---|---|---|
@@ -234,14 +302,15 @@ The iip3 row itself stays pending until the twotone bench exists.
 ### Faults
 
 The fault `undersized_tail` draws every output leg of the mirror at a quarter of its width, in the
-schematic and in the layout, and signoff catches it by the gain row at all three corners, by 2.84 dB at
+schematic and in the layout, and signoff catches it by the gain row at all three corners, by 2.88 dB at
 the fast corner.
 
-signoff can't extract a layout whose ports are shorted, so the cascode-short fault gives no vce_dc
-value on vga_amp, where VCAS is still a port. It stays open with a 'tool:' reason, and the cargo test
-`cascode_short_lifts_vce_over_the_row` stands in. That test runs the dc bench with the same short in the
-vga_core schematic and with the cascode base fed through 1 kohm, and sees 1.71 V. With the bench's ideal
-cascode base the short would hold OUTN at 2.61 V and lift no VCE.
+The fault `cascode_short` draws Metal1 from the cascode base strip of vga_core into its OUTN plate. On vga
+the cascode base is an inner net, so signoff extracts the faulty layout and judges it twice. lvs finds
+the short ("port OUTN also has 2 npn13g2 base, 2 rppd end; unmatched nets of the schematic: vcas"), and the
+dc bench gives 1.68 V to 1.70 V of VCE against the 1.5 V row, since the 50 ohm load now holds the cascode
+base near VDD and Q1 takes the rest. The cargo test `cascode_short_lifts_vce_over_the_row` draws the same
+short in the schematic and sees 1.69 V at typical.
 
 ### Known misses
 
@@ -287,7 +356,7 @@ by hand.
 |---|---|
 | `crates/spice` | the netlister and the reader of `name = value` lines |
 | `crates/tiler` | placement with the kit's spacing rules, wires, vias, labels, net tracing and GDS through gds21 |
-| `crates/manvel` | the command line, the design record, the netlists and layouts of vga_core, vga_dac and vga_amp, the post steps of the ac and dc benches and the reader of extracted netlists |
+| `crates/manvel` | the command line, the design record, the netlists and layouts of vga_core, vga_dac, vga_bias and vga, the post steps of the ac, dc and ramp benches and the reader of extracted netlists |
 | `pcells/` | KLayout Python that writes SG13_dev device cells, and the tap and nmos spacing studies |
 | `designs/` | design records |
 | `benches/vga` | ngspice decks that signoff runs, and the study decks |

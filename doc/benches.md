@@ -1,9 +1,9 @@
 # The ac, dc and ramp benches of vga
 
-The ac and dc benches run on `vga`, the whole block of gain core, six-level bias DAC and bias networks. Both drive
-the DAC lines D0 to D5 at four logic-level pairs, since the review's case 2 asks every gain, range and step
-figure to hold at each of them. Each deck writes tables into its run folder, and a Rust post step reads
-them and prints the figures that signoff judges.
+The ac and dc benches run on `vga`, the whole block of gain core, six-level bias DAC and bias networks.
+Both drive the DAC lines D0 to D5 at four logic-level pairs, since the review's case 2 asks every gain,
+range and step figure to hold at each of them. Each deck writes tables into its run folder, and a Rust
+post step reads them and prints the figures that signoff judges.
 
 | VIH | VIL | source of the levels |
 |---|---|---|
