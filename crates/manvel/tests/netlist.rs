@@ -95,3 +95,41 @@ fn netlist_command_reports_bad_record() {
     );
     assert!(!out.exists());
 }
+
+// BIAS NETWORKS AND THE WHOLE BLOCK
+
+/// Each side's cascode half is two top and two bottom segments in series, so that both sides in parallel
+/// make the record's divider, and each input has its own divider.
+#[test]
+fn vga_bias_holds_both_networks() {
+    let record = record::load(&root().join("designs/vga.toml")).unwrap();
+    let bias = &record.bias;
+    let line = |name: &str, a: &str, b: &str, l: f64| format!("X{name} {a} {b} VSS rppd w={}u l={l}u", bias.w_um);
+    let mut expected = vec![".subckt vga_bias VDD VSS VCAS INP INN".to_string()];
+    for (side, input) in [(1, "INP"), (2, "INN")] {
+        expected.extend([
+            line(&format!("RCT{side}A"), "VDD", &format!("CT{side}"), bias.cascode_top_l_um),
+            line(&format!("RCT{side}B"), &format!("CT{side}"), "VCAS", bias.cascode_top_l_um),
+            line(&format!("RCB{side}A"), "VCAS", &format!("CB{side}"), bias.cascode_bottom_l_um),
+            line(&format!("RCB{side}B"), &format!("CB{side}"), "VSS", bias.cascode_bottom_l_um),
+            line(&format!("RIT{side}"), "VDD", input, bias.input_top_l_um),
+            line(&format!("RIB{side}"), input, "VSS", bias.input_bottom_l_um),
+        ]);
+    }
+    expected.push(".ends vga_bias".to_string());
+    assert_eq!(netlist::vga_bias(&record).to_string(), expected.join("\n") + "\n");
+}
+
+/// The core, the DAC and the bias networks meet at TAIL and VCAS, and share the inputs.
+#[test]
+fn vga_joins_the_three_cells() {
+    let record = record::load(&root().join("designs/vga.toml")).unwrap();
+    let expected = [
+        ".subckt vga VDD VSS INP INN OUTP OUTN D0 D1 D2 D3 D4 D5",
+        "xcore VDD VSS INP INN OUTP OUTN VCAS TAIL vga_core",
+        "xdac VDD VSS TAIL D0 D1 D2 D3 D4 D5 vga_dac",
+        "xbias VDD VSS VCAS INP INN vga_bias",
+        ".ends vga",
+    ];
+    assert_eq!(netlist::vga(&record).to_string(), expected.join("\n") + "\n");
+}
