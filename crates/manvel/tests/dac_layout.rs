@@ -1,25 +1,14 @@
 use std::collections::BTreeMap;
-use std::path::{Path, PathBuf};
 
 use manvel::{layout, netlist, record};
 use spice::Device;
 use tiler::{DeviceKind, Layer, Nets, Orientation, Piece, Rect, Tile};
 
 mod common;
-use common::terminals_of;
+use common::{instance, terminals_of};
 
-fn root() -> PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR")).join("../..")
-}
-
-/// The device cells come from `make cells`, and without them the test fails and says so.
 fn drawn() -> (record::Record, Tile) {
-    let root = root();
-    let record = record::load(&root.join("designs/vga.toml")).unwrap();
-    let cells = root.join("build/cells");
-    let tile = layout::dac::draw(&record, &cells)
-        .unwrap_or_else(|error| panic!("{error:#}\n(the device cells in build/cells come from `make cells`)"));
-    (record, tile)
+    common::drawn(layout::dac::draw)
 }
 
 /// The instances that draw a schematic device: the device itself, or its units and halves named NAME_...
@@ -31,10 +20,6 @@ fn drawn_as(tile: &Tile, device: &str) -> Vec<usize> {
             name == device || name.starts_with(&prefix)
         })
         .collect()
-}
-
-fn instance(tile: &Tile, name: &str) -> usize {
-    tile.instances.iter().position(|instance| instance.name == name).unwrap_or_else(|| panic!("no instance {name}"))
 }
 
 fn is_nmos(tile: &Tile, index: usize) -> bool {

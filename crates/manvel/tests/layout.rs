@@ -1,22 +1,13 @@
 use std::collections::BTreeSet;
-use std::path::{Path, PathBuf};
 
 use manvel::{layout, netlist, record};
 use spice::Device;
 use tiler::{Layer, Nets, Orientation, Piece, Rect, Tile};
 
-fn root() -> PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR")).join("../..")
-}
+mod common;
 
-/// The device cells come from `make cells`, and without them the test fails and says so.
 fn drawn() -> (record::Record, Tile) {
-    let root = root();
-    let record = record::load(&root.join("designs/vga.toml")).unwrap();
-    let cells = root.join("build/cells");
-    let tile = layout::draw(&record, &cells)
-        .unwrap_or_else(|error| panic!("{error:#}\n(the device cells in build/cells come from `make cells`)"));
-    (record, tile)
+    common::drawn(layout::draw)
 }
 
 fn key(layer: Layer, rect: Rect) -> (Layer, i64, i64, i64, i64) {

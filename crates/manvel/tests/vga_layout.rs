@@ -1,28 +1,14 @@
 use std::collections::{BTreeMap, BTreeSet};
-use std::path::{Path, PathBuf};
 
 use manvel::{layout, netlist, record};
 use spice::Device;
 use tiler::{Layer, Nets, Piece, Rect, Tile};
 
 mod common;
-use common::{bias_currents, terminals_of};
+use common::{bias_currents, instance, root, terminals_of};
 
-fn root() -> PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR")).join("../..")
-}
-
-/// The device cells come from `make cells`, and without them the test fails and says so.
 fn drawn() -> (record::Record, Tile) {
-    let root = root();
-    let record = record::load(&root.join("designs/vga.toml")).unwrap();
-    let tile = layout::vga::draw(&record, &root.join("build/cells"))
-        .unwrap_or_else(|error| panic!("{error:#}\n(the device cells in build/cells come from `make cells`)"));
-    (record, tile)
-}
-
-fn instance(tile: &Tile, name: &str) -> usize {
-    tile.instances.iter().position(|instance| instance.name == name).unwrap_or_else(|| panic!("no instance {name}"))
+    common::drawn(layout::vga::draw)
 }
 
 // FLATTENED NAMES

@@ -162,3 +162,18 @@ pub fn bias_currents(record: &manvel::record::Record) -> BiasCurrents {
         base_ma: 22.6 / 2.0 / 50.0,
     }
 }
+
+// LAYOUTS
+
+/// The record and one cell of it drawn by `draw`. The device cells come from `make cells`, and without
+/// them the test fails and says so.
+pub fn drawn(draw: fn(&manvel::record::Record, &Path) -> anyhow::Result<tiler::Tile>) -> (manvel::record::Record, tiler::Tile) {
+    let record = manvel::record::load(&root().join("designs/vga.toml")).unwrap();
+    let tile = draw(&record, &root().join("build/cells"))
+        .unwrap_or_else(|error| panic!("{error:#}\n(the device cells in build/cells come from `make cells`)"));
+    (record, tile)
+}
+
+pub fn instance(tile: &tiler::Tile, name: &str) -> usize {
+    tile.instances.iter().position(|instance| instance.name == name).unwrap_or_else(|| panic!("no instance {name}"))
+}
