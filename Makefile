@@ -8,7 +8,7 @@ KLAYOUT ?= klayout
 MANVEL := target/release/manvel
 DESIGN := designs/vga.toml
 
-.PHONY: all tool cells netlist layout signoff test check pending study-coupling study-iip3 study-tap-spacing study-nmos-spacing clean
+.PHONY: all tool cells netlist layout signoff test check pending study-coupling study-tap-spacing study-nmos-spacing clean
 
 all: signoff
 
@@ -50,36 +50,6 @@ study-coupling: netlist
 	mkdir -p build/study/coupling
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit benches/vga/startup_coupling.sp build/spice/vga_core.spice build/study/coupling/
 	cd build/study/coupling && ngspice -b startup_coupling.sp | grep -E '^(input coupling|vce1_v|vce3_v|inp_at_top_v)'
-
-# Gain and IIP3 at code 5 on the extracted core with an ideal 20 mA tail, run by hand.
-# Each corner is a name and its cornerHBT and cornerRES section.
-IIP3_CORNERS := typical:typ slow:wcs fast:bcs
-IIP3_PORTS := .subckt vga_core VDD VSS INP INN OUTP OUTN VCAS TAIL
-
-study-iip3: netlist layout
-	signoff extract signoff/vga.toml
-	@grep -qxF '$(IIP3_PORTS)' build/extracted/vga_core.spice || \
-	  { echo "study-iip3: the deck expects '$(IIP3_PORTS)' in build/extracted/vga_core.spice"; exit 1; }
-	rm -rf build/study/iip3
-	@for pair in $(IIP3_CORNERS); do \
-	  corner=$${pair%%:*}; section=$${pair##*:}; folder=build/study/iip3/$$corner; \
-	  echo "ngspice twotone_study.sp in $$folder"; \
-	  mkdir -p $$folder && \
-	  cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit benches/vga/twotone_study.sp $$folder/ && \
-	  cp build/extracted/vga_core.spice $$folder/ && \
-	  printf '.lib cornerHBT.lib hbt_%s\n.lib cornerRES.lib res_%s\n' $$section $$section > $$folder/corner.lib && \
-	  (cd $$folder && ngspice -b twotone_study.sp > ngspice.out 2>&1) && \
-	  python3 benches/spectrum.py $$folder/twotone.txt > $$folder/figures.txt || \
-	  { echo "study-iip3: the run in $$folder failed, see its ngspice.out"; exit 1; }; \
-	done
-	@for pair in $(IIP3_CORNERS); do \
-	  corner=$${pair%%:*}; folder=build/study/iip3/$$corner; \
-	  echo "corner $$corner"; \
-	  grep -E '^input_common_mode_v = ' $$folder/ngspice.out && \
-	  grep -E '^(pin_dbm|gain_db|iip3_lower_dbm|iip3_upper_dbm|iip3_dbm) = ' $$folder/figures.txt && \
-	  grep -E '^ac_gain_db = -?[0-9.]+(e[-+]?[0-9]+)?$$' $$folder/ngspice.out || \
-	  { echo "study-iip3: a figure is missing in $$folder"; exit 1; }; \
-	done
 
 # The clearance of the ptap1 to npn13G2 and rppd, run by hand. Each test cell takes one run of the kit's
 # DRC, one at a time, about 25 s each. A cell whose log has no final count prints "no result" and fails

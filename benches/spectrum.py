@@ -1,3 +1,4 @@
+import os
 import re
 import sys
 
@@ -16,6 +17,24 @@ NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
 BIN_TOLERANCE = 1e-3
 STEP_TOLERANCE = 1e-2
 TONE_BALANCE_DB = 0.1
+
+# The floor is read at the midpoints between the tones and their odd-order products, 2 bins from each,
+# where a periodic Hann window leaves nothing of an on-bin line. Each IM3 product must stand this far
+# above the largest of them.
+FLOOR_MARGIN_DB = 20.0
+FLOOR_HZ = tuple(2.0e9 + 0.1e9 * index for index in range(9))
+
+# An input tone off its bin leaks into the midpoints, -70 dBc at 0.002 bin and -55 dBc at 0.01 bin.
+INPUT_PURITY_DBC = -70.0
+
+# RUNS
+# Code 5 at the four logic-level pairs, and every code at the detector's 1.2/0 V.
+LEVEL_PAIRS = ((0.9, 0.3), (1.2, 0.0), (1.08, 0.0), (1.32, 0.0))
+CODE_LEVELS = (1.2, 0.0)
+CODES = range(6)
+ROW_CODE = 5
+RUN_COLUMNS = ("vih_v", "vil_v", "code", "record")
+LEVEL_TOLERANCE_V = 1e-6
 
 
 class SpectrumError(Exception):
@@ -88,12 +107,12 @@ def frequencies():
 
 
 # SPECTRUM
-def amplitudes(signal, samples, step):
+def amplitudes(signal, samples, step, lines):
     # A periodic Hann window leaves an on-bin tone in its own bin at half its amplitude.
     window = 0.5 - 0.5 * numpy.cos(2 * numpy.pi * numpy.arange(samples) / samples)
     spectrum = numpy.fft.rfft(signal[-samples:] * window)
     scale = 2 / numpy.sum(window)
-    return [scale * abs(spectrum[int(round(frequency * samples * step))]) for frequency in frequencies()]
+    return [scale * abs(spectrum[int(round(frequency * samples * step))]) for frequency in lines]
 
 
 # Available power of a differential EMF into the 100 ohm system is Vpeak^2 / (8 R).
@@ -108,11 +127,19 @@ def decibels(numerator, denominator):
 
 def figures(record):
     samples, step = window_length(record[:, 0])
-    lower, upper, lower_product, upper_product = amplitudes(record[:, 1], samples, step)
-    lower_emf, upper_emf = amplitudes(record[:, 2], samples, step)[:2]
+    lower, upper, lower_product, upper_product = amplitudes(record[:, 1], samples, step, frequencies())
+    lower_emf, upper_emf = amplitudes(record[:, 2], samples, step, frequencies())[:2]
+    floor = max(amplitudes(record[:, 1], samples, step, FLOOR_HZ))
+    input_floor = max(amplitudes(record[:, 2], samples, step, FLOOR_HZ))
 
     if min(lower_emf, upper_emf) <= 0:
         raise SpectrumError("no input tone in vemf")
+    input_purity = decibels(input_floor, min(lower_emf, upper_emf))
+    if input_purity > INPUT_PURITY_DBC:
+        raise SpectrumError(
+            f"the input tones are not on whole bins: vemf shows {input_purity:.1f} dBc between them, "
+            f"at most {INPUT_PURITY_DBC:.0f} dBc is allowed"
+        )
     pin_lower = available_dbm(lower_emf)
     pin_upper = available_dbm(upper_emf)
     if abs(pin_lower - pin_upper) > TONE_BALANCE_DB:
@@ -124,6 +151,15 @@ def figures(record):
     im3_upper = decibels(upper_product, upper)
     iip3_lower = pin_lower - im3_lower / 2
     iip3_upper = pin_upper - im3_upper / 2
+    for name, value in (("gain", gain_lower + gain_upper), ("IM3", im3_lower + im3_upper)):
+        if not numpy.isfinite(value):
+            raise SpectrumError(f"the {name} is not finite")
+    floor_margin = decibels(min(lower_product, upper_product), floor)
+    if not floor_margin >= FLOOR_MARGIN_DB:
+        raise SpectrumError(
+            f"IM3 lies {floor_margin:.1f} dB above the numerical floor, "
+            f"at least {FLOOR_MARGIN_DB:.0f} dB are needed"
+        )
 
     result = {
         "pin_dbm": (pin_lower + pin_upper) / 2,
@@ -135,6 +171,7 @@ def figures(record):
         "iip3_lower_dbm": iip3_lower,
         "iip3_upper_dbm": iip3_upper,
         "iip3_dbm": min(iip3_lower, iip3_upper),
+        "floor_margin_db": floor_margin,
     }
     for name, value in result.items():
         if not numpy.isfinite(value):
@@ -142,14 +179,100 @@ def figures(record):
     return result
 
 
-def main(arguments):
-    if len(arguments) != 1:
-        print("usage: spectrum.py WRDATA_FILE", file=sys.stderr)
-        return 2
+# RUN TABLE
+def read_runs(path):
     try:
-        result = figures(read_record(arguments[0]))
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise SpectrumError(f"cannot read {path}: {error.strerror}")
+
+    if not lines or tuple(lines[0].split()) != RUN_COLUMNS:
+        raise SpectrumError(f"{path}: the header is not {' '.join(RUN_COLUMNS)!r}")
+
+    runs = {}
+    folder = os.path.dirname(path)
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if (
+            len(fields) != len(RUN_COLUMNS)
+            or not all(NUMBER.fullmatch(field) for field in fields[:2])
+            or not fields[2].isdigit()
+        ):
+            raise SpectrumError(f"{path}:{number}: cannot read {line.strip()!r}")
+        vih, vil, code = float(fields[0]), float(fields[1]), int(fields[2])
+        key = (level_pair(vih, vil), code)
+        if key[0] is None or code not in CODES:
+            raise SpectrumError(f"{path}:{number}: no run is planned at {vih}/{vil} V and code {code}")
+        if key in runs:
+            raise SpectrumError(f"{path}:{number}: a second run at {vih}/{vil} V and code {code}")
+        runs[key] = os.path.join(folder, fields[3])
+
+    for key in planned():
+        if key not in runs:
+            high, low = LEVEL_PAIRS[key[0]]
+            raise SpectrumError(f"{path}: no run at {high}/{low} V and code {key[1]}")
+    if len(runs) != len(planned()):
+        raise SpectrumError(f"{path}: {len(runs)} runs, {len(planned())} are planned")
+    return runs
+
+
+def level_pair(vih, vil):
+    for index, (high, low) in enumerate(LEVEL_PAIRS):
+        if abs(vih - high) <= LEVEL_TOLERANCE_V and abs(vil - low) <= LEVEL_TOLERANCE_V:
+            return index
+    return None
+
+
+def planned():
+    code_pair = LEVEL_PAIRS.index(CODE_LEVELS)
+    keys = [(pair, ROW_CODE) for pair in range(len(LEVEL_PAIRS))]
+    keys += [(code_pair, code) for code in CODES if code != ROW_CODE]
+    return keys
+
+
+def level_name(volts):
+    return f"{volts:g}".replace(".", "p")
+
+
+def run_figures(runs):
+    measured = {}
+    for key, record in runs.items():
+        try:
+            measured[key] = figures(read_record(record))
+        except SpectrumError as error:
+            high, low = LEVEL_PAIRS[key[0]]
+            raise SpectrumError(f"the run at {high}/{low} V and code {key[1]}: {error}")
+
+    code_pair = LEVEL_PAIRS.index(CODE_LEVELS)
+    row = [measured[(pair, ROW_CODE)]["iip3_dbm"] for pair in range(len(LEVEL_PAIRS))]
+    result = {
+        "iip3_dbm": min(row),
+        "gain_db": measured[(code_pair, ROW_CODE)]["gain_db"],
+    }
+    for pair, (high, low) in enumerate(LEVEL_PAIRS):
+        result[f"iip3_{level_name(high)}_{level_name(low)}_dbm"] = row[pair]
+    for code in CODES:
+        result[f"code{code}_gain_db"] = measured[(code_pair, code)]["gain_db"]
+        result[f"code{code}_iip3_dbm"] = measured[(code_pair, code)]["iip3_dbm"]
+    result["floor_margin_db"] = min(figure["floor_margin_db"] for figure in measured.values())
+    return result
+
+
+def main(arguments):
+    if len(arguments) == 1:
+        job = lambda: figures(read_record(arguments[0]))
+    elif len(arguments) == 2 and arguments[0] == "--runs":
+        job = lambda: run_figures(read_runs(arguments[1]))
+    else:
+        print("usage: spectrum.py WRDATA_FILE | spectrum.py --runs RUN_TABLE", file=sys.stderr)
+        return 2
+
+    # signoff quotes the last line of a failed post, so the reason goes last on stdout.
+    try:
+        result = job()
     except SpectrumError as error:
-        print(f"spectrum.py: {error}", file=sys.stderr)
+        print(f"spectrum.py: {error}")
         return 1
     for name, value in result.items():
         print(f"{name} = {value:.4f}")

@@ -50,13 +50,13 @@ class Case(unittest.TestCase):
 
     def passes(self, time, vout, vemf):
         result, figures = run(write(self.folder.name, time, vout, vemf))
-        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
         return figures
 
     def fails(self, path, message):
         result, _ = run(path)
         self.assertNotEqual(result.returncode, 0)
-        self.assertIn(message, result.stderr)
+        self.assertIn(message, result.stdout.splitlines()[-1])
 
     def fails_on(self, time, vout, vemf, message):
         self.fails(write(self.folder.name, time, vout, vemf), message)
@@ -191,9 +191,10 @@ class BadInput(Case):
 
 # TIME BASE LIMITS
 class TimeBase(Case):
+    # IM3 near -40 dBc, so that the leakage of tones just off their bins stays under the floor margin
     def cubic(self, time):
         emf = tones(time)
-        return time, 2.5 * emf - 0.5 * emf**3, emf
+        return time, 2.5 * emf - 40 * emf**3, emf
 
     def test_one_step_short(self):
         self.fails_on(*self.cubic(time_base(duration=DURATION - STEP)), "ns long")
@@ -232,13 +233,193 @@ class ToneBalance(Case):
     def record(self, difference_db):
         time = time_base()
         emf = tones(time, upper=EMF_PEAK * 10 ** (difference_db / 20))
-        return time, 2.5 * emf, emf
+        return time, 2.5 * emf - 0.5 * emf**3, emf
 
     def test_tones_just_apart(self):
         self.fails_on(*self.record(0.11), "input tones differ")
 
     def test_tones_just_together(self):
         self.passes(*self.record(0.09))
+
+
+# NUMERICAL FLOOR
+class Floor(Case):
+    # Products at the given levels below the 2.5 x EMF fundamental, and a spur at a midpoint between lines
+    def record(self, lower_dbc, upper_dbc, spur_dbc, spur_hz=2.4e9):
+        time = time_base()
+        emf = tones(time)
+        fundamental = 2.5 * EMF_PEAK
+        vout = (
+            2.5 * emf
+            + fundamental * 10 ** (lower_dbc / 20) * numpy.sin(2 * math.pi * (2 * LOWER - UPPER) * time)
+            + fundamental * 10 ** (upper_dbc / 20) * numpy.sin(2 * math.pi * (2 * UPPER - LOWER) * time)
+            + fundamental * 10 ** (spur_dbc / 20) * numpy.sin(2 * math.pi * spur_hz * time)
+        )
+        return time, vout, emf
+
+    def test_floor_just_too_near(self):
+        self.fails_on(*self.record(-50.0, -50.0, -69.9), "above the numerical floor")
+
+    def test_floor_just_far_enough(self):
+        figures = self.passes(*self.record(-50.0, -50.0, -70.1))
+        self.assertAlmostEqual(figures["floor_margin_db"], 20.1, delta=0.01)
+
+    def test_weaker_lower_product_sets_the_margin(self):
+        self.fails_on(*self.record(-60.0, -50.0, -79.9), "lies 19.9 dB above")
+
+    def test_weaker_upper_product_sets_the_margin(self):
+        self.fails_on(*self.record(-50.0, -60.0, -79.9), "lies 19.9 dB above")
+
+    def test_spur_at_the_lowest_midpoint(self):
+        self.fails_on(*self.record(-50.0, -50.0, -69.9, spur_hz=2.0e9), "above the numerical floor")
+
+    def test_spur_at_the_highest_midpoint(self):
+        self.fails_on(*self.record(-50.0, -50.0, -69.9, spur_hz=2.8e9), "above the numerical floor")
+
+
+# INPUT TONES OFF THEIR BINS
+class InputBins(Case):
+    # The lower tone moved by some kHz, 25 MHz being one bin of the 40 ns window
+    def record(self, offset_hz):
+        time = time_base()
+        emf = EMF_PEAK * numpy.sin(2 * math.pi * (LOWER + offset_hz) * time) + EMF_PEAK * numpy.sin(
+            2 * math.pi * UPPER * time
+        )
+        return time, 2.5 * emf - 40 * emf**3, emf
+
+    # 0.002 bin leaks -69.5 dBc into the midpoints.
+    def test_tone_just_off(self):
+        self.fails_on(*self.record(50e3), "not on whole bins")
+
+    def test_tone_just_on(self):
+        self.passes(*self.record(40e3))
+
+    def test_tone_between_bins(self):
+        self.fails_on(*self.record(10e6), "not on whole bins")
+
+
+# RUN TABLE
+# Nine runs as the bench writes them: code 5 at the four logic-level pairs, then codes 0 to 4 at 1.2/0 V.
+RUNS = [
+    (0.9, 0.3, 5),
+    (1.2, 0, 5),
+    (1.08, 0, 5),
+    (1.32, 0, 5),
+    (1.2, 0, 0),
+    (1.2, 0, 1),
+    (1.2, 0, 2),
+    (1.2, 0, 3),
+    (1.2, 0, 4),
+]
+
+
+def intercept_dbm(a1, a3):
+    return 10 * math.log10(4 * a1 / (3 * abs(a3)) / 800 / 1e-3)
+
+
+def cubic_for(a1, iip3_dbm):
+    return -4 * a1 / (3 * 800e-3 * 10 ** (iip3_dbm / 10))
+
+
+class RunTable(Case):
+    # Each run is a cubic element of its own gain and IIP3.
+    def write_runs(self, elements, rows=None, table="runs.txt"):
+        time = time_base()
+        emf = tones(time)
+        lines = ["vih_v vil_v code record"]
+        for index, ((vih, vil, code), (a1, iip3)) in enumerate(zip(RUNS, elements), start=1):
+            name = f"twotone_{index}"
+            write(self.folder.name, time, a1 * emf + cubic_for(a1, iip3) * emf**3, emf, name=name)
+            lines.append(f"{vih} {vil} {code} {name}")
+        if rows is not None:
+            lines = rows(lines)
+        path = os.path.join(self.folder.name, table)
+        with open(path, "w") as handle:
+            handle.write("\n".join(lines) + "\n")
+        return path
+
+    def elements(self, pair_iip3=(-3.0, -3.0, -3.0, -3.0)):
+        codes = [(0.8, -15.0), (1.0, -12.0), (1.3, -9.0), (1.7, -7.0), (2.2, -5.0)]
+        return [(2.5, iip3) for iip3 in pair_iip3] + codes
+
+    def run_table(self, path):
+        result, figures = run("--runs", path)
+        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+        return figures
+
+    def fails_table(self, path, message):
+        result, _ = run("--runs", path)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn(message, result.stdout.splitlines()[-1])
+
+    def test_worst_pair_first(self):
+        figures = self.run_table(self.write_runs(self.elements((-4.0, -3.0, -3.5, -3.2))))
+        self.assertAlmostEqual(figures["iip3_dbm"], -4.0, delta=0.05)
+        self.assertAlmostEqual(figures["iip3_0p9_0p3_dbm"], -4.0, delta=0.05)
+        self.assertAlmostEqual(figures["iip3_1p32_0_dbm"], -3.2, delta=0.05)
+
+    def test_worst_pair_last(self):
+        figures = self.run_table(self.write_runs(self.elements((-3.0, -3.5, -3.2, -4.0))))
+        self.assertAlmostEqual(figures["iip3_dbm"], -4.0, delta=0.05)
+        self.assertAlmostEqual(figures["iip3_0p9_0p3_dbm"], -3.0, delta=0.05)
+        self.assertAlmostEqual(figures["iip3_1p08_0_dbm"], -3.2, delta=0.05)
+
+    # Under two tones of peak A the fundamental is a1 A + 9/4 a3 A^3, which the gain follows.
+    def two_tone_gain_db(self, a1, iip3):
+        return 20 * math.log10(2 * (a1 + 9 / 4 * cubic_for(a1, iip3) * EMF_PEAK**2))
+
+    # The bench reads IM3 against that compressed fundamental, so IIP3 reads low at low IIP3, by 0.43 dB
+    # at -15 dBm.
+    def two_tone_iip3_dbm(self, a1, iip3):
+        a3 = cubic_for(a1, iip3)
+        product = 3 / 4 * abs(a3) * EMF_PEAK**3
+        fundamental = a1 * EMF_PEAK + 9 / 4 * a3 * EMF_PEAK**3
+        return -30.0 - 10 * math.log10(product / fundamental)
+
+    def test_every_code_at_1p2_0(self):
+        figures = self.run_table(self.write_runs(self.elements((-4.0, -3.3, -3.5, -3.2))))
+        self.assertAlmostEqual(figures["gain_db"], self.two_tone_gain_db(2.5, -3.3), delta=0.01)
+        self.assertAlmostEqual(figures["code5_gain_db"], figures["gain_db"], delta=1e-4)
+        self.assertAlmostEqual(figures["code5_iip3_dbm"], self.two_tone_iip3_dbm(2.5, -3.3), delta=0.01)
+        for code, (a1, iip3) in enumerate([(0.8, -15.0), (1.0, -12.0), (1.3, -9.0), (1.7, -7.0), (2.2, -5.0)]):
+            self.assertAlmostEqual(figures[f"code{code}_gain_db"], self.two_tone_gain_db(a1, iip3), delta=0.01)
+            self.assertAlmostEqual(figures[f"code{code}_iip3_dbm"], self.two_tone_iip3_dbm(a1, iip3), delta=0.01)
+
+    def test_missing_run(self):
+        self.fails_table(self.write_runs(self.elements(), rows=lambda lines: lines[:-1]), "no run at 1.2/0.0 V and code 4")
+
+    def test_second_run_of_a_point(self):
+        path = self.write_runs(self.elements(), rows=lambda lines: lines + [lines[3]])
+        self.fails_table(path, "a second run at 1.08/0.0 V and code 5")
+
+    def test_unplanned_levels(self):
+        path = self.write_runs(self.elements(), rows=lambda lines: lines[:1] + ["1.1 0 5 twotone_1"] + lines[2:])
+        self.fails_table(path, "no run is planned at 1.1/0.0 V")
+
+    def test_garbled_table_line(self):
+        path = self.write_runs(self.elements(), rows=lambda lines: lines[:4] + ["1.2 O 2 twotone_4"] + lines[5:])
+        self.fails_table(path, "runs.txt:5: cannot read")
+
+    def test_table_header(self):
+        path = self.write_runs(self.elements(), rows=lambda lines: ["vih_v vil_v record code"] + lines[1:])
+        self.fails_table(path, "header")
+
+    def test_missing_table(self):
+        self.fails_table(os.path.join(self.folder.name, "absent.txt"), "cannot read")
+
+    def test_missing_record(self):
+        path = self.write_runs(self.elements())
+        os.remove(os.path.join(self.folder.name, "twotone_7"))
+        self.fails_table(path, "the run at 1.2/0.0 V and code 2: cannot read")
+
+    def test_short_record(self):
+        path = self.write_runs(self.elements())
+        record = os.path.join(self.folder.name, "twotone_3")
+        with open(record) as handle:
+            lines = handle.read().splitlines()
+        with open(record, "w") as handle:
+            handle.write("\n".join(lines[:-1]) + "\n")
+        self.fails_table(path, "the run at 1.08/0.0 V and code 5: the record is 49.998 ns long")
 
 
 if __name__ == "__main__":

@@ -35,8 +35,9 @@ Findings
      - Wrong result
      - Power is the differential available power and gain is 20 log10(2 Vout/Vemf), both in the model and
        in the benches.
-     - Not built yet. The ideal cubic element test comes with the Volterra model
-       (``manvel:model:volterra``).
+     - The bench's side is built. ``benches/test_spectrum.py`` holds ``benches/spectrum.py`` to the
+       analytic gain and IIP3 of an ideal cubic element within 0.05 dB. The model's side of the same
+       test comes with the Volterra model (``manvel:model:volterra``).
    * - 3
      - gm1 = IC/VT ignores high injection, so the model is about 0.8 dB high at the top codes and a design
        sized to the guard band misses the gain row on the schematic.
@@ -59,8 +60,9 @@ Findings
      - The record's Re is 4.4 ohm against 1.8 ohm of device emitter resistance at hbt_wcs for the two
        parallel Nx = 10 devices. The fault ``undersized_tail`` draws every output leg of the mirror at a
        quarter of its width and is caught by ``spec:gain``: 8.42 dB at typical, 7.69 dB at slow and
-       9.16 dB at fast against at least 12 dB. The halved-degeneration fault comes with the twotone
-       bench (``vga:spec:iip3``).
+       9.16 dB at fast against at least 12 dB. The fault ``half_degeneration`` puts a second Re in
+       parallel with each Re in the schematic and the layout, and ``spec:iip3`` catches it at -7.03 dBm
+       at typical, -6.96 dBm at slow and -7.20 dBm at fast against at least -5 dBm.
    * - 6
      - A bench that probes an unlabelled inner node crashes under a layout fault, and a crash is no catch.
      - Blocks the release
@@ -160,9 +162,9 @@ with the core's second revision, and the figures here come from the runs named i
      - With Re = 3.3 ohm and a 20 mA tail, IIP3 is -5.56 dBm at the fast corner against -5 dBm.
      - Blocks the release
      - Re = 4.4 ohm (rppd 45 x 0.5 um), RL = 50 ohm (12 x 2.04 um) and a 2.61 V cascode base.
-     - ``make study-iip3`` on the extracted core at code 5 with an ideal 20 mA tail gives -3.50 dBm at
-       fast, -2.43 dBm at typical and -1.41 dBm at slow, with at least 14.19 dB of gain. The iip3 row
-       waits for the twotone bench (``vga:spec:iip3``).
+     - The twotone bench on the extracted vga, with the DAC's own tail and the bias networks, gives
+       -3.61 dBm at typical, -3.73 dBm at slow and -3.57 dBm at fast, each the worst of the four
+       logic-level pairs at code 5 (row ``iip3``).
    * - 12
      - The cascode's internal base-collector junction is 7 mV from forward bias at slow and 20 mA, and
        forward-biased at the 22.6 mA budget. The divider's 1 kohm source hid 49 mV of it.
@@ -192,7 +194,8 @@ with the core's second revision, and the figures here come from the runs named i
      - Wrong result
      - The emitter wiring stays under 2 % of Re. The tail plate is sized so that its Metal1 adds at most
        2 % of Re a side (0.088 ohm), since the differential current crosses it.
-     - Not built yet. The halved-degeneration fault comes with the twotone bench (``vga:spec:iip3``).
+     - The fault ``half_degeneration`` on the extracted vga, with its emitter wiring in place, gives
+       -7.20 dBm at fast and -6.96 dBm at slow, the nearest corner, 1.96 dB beyond the row.
    * - 16
      - A probe by device name voids the dc bench on the extracted netlist, where the parallel devices are
        renamed.

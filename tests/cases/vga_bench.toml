@@ -8,6 +8,8 @@ dc_deck = "benches/vga/dc.sp"
 ac_deck = "benches/vga/ac.sp"
 bias_deck = "tests/cases/bias_network.sp"
 ramp_deck = "benches/vga/ramp.sp"
+twotone_deck = "benches/vga/twotone.sp"
+noise_deck = "benches/vga/noise.sp"
 manvel = "target/release/manvel"
 
 [[cell]]
@@ -53,3 +55,12 @@ deck = "$bias_deck"
 name = "ramp"
 deck = "$ramp_deck"
 post = "$manvel ramp"
+
+[[bench]]
+name = "twotone"
+deck = "$twotone_deck"
+post = "python3 benches/spectrum.py --runs $SIGNOFF_DIR/runs.txt"
+
+[[bench]]
+name = "noise"
+deck = "$noise_deck"

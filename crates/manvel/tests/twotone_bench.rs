@@ -1,0 +1,75 @@
+mod common;
+use common::{figure, read, root, simulate, test_folder, typical_corner, write_schematics, BOLTZMANN_J_PER_K};
+
+/// Two tones at -30 dBm compress the code-5 fundamental by about 0.01 dB, and the two benches see the same
+/// schematic, so the gains agree to a few hundredths. A factor of 2 in either bench's reference is 6 dB.
+const GAIN_BAND_DB: f64 = 0.5;
+
+// TWO-TONE GAIN AGAINST THE AC BENCH
+
+// The ac bench's code-5 row at 1.2/0 V, from the gain table that its deck writes
+fn ac_gain_db(table: &str, vih: f64, vil: f64, code: u32) -> f64 {
+    let mut found = None;
+    for line in table.lines().skip(1) {
+        let fields: Vec<f64> = line.split_whitespace().map(|field| field.parse().expect("a number in gain.txt")).collect();
+        assert_eq!(fields.len(), 4, "gain.txt line `{line}`");
+        if (fields[0] - vih).abs() < 1e-6 && (fields[1] - vil).abs() < 1e-6 && fields[2] == code as f64 {
+            assert!(found.is_none(), "gain.txt holds code {code} at {vih}/{vil} V twice");
+            found = Some(fields[3]);
+        }
+    }
+    found.unwrap_or_else(|| panic!("gain.txt has no code {code} at {vih}/{vil} V"))
+}
+
+#[test]
+fn two_tone_gain_of_code_5_matches_the_ac_bench() {
+    let folder = test_folder("two_tone_gain_of_code_5_matches_the_ac_bench");
+    write_schematics(&folder);
+
+    let twotone = simulate(&folder, "twotone", "typical", "twotone", &[]);
+    simulate(&folder, "ac", "typical", "ac", &[]);
+    let table = read(&folder.join("ac/spec/ac/typical/gain.txt"));
+    let ac_db = ac_gain_db(&table, 1.2, 0.0, 5);
+    let two_tone_db = figure(&twotone, "code5_gain_db");
+    println!("code-5 gain at 1.2/0 V: {two_tone_db:.3} dB under two tones, {ac_db:.3} dB from ac");
+    println!("code-5 IIP3 {:.2} dBm, worst over the pairs {:.2} dBm", figure(&twotone, "code5_iip3_dbm"), figure(&twotone, "iip3_dbm"));
+    assert!((two_tone_db - ac_db).abs() <= GAIN_BAND_DB, "two-tone gain {two_tone_db} dB against {ac_db} dB from ac");
+    assert_eq!(figure(&twotone, "gain_db"), two_tone_db, "gain_db is not the code-5 gain at 1.2/0 V");
+}
+
+// NOISE FIGURE OF AN IDEAL ELEMENT
+
+// A 100 ohm resistor Rp across the inputs, read without noise. Its noise current, referred to the EMF
+// through the source loop of 2 x 50 ohm and both coupling capacitors, gives F = 1 + (T/T0) |Zs|^2/(Rs Rp).
+const SOURCE_OHM: f64 = 100.0;
+const SHUNT_OHM: f64 = 100.0;
+const COUPLING_F: f64 = 10e-12;
+const FREQUENCY_HZ: f64 = 2.4e9;
+const STANDARD_K: f64 = 290.0;
+
+/// The bench temperature in place of the 290 K reference reads 0.08 dB low, and one source resistor in
+/// place of both 1.8 dB high.
+const NF_BAND_DB: f64 = 0.02;
+
+#[test]
+fn noise_figure_of_an_ideal_element_matches_hand_calculation() {
+    let folder = test_folder("noise_figure_of_an_ideal_element_matches_hand_calculation");
+    write_schematics(&folder);
+    std::fs::copy(root().join("tests/cases/noise_ideal_vga.spice"), folder.join("vga.spice")).unwrap();
+
+    let (_, temp_c) = typical_corner();
+    let kelvin = temp_c + 273.15;
+    let reactance = 2.0 / (2.0 * std::f64::consts::PI * FREQUENCY_HZ * COUPLING_F);
+    let loop_squared = SOURCE_OHM * SOURCE_OHM + reactance * reactance;
+    let factor = 1.0 + kelvin / STANDARD_K * loop_squared / (SOURCE_OHM * SHUNT_OHM);
+    let hand_db = 10.0 * factor.log10();
+    let input_nv = (4.0 * BOLTZMANN_J_PER_K * kelvin * (SOURCE_OHM + loop_squared / SHUNT_OHM)).sqrt() * 1e9;
+
+    let figures = simulate(&folder, "noise", "typical", "signoff", &[]);
+    let nf_db = figure(&figures, "nf_db");
+    println!("nf {nf_db:.4} dB from the bench, {hand_db:.4} dB by hand");
+    println!("input noise {:.4} nV/rtHz from the bench, {input_nv:.4} by hand", figure(&figures, "input_noise_nv"));
+    assert!((nf_db - hand_db).abs() <= NF_BAND_DB, "nf {nf_db} dB against {hand_db} dB by hand");
+    assert!((figure(&figures, "input_noise_nv") / input_nv - 1.0).abs() <= 0.002);
+    assert!((figure(&figures, "source_temperature_k") - kelvin).abs() <= 0.05);
+}

@@ -193,12 +193,13 @@ the worst of their eight runs.
 | vce_ramp | 1.3988 V | 1.4117 V | 1.3911 V | at most 1.5 V |
 | mos_dc | 1.32 V | 1.32 V | 1.32 V | at most 1.32 V |
 | mos_ramp | 1.32 V | 1.32 V | 1.32 V | at most 1.32 V |
+| iip3 | -3.61 dBm | -3.73 dBm | -3.57 dBm | at least -5 dBm |
 | vbc (own) | -192 mV | -191 mV | -193 mV | at most 0 V |
 | tail_budget (own) | 18.69 mA | 16.60 mA | 21.02 mA | at most 22.6 mA |
 
-The stretch rows are met: gain_sigma is 0.096 dB over 40 mismatch samples at typical (at most 0.3 dB), and
-the area of vga is 20938 um2 (at most 40000 um2). nf and iip3 wait for their benches, as `signoff/pending`
-says.
+The stretch rows are met. nf is 1.40 dB at typical, 1.63 dB at slow and 1.20 dB at fast (at most 10 dB),
+gain_sigma is 0.096 dB over 40 mismatch samples at typical (at most 0.3 dB), and the area of vga is
+20938 um2 (at most 40000 um2).
 
 - The supply row now holds the bias networks, about 0.39 mA at fast.
 - mos_dc and mos_ramp are the 1.32 V logic level on the gate of an on switch, exactly at the row.
@@ -207,6 +208,9 @@ says.
   tail, where the base current of Q3 and Q4 has pulled the cascode base down.
 - The ramp's input pair peaks at 1.20 V, 1.21 V and 1.19 V with 10 pF of input coupling, and at 1.34 V,
   1.37 V and 1.32 V with 22 pF (typical, slow, fast), both at code 0.
+- IIP3 is worst at 0.9/0.3 V at every corner, where the switches are least on and the tail is lowest. At
+  1.2/0 V it is -3.28 dBm, -3.35 dBm and -3.30 dBm. Every IM3 product stood at least 74.9 dB above the
+  numerical floor of its run.
 
 The ac bench gives the gain of each code at the level pair of the worst code-5 gain, which is 0.9/0.3 V at
 every corner. The dc bench gives the tail of each one-hot code, the largest over the level pairs.
@@ -220,6 +224,18 @@ every corner. The dc bench gives the tail of each one-hot code, the largest over
 | 4 | 12.59 dB | 11.94 dB | 13.25 dB | 11.23 mA | 10.05 mA | 12.56 mA |
 | 5 | 14.14 dB | 13.49 dB | 14.77 dB | 18.17 mA | 16.17 mA | 20.37 mA |
 
+The twotone bench runs every code at 1.2/0 V. Its gain is measured under two tones of -30 dBm, which
+compress the fundamental most at code 0, where IIP3 is lowest.
+
+| code | two-tone gain, typical | slow | fast | IIP3, typical | slow | fast |
+|---|---|---|---|---|---|---|
+| 0 | 2.89 dB | 2.27 dB | 3.52 dB | -14.83 dBm | -14.75 dBm | -14.90 dBm |
+| 1 | 8.50 dB | 7.89 dB | 9.10 dB | -12.23 dBm | -12.22 dBm | -12.25 dBm |
+| 2 | 10.25 dB | 9.64 dB | 10.85 dB | -10.61 dBm | -10.62 dBm | -10.64 dBm |
+| 3 | 11.41 dB | 10.80 dB | 12.02 dB | -9.16 dBm | -9.17 dBm | -9.18 dBm |
+| 4 | 12.57 dB | 11.96 dB | 13.18 dB | -7.24 dBm | -7.27 dBm | -7.26 dBm |
+| 5 | 14.18 dB | 13.55 dB | 14.80 dB | -3.28 dBm | -3.35 dBm | -3.30 dBm |
+
 | check | result |
 |---|---|
 | drc, lvs, pex on vga_core, vga_dac, vga_bias and vga | pass |
@@ -228,12 +244,16 @@ every corner. The dc bench gives the tail of each one-hot code, the largest over
 | cascode_short_lvs fault | caught by lvs on vga |
 | cascode_short_vce fault | caught by spec:vce_dc, 1.68 V to 1.70 V over the corners, 1.696 V at slow |
 | undersized_tail fault | caught by spec:gain, 7.63 dB at slow and 9.12 dB at fast |
+| half_degeneration fault | caught by spec:iip3, -7.03 dBm at typical, -6.96 dBm at slow and -7.20 dBm at fast |
 
 The benches are described in `doc/benches.md`. The dc bench runs all 64 words at the four level pairs,
 writes `show q : vbc` for every npn13G2 after each operating point, and the post step `manvel dc` prints the
 largest vbc. We read every device this way because the extraction renames the parallel devices, so a
 probe by schematic name would void the run. The ramp bench runs codes 0 and 5 with 10 pF and 22 pF of
-input coupling at 0.9/0.3 V and 1.32/0 V, and `manvel ramp` prints the largest of the eight runs.
+input coupling at 0.9/0.3 V and 1.32/0 V, and `manvel ramp` prints the largest of the eight runs. The
+twotone bench runs nine transients of 50 ns, code 5 at the four level pairs and codes 0 to 4 at 1.2/0 V,
+and `benches/spectrum.py` takes a Hann-windowed FFT of the last 40 ns of each. The noise bench takes the
+noise figure at 2.4 GHz and code 5 from 50 ohm a side.
 
 The tests compare each kind of figure that signoff does not simulate again with a hand calculation or a
 second simulation, on the schematic at typical.
@@ -250,6 +270,9 @@ second simulation, on the schematic at typical.
 | current of both networks | 0.3475 mA | 0.3475 mA | 1 % |
 | settled cascode VCE at code 0 at the end of the ramp | 1.3951 V | 1.3961 V | 20 mV |
 | input at the end of the ramp with 10 pF | 1.5381 V | 1.5396 V, the divider less 7.9 kohm times a base current at beta 800 | 20 mV |
+| code-5 gain at 1.2/0 V under two tones, against the ac bench | 14.417 dB | 14.467 dB from ac | 0.5 dB, where a factor of 2 in either reference is 6 dB |
+| noise figure of an ideal element, a 100 ohm resistor across the inputs read without noise | 3.1243 dB | 3.1243 dB | 0.02 dB, where the bench temperature in place of 290 K is 0.08 dB |
+| gain and IIP3 of an ideal cubic element in `benches/spectrum.py` | | | 0.05 dB |
 
 ### Emitter and tail wiring
 
@@ -281,29 +304,17 @@ for that bar, so the last column is Magic's figure less that credit. The emitter
 bound. On the tail side the plate itself adds 0.088 ohm, and the contact bar's share above the credit
 takes the path to 2.3 %.
 
-### IIP3 study
-
-The two-tone bench of the specification comes later, so `make study-iip3` confirms IIP3 on the extracted
-core. It runs `benches/vga/twotone_study.sp` at code 5 with an ideal 20 mA tail, the cascode base at
-2.61 V and the inputs biased through 5 kohm from 1.5 V, with tones at 2.35 and 2.45 GHz of -30 dBm
-each. It runs on vga_core alone, without the bias networks.
-`benches/spectrum.py` takes the gain and IIP3 from a numpy FFT over the last 40 ns, and an ac analysis of
-the same netlist gives the gain a second time. These figures come from that run at this landing, and they
-are those of the last landing to the last digit shown.
-
-| corner | gain, FFT | gain, ac | IIP3 | row |
-|---|---|---|---|---|
-| typical | 14.52 dB | 14.57 dB | -2.43 dBm | at least 12 dB and -5 dBm |
-| slow | 14.19 dB | 14.22 dB | -1.41 dBm | at least 12 dB and -5 dBm |
-| fast | 14.82 dB | 14.88 dB | -3.50 dBm | at least 12 dB and -5 dBm |
-
-The iip3 row itself stays pending until the twotone bench exists.
-
 ### Faults
 
 The fault `undersized_tail` draws every output leg of the mirror at a quarter of its width, in the
 schematic and in the layout, and signoff catches it by the gain row at all three corners, by 2.88 dB at
 the fast corner.
+
+The fault `half_degeneration` puts a second Re in parallel with each Re, in the schematic and in the
+layout, so each side's drawn degeneration falls to half. The second Re lies in the middle of the tail
+plate, its upper end in a slot of the plate with a Metal2 rise to the emitter strap. The faulty layout
+passes DRC and LVS, so the extracted netlist that signoff judges is the circuit we meant. signoff catches
+it by the iip3 row at every corner, by 1.96 dB beyond the row at slow, the nearest.
 
 The fault `cascode_short` draws Metal1 from the cascode base strip of vga_core into its OUTN plate. On vga
 the cascode base is an inner net, so signoff extracts the faulty layout and judges it twice. lvs finds
@@ -347,8 +358,7 @@ prints `signoff/pending`.
     make check
 
 CI runs `bash .ci/run`, which installs what it uses and calls `make check`. The studies
-`make study-coupling`, `make study-iip3`, `make study-tap-spacing` and `make study-nmos-spacing` are run
-by hand.
+`make study-coupling`, `make study-tap-spacing` and `make study-nmos-spacing` are run by hand.
 
 ## Repository
 
@@ -362,6 +372,6 @@ by hand.
 | `benches/vga` | ngspice decks that signoff runs, and the study decks |
 | `benches/spectrum.py` | the numpy FFT of the two-tone runs, with its tests |
 | `signoff/` | the configuration, the locked limits and `pending` |
-| `doc/` | the design review table, the tap and nmos spacing notes and the note on the ac and dc benches |
+| `doc/` | the design review table, the tap and nmos spacing notes and the note on the benches |
 | `tests/cases`, `tests/faults` | test inputs we write and the planted fault patches |
 | `tests/fixtures` | ngspice output captured for the tests |

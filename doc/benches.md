@@ -1,4 +1,4 @@
-# The ac, dc and ramp benches of vga
+# The benches of vga
 
 The ac and dc benches run on `vga`, the whole block of gain core, six-level bias DAC and bias networks.
 Both drive the DAC lines D0 to D5 at four logic-level pairs, since the review's case 2 asks every gain,
@@ -160,6 +160,95 @@ The input pair's peak for each code and capacitor, the larger of the two level p
   1.5 V of vce_ramp, so a 33 pF capacitor would fail that row.
 - mos_v is the gate level of D5 itself at 1.32/0 V. At code 0, with no line high, the largest terminal
   voltage is 0.771 V (fast).
+
+## twotone bench
+
+`benches/vga/twotone.sp` measures gain and IIP3 under two tones at 2.35 and 2.45 GHz. Each side has two
+sine sources in series behind its 50 ohm, in antiphase with the other side, at 14.142 mV peak each. That
+is 28.28 mV of differential EMF per tone, or -30 dBm of differential available power
+(Vemf_diff_peak^2/(8 x 100 ohm)). The source is coupled through 10 pF and the outputs drive 50 ohm through
+1 nF, as in the ac bench.
+
+The deck runs nine transients, which serve both the row and the list of codes.
+
+| runs | levels | code |
+|---|---|---|
+| 1 to 4 | 0.9/0.3, 1.2/0, 1.08/0 and 1.32/0 V | 5 |
+| 5 to 9 | 1.2/0 V | 0 to 4 |
+
+Each transient lasts 50 ns with a 2 ps print step and at most 20 ps between time points. After `linearize`
+the deck writes the differential output and the differential EMF into its own record, and one row of
+`runs.txt` with the levels, the code and the record's name.
+
+`benches/spectrum.py --runs runs.txt` is the post step. For each record it takes a periodic Hann window
+over the last 40 ns, 20000 samples, where both tones (bins 94 and 98) and both IM3 products (bins 90 and
+102) fall on whole bins and leak only into the bins beside them. It reads the tones and products at those
+bins and the EMF at the tone bins.
+
+| figure | meaning |
+|---|---|
+| iip3_dbm | code 5, the worst of the four level pairs and of the lower and upper product |
+| gain_db | code-5 two-tone gain at 1.2/0 V |
+| iip3_0p9_0p3_dbm and the other three | code-5 IIP3 at each level pair |
+| code0_gain_db to code5_gain_db | two-tone gain of each code at 1.2/0 V |
+| code0_iip3_dbm to code5_iip3_dbm | IIP3 of each code at 1.2/0 V |
+| floor_margin_db | the smallest distance of an IM3 product above the numerical floor over the nine runs |
+
+The gain is 20 log10(2 |Vout|/|Vemf|) at each tone, and IIP3 is the input power less half the IM3 level in
+dBc. Both are measured under the two tones, so at code 0, where IIP3 is near -15 dBm, the compressed
+fundamental reads the gain about 0.9 dB low and IIP3 about 0.4 dB low. At code 5 the compression is 0.05 dB.
+
+### What makes a run fail
+
+The script exits with 1 and gives the reason on its last line, which signoff quotes, so the row reads as
+not measured and fails. Each case has its own test in `benches/test_spectrum.py`.
+
+- The time base is not uniform, is shorter than 50 ns, or does not put the tones and products within
+  0.001 bin of whole bins.
+- The EMF shows more than -70 dBc at the midpoints between the lines (2.0 to 2.8 GHz in steps of 100 MHz).
+  An input tone 0.002 bin off its bin leaks that much there.
+- The two input tones differ by more than 0.1 dB.
+- An IM3 product lies less than 20 dB above the numerical floor, the largest output line at those
+  midpoints. No product of the two tones falls on them, and an on-bin line leaves nothing there.
+- The run table lacks a planned run, holds one twice, holds levels or a code that is not planned, or names
+  a record that is missing or garbled.
+
+### Step and record
+
+ngspice takes the print step as its largest step unless told, and a run on the extracted block then costs
+about ten times as much. We ran copies of the deck with three largest steps through `signoff sim` on the
+extracted vga at the fast corner, each with code 5 and code 0 at 1.2/0 V.
+
+| largest step | gain, code 5 | IM3, code 5 | IIP3, code 5 | IIP3, code 0 | read input power |
+|---|---|---|---|---|---|
+| 5 ps | 14.8036 dB | -53.533 dBc | -3.241 dBm | -14.850 dBm | -30.004 dBm |
+| 10 ps | 14.8035 dB | -53.533 dBc | -3.252 dBm | -14.859 dBm | -30.016 dBm |
+| 20 ps | 14.8030 dB | -53.540 dBc | -3.297 dBm | -14.899 dBm | -30.066 dBm |
+
+`linearize` interpolates linearly between time points, which reads each tone
+low by the same factor in output and EMF, so the gain and the IM3 level hold and the read input power
+falls. IIP3 then reads low by as much, 0.06 dB at 20 ps. We take 20 ps, where one transient costs about a
+minute with six running side by side, and accept that bias, which is on the safe side of the row.
+
+## noise bench
+
+`benches/vga/noise.sp` takes the noise figure at 2.4 GHz and code 5 at 1.2/0 V, from 50 ohm a side through
+the 10 pF coupling capacitors, with the outputs into 50 ohm through 1 nF. A noise analysis takes one
+source, so the EMF sits in the P side alone. The block is symmetric, so the common-mode half of that drive
+gives no differential output, and the transfer is that of a 1 V differential EMF.
+
+The load is the next stage, so its resistors are noiseless. The deck runs the analysis twice.
+
+- With the source resistors noiseless, the input-referred density is the block's own added noise N, and
+  F = 1 + N^2/(4 k T0 x 100 ohm) with T0 = 290 K, the standard source temperature.
+- With them noisy, the difference of the two squared densities is the sources' own 4 k T x 100 ohm, which
+  gives back the bench temperature as a check of the referral (`source_temperature_k`).
+
+It prints `nf_db`, `input_noise_nv` and `added_noise_nv` (nV per root hertz) and `source_temperature_k`.
+The test `noise_figure_of_an_ideal_element_matches_hand_calculation` puts a 100 ohm resistor across the
+inputs of an ideal stand-in for vga (`tests/cases/noise_ideal_vga.spice`), for which
+F = 1 + (T/T0) |Zs|^2/(Rs Rp) with Zs the source loop of 2 x 50 ohm and both capacitors. The bench gives
+3.1243 dB, the hand 3.1243 dB.
 
 ## Figures of the dc and ac benches on the schematic
 
