@@ -42,13 +42,16 @@ class SpectrumError(Exception):
 
 
 # READING
-def read_record(path):
+def read_lines(path):
     try:
         with open(path) as handle:
-            lines = handle.read().splitlines()
+            return handle.read().splitlines()
     except OSError as error:
         raise SpectrumError(f"cannot read {path}: {error.strerror}")
 
+
+def read_record(path):
+    lines = read_lines(path)
     if not lines:
         raise SpectrumError(f"{path} is empty")
     header = tuple(lines[0].split())
@@ -181,12 +184,7 @@ def figures(record):
 
 # RUN TABLE
 def read_runs(path):
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise SpectrumError(f"cannot read {path}: {error.strerror}")
-
+    lines = read_lines(path)
     if not lines or tuple(lines[0].split()) != RUN_COLUMNS:
         raise SpectrumError(f"{path}: the header is not {' '.join(RUN_COLUMNS)!r}")
 
@@ -202,7 +200,7 @@ def read_runs(path):
             raise SpectrumError(f"{path}:{number}: cannot read {line.strip()!r}")
         vih, vil, code = float(fields[0]), float(fields[1]), int(fields[2])
         key = (level_pair(vih, vil), code)
-        if key[0] is None or code not in CODES:
+        if key not in planned():
             raise SpectrumError(f"{path}:{number}: no run is planned at {vih}/{vil} V and code {code}")
         if key in runs:
             raise SpectrumError(f"{path}:{number}: a second run at {vih}/{vil} V and code {code}")
@@ -212,8 +210,6 @@ def read_runs(path):
         if key not in runs:
             high, low = LEVEL_PAIRS[key[0]]
             raise SpectrumError(f"{path}: no run at {high}/{low} V and code {key[1]}")
-    if len(runs) != len(planned()):
-        raise SpectrumError(f"{path}: {len(runs)} runs, {len(planned())} are planned")
     return runs
 
 

@@ -43,6 +43,17 @@ def run(*arguments):
     return result, figures
 
 
+# A linear 2.5 x EMF with IM3 products, and other lines, at the given levels below the fundamental
+def lines(lower_dbc, upper_dbc, others=()):
+    time = time_base()
+    emf = tones(time)
+    fundamental = 2.5 * EMF_PEAK
+    vout = 2.5 * emf
+    for hertz, dbc in [(2 * LOWER - UPPER, lower_dbc), (2 * UPPER - LOWER, upper_dbc), *others]:
+        vout = vout + fundamental * 10 ** (dbc / 20) * numpy.sin(2 * math.pi * hertz * time)
+    return time, vout, emf
+
+
 class Case(unittest.TestCase):
     def setUp(self):
         self.folder = tempfile.TemporaryDirectory()
@@ -93,15 +104,7 @@ class CubicElement(Case):
 # WORST IM3 SIDE
 class WorstSide(Case):
     def record(self, lower_dbc, upper_dbc):
-        time = time_base()
-        emf = tones(time)
-        fundamental = 2.5 * EMF_PEAK
-        vout = (
-            2.5 * emf
-            + fundamental * 10 ** (lower_dbc / 20) * numpy.sin(2 * math.pi * (2 * LOWER - UPPER) * time)
-            + fundamental * 10 ** (upper_dbc / 20) * numpy.sin(2 * math.pi * (2 * UPPER - LOWER) * time)
-        )
-        return self.passes(time, vout, emf)
+        return self.passes(*lines(lower_dbc, upper_dbc))
 
     def test_upper_side_worse(self):
         figures = self.record(-60.0, -50.0)
@@ -246,16 +249,7 @@ class ToneBalance(Case):
 class Floor(Case):
     # Products at the given levels below the 2.5 x EMF fundamental, and a spur at a midpoint between lines
     def record(self, lower_dbc, upper_dbc, spur_dbc, spur_hz=2.4e9):
-        time = time_base()
-        emf = tones(time)
-        fundamental = 2.5 * EMF_PEAK
-        vout = (
-            2.5 * emf
-            + fundamental * 10 ** (lower_dbc / 20) * numpy.sin(2 * math.pi * (2 * LOWER - UPPER) * time)
-            + fundamental * 10 ** (upper_dbc / 20) * numpy.sin(2 * math.pi * (2 * UPPER - LOWER) * time)
-            + fundamental * 10 ** (spur_dbc / 20) * numpy.sin(2 * math.pi * spur_hz * time)
-        )
-        return time, vout, emf
+        return lines(lower_dbc, upper_dbc, [(spur_hz, spur_dbc)])
 
     def test_floor_just_too_near(self):
         self.fails_on(*self.record(-50.0, -50.0, -69.9), "above the numerical floor")
@@ -323,13 +317,17 @@ def cubic_for(a1, iip3_dbm):
 
 class RunTable(Case):
     # Each run is a cubic element of its own gain and IIP3.
-    def write_runs(self, elements, rows=None, table="runs.txt"):
+    # A spur of (run, dBc) at 2.4 GHz, a midpoint between the lines, sets that run's floor.
+    def write_runs(self, elements, rows=None, table="runs.txt", spur=None):
         time = time_base()
         emf = tones(time)
         lines = ["vih_v vil_v code record"]
         for index, ((vih, vil, code), (a1, iip3)) in enumerate(zip(RUNS, elements), start=1):
             name = f"twotone_{index}"
-            write(self.folder.name, time, a1 * emf + cubic_for(a1, iip3) * emf**3, emf, name=name)
+            vout = a1 * emf + cubic_for(a1, iip3) * emf**3
+            if spur is not None and spur[0] == index:
+                vout = vout + a1 * EMF_PEAK * 10 ** (spur[1] / 20) * numpy.sin(2 * math.pi * 2.4e9 * time)
+            write(self.folder.name, time, vout, emf, name=name)
             lines.append(f"{vih} {vil} {code} {name}")
         if rows is not None:
             lines = rows(lines)
@@ -385,6 +383,16 @@ class RunTable(Case):
             self.assertAlmostEqual(figures[f"code{code}_gain_db"], self.two_tone_gain_db(a1, iip3), delta=0.01)
             self.assertAlmostEqual(figures[f"code{code}_iip3_dbm"], self.two_tone_iip3_dbm(a1, iip3), delta=0.01)
 
+    # Against a1 times the EMF, the products of code 5 at -3 dBm lie at -54 dB and those of code 4 at
+    # -5 dBm at -50 dB, and every other run's floor is far lower.
+    def test_least_floor_margin_in_the_first_run(self):
+        figures = self.run_table(self.write_runs(self.elements(), spur=(1, -84.0)))
+        self.assertAlmostEqual(figures["floor_margin_db"], 30.0, delta=0.01)
+
+    def test_least_floor_margin_in_the_last_run(self):
+        figures = self.run_table(self.write_runs(self.elements(), spur=(9, -75.0)))
+        self.assertAlmostEqual(figures["floor_margin_db"], 25.0, delta=0.01)
+
     def test_missing_run(self):
         self.fails_table(self.write_runs(self.elements(), rows=lambda lines: lines[:-1]), "no run at 1.2/0.0 V and code 4")
 
@@ -395,6 +403,10 @@ class RunTable(Case):
     def test_unplanned_levels(self):
         path = self.write_runs(self.elements(), rows=lambda lines: lines[:1] + ["1.1 0 5 twotone_1"] + lines[2:])
         self.fails_table(path, "no run is planned at 1.1/0.0 V")
+
+    def test_unplanned_code_at_planned_levels(self):
+        path = self.write_runs(self.elements(), rows=lambda lines: lines + ["0.9 0.3 2 twotone_7"])
+        self.fails_table(path, "no run is planned at 0.9/0.3 V and code 2")
 
     def test_garbled_table_line(self):
         path = self.write_runs(self.elements(), rows=lambda lines: lines[:4] + ["1.2 O 2 twotone_4"] + lines[5:])

@@ -209,7 +209,7 @@ gain_sigma is 0.096 dB over 40 mismatch samples at typical (at most 0.3 dB), and
 - The ramp's input pair peaks at 1.20 V, 1.21 V and 1.19 V with 10 pF of input coupling, and at 1.34 V,
   1.37 V and 1.32 V with 22 pF (typical, slow, fast), both at code 0.
 - IIP3 is worst at 0.9/0.3 V at every corner, where the switches are least on and the tail is lowest. At
-  1.2/0 V it is -3.28 dBm, -3.35 dBm and -3.30 dBm. Every IM3 product stood at least 74.9 dB above the
+  1.2/0 V it is -3.28 dBm, -3.35 dBm and -3.30 dBm. Every IM3 product stood at least 74.8 dB above the
   numerical floor of its run.
 
 The ac bench gives the gain of each code at the level pair of the worst code-5 gain, which is 0.9/0.3 V at
