@@ -235,7 +235,9 @@ minute with six running side by side, and accept that bias, which is on the safe
 `benches/vga/noise.sp` takes the noise figure at 2.4 GHz and code 5 at 1.2/0 V, from 50 ohm a side through
 the 10 pF coupling capacitors, with the outputs into 50 ohm through 1 nF. A noise analysis takes one
 source, so the EMF sits in the P side alone. The block is symmetric, so the common-mode half of that drive
-gives no differential output, and the transfer is that of a 1 V differential EMF.
+gives no differential output, and the transfer is that of a 1 V differential EMF. A copy of the deck with
+an ac analysis in place of the noise runs gave 14.239 dB of code-5 gain on the extracted vga at typical
+through `signoff sim`, and the ac bench's balanced drive 14.2386 dB at 1.2/0 V in the CI run.
 
 The load is the next stage, so its resistors are noiseless. The deck runs the analysis twice.
 
