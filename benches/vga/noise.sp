@@ -39,9 +39,9 @@ xdut vdd 0 inp inn outp outn d0 d1 d2 d3 d4 d5 vga
 set num_threads=1
 
 * INPUT-REFERRED NOISE
-* With the source resistors noiseless the input-referred density is the block's own, N = F - 1 times the
-* 4 k T0 R of the standard 290 K source. The first run keeps them noisy, and their share gives back the
-* bench temperature as a check of the referral.
+* With the source resistors noiseless the input-referred density is the block's own, and its square is
+* F - 1 times the 4 k T0 R of the standard 290 K source. The first run keeps them noisy, and their share
+* gives back the bench temperature as a check of the referral.
 noise v(outp, outn) vemf lin 1 2.4g 2.4g
 let total = inoise_spectrum
 set total = "$&total"
