@@ -1,25 +1,14 @@
+use manvel::ac::read_gains;
+use manvel::bench::level_pair;
+
 mod common;
 use common::{figure, read, root, simulate, test_folder, typical_corner, write_schematics, BOLTZMANN_J_PER_K};
 
-/// Two tones at -30 dBm compress the code-5 fundamental by about 0.01 dB, and the two benches see the same
-/// schematic, so the gains agree to a few hundredths. A factor of 2 in either bench's reference is 6 dB.
+/// Two tones at -30 dBm compress the code-5 fundamental by about 0.05 dB, and the two benches see the same
+/// schematic, so the gains agree to about that. A factor of 2 in either bench's reference is 6 dB.
 const GAIN_BAND_DB: f64 = 0.5;
 
 // TWO-TONE GAIN AGAINST THE AC BENCH
-
-// The ac bench's code-5 row at 1.2/0 V, from the gain table that its deck writes
-fn ac_gain_db(table: &str, vih: f64, vil: f64, code: u32) -> f64 {
-    let mut found = None;
-    for line in table.lines().skip(1) {
-        let fields: Vec<f64> = line.split_whitespace().map(|field| field.parse().expect("a number in gain.txt")).collect();
-        assert_eq!(fields.len(), 4, "gain.txt line `{line}`");
-        if (fields[0] - vih).abs() < 1e-6 && (fields[1] - vil).abs() < 1e-6 && fields[2] == code as f64 {
-            assert!(found.is_none(), "gain.txt holds code {code} at {vih}/{vil} V twice");
-            found = Some(fields[3]);
-        }
-    }
-    found.unwrap_or_else(|| panic!("gain.txt has no code {code} at {vih}/{vil} V"))
-}
 
 #[test]
 fn two_tone_gain_of_code_5_matches_the_ac_bench() {
@@ -28,8 +17,9 @@ fn two_tone_gain_of_code_5_matches_the_ac_bench() {
 
     let twotone = simulate(&folder, "twotone", "typical", "twotone", &[]);
     simulate(&folder, "ac", "typical", "ac", &[]);
-    let table = read(&folder.join("ac/spec/ac/typical/gain.txt"));
-    let ac_db = ac_gain_db(&table, 1.2, 0.0, 5);
+    let rows = read_gains(&read(&folder.join("ac/spec/ac/typical/gain.txt"))).unwrap();
+    let pair = level_pair(1.2, 0.0).unwrap();
+    let ac_db = rows.iter().find(|row| row.pair == pair && row.code == 5).expect("no code 5 at 1.2/0 V in gain.txt").gain_db;
     let two_tone_db = figure(&twotone, "code5_gain_db");
     println!("code-5 gain at 1.2/0 V: {two_tone_db:.3} dB under two tones, {ac_db:.3} dB from ac");
     println!("code-5 IIP3 {:.2} dBm, worst over the pairs {:.2} dBm", figure(&twotone, "code5_iip3_dbm"), figure(&twotone, "iip3_dbm"));
