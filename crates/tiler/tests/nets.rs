@@ -79,6 +79,39 @@ fn a_label_over_no_metal_fails() {
 }
 
 #[test]
+fn a_label_over_metal_of_another_layer_only_fails() {
+    let mut tile = tile();
+    tile.net_label(Layer::Metal2, "A", Rect::new(4_800, -1_200, 5_200, -800));
+    let error = Nets::trace(&tile).unwrap_err().to_string();
+    assert!(error.contains("sits on no Metal2"), "{error}");
+}
+
+#[test]
+fn a_label_names_the_metal_of_its_own_layer() {
+    let mut tile = tile();
+    tile.net_label(Layer::Metal2, "TOP", Rect::new(4_800, -2_600, 5_200, -2_400));
+    let nets = Nets::trace(&tile).unwrap();
+    assert_eq!(nets.terminal_net(0, "A"), Some("A"));
+    let top: Vec<_> = nets.net("TOP").iter().map(|member| (member.layer, member.rect)).collect();
+    assert_eq!(top, vec![(Layer::Metal2, Rect::new(0, -3_000, 10_000, -2_000))]);
+}
+
+#[test]
+fn a_label_is_judged_by_its_centre_and_not_its_corners() {
+    let mut tile = tile();
+    tile.rect(Layer::Metal1, Rect::new(20_000, 0, 20_400, 1_000)).unwrap();
+    tile.net_label(Layer::Metal1, "ISLAND", Rect::new(19_800, -200, 20_600, 1_200));
+    let nets = Nets::trace(&tile).unwrap();
+    assert_eq!(nets.net("ISLAND").len(), 1);
+
+    // two plates under the corners and a gap under the centre
+    tile.rect(Layer::Metal1, Rect::new(21_000, 0, 21_400, 1_000)).unwrap();
+    tile.net_label(Layer::Metal1, "GAP", Rect::new(20_200, 200, 21_200, 800));
+    let error = Nets::trace(&tile).unwrap_err().to_string();
+    assert!(error.contains("label GAP"), "{error}");
+}
+
+#[test]
 fn two_names_on_one_net_fail_in_either_order() {
     for (first, second) in [("A", "OTHER"), ("OTHER", "A")] {
         let mut tile = tile();

@@ -1,6 +1,6 @@
 use std::path::{Path, PathBuf};
 
-use tiler::{nm, DeviceKind, DeviceView, Layer, Orientation, Point, Rect, Tile};
+use tiler::{nm, DeviceKind, DeviceView, Layer, Orientation, Point, Rect, Terminal, Tile};
 
 fn npn() -> DeviceView {
     DeviceView::outline("npn", DeviceKind::Npn, Rect::new(0, 0, 23_350, 7_110))
@@ -125,6 +125,17 @@ fn mirrored_placement_spaces_the_mirrored_box() {
     tile.place("A", a, Point::new(-12_400 - 210, 0), Orientation::R0).unwrap();
     assert!(tile.place("B", a, Point::new(200, 0), Orientation::MirrorY).is_err());
     assert!(tile.place("C", a, Point::new(12_400 + 210, 0), Orientation::MirrorY).is_ok());
+}
+
+#[test]
+fn a_mirror_swaps_left_and_right_and_keeps_top_and_bottom() {
+    let mut view = rppd();
+    view.terminals.insert("A".to_string(), Terminal { layer: Layer::Metal1, rect: Rect::new(100, 2_700, 500, 3_300) });
+    let mut tile = Tile::new("mirror");
+    let a = tile.add_view(view);
+    let instance = tile.place("A", a, Point::new(12_400, 0), Orientation::MirrorY).unwrap();
+    assert_eq!(tile.bbox_of(&tile.instances[instance]), Rect::new(0, 0, 12_400, 3_490));
+    assert_eq!(tile.terminal(instance, "A").unwrap().rect, Rect::new(11_900, 2_700, 12_300, 3_300));
 }
 
 #[test]
