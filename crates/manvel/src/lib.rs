@@ -5,6 +5,8 @@ pub mod extracted;
 pub mod kit;
 pub mod layout;
 pub mod netlist;
+pub mod op;
+pub mod predict;
 pub mod ramp;
 pub mod record;
 pub mod show;

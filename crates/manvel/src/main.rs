@@ -4,7 +4,7 @@ use std::process::ExitCode;
 use anyhow::{bail, Context};
 use lexopt::prelude::*;
 
-use manvel::{ac, dc, layout, netlist, ramp, record};
+use manvel::{ac, dc, layout, netlist, op, predict, ramp, record};
 
 const USAGE: &str = "\
 usage:
@@ -13,6 +13,8 @@ usage:
   manvel dc [--folder DIR]
   manvel ac [--folder DIR]
   manvel ramp [--folder DIR]
+  manvel op [--design FILE] [--netlist FILE] [--corner NAME]... [--out DIR]
+  manvel predict [--design FILE] [--op FILE]
   manvel help
 
 defaults:
@@ -20,6 +22,10 @@ defaults:
   --out    build/spice (netlist), build/gds (layout)
   --cells  build/cells
   --folder $SIGNOFF_DIR, the run folder of the bench
+  --netlist the schematic of the record (op), any netlist with .subckt vga otherwise
+  --corner  every corner of signoff/vga.limits.toml (op)
+  --out     build/op (op), which holds one file a corner
+  --op      build/op/typical.toml (predict)
 ";
 
 fn main() -> ExitCode {
@@ -46,6 +52,8 @@ fn run() -> anyhow::Result<()> {
         "dc" => run_dc(&mut parser),
         "ac" => run_ac(&mut parser),
         "ramp" => run_ramp(&mut parser),
+        "op" => run_op(&mut parser),
+        "predict" => run_predict(&mut parser),
         "help" => {
             print!("{USAGE}");
             Ok(())
@@ -122,6 +130,102 @@ fn run_ramp(parser: &mut lexopt::Parser) -> anyhow::Result<()> {
     let folder = run_folder(parser)?;
     let figures = ramp::read_folder(&folder)?;
     print_figures(&figures.notes(), &figures.printed());
+    Ok(())
+}
+
+/// The operating points of every code at each corner, one file a corner. The corners run side by side, each
+/// ngspice on one thread in a folder of its own.
+fn run_op(parser: &mut lexopt::Parser) -> anyhow::Result<()> {
+    let mut design = PathBuf::from("designs/vga.toml");
+    let mut netlist: Option<PathBuf> = None;
+    let mut chosen: Vec<String> = Vec::new();
+    let mut out = PathBuf::from("build/op");
+    while let Some(arg) = parser.next()? {
+        match arg {
+            Long("design") => design = parser.value()?.into(),
+            Long("netlist") => netlist = Some(parser.value()?.into()),
+            Long("corner") => chosen.push(parser.value()?.string()?),
+            Long("out") => out = parser.value()?.into(),
+            _ => return Err(arg.unexpected().into()),
+        }
+    }
+
+    let pdk_root = PathBuf::from(std::env::var_os("PDK_ROOT").context("PDK_ROOT is not set")?);
+    let record = record::load(&design)?;
+    let (cells, source) = match &netlist {
+        Some(path) => (
+            std::fs::read_to_string(path).with_context(|| format!("cannot read netlist {}", path.display()))?,
+            path.display().to_string(),
+        ),
+        None => (
+            netlist::files(&record, &design).into_iter().map(|(_, text)| text).collect::<Vec<_>>().join("\n"),
+            "schematic".to_string(),
+        ),
+    };
+    let probes = op::probes(&cells).with_context(|| format!("netlist {source}"))?;
+
+    let mut corners = op::corners(std::path::Path::new("signoff/vga.limits.toml"))?;
+    if !chosen.is_empty() {
+        for name in &chosen {
+            if !corners.iter().any(|corner| &corner.name == name) {
+                bail!("no corner {name} in signoff/vga.limits.toml");
+            }
+        }
+        corners.retain(|corner| chosen.contains(&corner.name));
+    }
+    std::fs::create_dir_all(&out).with_context(|| format!("cannot make {}", out.display()))?;
+
+    let results: Vec<anyhow::Result<PathBuf>> = std::thread::scope(|scope| {
+        let jobs: Vec<_> = corners
+            .iter()
+            .map(|corner| {
+                let (record, probes, cells, pdk_root, out, design, source) =
+                    (&record, &probes, &cells, &pdk_root, &out, &design, &source);
+                scope.spawn(move || -> anyhow::Result<PathBuf> {
+                    let deck = op::deck(&op::header(corner, pdk_root)?, record, probes);
+                    let text = op::run(&out.join("run").join(&corner.name), &deck, cells, pdk_root)?;
+                    let file = op::collect(&op::values(&text)?, probes, corner, design, source)?;
+                    let path = op::path(out, &corner.name);
+                    op::write(&path, &file, design)?;
+                    Ok(path)
+                })
+            })
+            .collect();
+        jobs.into_iter().map(|job| job.join().unwrap_or_else(|_| Err(anyhow::anyhow!("a corner's run panicked")))).collect()
+    });
+    for result in results {
+        println!("wrote {}", result?.display());
+    }
+    Ok(())
+}
+
+/// The model's gain and IIP3 of every code from one op file.
+fn run_predict(parser: &mut lexopt::Parser) -> anyhow::Result<()> {
+    let mut design = PathBuf::from("designs/vga.toml");
+    let mut file = PathBuf::from("build/op/typical.toml");
+    while let Some(arg) = parser.next()? {
+        match arg {
+            Long("design") => design = parser.value()?.into(),
+            Long("op") => file = parser.value()?.into(),
+            _ => return Err(arg.unexpected().into()),
+        }
+    }
+
+    let point = op::load(&file, &design)?;
+    let rows = predict::rows(&point)?;
+    println!(
+        "{} at {}, {} netlist, VIH/VIL {}/{} V, two tones of {:.1} dBm at {} and {} GHz",
+        point.record,
+        point.corner,
+        point.netlist,
+        point.vih_v,
+        point.vil_v,
+        volterra::figures::available_dbm(2.0 * op::BENCH.emf_peak_v),
+        op::BENCH.lower_hz / 1e9,
+        op::BENCH.upper_hz / 1e9
+    );
+    println!();
+    print!("{}", predict::table(&rows));
     Ok(())
 }
 

@@ -78,21 +78,27 @@ impl Transistor {
 
 // HALF CIRCUIT
 
-/// One side of the VGA at one code. `input` and `cascode` are single devices, of which each side has
-/// `input_count` and `cascode_count` in parallel. `tail` is the admittance of everything on the TAIL node
-/// but the pair, at the frequencies that the second-order kernels need.
+/// One side of the VGA at one code. `input` is a single device, of which the side has `input_count` in
+/// parallel, and so is the cascode's. A stage without a cascode drives its load from the input device's
+/// collector. `tail` is the admittance of everything on the TAIL node but the pair, at the frequencies that
+/// the second-order kernels need.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Side {
     pub input: Transistor,
     pub input_count: u32,
-    pub cascode: Transistor,
-    pub cascode_count: u32,
+    pub cascode: Option<Cascode>,
     pub degeneration_ohm: f64,
     pub wiring_ohm: f64,
     pub load_ohm: f64,
     pub output_f: f64,
     pub bias_ohm: f64,
     pub tail: Vec<(f64, Complex64)>,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Cascode {
+    pub device: Transistor,
+    pub count: u32,
 }
 
 /// The bench around the block: the source and load of each side, and the two tones.
@@ -119,14 +125,22 @@ pub const TAIL: usize = 4;
 pub struct HalfCircuits {
     pub differential: Network,
     pub common: Network,
-    cascode: CommonBase,
-    load: [Admittance; 3],
+    cascode: Option<CommonBase>,
+    load: Vec<Admittance>,
 }
 
 impl HalfCircuits {
     pub fn new(side: &Side, bench: &Bench) -> Self {
         let input = side.input.parallel(side.input_count);
-        let cascode = side.cascode.parallel(side.cascode_count).common_base();
+        let cascode = side.cascode.map(|cascode| {
+            let stage = cascode.device.parallel(cascode.count).common_base();
+            CommonBase { series_ohm: stage.series_ohm + input.collector_ohm, ..stage }
+        });
+        let load = vec![
+            Admittance::conductance(1.0 / side.load_ohm),
+            Admittance::capacitance(side.output_f),
+            Admittance::Series { resistance: bench.load_ohm, capacitance: bench.load_coupling_f },
+        ];
         let emitter_ohm = input.emitter_ohm + input.injection_ohm() + side.degeneration_ohm + side.wiring_ohm;
 
         let build = |tail_node: bool| {
@@ -140,11 +154,14 @@ impl HalfCircuits {
             network.branch(Some(BASE), Some(COLLECTOR), Admittance::capacitance(input.extrinsic_base_collector_f));
             network.branch(Some(INNER_BASE), Some(COLLECTOR), Admittance::capacitance(input.base_collector_f));
             network.branch(Some(COLLECTOR), None, Admittance::capacitance(input.collector_substrate_f));
-            network.branch(
-                Some(COLLECTOR),
-                None,
-                Admittance::CommonBase(CommonBase { series_ohm: cascode.series_ohm + input.collector_ohm, ..cascode }),
-            );
+            match cascode {
+                Some(stage) => network.branch(Some(COLLECTOR), None, Admittance::CommonBase(stage)),
+                None => {
+                    for admittance in &load {
+                        network.branch(Some(COLLECTOR), None, admittance.clone());
+                    }
+                }
+            }
             let emitter_return = if tail_node { Some(TAIL) } else { None };
             network.branch(Some(INNER_EMITTER), emitter_return, Admittance::conductance(1.0 / emitter_ohm));
             if tail_node {
@@ -163,31 +180,26 @@ impl HalfCircuits {
             network
         };
 
-        Self {
-            differential: build(false),
-            common: build(true),
-            cascode: CommonBase { series_ohm: cascode.series_ohm + input.collector_ohm, ..cascode },
-            load: [
-                Admittance::conductance(1.0 / side.load_ohm),
-                Admittance::capacitance(side.output_f),
-                Admittance::Series { resistance: bench.load_ohm, capacitance: bench.load_coupling_f },
-            ],
-        }
+        Self { differential: build(false), common: build(true), cascode, load }
     }
 
     pub fn volterra(&self) -> Volterra<'_> {
         Volterra::new(&self.differential, &self.common)
     }
 
-    /// The output of a side from its node voltages: the current into the cascode's emitter passes to its
-    /// collector with alpha, and drives RL, the output capacitance and the bench's load.
+    /// The output of a side from its node voltages. With a cascode, the current into its emitter passes to
+    /// its collector with alpha, and drives RL, the output capacitance and the bench's load, which are
+    /// otherwise on the collector node.
     pub fn output(&self, s: Complex64, voltages: &[Complex64]) -> Result<Complex64, NetworkError> {
+        let collector = voltage(voltages, Some(COLLECTOR));
+        let Some(cascode) = &self.cascode else {
+            return Ok(collector);
+        };
         let mut load = Complex64::new(0.0, 0.0);
         for admittance in &self.load {
             load += admittance.at(s)?;
         }
-        let into_cascode = voltage(voltages, Some(COLLECTOR)) / self.cascode.impedance(s);
-        Ok(self.cascode.alpha(s) * into_cascode / load)
+        Ok(cascode.alpha(s) * collector / cascode.impedance(s) / load)
     }
 }
 

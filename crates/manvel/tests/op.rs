@@ -1,0 +1,238 @@
+mod common;
+
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+use common::{read, root, simulate, test_folder, write_schematics};
+use manvel::bench::level_pair;
+use manvel::{dc, op};
+
+// RUNS
+
+fn manvel(arguments: &[&str]) -> std::process::Output {
+    Command::new(env!("CARGO_BIN_EXE_manvel")).args(arguments).current_dir(root()).output().expect("cannot run manvel")
+}
+
+fn text(path: &Path) -> &str {
+    path.to_str().unwrap()
+}
+
+/// `manvel op` at the typical corner into `folder`, on the schematic or on `netlist`.
+fn op_at_typical(folder: &Path, netlist: Option<&Path>) -> PathBuf {
+    let out = folder.join("op");
+    let mut arguments = vec!["op", "--corner", "typical", "--out", text(&out)];
+    if let Some(netlist) = netlist {
+        arguments.extend(["--netlist", text(netlist)]);
+    }
+    let run = manvel(&arguments);
+    assert!(run.status.success(), "manvel op failed: {}", String::from_utf8_lossy(&run.stderr));
+    op::path(&out, "typical")
+}
+
+// THE SCHEMATIC
+
+#[test]
+fn predict_prints_every_code_of_the_schematic() {
+    let folder = test_folder("predict_prints_every_code_of_the_schematic");
+    let file = op_at_typical(&folder, None);
+    let run = manvel(&["predict", "--op", text(&file)]);
+    let stdout = String::from_utf8_lossy(&run.stdout);
+    assert!(run.status.success(), "manvel predict failed: {}", String::from_utf8_lossy(&run.stderr));
+    println!("{stdout}");
+
+    let rows: Vec<Vec<&str>> = stdout
+        .lines()
+        .filter(|line| line.starts_with("| ") && line.split('|').nth(1).is_some_and(|cell| cell.trim().parse::<u32>().is_ok()))
+        .map(|line| line.split('|').map(str::trim).filter(|cell| !cell.is_empty()).collect())
+        .collect();
+    assert_eq!(rows.len(), 6, "{stdout}");
+    for (code, row) in rows.iter().enumerate() {
+        assert_eq!(row[0], code.to_string());
+        assert_eq!(row.len(), 11, "{row:?}");
+        assert!(row[1..].iter().all(|cell| cell.parse::<f64>().is_ok_and(f64::is_finite)), "{row:?}");
+    }
+}
+
+// The dc bench's tail at D5 alone and 1.2/0 V, over the four input devices, is the collector current of
+// each less its base current. A wrong device count or a tail read at another code misses by a quarter or
+// more.
+const COLLECTOR_SHARE: f64 = 0.01;
+
+#[test]
+fn collector_current_at_code_5_matches_the_dc_bench() {
+    let folder = test_folder("collector_current_at_code_5_matches_the_dc_bench");
+    let file = op_at_typical(&folder, None);
+    let point = op::load(&file, &root().join("designs/vga.toml")).unwrap();
+    let inputs: Vec<&op::DevicePoint> = point.code[5].device.iter().filter(|d| d.role == op::Role::Input).collect();
+    assert_eq!(inputs.len(), 4);
+    let collector_ma = inputs.iter().map(|d| d.ic_a).sum::<f64>() / inputs.len() as f64 * 1e3;
+
+    write_schematics(&folder);
+    simulate(&folder, "dc", "typical", "dc", &[]);
+    let rows = dc::read_table(&read(&folder.join("dc/spec/dc/typical").join(dc::TABLE))).unwrap();
+    let pair = level_pair(1.2, 0.0).unwrap();
+    let tail_ma = rows.iter().find(|row| row.pair == pair && row.word == 32).expect("no row of D5 alone at 1.2/0 V").tail_ma;
+    println!("IC a device {collector_ma:.4} mA from manvel op, dc bench tail {tail_ma:.4} mA over 4 is {:.4} mA", tail_ma / 4.0);
+    assert!((collector_ma / (tail_ma / 4.0) - 1.0).abs() <= COLLECTOR_SHARE, "{collector_ma} mA against {tail_ma} mA / 4");
+}
+
+// THE TAIL ADMITTANCE
+
+// An ideal 10 mA tail with 2 pF on TAIL in place of the DAC: the rest of the node is j w 2 pF, 60.3 mS at
+// 4.8 GHz. Re's own capacitance to the substrate adds a few tenths of a percent.
+const TAIL_SHARE: f64 = 0.03;
+
+#[test]
+fn tail_admittance_of_2_pf_matches_hand_calculation() {
+    let folder = test_folder("tail_admittance_of_2_pf_matches_hand_calculation");
+    write_schematics(&folder);
+    let netlist = folder.join("vga_ideal_tail.spice");
+    let cells: Vec<String> = ["vga_core", "vga_bias", "vga"].iter().map(|cell| read(&folder.join(format!("{cell}.spice")))).collect();
+    std::fs::write(&netlist, cells.join("\n") + &read(&root().join("tests/cases/ideal_tail_dac.spice"))).unwrap();
+
+    let file = op_at_typical(&folder, Some(&netlist));
+    let point = op::load(&file, &root().join("designs/vga.toml")).unwrap();
+    for code in [0, 5] {
+        for tail in &point.code[code].tail {
+            let hand = 2.0 * std::f64::consts::PI * tail.hertz * 2e-12;
+            let [real, imaginary] = tail.admittance_s;
+            println!("code {code} at {:.2} GHz: {real:.4e} + j {imaginary:.4e} S, j {hand:.4e} S by hand", tail.hertz / 1e9);
+            assert!(real.abs() <= TAIL_SHARE * hand.max(1e-3), "code {code}: a real part of {real} S at {} Hz", tail.hertz);
+            assert!((imaginary - hand).abs() <= TAIL_SHARE * hand.max(1e-3), "code {code}: j {imaginary} S against j {hand} S at {} Hz", tail.hertz);
+        }
+    }
+}
+
+// THE BENCH THAT THE MODEL REPEATS
+
+#[test]
+fn the_model_takes_the_twotone_bench_as_written() {
+    let deck = read(&root().join("benches/vga/twotone.sp"));
+    let bench = op::BENCH;
+    for line in [
+        format!(".param tone = {:.3}m", bench.emf_peak_v * 1e3),
+        format!(".param coupling = {:.0}p", bench.coupling_f * 1e12),
+        format!("RSOURCEP emfp sourcep {}", bench.source_ohm),
+        format!("COUTP outp loadp {:.0}n", bench.load_coupling_f * 1e9),
+        format!("RLOADP loadp 0 {}", bench.load_ohm),
+        format!("sin(0 {{tone}} {:.2}g)", bench.lower_hz / 1e9),
+        format!("sin(0 {{tone}} {:.2}g)", bench.upper_hz / 1e9),
+    ] {
+        assert!(deck.contains(&line), "the twotone bench has no `{line}`");
+    }
+    assert!(deck.contains(&format!("set run_high = ( 0.9 {}", op::LEVELS.0)), "the twotone bench's second pair is not the model's");
+}
+
+// REFUSALS
+
+/// A case of tests/cases with the hash of the design record in place of `{record_sha256}`.
+fn case(folder: &Path, name: &str) -> PathBuf {
+    let hash = op::record_sha256(&root().join("designs/vga.toml")).unwrap();
+    let path = folder.join(name);
+    std::fs::write(&path, read(&root().join("tests/cases").join(name)).replace("{record_sha256}", &hash)).unwrap();
+    path
+}
+
+fn refused(name: &str, words: &[&str]) {
+    let folder = test_folder(&format!("refused_{name}"));
+    let path = case(&folder, name);
+    let run = manvel(&["predict", "--op", text(&path)]);
+    let stderr = String::from_utf8_lossy(&run.stderr);
+    assert!(!run.status.success(), "manvel predict took {name}");
+    assert!(run.stdout.is_empty(), "a refused op file printed {}", String::from_utf8_lossy(&run.stdout));
+    assert!(stderr.contains(name), "the refusal does not name the file: {stderr}");
+    for word in words {
+        assert!(stderr.contains(word), "the refusal does not say `{word}`: {stderr}");
+    }
+}
+
+#[test]
+fn an_op_file_of_another_record_is_refused() {
+    refused("op_other_record.toml", &["record_sha256", "another design record"]);
+}
+
+#[test]
+fn an_op_file_missing_a_field_is_refused() {
+    refused("op_missing_field.toml", &["load_ohm", "missing"]);
+}
+
+#[test]
+fn a_garbled_op_file_is_refused() {
+    refused("op_garbled.toml", &["line 6"]);
+}
+
+#[test]
+fn an_op_file_with_a_value_that_is_not_finite_is_refused() {
+    refused("op_not_finite.toml", &["code[0].device[0].gm_s", "not a finite number"]);
+}
+
+#[test]
+fn a_missing_op_file_is_refused() {
+    let run = manvel(&["predict", "--op", "build/tests/no_such_op.toml"]);
+    assert!(!run.status.success() && run.stdout.is_empty());
+    assert!(String::from_utf8_lossy(&run.stderr).contains("no_such_op.toml"));
+}
+
+// NETLISTS
+
+fn schematic_text(folder: &Path) -> String {
+    write_schematics(folder);
+    ["vga_core", "vga_dac", "vga_bias", "vga"].iter().map(|cell| read(&folder.join(format!("{cell}.spice")))).collect::<Vec<_>>().join("\n")
+}
+
+#[test]
+fn the_schematic_holds_four_input_and_four_cascode_devices() {
+    let folder = test_folder("the_schematic_holds_four_input_and_four_cascode_devices");
+    let probes = op::probes(&schematic_text(&folder)).unwrap();
+    let count = |role, side| probes.transistors.iter().filter(|t| t.role == role && t.side == side).count();
+    for role in [op::Role::Input, op::Role::Cascode] {
+        for side in [op::Side::P, op::Side::N] {
+            assert_eq!(count(role, side), 2, "{role:?} on {side:?}: {:?}", probes.transistors);
+        }
+    }
+    let q1 = probes.transistors.iter().find(|t| t.path == "xdut.xcore.xq1a").unwrap();
+    assert_eq!((q1.role, q1.side, q1.nx), (op::Role::Input, op::Side::P, 10));
+    let q3 = probes.transistors.iter().find(|t| t.path == "xdut.xcore.xq3a").unwrap();
+    assert_eq!((q3.role, q3.side), (op::Role::Cascode, op::Side::P), "Q3 sits over Q1");
+    assert_eq!(probes.emitters, ["xdut.xcore.e1".to_string(), "xdut.xcore.e2".to_string()]);
+}
+
+#[test]
+fn a_flat_netlist_with_labelled_nets_is_read() {
+    let netlist = "\
+.subckt vga VDD VSS INP INN OUTP OUTN D0 D1 D2 D3 D4 D5
+X4 xcore_c1 INP xcore_e1 VSS npn13G2 Nx=10
+X5 xcore_c2 INN xcore_e2 VSS npn13G2
++ Nx=10
+X6 OUTN VCAS xcore_c1 VSS npn13G2 Nx=10
+X7 OUTP VCAS xcore_c2 VSS npn13G2 Nx=10
+R1 xcore_e1 TAIL 4.4
+R2 xcore_e2 TAIL 4.4
+.ends vga
+";
+    let probes = op::probes(netlist).unwrap();
+    assert_eq!(probes.transistors.len(), 4);
+    let x6 = probes.transistors.iter().find(|t| t.path == "xdut.x6").unwrap();
+    assert_eq!((x6.role, x6.side), (op::Role::Cascode, op::Side::P));
+    assert_eq!(probes.emitters, ["xdut.xcore_e1".to_string(), "xdut.xcore_e2".to_string()]);
+}
+
+#[test]
+fn a_netlist_without_tail_or_with_a_stray_device_is_refused() {
+    let folder = test_folder("a_netlist_without_tail_or_with_a_stray_device_is_refused");
+    let text = schematic_text(&folder);
+
+    let renamed = text.replace(" TAIL", " TAILX");
+    let error = op::probes(&renamed).unwrap_err().to_string();
+    assert!(error.contains("TAIL"), "{error}");
+
+    let stray = text.replace(".ends vga_core", "XQ9 VDD VCAS OUTP VSS npn13G2 Nx=10\n.ends vga_core");
+    let error = op::probes(&stray).unwrap_err().to_string();
+    assert!(error.contains("xq9"), "{error}");
+
+    let lopsided = text.replace("XQ2B C2 INN E2 VSS npn13G2 Nx=10\n", "");
+    let error = op::probes(&lopsided).unwrap_err().to_string();
+    assert!(error.contains("INN"), "{error}");
+
+    assert!(op::probes("XQ1 C B E VSS npn13G2\n").is_err());
+}
