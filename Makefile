@@ -8,7 +8,7 @@ KLAYOUT ?= klayout
 MANVEL := target/release/manvel
 DESIGN := designs/vga.toml
 
-.PHONY: all tool cells netlist layout signoff test check pending study-coupling study-tap-spacing study-nmos-spacing clean
+.PHONY: all tool cells netlist layout signoff test check pending op predict bench-predict study-coupling study-tap-spacing study-nmos-spacing clean
 
 all: signoff
 
@@ -42,6 +42,42 @@ check: test signoff pending
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# MODEL
+op: tool
+	$(MANVEL) op --design $(DESIGN)
+
+predict: op
+	$(MANVEL) predict --design $(DESIGN)
+
+# The prediction of six codes against one two-tone transient, run by hand. The prediction is the mean of
+# PREDICT_REPEATS runs of manvel predict on one op file. The transient is the twotone bench on the
+# schematic at typical on one core, over its count of runs, with signoff's start and the FFT in it.
+PREDICT_BENCH := build/bench-predict
+PREDICT_REPEATS ?= 20
+
+bench-predict: tool
+	rm -rf $(PREDICT_BENCH)
+	mkdir -p $(PREDICT_BENCH)
+	$(MANVEL) op --design $(DESIGN) --corner typical --out $(PREDICT_BENCH)/op
+	$(MANVEL) netlist --design $(DESIGN) --out $(PREDICT_BENCH)/spice
+	start=$$(date +%s%N); \
+	for repeat in $$(seq $(PREDICT_REPEATS)); do \
+		$(MANVEL) predict --design $(DESIGN) --op $(PREDICT_BENCH)/op/typical.toml > $(PREDICT_BENCH)/predict.txt || exit 1; \
+	done; \
+	predict_ns=$$(( ($$(date +%s%N) - start) / $(PREDICT_REPEATS) )); \
+	start=$$(date +%s%N); \
+	signoff sim tests/cases/vga_bench.toml twotone --schematic --corner typical --samples 0 -j 1 \
+		-D folder=$(CURDIR)/$(PREDICT_BENCH)/spice -D manvel=$(CURDIR)/$(MANVEL) \
+		--out $(PREDICT_BENCH)/sim > $(PREDICT_BENCH)/sim.txt 2>&1; \
+	test $$? -le 1 || { cat $(PREDICT_BENCH)/sim.txt; exit 1; }; \
+	transient_ns=$$(( $$(date +%s%N) - start )); \
+	grep -q '^twotone typical: iip3_dbm=' $(PREDICT_BENCH)/sim.txt || { cat $(PREDICT_BENCH)/sim.txt; exit 1; }; \
+	runs=$$(( $$(wc -l < $(PREDICT_BENCH)/sim/spec/twotone/typical/runs.txt) - 1 )); \
+	awk -v predict=$$predict_ns -v transient=$$transient_ns -v runs=$$runs 'BEGIN { \
+		printf "prediction of six codes: %.1f ms\n", predict / 1e6; \
+		printf "one two-tone transient: %.2f s (%d runs in %.1f s)\n", transient / runs / 1e9, runs, transient / 1e9; \
+		printf "ratio: %.0f\n", transient / runs / predict }'
 
 # STUDIES
 # Case 1 of the second review, run by hand: the start-up VCE against the input coupling capacitor.

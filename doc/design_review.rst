@@ -3,8 +3,8 @@ Design review
 
 This is the project's table of the faults found in the plan before any circuit existed, with the fix
 the plan carries and the test or run that covers each one. The first ten come from the design review of
-the first plan. Two cases come from a second reading of the plan and the specification, and findings
-11 to 19 from the review of the first core. "Not built yet" means the part that carries the fix comes in
+the first plan. Two cases come from a second reading of the plan and the specification, findings
+11 to 19 from the review of the first core, and findings 20 to 23 from the review of the model plan. "Not built yet" means the part that carries the fix comes in
 a later issue, and that part stands in ``signoff/pending``.
 
 Findings
@@ -35,9 +35,10 @@ Findings
      - Wrong result
      - Power is the differential available power and gain is 20 log10(2 Vout/Vemf), both in the model and
        in the benches.
-     - The bench's side is built. ``benches/test_spectrum.py`` holds ``benches/spectrum.py`` to the
-       analytic gain and IIP3 of an ideal cubic element within 0.05 dB. The model's side of the same
-       test comes with the Volterra model (``manvel:model:volterra``).
+     - ``benches/test_spectrum.py`` holds ``benches/spectrum.py`` to the analytic gain and IIP3 of an
+       ideal cubic element within 0.05 dB. The cargo test
+       ``the_cubic_element_gives_the_same_gain_and_iip3_as_the_spectrum`` runs the same element through
+       the model and through ``benches/spectrum.py``, and both give 13.953 dB and -0.013 dBm.
    * - 3
      - gm1 = IC/VT ignores high injection, so the model is about 0.8 dB high at the top codes and a design
        sized to the guard band misses the gain row on the schematic.
@@ -45,13 +46,15 @@ Findings
      - IC/IKF at most 0.3 for every npn13G2, and sizing confirms each candidate with ngspice and carries
        the model error into its targets.
      - The record keeps IC/IKF at 0.22 for every device with 10 mA a side (two Nx = 10 devices for each
-       of Q1 to Q4). The trust test and the sizing report are not built yet (``manvel:trust:codes``,
-       ``manvel:size:search``).
+       of Q1 to Q4). ``manvel predict`` prints ngspice's gm VT/IC beside the model's ratio for each code
+       (0.862 against 0.825 at code 5 on the schematic at typical). The trust test and the sizing report
+       are not built yet (``manvel:trust:codes``, ``manvel:size:search``).
    * - 4
      - Operating points taken before the design exists give a prediction of another design.
      - Wrong result
      - ``manvel op`` runs on the written record, and predictions carry the record's hash.
-     - Not built yet (``manvel:model:volterra``).
+     - ``manvel op`` writes the SHA-256 of the record into each op file, and ``manvel predict`` refuses
+       an op file of another record (``an_op_file_of_another_record_is_refused``).
    * - 5
      - Halving Re moved IIP3 by only its own margin, and a half-width tail left the gain above the row, so
        named faults were not sure to fail.
@@ -226,6 +229,39 @@ with the core's second revision, and the figures here come from the runs named i
      - A test that kills each, in the table below.
      - Each mutation was applied by hand, the named test failed, and the change was reverted.
 
+   * - 20
+     - The trust test compared the small-signal gain with the gain under two tones, 1.19 dB apart at
+       code 0.
+     - Blocks the release
+     - ``manvel predict`` prints the two-tone gain at the bench's drive, A H1(w1) + 3/4 A^3 H3(w1, w1,
+       -w1) + 3/2 A^3 H3(w1, w2, -w2), beside the small-signal gain.
+     - The cubic element test above holds the two-tone gain to ``benches/spectrum.py``. On the schematic
+       at typical the model gives 3.78 dB small-signal and 2.86 dB under two tones at code 0, and the
+       twotone bench 2.87 dB (``doc/model.md``). The trust test itself is not built yet
+       (``manvel:trust:codes``).
+   * - 21
+     - High injection and nf were left out of the coefficients.
+     - Wrong result
+     - VT = nf kT/q at the device temperature, and high injection as a series emitter resistance VT/IKF
+       a device.
+     - ``a_degenerated_stage_matches_a_two_tone_transient``: one npn13G2 at 5 mA (IC/IKF 0.22), 10.553 dB
+       and -1.855 dBm from the model against 10.701 dB and -1.780 dBm from ngspice. Without the VT/IKF
+       and re terms the model misses the gain band and the test fails.
+   * - 22
+     - The tail was ideal in the common-mode half circuit.
+     - Wrong result
+     - ``manvel op`` reads the TAIL admittance at dc, w1 - w2, 2 w1, w1 + w2 and 2 w2 for each code, and
+       the common-mode half circuit carries half of it.
+     - ``tail_admittance_of_2_pf_matches_hand_calculation`` (j 60.53 mS against j 60.32 mS at 4.8 GHz)
+       and ``the_common_mode_half_circuit_carries_half_the_tail``.
+   * - 23
+     - The paper's two-node stage can't tell the internal base-emitter voltage from the base's voltage
+       to ground.
+     - Wrong result
+     - Every nonlinear source is controlled by its device's internal base-emitter voltage.
+     - ``a_degenerated_stage_matches_a_two_tone_transient``. With the sources on the base's voltage to
+       ground the paper's tests still pass and this one fails.
+
 Mutations that passed every test before these repairs, and the test that fails under each now:
 
 .. list-table::
@@ -262,6 +298,26 @@ Smaller points of the same review:
   figure line through it.
 - Each cargo test that runs a tool works in a folder of its own under the target's temporary folder.
 - Every ngspice deck sets ``num_threads=1``, since ngspice otherwise runs two threads.
+
+The review of the model plan drew code mutations at random, and 13 of 14 failed a test. The survivor and
+two mutations that only manvel's layout tests caught now fail a test of the tiler itself:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Mutation
+     - Failing test
+   * - the GDS user unit written as 2e-3 in place of 1e-3
+     - ``the_file_counts_in_nanometres_with_a_micrometre_user_unit``
+   * - the GDS reference of a mirrored instance without its reflection or its 180 degree turn
+     - ``a_mirrored_instance_is_reflected_and_turned_by_180_degrees``
+   * - the mirror geometry about the wrong axis
+     - ``a_mirror_swaps_left_and_right_and_keeps_top_and_bottom``
+   * - a label matched at a corner of its box in place of its centre
+     - ``a_label_is_judged_by_its_centre_and_not_its_corners``
+   * - a label matched on metal of another layer
+     - ``a_label_names_the_metal_of_its_own_layer``
 
 The bias DAC
 ------------

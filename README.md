@@ -171,6 +171,9 @@ nmos, measured with the kit's DRC, and how the cell meets the latch-up rule LU.b
    riser to it.
 4. `signoff run signoff/vga.toml` judges DRC, LVS, extraction, every specification row at the three
    corners, and the planted faults.
+5. `manvel op` runs ngspice on the whole vga at each corner and writes the operating point of every code
+   to `build/op/CORNER.toml`, with the hash of the design record. `manvel predict` builds the Volterra
+   kernels from one op file and prints the gain and IIP3 of each code.
 
 The netlist and the layout share the design record and nothing else, so LVS compares two independent
 views.
@@ -273,6 +276,11 @@ second simulation, on the schematic at typical.
 | code-5 gain at 1.2/0 V under two tones, against the ac bench | 14.417 dB | 14.467 dB from ac | 0.5 dB, where a factor of 2 in either reference is 6 dB |
 | noise figure of an ideal element, a 100 ohm resistor across the inputs read without noise | 3.1243 dB | 3.1243 dB | 0.02 dB, where the bench temperature in place of 290 K is 0.08 dB |
 | gain and IIP3 of an ideal cubic element in `benches/spectrum.py` | | | 0.05 dB |
+| two-tone gain and IIP3 of the same element from the model, against `benches/spectrum.py` | 13.953 dB, -0.013 dBm | 13.953 dB, -0.013 dBm from the spectrum | 0.1 dB, where the half circuit's EMF taken as the power costs 6 dB |
+| one npn13G2 stage, Nx = 10, Re = 5 ohm, 5 mA, model against a two-tone transient | 10.553 dB, -1.855 dBm | 10.701 dB, -1.780 dBm from ngspice | 0.5 dB of gain, 1 dB of IIP3 |
+| TAIL admittance from `manvel op` with an ideal tail and 2 pF, at 4.8 GHz | j 60.53 mS | j 60.32 mS | 3 %, where a factor of 2 is 50 % |
+| IC a device at code 5 from `manvel op`, against the dc bench's tail over four devices | 4.7643 mA | 4.7695 mA | 1 %, where a wrong count is 25 % |
+| the model's nodal solver against the paper's equations 10, 14, 15, 19, 20 and 21 | | | 1e-9 relative |
 
 ### Emitter and tail wiring
 
@@ -336,6 +344,37 @@ short in the schematic and sees 1.69 V at typical.
 Every row, cell, bench and fault of the plan that is not built yet is listed in `signoff/pending`,
 which CI prints on every run.
 
+## Model
+
+`crates/volterra` holds the common-emitter Volterra analysis of Linearity Improvement Analysis for PAs
+at mm-Wave Frequencies, section 2, carried to the degenerated and cascoded pair of vga: the differential
+half circuit for odd orders, the common-mode half circuit with the measured TAIL admittance for the
+second order, every nonlinear source controlled by its device's internal base-emitter voltage, and high
+injection as VT/IKF in each emitter. `doc/model.md` describes it, with what `manvel op` reads and how.
+
+`make predict` on the schematic of designs/vga.toml at typical, 1.2/0 V and two tones of -30 dBm gives
+this table. Gain is 20 log10(2 |Vout_diff|/|Vemf_diff|), and IIP3 is the differential available power per
+tone, read against the fundamental under both tones as the twotone bench reads it.
+
+| code | tail, mA | IC a device, mA | gm VT/IC, ngspice | gm VT/IC, model | gain, dB | two-tone gain, dB | IIP3, dBm | gain, C_BC = 0 | two-tone gain, C_BC = 0 | IIP3, C_BC = 0 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0 | 2.10 | 0.525 | 0.975 | 0.977 | 3.78 | 2.86 | -15.70 | 3.85 | 2.91 | -15.80 |
+| 1 | 5.00 | 1.249 | 0.951 | 0.947 | 9.13 | 8.70 | -12.23 | 9.18 | 8.75 | -12.31 |
+| 2 | 6.92 | 1.727 | 0.937 | 0.929 | 10.75 | 10.47 | -10.39 | 10.81 | 10.52 | -10.46 |
+| 3 | 8.82 | 2.203 | 0.923 | 0.911 | 11.82 | 11.63 | -8.80 | 11.88 | 11.68 | -8.87 |
+| 4 | 11.66 | 2.911 | 0.904 | 0.885 | 12.89 | 12.77 | -6.75 | 12.94 | 12.82 | -6.82 |
+| 5 | 19.08 | 4.764 | 0.862 | 0.825 | 14.38 | 14.34 | -2.58 | 14.44 | 14.39 | -2.65 |
+
+The twotone bench on the same schematic (`signoff sim signoff/vga.toml twotone --schematic --corner
+typical`) gave 2.87, 8.67, 10.45, 11.63, 12.79 and 14.42 dB of two-tone gain and -15.13, -12.27, -10.59,
+-9.09, -7.11 and -3.00 dBm of IIP3 for codes 0 to 5. The model is within 0.08 dB of gain and 0.57 dB of
+IIP3 at every code. `manvel trust`, which makes this comparison on every landing, is not built yet
+(`manvel:trust:codes`).
+
+`make bench-predict` times the prediction against the twotone bench. One run gave 13.5 ms for the
+prediction of six codes (the whole `manvel predict` process, the mean of 20) and 2.66 s for one two-tone
+transient on the schematic on one core (the bench's nine in 23.9 s), a ratio of 197.
+
 ## Tools
 
 The project needs these tools on the machine.
@@ -358,7 +397,8 @@ prints `signoff/pending`.
     make check
 
 CI runs `bash .ci/run`, which installs what it uses and calls `make check`. The studies
-`make study-coupling`, `make study-tap-spacing` and `make study-nmos-spacing` are run by hand.
+`make study-coupling`, `make study-tap-spacing` and `make study-nmos-spacing`, the model's `make predict`
+and the benchmark `make bench-predict` are run by hand.
 
 ## Repository
 
@@ -366,7 +406,8 @@ CI runs `bash .ci/run`, which installs what it uses and calls `make check`. The 
 |---|---|
 | `crates/spice` | the netlister and the reader of `name = value` lines |
 | `crates/tiler` | placement with the kit's spacing rules, wires, vias, labels, net tracing and GDS through gds21 |
-| `crates/manvel` | the command line, the design record, the netlists and layouts of vga_core, vga_dac, vga_bias and vga, the post steps of the ac, dc and ramp benches and the reader of extracted netlists |
+| `crates/volterra` | the Volterra kernels on a nodal admittance matrix, the paper's two-node stage and the half circuits of vga, with no I/O |
+| `crates/manvel` | the command line, the design record, the netlists and layouts of vga_core, vga_dac, vga_bias and vga, the post steps of the ac, dc and ramp benches, the reader of extracted netlists, `manvel op` and `manvel predict` |
 | `pcells/` | KLayout Python that writes SG13_dev device cells, and the tap and nmos spacing studies |
 | `designs/` | design records |
 | `benches/vga` | ngspice decks that signoff runs, and the study decks |
