@@ -149,25 +149,21 @@ struct Terminal {
 pub fn probes(netlist: &str) -> anyhow::Result<Probes> {
     let cells = cells(netlist)?;
     let vga = cells.get("vga").ok_or_else(|| anyhow!("the netlist has no .subckt vga"))?;
-    let deck_nodes: HashMap<String, String> = vga
-        .ports
-        .iter()
-        .zip(crate::netlist::VGA_PORTS)
-        .map(|(port, deck)| (port.clone(), deck_node(deck)))
-        .collect();
     if vga.ports.len() != crate::netlist::VGA_PORTS.len() {
         bail!("the subcircuit vga has {} ports where {} were expected", vga.ports.len(), crate::netlist::VGA_PORTS.len());
+    }
+    let deck_nodes: HashMap<String, String> =
+        vga.ports.iter().zip(crate::netlist::VGA_PORTS).map(|(port, deck)| (port.clone(), deck_node(deck))).collect();
+    if !vga.lines.iter().any(|line| line[1..].iter().any(|word| word == "tail")) {
+        bail!("the subcircuit vga has no net TAIL");
     }
 
     let mut terminals = Vec::new();
     walk(&cells, vga, "xdut.", &deck_nodes, &mut terminals, 0)?;
-    let mut nets_of_vga: Vec<&str> = vga.lines.iter().flat_map(|line| line[1..].iter().map(String::as_str)).collect();
-    nets_of_vga.sort();
-    if !nets_of_vga.contains(&"tail") {
-        bail!("the subcircuit vga has no net TAIL");
-    }
 
+    // INPUT PAIR
     let mut found = Vec::new();
+    let mut collectors: Vec<(&str, Side)> = Vec::new();
     let mut emitters: [Option<String>; 2] = [None, None];
     for terminal in &terminals {
         let side = match terminal.nets[1].as_str() {
@@ -182,17 +178,18 @@ pub fn probes(netlist: &str) -> anyhow::Result<Probes> {
             }
             _ => *slot = Some(terminal.nets[2].clone()),
         }
+        collectors.push((&terminal.nets[0], side));
         found.push(Found { path: terminal.path.clone(), role: Role::Input, side, nx: terminal.nx });
     }
+
+    // CASCODES
     for terminal in &terminals {
         if matches!(terminal.nets[1].as_str(), "inp" | "inn") {
             continue;
         }
-        let side = found
+        let side = collectors
             .iter()
-            .filter(|input| input.role == Role::Input)
-            .find(|input| terminals.iter().any(|t| t.path == input.path && t.nets[0] == terminal.nets[2]))
-            .map(|input| input.side)
+            .find_map(|&(collector, side)| (collector == terminal.nets[2]).then_some(side))
             .ok_or_else(|| anyhow!("the npn13G2 {} is neither of the input pair nor a cascode over it", terminal.path))?;
         found.push(Found { path: terminal.path.clone(), role: Role::Cascode, side, nx: terminal.nx });
     }
@@ -258,6 +255,25 @@ fn walk(
     Ok(())
 }
 
+/// A line with the spaces around each `=` taken out, so that `Nx = 10` reads as `Nx=10`.
+fn tight_parameters(line: &str) -> String {
+    let parts: Vec<&str> = line.split('=').collect();
+    let last = parts.len() - 1;
+    parts
+        .iter()
+        .enumerate()
+        .map(|(index, part)| {
+            let part = if index > 0 { part.trim_start() } else { part };
+            if index < last {
+                part.trim_end()
+            } else {
+                part
+            }
+        })
+        .collect::<Vec<_>>()
+        .join("=")
+}
+
 /// The subcircuits of a netlist in lower case, as ngspice reads it, with continuation lines joined.
 fn cells(netlist: &str) -> anyhow::Result<HashMap<String, Cell>> {
     let mut joined: Vec<String> = Vec::new();
@@ -281,7 +297,7 @@ fn cells(netlist: &str) -> anyhow::Result<HashMap<String, Cell>> {
     let mut cells = HashMap::new();
     let mut open: Option<(String, Cell)> = None;
     for line in joined {
-        let words: Vec<String> = line.to_lowercase().split_whitespace().map(str::to_string).collect();
+        let words: Vec<String> = tight_parameters(&line.to_lowercase()).split_whitespace().map(str::to_string).collect();
         match words[0].as_str() {
             ".subckt" => {
                 if open.is_some() {

@@ -203,7 +203,7 @@ fn a_flat_netlist_with_labelled_nets_is_read() {
 .subckt vga VDD VSS INP INN OUTP OUTN D0 D1 D2 D3 D4 D5
 X4 xcore_c1 INP xcore_e1 VSS npn13G2 Nx=10
 X5 xcore_c2 INN xcore_e2 VSS npn13G2
-+ Nx=10
++ Nx = 10
 X6 OUTN VCAS xcore_c1 VSS npn13G2 Nx=10
 X7 OUTP VCAS xcore_c2 VSS npn13G2 Nx=10
 R1 xcore_e1 TAIL 4.4
@@ -212,6 +212,7 @@ R2 xcore_e2 TAIL 4.4
 ";
     let probes = op::probes(netlist).unwrap();
     assert_eq!(probes.transistors.len(), 4);
+    assert!(probes.transistors.iter().all(|t| t.nx == 10), "{:?}", probes.transistors);
     let x6 = probes.transistors.iter().find(|t| t.path == "xdut.x6").unwrap();
     assert_eq!((x6.role, x6.side), (op::Role::Cascode, op::Side::P));
     assert_eq!(probes.emitters, ["xdut.xcore_e1".to_string(), "xdut.xcore_e2".to_string()]);

@@ -68,14 +68,19 @@ fn third_order_matches_equation_19() {
     agree(volterra.third(s1, s2, s3).unwrap()[1], stage.v32(s1, s2, s3).unwrap(), "V32, equation 19");
 }
 
-#[test]
-fn imd3_matches_equation_20() {
-    let stage = stage();
+/// Equation 20 from the solver's kernels at the collector, with s1 = s2 = j w1 and s3 = -j w2.
+fn solver_imd3(stage: &TwoNode, vin: f64) -> f64 {
     let network = stage.network();
     let volterra = Volterra::new(&network, &network);
     let (w1, w2) = (laplace(2.35e9), laplace(2.45e9));
+    0.75 * vin * vin * (volterra.third(w1, w1, -w2).unwrap()[1] / volterra.first(w1).unwrap()[1]).norm()
+}
+
+#[test]
+fn imd3_matches_equation_20() {
+    let stage = stage();
     let vin = 0.01;
-    let solver = 0.75 * vin * vin * (volterra.third(w1, w1, -w2).unwrap()[1] / volterra.first(w1).unwrap()[1]).norm();
+    let solver = solver_imd3(&stage, vin);
     let closed = stage.imd3(vin, 2.35e9, 2.45e9).unwrap();
     assert!((solver / closed - 1.0).abs() < 1e-9, "solver {solver}, equation 20 {closed}");
 }
@@ -83,12 +88,8 @@ fn imd3_matches_equation_20() {
 #[test]
 fn imd3_without_feedback_matches_equation_21() {
     let stage = stage();
-    let open = stage.without_feedback();
-    let network = open.network();
-    let volterra = Volterra::new(&network, &network);
-    let (w1, w2) = (laplace(2.35e9), laplace(2.45e9));
     let vin = 0.01;
-    let solver = 0.75 * vin * vin * (volterra.third(w1, w1, -w2).unwrap()[1] / volterra.first(w1).unwrap()[1]).norm();
+    let solver = solver_imd3(&stage.without_feedback(), vin);
     let closed = stage.imd3_without_feedback(vin, 2.35e9, 2.45e9).unwrap();
     assert!((solver / closed - 1.0).abs() < 1e-9, "solver {solver}, equation 21 {closed}");
 
