@@ -167,6 +167,11 @@ fn an_op_file_with_a_value_that_is_not_finite_is_refused() {
 }
 
 #[test]
+fn an_op_file_without_every_code_is_refused() {
+    refused("op_one_code.toml", &["code holds [0]", "codes 0 to 5"]);
+}
+
+#[test]
 fn a_missing_op_file_is_refused() {
     let run = manvel(&["predict", "--op", "build/tests/no_such_op.toml"]);
     assert!(!run.status.success() && run.stdout.is_empty());
@@ -236,4 +241,32 @@ fn a_netlist_without_tail_or_with_a_stray_device_is_refused() {
     assert!(error.contains("INN"), "{error}");
 
     assert!(op::probes("XQ1 C B E VSS npn13G2\n").is_err());
+}
+
+// NGSPICE OUTPUT
+
+#[test]
+fn op_values_refuse_a_repeated_key_a_code_off_the_plan_and_a_garbled_line() {
+    let good = "code key value\n0 xdut.xcore.xq1a:ic 5.2e-4\n5 xdut.xcore.xq1a:ic 4.7e-3\n";
+    assert_eq!(op::values(good).unwrap().len(), 2);
+    for (text, words) in [
+        ("code key value\n0 xdut.xcore.xq1a:ic 5.2e-4\n0 xdut.xcore.xq1a:ic 5.3e-4\n", "again at code 0"),
+        ("code key value\n6 xdut.xcore.xq1a:ic 5.2e-4\n", "0 to 5"),
+        ("code key value\n0 xdut.xcore.xq1a:ic\n", "3 fields"),
+        ("code key value\n0 xdut.xcore.xq1a:ic nan\n", "not a finite number"),
+        ("", "empty"),
+    ] {
+        let error = op::values(text).unwrap_err().to_string();
+        assert!(error.contains(words), "`{text}` gave `{error}`");
+    }
+}
+
+#[test]
+fn an_ngspice_error_fails_the_run() {
+    let folder = test_folder("an_ngspice_error_fails_the_run");
+    let pdk_root = PathBuf::from(std::env::var_os("PDK_ROOT").expect("PDK_ROOT is not set"));
+    let deck = "a deck that asks for a vector it has not got\nR1 a 0 1k\nI1 0 a 1m\n.control\nop\nlet value = v(nosuch)\necho \"0 key $&value\" > op.txt\n.endc\n.end\n";
+    let error = op::run(&folder, deck, "", &pdk_root).unwrap_err().to_string();
+    println!("{error}");
+    assert!(error.contains("v(nosuch)"), "{error}");
 }
