@@ -347,10 +347,11 @@ which CI prints on every run.
 ## Model
 
 `crates/volterra` holds the common-emitter Volterra analysis of Linearity Improvement Analysis for PAs
-at mm-Wave Frequencies, section 2, carried to the degenerated and cascoded pair of vga: the differential
-half circuit for odd orders, the common-mode half circuit with the measured TAIL admittance for the
-second order, every nonlinear source controlled by its device's internal base-emitter voltage, and high
-injection as VT/IKF in each emitter. `doc/model.md` describes it, with what `manvel op` reads and how.
+at mm-Wave Frequencies, section 2, carried to the degenerated and cascoded pair of vga. Odd orders are
+solved on the differential half circuit, and the second order on the common-mode half circuit, which
+carries the measured TAIL admittance. Every nonlinear source is controlled by its device's internal
+base-emitter voltage, and high injection enters as VT/IKF in each emitter. `doc/model.md` describes the
+model and what `manvel op` reads.
 
 `make predict` on the schematic of designs/vga.toml at typical, 1.2/0 V and two tones of -30 dBm gives
 this table. Gain is 20 log10(2 |Vout_diff|/|Vemf_diff|), and IIP3 is the differential available power per

@@ -19,8 +19,8 @@ paper's two-node matrix of equation 9 is the special case that the unit tests ho
 | collector | gm1 from the inner base-emitter voltage, the cascode's emitter admittance and the collector-substrate capacitance |
 | TAIL | half the admittance of everything on TAIL but the pair, in the common-mode half circuit only |
 
-- The Taylor coefficients follow equations 1 to 8 from the exponential law: gm1 = IC/VT,
-  gm2 = IC/(2 VT^2), gm3 = IC/(6 VT^3), g_pi = gm/beta_f and C_diff = tauF gm at each order. VT is
+- The Taylor coefficients follow equations 1 to 8 from the exponential law. gm1 = IC/VT,
+  gm2 = IC/(2 VT^2) and gm3 = IC/(6 VT^3), with g_pi = gm/beta_f and C_diff = tauF gm at each order. VT is
   nf kT/q at the device's own temperature, ambient plus the rise that its thermal node reports.
 - Every nonlinear source is controlled by its device's internal base-emitter voltage, between the inner
   base and the inner emitter.
@@ -80,8 +80,9 @@ record, a garbled line, a missing field and a value that is not finite, and name
 
 ## Prediction on the schematic
 
-`make predict` (`manvel op`, then `manvel predict` on `build/op/typical.toml`) on the schematic of
-designs/vga.toml at typical, 1.2/0 V, two tones of -30 dBm at 2.35 and 2.45 GHz:
+`make predict` runs `manvel op` and then `manvel predict` on `build/op/typical.toml`. On the schematic of
+designs/vga.toml at typical, with 1.2/0 V on the DAC lines and two tones of -30 dBm at 2.35 and 2.45 GHz,
+it gave this table.
 
 | code | tail, mA | IC a device, mA | gm VT/IC, ngspice | gm VT/IC, model | gain, dB | two-tone gain, dB | IIP3, dBm | gain, C_BC = 0 | two-tone gain, C_BC = 0 | IIP3, C_BC = 0 |
 |---|---|---|---|---|---|---|---|---|---|---|
