@@ -69,11 +69,12 @@ pub fn corners(limits: &Path) -> anyhow::Result<Vec<Corner>> {
     Ok(file.corner)
 }
 
-/// The model libraries of a corner, as signoff writes them for its decks.
+/// The model libraries of a corner, as signoff writes them for its decks. The kit's diode library has no
+/// sf or fs section, so only tt, ss and ff are taken.
 pub fn header(corner: &Corner, pdk_root: &Path) -> anyhow::Result<String> {
     let process = match corner.process.as_str() {
-        "tt" | "ss" | "ff" | "sf" | "fs" => corner.process.as_str(),
-        other => bail!("corner {}: process \"{other}\" is not tt, ss, ff, sf or fs", corner.name),
+        "tt" | "ss" | "ff" => corner.process.as_str(),
+        other => bail!("corner {}: process \"{other}\" is not tt, ss or ff", corner.name),
     };
     let variant = |key: &str, value: &Option<String>| -> anyhow::Result<String> {
         match value.as_deref() {
@@ -379,9 +380,7 @@ pub fn deck(header: &str, record: &Record, probes: &Probes) -> String {
     deck.push_str("\n.control\n* ngspice runs two OpenMP threads unless told.\nset num_threads=1\n");
     deck.push_str("echo \"code key value\" > op.txt\n");
     let (high, low) = LEVELS;
-    let echo = |deck: &mut String, key: &str, expression: &str| {
-        writeln!(deck, "let value = {expression}\necho \"$code {key} $&value\" >> op.txt").unwrap();
-    };
+    let echo = |deck: &mut String, key: &str, expression: &str| deck.push_str(&echo_line(key, expression));
     writeln!(deck, "foreach code {}", (0..CODES).map(|c| c.to_string()).collect::<Vec<_>>().join(" ")).unwrap();
     for line in 0..CODES {
         writeln!(deck, "  if $code = {line}\n    alter vd{line} dc = {high}\n  else\n    alter vd{line} dc = {low}\n  end").unwrap();
@@ -423,9 +422,7 @@ pub fn deck(header: &str, record: &Record, probes: &Probes) -> String {
 /// op.txt after an operating point, under `$code`. `path` is its instance as ngspice names it.
 pub fn device_probes(path: &str) -> String {
     let mut lines = String::new();
-    let mut echo = |key: &str, expression: &str| {
-        writeln!(lines, "let value = {expression}\necho \"$code {path}:{key} $&value\" >> op.txt").unwrap();
-    };
+    let mut echo = |key: &str, expression: &str| lines.push_str(&echo_line(&format!("{path}:{key}"), expression));
     for (quantity, key) in DEVICE_VALUES {
         echo(key, &format!("@q.{path}.qnpn13g2[{quantity}]"));
     }
@@ -434,6 +431,11 @@ pub fn device_probes(path: &str) -> String {
         echo(parameter, &format!("@{path}:npn13g2_nx_vbic[{parameter}]"));
     }
     lines
+}
+
+/// The control lines that write the value of `expression` to op.txt under `$code` and `key`.
+fn echo_line(key: &str, expression: &str) -> String {
+    format!("let value = {expression}\necho \"$code {key} $&value\" >> op.txt\n")
 }
 
 // RUN
@@ -573,9 +575,7 @@ pub fn collect(
 ) -> anyhow::Result<OpFile> {
     let mut points = Vec::new();
     for code in 0..CODES {
-        let get = |key: &str| -> anyhow::Result<f64> {
-            values.get(&(code, key.to_string())).copied().ok_or_else(|| anyhow!("op.txt has no {key} at code {code}"))
-        };
+        let get = |key: &str| lookup(values, code, key);
         let resistor = |name: &str| -> anyhow::Result<f64> { Ok(get(&format!("{name}:volts"))? / PROBE_A) };
 
         let devices = probes
@@ -637,12 +637,13 @@ pub fn collect(
     })
 }
 
+fn lookup(values: &BTreeMap<(u32, String), f64>, code: u32, key: &str) -> anyhow::Result<f64> {
+    values.get(&(code, key.to_string())).copied().ok_or_else(|| anyhow!("op.txt has no {key} at code {code}"))
+}
+
 /// One npn13G2 at one code from what `device_probes` wrote.
 pub fn device_point(values: &BTreeMap<(u32, String), f64>, code: u32, found: &Found) -> anyhow::Result<DevicePoint> {
-    let value = |key: &str| -> anyhow::Result<f64> {
-        let key = format!("{}:{key}", found.path);
-        values.get(&(code, key.clone())).copied().ok_or_else(|| anyhow!("op.txt has no {key} at code {code}"))
-    };
+    let value = |key: &str| lookup(values, code, &format!("{}:{key}", found.path));
     Ok(DevicePoint {
         name: found.path.clone(),
         role: found.role,

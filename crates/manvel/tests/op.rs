@@ -29,6 +29,41 @@ fn op_at_typical(folder: &Path, netlist: Option<&Path>) -> PathBuf {
     op::path(&out, "typical")
 }
 
+// CORNERS
+
+#[test]
+fn the_slow_corner_takes_the_worst_case_libraries() {
+    let corners = op::corners(&root().join("signoff/vga.limits.toml")).unwrap();
+    let slow = corners.iter().find(|corner| corner.name == "slow").unwrap();
+    let header = op::header(slow, Path::new("/pdk")).unwrap();
+    for line in [
+        ".lib /pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss",
+        ".lib /pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_wcs",
+        ".lib /pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_wcs",
+        ".lib /pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_wcs",
+        ".lib /pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_ss",
+        ".temp 27",
+        ".param vdd=3.3",
+    ] {
+        assert!(header.lines().any(|seen| seen == line), "no `{line}` in\n{header}");
+    }
+}
+
+#[test]
+fn a_corner_off_the_kit_is_refused() {
+    let corners = op::corners(&root().join("signoff/vga.limits.toml")).unwrap();
+    let typical = corners.iter().find(|corner| corner.name == "typical").unwrap();
+    let skewed = op::Corner { process: "sf".to_string(), ..typical.clone() };
+    assert!(op::header(&skewed, Path::new("/pdk")).unwrap_err().to_string().contains("sf"));
+    let strange = op::Corner { hbt: Some("nokit".to_string()), ..typical.clone() };
+    assert!(op::header(&strange, Path::new("/pdk")).unwrap_err().to_string().contains("nokit"));
+
+    let folder = test_folder("a_corner_off_the_kit_is_refused");
+    let limits = folder.join("limits.toml");
+    std::fs::write(&limits, read(&root().join("signoff/vga.limits.toml")).replace("kit = \"ihp-sg13g2\"", "kit = \"nokit\"")).unwrap();
+    assert!(op::corners(&limits).unwrap_err().to_string().contains("nokit"));
+}
+
 // THE SCHEMATIC
 
 #[test]
