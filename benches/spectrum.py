@@ -28,11 +28,10 @@ FLOOR_HZ = tuple(2.0e9 + 0.1e9 * index for index in range(9))
 INPUT_PURITY_DBC = -70.0
 
 # RUNS
-# Code 5 at the four logic-level pairs, and every code at the detector's 1.2/0 V.
-LEVEL_PAIRS = ((0.9, 0.3), (1.2, 0.0), (1.08, 0.0), (1.32, 0.0))
-CODE_LEVELS = (1.2, 0.0)
-CODES = range(6)
-ROW_CODE = 5
+# Code 5 at three logic-level pairs. The detector's 1.2/0 V is left to manvel trust, which runs every code
+# there.
+LEVEL_PAIRS = ((0.9, 0.3), (1.08, 0.0), (1.32, 0.0))
+CODE = 5
 RUN_COLUMNS = ("vih_v", "vil_v", "code", "record")
 LEVEL_TOLERANCE_V = 1e-6
 
@@ -221,10 +220,7 @@ def level_pair(vih, vil):
 
 
 def planned():
-    code_pair = LEVEL_PAIRS.index(CODE_LEVELS)
-    keys = [(pair, ROW_CODE) for pair in range(len(LEVEL_PAIRS))]
-    keys += [(code_pair, code) for code in CODES if code != ROW_CODE]
-    return keys
+    return [(pair, CODE) for pair in range(len(LEVEL_PAIRS))]
 
 
 def level_name(volts):
@@ -240,17 +236,13 @@ def run_figures(runs):
             high, low = LEVEL_PAIRS[key[0]]
             raise SpectrumError(f"the run at {high}/{low} V and code {key[1]}: {error}")
 
-    code_pair = LEVEL_PAIRS.index(CODE_LEVELS)
-    row = [measured[(pair, ROW_CODE)]["iip3_dbm"] for pair in range(len(LEVEL_PAIRS))]
-    result = {
-        "iip3_dbm": min(row),
-        "gain_db": measured[(code_pair, ROW_CODE)]["gain_db"],
-    }
-    for pair, (high, low) in enumerate(LEVEL_PAIRS):
-        result[f"iip3_{level_name(high)}_{level_name(low)}_dbm"] = row[pair]
-    for code in CODES:
-        result[f"code{code}_gain_db"] = measured[(code_pair, code)]["gain_db"]
-        result[f"code{code}_iip3_dbm"] = measured[(code_pair, code)]["iip3_dbm"]
+    names = [f"{level_name(high)}_{level_name(low)}" for high, low in LEVEL_PAIRS]
+    pairs = [measured[(pair, CODE)] for pair in range(len(LEVEL_PAIRS))]
+    result = {"iip3_dbm": min(figure["iip3_dbm"] for figure in pairs)}
+    for name, figure in zip(names, pairs):
+        result[f"iip3_{name}_dbm"] = figure["iip3_dbm"]
+    for name, figure in zip(names, pairs):
+        result[f"gain_{name}_db"] = figure["gain_db"]
     result["floor_margin_db"] = min(figure["floor_margin_db"] for figure in measured.values())
     return result
 

@@ -293,17 +293,11 @@ class InputBins(Case):
 
 
 # RUN TABLE
-# Nine runs as the bench writes them: code 5 at the four logic-level pairs, then codes 0 to 4 at 1.2/0 V.
+# Three runs as the bench writes them, code 5 at 0.9/0.3, 1.08/0 and 1.32/0 V
 RUNS = [
     (0.9, 0.3, 5),
-    (1.2, 0, 5),
     (1.08, 0, 5),
     (1.32, 0, 5),
-    (1.2, 0, 0),
-    (1.2, 0, 1),
-    (1.2, 0, 2),
-    (1.2, 0, 3),
-    (1.2, 0, 4),
 ]
 
 
@@ -336,9 +330,8 @@ class RunTable(Case):
             handle.write("\n".join(lines) + "\n")
         return path
 
-    def elements(self, pair_iip3=(-3.0, -3.0, -3.0, -3.0)):
-        codes = [(0.8, -15.0), (1.0, -12.0), (1.3, -9.0), (1.7, -7.0), (2.2, -5.0)]
-        return [(2.5, iip3) for iip3 in pair_iip3] + codes
+    def elements(self, pair_iip3=(-3.0, -3.0, -3.0), pair_gain=(2.5, 2.5, 2.5)):
+        return list(zip(pair_gain, pair_iip3))
 
     def run_table(self, path):
         result, figures = run("--runs", path)
@@ -351,16 +344,17 @@ class RunTable(Case):
         self.assertIn(message, result.stdout.splitlines()[-1])
 
     def test_worst_pair_first(self):
-        figures = self.run_table(self.write_runs(self.elements((-4.0, -3.0, -3.5, -3.2))))
+        figures = self.run_table(self.write_runs(self.elements((-4.0, -3.0, -3.5))))
         self.assertAlmostEqual(figures["iip3_dbm"], -4.0, delta=0.05)
         self.assertAlmostEqual(figures["iip3_0p9_0p3_dbm"], -4.0, delta=0.05)
-        self.assertAlmostEqual(figures["iip3_1p32_0_dbm"], -3.2, delta=0.05)
+        self.assertAlmostEqual(figures["iip3_1p32_0_dbm"], -3.5, delta=0.05)
 
     def test_worst_pair_last(self):
-        figures = self.run_table(self.write_runs(self.elements((-3.0, -3.5, -3.2, -4.0))))
+        figures = self.run_table(self.write_runs(self.elements((-3.0, -3.5, -4.0))))
         self.assertAlmostEqual(figures["iip3_dbm"], -4.0, delta=0.05)
         self.assertAlmostEqual(figures["iip3_0p9_0p3_dbm"], -3.0, delta=0.05)
-        self.assertAlmostEqual(figures["iip3_1p08_0_dbm"], -3.2, delta=0.05)
+        self.assertAlmostEqual(figures["iip3_1p08_0_dbm"], -3.5, delta=0.05)
+        self.assertAlmostEqual(figures["iip3_1p32_0_dbm"], -4.0, delta=0.05)
 
     # Under two tones of peak A the fundamental is a1 A + 9/4 a3 A^3, which the gain follows.
     def two_tone_gain_db(self, a1, iip3):
@@ -374,43 +368,44 @@ class RunTable(Case):
         fundamental = a1 * EMF_PEAK + 9 / 4 * a3 * EMF_PEAK**3
         return -30.0 - 10 * math.log10(product / fundamental)
 
-    def test_every_code_at_1p2_0(self):
-        figures = self.run_table(self.write_runs(self.elements((-4.0, -3.3, -3.5, -3.2))))
-        self.assertAlmostEqual(figures["gain_db"], self.two_tone_gain_db(2.5, -3.3), delta=0.01)
-        self.assertAlmostEqual(figures["code5_gain_db"], figures["gain_db"], delta=1e-4)
-        self.assertAlmostEqual(figures["code5_iip3_dbm"], self.two_tone_iip3_dbm(2.5, -3.3), delta=0.01)
-        for code, (a1, iip3) in enumerate([(0.8, -15.0), (1.0, -12.0), (1.3, -9.0), (1.7, -7.0), (2.2, -5.0)]):
-            self.assertAlmostEqual(figures[f"code{code}_gain_db"], self.two_tone_gain_db(a1, iip3), delta=0.01)
-            self.assertAlmostEqual(figures[f"code{code}_iip3_dbm"], self.two_tone_iip3_dbm(a1, iip3), delta=0.01)
+    def test_gain_of_each_pair(self):
+        elements = self.elements((-4.0, -3.3, -3.5), (2.2, 2.5, 2.8))
+        figures = self.run_table(self.write_runs(elements))
+        names = ["0p9_0p3", "1p08_0", "1p32_0"]
+        expected = ["iip3_dbm"] + [f"iip3_{name}_dbm" for name in names] + [f"gain_{name}_db" for name in names]
+        self.assertEqual(list(figures), expected + ["floor_margin_db"])
+        for name, (a1, iip3) in zip(names, elements):
+            self.assertAlmostEqual(figures[f"gain_{name}_db"], self.two_tone_gain_db(a1, iip3), delta=0.01)
+            self.assertAlmostEqual(figures[f"iip3_{name}_dbm"], self.two_tone_iip3_dbm(a1, iip3), delta=0.01)
 
-    # Against a1 times the EMF, the products of code 5 at -3 dBm lie at -54 dB and those of code 4 at
-    # -5 dBm at -50 dB, and every other run's floor is far lower.
+    # Against a1 times the EMF, the products of the first run at -3 dBm lie at -54 dB and those of the
+    # last at -5 dBm at -50 dB, and every run without a spur has a far lower floor.
     def test_least_floor_margin_in_the_first_run(self):
-        figures = self.run_table(self.write_runs(self.elements(), spur=(1, -84.0)))
+        figures = self.run_table(self.write_runs(self.elements((-3.0, -4.0, -5.0)), spur=(1, -84.0)))
         self.assertAlmostEqual(figures["floor_margin_db"], 30.0, delta=0.01)
 
     def test_least_floor_margin_in_the_last_run(self):
-        figures = self.run_table(self.write_runs(self.elements(), spur=(9, -75.0)))
+        figures = self.run_table(self.write_runs(self.elements((-3.0, -4.0, -5.0)), spur=(3, -75.0)))
         self.assertAlmostEqual(figures["floor_margin_db"], 25.0, delta=0.01)
 
     def test_missing_run(self):
-        self.fails_table(self.write_runs(self.elements(), rows=lambda lines: lines[:-1]), "no run at 1.2/0.0 V and code 4")
+        self.fails_table(self.write_runs(self.elements(), rows=lambda lines: lines[:-1]), "no run at 1.32/0.0 V and code 5")
 
     def test_second_run_of_a_point(self):
-        path = self.write_runs(self.elements(), rows=lambda lines: lines + [lines[3]])
+        path = self.write_runs(self.elements(), rows=lambda lines: lines + [lines[2]])
         self.fails_table(path, "a second run at 1.08/0.0 V and code 5")
 
     def test_unplanned_levels(self):
-        path = self.write_runs(self.elements(), rows=lambda lines: lines[:1] + ["1.1 0 5 twotone_1"] + lines[2:])
-        self.fails_table(path, "no run is planned at 1.1/0.0 V")
+        path = self.write_runs(self.elements(), rows=lambda lines: lines[:1] + ["1.2 0 5 twotone_1"] + lines[2:])
+        self.fails_table(path, "no run is planned at 1.2/0.0 V and code 5")
 
     def test_unplanned_code_at_planned_levels(self):
-        path = self.write_runs(self.elements(), rows=lambda lines: lines + ["0.9 0.3 2 twotone_7"])
+        path = self.write_runs(self.elements(), rows=lambda lines: lines + ["0.9 0.3 2 twotone_1"])
         self.fails_table(path, "no run is planned at 0.9/0.3 V and code 2")
 
     def test_garbled_table_line(self):
-        path = self.write_runs(self.elements(), rows=lambda lines: lines[:4] + ["1.2 O 2 twotone_4"] + lines[5:])
-        self.fails_table(path, "runs.txt:5: cannot read")
+        path = self.write_runs(self.elements(), rows=lambda lines: lines[:2] + ["1.08 O 5 twotone_2"] + lines[3:])
+        self.fails_table(path, "runs.txt:3: cannot read")
 
     def test_table_header(self):
         path = self.write_runs(self.elements(), rows=lambda lines: ["vih_v vil_v record code"] + lines[1:])
@@ -421,8 +416,8 @@ class RunTable(Case):
 
     def test_missing_record(self):
         path = self.write_runs(self.elements())
-        os.remove(os.path.join(self.folder.name, "twotone_7"))
-        self.fails_table(path, "the run at 1.2/0.0 V and code 2: cannot read")
+        os.remove(os.path.join(self.folder.name, "twotone_2"))
+        self.fails_table(path, "the run at 1.08/0.0 V and code 5: cannot read")
 
     def test_short_record(self):
         path = self.write_runs(self.elements())
@@ -431,7 +426,7 @@ class RunTable(Case):
             lines = handle.read().splitlines()
         with open(record, "w") as handle:
             handle.write("\n".join(lines[:-1]) + "\n")
-        self.fails_table(path, "the run at 1.08/0.0 V and code 5: the record is 49.998 ns long")
+        self.fails_table(path, "the run at 1.32/0.0 V and code 5: the record is 49.998 ns long")
 
 
 if __name__ == "__main__":

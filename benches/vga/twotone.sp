@@ -1,4 +1,4 @@
-vga two-tone bench of gain and IIP3 at code 5 over four logic-level pairs and at every code
+vga two-tone bench of gain and IIP3 at code 5 over three logic-level pairs
 
 * SUPPLY
 VDD vdd 0 {vdd}
@@ -40,11 +40,12 @@ xdut vdd 0 inp inn outp outn d0 d1 d2 d3 d4 d5 vga
 set num_threads=1
 
 * RUNS
-* Code 5 at the four logic-level pairs of the ac bench, then codes 0 to 4 at the detector's 1.2/0 V.
-* Code 5 at 1.2/0 V is the second run, so nine transients serve both lists.
-set run_high = ( 0.9 1.2 1.08 1.32 1.2 1.2 1.2 1.2 1.2 )
-set run_low = ( 0.3 0 0 0 0 0 0 0 0 )
-set run_code = ( 5 5 5 5 0 1 2 3 4 )
+* Code 5 at three of the ac bench's four logic-level pairs. The trust bench (manvel trust) runs every
+* code at the detector's 1.2/0 V, code 5 included, on a copy of this circuit and its tran line, so this
+* deck leaves that pair out and no transient runs twice.
+set run_high = ( 0.9 1.08 1.32 )
+set run_low = ( 0.3 0 0 )
+set run_code = ( 5 5 5 )
 
 * TABLE
 * The post step reads runs.txt, one row a run with the record that the run wrote.
@@ -54,7 +55,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 
-foreach run 1 2 3 4 5 6 7 8 9
+foreach run 1 2 3
   set vih = $run_high[$run]
   set vil = $run_low[$run]
   set code = $run_code[$run]

@@ -169,12 +169,17 @@ is 28.28 mV of differential EMF per tone, or -30 dBm of differential available p
 (Vemf_diff_peak^2/(8 x 100 ohm)). The source is coupled through 10 pF and the outputs drive 50 ohm through
 1 nF, as in the ac bench.
 
-The deck runs nine transients, which serve both the row and the list of codes.
+The deck runs three transients, each at code 5.
 
-| runs | levels | code |
+| run | levels | code |
 |---|---|---|
-| 1 to 4 | 0.9/0.3, 1.2/0, 1.08/0 and 1.32/0 V | 5 |
-| 5 to 9 | 1.2/0 V | 0 to 4 |
+| 1 | 0.9/0.3 V | 5 |
+| 2 | 1.08/0 V | 5 |
+| 3 | 1.32/0 V | 5 |
+
+The detector's 1.2/0 V is not among them. The trust bench (`manvel trust`) runs every code at 1.2/0 V,
+code 5 included, on its own deck built from the circuit part of `twotone.sp` and its `tran` line. Leaving
+that pair out here means no transient runs twice.
 
 Each transient lasts 50 ns with a 2 ps print step and at most 20 ps between time points. After `linearize`
 the deck writes the differential output and the differential EMF into its own record, and one row of
@@ -187,16 +192,34 @@ bins and the EMF at the tone bins.
 
 | figure | meaning |
 |---|---|
-| iip3_dbm | code 5, the worst of the four level pairs and of the lower and upper product |
-| gain_db | code-5 two-tone gain at 1.2/0 V |
-| iip3_0p9_0p3_dbm and the other three | code-5 IIP3 at each level pair |
-| code0_gain_db to code5_gain_db | two-tone gain of each code at 1.2/0 V |
-| code0_iip3_dbm to code5_iip3_dbm | IIP3 of each code at 1.2/0 V |
-| floor_margin_db | the smallest distance of an IM3 product above the numerical floor over the nine runs |
+| iip3_dbm | code 5, the worst of the three level pairs and of the lower and upper product |
+| iip3_0p9_0p3_dbm, iip3_1p08_0_dbm, iip3_1p32_0_dbm | code-5 IIP3 at each level pair |
+| gain_0p9_0p3_db, gain_1p08_0_db, gain_1p32_0_db | code-5 two-tone gain at each level pair, the mean of both tones |
+| floor_margin_db | the smallest distance of an IM3 product above the numerical floor over the three runs |
+
+`benches/spectrum.py RECORD` reads a single record and prints its own figures, among them `gain_db` and
+`iip3_dbm`. The trust bench reads each of its records this way.
 
 The gain is 20 log10(2 |Vout|/|Vemf|) at each tone, and IIP3 is the input power less half the IM3 level in
-dBc. Both are measured under the two tones, so at code 0, where IIP3 is near -15 dBm, the compressed
-fundamental reads the gain about 0.9 dB low and IIP3 about 0.4 dB low. At code 5 the compression is 0.05 dB.
+dBc. Both are measured under the two tones. At code 5 the compression is 0.05 dB. At code 0, which only
+the trust bench runs, IIP3 is near -15 dBm, and the compressed fundamental reads the gain about 0.9 dB low
+and IIP3 about 0.4 dB low.
+
+We ran `signoff sim tests/cases/vga_bench.toml twotone --schematic --corner typical --samples 0 -j 1` on
+the netlist of `make netlist`. The three runs and the post step took 9 s on one core.
+
+| figure | typical |
+|---|---|
+| iip3_dbm | -3.3405 dBm |
+| iip3_0p9_0p3_dbm | -3.3405 dBm |
+| iip3_1p08_0_dbm | -3.0904 dBm |
+| iip3_1p32_0_dbm | -2.9465 dBm |
+| gain_0p9_0p3_db | 14.310 dB |
+| gain_1p08_0_db | 14.389 dB |
+| gain_1p32_0_db | 14.435 dB |
+| floor_margin_db | 81.47 dB |
+
+IIP3 and gain both rise with VIH and are lowest at 0.9/0.3 V, as the ac bench's gain is.
 
 ### What makes a run fail
 
@@ -211,7 +234,7 @@ not measured and fails. Each case has its own test in `benches/test_spectrum.py`
 - An IM3 product lies less than 20 dB above the numerical floor, the largest output line at those
   midpoints. No product of the two tones falls on them, and an on-bin line leaves nothing there.
 - The run table lacks a planned run, holds one twice, holds levels or a code that is not planned, or names
-  a record that is missing or garbled.
+  a record that is missing or garbled. Levels of 1.2/0 V count as unplanned.
 
 ### Step and record
 
