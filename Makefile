@@ -8,7 +8,7 @@ KLAYOUT ?= klayout
 MANVEL := target/release/manvel
 DESIGN := designs/vga.toml
 
-.PHONY: all tool cells netlist layout signoff test check pending op predict bench-predict study-coupling study-tap-spacing study-nmos-spacing clean
+.PHONY: all tool cells netlist layout signoff test check pending op predict trust bench-predict study-coupling study-tap-spacing study-nmos-spacing clean
 
 all: signoff
 
@@ -37,7 +37,7 @@ test: tool cells
 	$(CARGO) test --release --locked
 	python3 benches/test_spectrum.py
 
-check: test signoff pending
+check: test trust signoff pending
 
 pending:
 	@echo "signoff/pending:"
@@ -49,6 +49,13 @@ op: tool
 
 predict: op
 	$(MANVEL) predict --design $(DESIGN)
+
+# The model against the two-tone transient at every code, on the schematic at typical. It fails when fewer
+# than five codes lie within both bands.
+TRUST_JOBS ?= 3
+
+trust: tool
+	$(MANVEL) trust --design $(DESIGN) --corner typical --out build/trust --jobs $(TRUST_JOBS)
 
 # The prediction of six codes against one two-tone transient, run by hand. The prediction is the mean of
 # PREDICT_REPEATS runs of manvel predict on one op file. The transient is the twotone bench on the

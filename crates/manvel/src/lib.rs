@@ -10,3 +10,4 @@ pub mod predict;
 pub mod ramp;
 pub mod record;
 pub mod show;
+pub mod trust;

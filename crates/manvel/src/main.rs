@@ -4,7 +4,7 @@ use std::process::ExitCode;
 use anyhow::{bail, Context};
 use lexopt::prelude::*;
 
-use manvel::{ac, dc, layout, netlist, op, predict, ramp, record};
+use manvel::{ac, dc, layout, netlist, op, predict, ramp, record, trust};
 
 const USAGE: &str = "\
 usage:
@@ -15,6 +15,8 @@ usage:
   manvel ramp [--folder DIR]
   manvel op [--design FILE] [--netlist FILE] [--corner NAME]... [--out DIR]
   manvel predict [--design FILE] [--op FILE]
+  manvel trust [--design FILE] [--netlist FILE] [--header FILE] [--corner NAME] [--out DIR] [--jobs N]
+               [--compare] [--figures]
   manvel help
 
 defaults:
@@ -26,6 +28,13 @@ defaults:
   --corner  every corner of signoff/vga.limits.toml (op)
   --out     build/op (op), which holds one file a corner
   --op      build/op/typical.toml (predict)
+  --header  the corner's model libraries as manvel writes them (trust), $SIGNOFF_HEADER under signoff
+  --corner  typical (trust)
+  --out     build/trust (trust)
+  --jobs    1, the ngspice runs at a time (trust)
+
+trust --compare compares again from the op file and spectra that an earlier run left in --out. trust
+--figures prints signoff's figures on stdout and the table on stderr, and leaves the count to the row.
 ";
 
 fn main() -> ExitCode {
@@ -54,6 +63,7 @@ fn run() -> anyhow::Result<()> {
         "ramp" => run_ramp(&mut parser),
         "op" => run_op(&mut parser),
         "predict" => run_predict(&mut parser),
+        "trust" => run_trust(&mut parser),
         "help" => {
             print!("{USAGE}");
             Ok(())
@@ -150,18 +160,9 @@ fn run_op(parser: &mut lexopt::Parser) -> anyhow::Result<()> {
         }
     }
 
-    let pdk_root = PathBuf::from(std::env::var_os("PDK_ROOT").context("PDK_ROOT is not set")?);
+    let pdk_root = pdk_root()?;
     let record = record::load(&design)?;
-    let (cells, source) = match &netlist {
-        Some(path) => (
-            std::fs::read_to_string(path).with_context(|| format!("cannot read netlist {}", path.display()))?,
-            path.display().to_string(),
-        ),
-        None => (
-            netlist::files(&record, &design).into_iter().map(|(_, text)| text).collect::<Vec<_>>().join("\n"),
-            "schematic".to_string(),
-        ),
-    };
+    let (cells, source) = vga_netlist(&record, &design, netlist.as_deref())?;
     let probes = op::probes(&cells).with_context(|| format!("netlist {source}"))?;
 
     let mut corners = op::corners(std::path::Path::new("signoff/vga.limits.toml"))?;
@@ -227,6 +228,119 @@ fn run_predict(parser: &mut lexopt::Parser) -> anyhow::Result<()> {
     println!();
     print!("{}", predict::table(&rows));
     Ok(())
+}
+
+/// The model against the two-tone transient at each code, on one netlist at one corner.
+fn run_trust(parser: &mut lexopt::Parser) -> anyhow::Result<()> {
+    let mut design = PathBuf::from("designs/vga.toml");
+    let mut netlist: Option<PathBuf> = None;
+    let mut header: Option<PathBuf> = None;
+    let mut corner_name = "typical".to_string();
+    let mut out = PathBuf::from("build/trust");
+    let mut jobs = 1;
+    let mut compare_only = false;
+    let mut for_signoff = false;
+    while let Some(arg) = parser.next()? {
+        match arg {
+            Long("design") => design = parser.value()?.into(),
+            Long("netlist") => netlist = Some(parser.value()?.into()),
+            Long("header") => header = Some(parser.value()?.into()),
+            Long("corner") => corner_name = parser.value()?.string()?,
+            Long("out") => out = parser.value()?.into(),
+            Long("jobs") => jobs = parser.value()?.parse()?,
+            Long("compare") => compare_only = true,
+            Long("figures") => for_signoff = true,
+            _ => return Err(arg.unexpected().into()),
+        }
+    }
+    if jobs == 0 {
+        bail!("--jobs 0 runs nothing");
+    }
+
+    if !compare_only {
+        let pdk_root = pdk_root()?;
+        let record = record::load(&design)?;
+        let (cells, source) = vga_netlist(&record, &design, netlist.as_deref())?;
+        let corners = op::corners(std::path::Path::new("signoff/vga.limits.toml"))?;
+        let corner = corners
+            .iter()
+            .find(|corner| corner.name == corner_name)
+            .with_context(|| format!("no corner {corner_name} in signoff/vga.limits.toml"))?;
+        let header = match &header {
+            Some(path) => std::fs::read_to_string(path).with_context(|| format!("cannot read header {}", path.display()))?,
+            None => op::header(corner, &pdk_root)?,
+        };
+        let setup = trust::Setup {
+            design: &design,
+            record: &record,
+            cells: &cells,
+            source: &source,
+            header: &header,
+            corner,
+            pdk_root: &pdk_root,
+            out: &out,
+            jobs,
+        };
+        trust::simulate(&setup)?;
+    }
+
+    let (point, comparisons) = trust::evaluate(&out, &design)?;
+    let mut report = format!(
+        "{} at {}, {} netlist, VIH/VIL {}/{} V, two tones of {:.1} dBm at {} and {} GHz\n\n",
+        point.record,
+        point.corner,
+        point.netlist,
+        point.vih_v,
+        point.vil_v,
+        volterra::figures::available_dbm(2.0 * op::BENCH.emf_peak_v),
+        op::BENCH.lower_hz / 1e9,
+        op::BENCH.upper_hz / 1e9
+    );
+    report.push_str(&trust::table(&comparisons));
+    report.push('\n');
+    for line in trust::misses(&comparisons) {
+        report.push_str(&line);
+        report.push('\n');
+    }
+    report.push_str(&format!(
+        "codes within both bands: {} of {}, at least {}\n",
+        trust::count(&comparisons),
+        comparisons.len(),
+        trust::REQUIRED_CODES
+    ));
+
+    if for_signoff {
+        eprint!("{report}");
+        for (name, value) in trust::figures(&comparisons) {
+            println!("{name} = {value}");
+        }
+        return Ok(());
+    }
+    print!("{report}");
+    match trust::shortfall(&comparisons) {
+        Some(line) => bail!("trust: {line}"),
+        None => Ok(()),
+    }
+}
+
+// INPUTS
+
+fn pdk_root() -> anyhow::Result<PathBuf> {
+    Ok(PathBuf::from(std::env::var_os("PDK_ROOT").context("PDK_ROOT is not set")?))
+}
+
+/// The text of a netlist with .subckt vga and the name it goes by: the schematic of the record, or a file.
+fn vga_netlist(record: &record::Record, design: &std::path::Path, netlist: Option<&std::path::Path>) -> anyhow::Result<(String, String)> {
+    Ok(match netlist {
+        Some(path) => (
+            std::fs::read_to_string(path).with_context(|| format!("cannot read netlist {}", path.display()))?,
+            path.display().to_string(),
+        ),
+        None => (
+            netlist::files(record, design).into_iter().map(|(_, text)| text).collect::<Vec<_>>().join("\n"),
+            "schematic".to_string(),
+        ),
+    })
 }
 
 fn run_folder(parser: &mut lexopt::Parser) -> anyhow::Result<PathBuf> {

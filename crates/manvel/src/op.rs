@@ -440,9 +440,16 @@ fn echo_line(key: &str, expression: &str) -> String {
 
 // RUN
 
-/// Runs the op deck of one corner in `folder`, which it empties first, with one ngspice thread and the
-/// kit's .spiceinit beside the deck, and returns what ngspice wrote to op.txt.
+/// Runs the op deck of one corner in `folder` and returns what ngspice wrote to op.txt.
 pub fn run(folder: &Path, deck: &str, cells: &str, pdk_root: &Path) -> anyhow::Result<String> {
+    ngspice(folder, "op", deck, cells, pdk_root)?;
+    std::fs::read_to_string(folder.join("op.txt")).with_context(|| format!("ngspice wrote no op.txt in {}", folder.display()))
+}
+
+/// Runs `deck` as NAME.sp in `folder`, which it empties first, with one ngspice thread, the kit's
+/// .spiceinit and the netlist as cells.spice beside it. The log is NAME.log, and an error word in it
+/// fails the run even where ngspice exits 0.
+pub fn ngspice(folder: &Path, name: &str, deck: &str, cells: &str, pdk_root: &Path) -> anyhow::Result<()> {
     if folder.exists() {
         std::fs::remove_dir_all(folder).with_context(|| format!("cannot empty {}", folder.display()))?;
     }
@@ -450,18 +457,18 @@ pub fn run(folder: &Path, deck: &str, cells: &str, pdk_root: &Path) -> anyhow::R
     let spiceinit = pdk_root.join("ihp-sg13g2/libs.tech/ngspice/.spiceinit");
     std::fs::copy(&spiceinit, folder.join(".spiceinit")).with_context(|| format!("cannot copy {}", spiceinit.display()))?;
     std::fs::write(folder.join("cells.spice"), cells)?;
-    std::fs::write(folder.join("op.sp"), deck)?;
+    std::fs::write(folder.join(format!("{name}.sp")), deck)?;
 
     let output = Command::new("ngspice")
-        .args(["-b", "op.sp"])
+        .args(["-b", &format!("{name}.sp")])
         .current_dir(folder)
         .env("PDK_ROOT", pdk_root)
         .env("PDK", "ihp-sg13g2")
         .env("OMP_NUM_THREADS", "1")
         .output()
         .context("cannot run ngspice")?;
-    std::fs::write(folder.join("op.log"), [&output.stdout[..], &output.stderr[..]].concat())?;
-    let log = folder.join("op.log");
+    let log = folder.join(format!("{name}.log"));
+    std::fs::write(&log, [&output.stdout[..], &output.stderr[..]].concat())?;
     if !output.status.success() {
         bail!("ngspice failed in {} ({}), see {}", folder.display(), output.status, log.display());
     }
@@ -471,7 +478,7 @@ pub fn run(folder: &Path, deck: &str, cells: &str, pdk_root: &Path) -> anyhow::R
             bail!("ngspice in {}: `{}`, see {}", folder.display(), line.trim(), log.display());
         }
     }
-    std::fs::read_to_string(folder.join("op.txt")).with_context(|| format!("ngspice wrote no op.txt in {}", folder.display()))
+    Ok(())
 }
 
 // READING

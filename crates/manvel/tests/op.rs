@@ -155,7 +155,6 @@ fn the_model_takes_the_twotone_bench_as_written() {
     ] {
         assert!(deck.contains(&line), "the twotone bench has no `{line}`");
     }
-    assert!(deck.contains(&format!("set run_high = ( 0.9 {}", op::LEVELS.0)), "the twotone bench's second pair is not the model's");
 }
 
 // REFUSALS

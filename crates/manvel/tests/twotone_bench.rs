@@ -11,20 +11,24 @@ const GAIN_BAND_DB: f64 = 0.5;
 // TWO-TONE GAIN AGAINST THE AC BENCH
 
 #[test]
-fn two_tone_gain_of_code_5_matches_the_ac_bench() {
-    let folder = test_folder("two_tone_gain_of_code_5_matches_the_ac_bench");
+fn two_tone_gain_of_each_pair_matches_the_ac_bench() {
+    let folder = test_folder("two_tone_gain_of_each_pair_matches_the_ac_bench");
     write_schematics(&folder);
 
     let twotone = simulate(&folder, "twotone", "typical", "twotone", &[]);
     simulate(&folder, "ac", "typical", "ac", &[]);
     let rows = read_gains(&read(&folder.join("ac/spec/ac/typical/gain.txt"))).unwrap();
-    let pair = level_pair(1.2, 0.0).unwrap();
-    let ac_db = rows.iter().find(|row| row.pair == pair && row.code == 5).expect("no code 5 at 1.2/0 V in gain.txt").gain_db;
-    let two_tone_db = figure(&twotone, "code5_gain_db");
-    println!("code-5 gain at 1.2/0 V: {two_tone_db:.3} dB under two tones, {ac_db:.3} dB from ac");
-    println!("code-5 IIP3 {:.2} dBm, worst over the pairs {:.2} dBm", figure(&twotone, "code5_iip3_dbm"), figure(&twotone, "iip3_dbm"));
-    assert!((two_tone_db - ac_db).abs() <= GAIN_BAND_DB, "two-tone gain {two_tone_db} dB against {ac_db} dB from ac");
-    assert_eq!(figure(&twotone, "gain_db"), two_tone_db, "gain_db is not the code-5 gain at 1.2/0 V");
+    let mut least = f64::INFINITY;
+    for (high, low, name) in [(0.9, 0.3, "0p9_0p3"), (1.08, 0.0, "1p08_0"), (1.32, 0.0, "1p32_0")] {
+        let pair = level_pair(high, low).unwrap();
+        let ac_db = rows.iter().find(|row| row.pair == pair && row.code == 5).expect("no code 5 in gain.txt").gain_db;
+        let two_tone_db = figure(&twotone, &format!("gain_{name}_db"));
+        let iip3_dbm = figure(&twotone, &format!("iip3_{name}_dbm"));
+        least = least.min(iip3_dbm);
+        println!("code-5 gain at {high}/{low} V: {two_tone_db:.3} dB under two tones, {ac_db:.3} dB from ac, IIP3 {iip3_dbm:.2} dBm");
+        assert!((two_tone_db - ac_db).abs() <= GAIN_BAND_DB, "two-tone gain {two_tone_db} dB against {ac_db} dB from ac at {high}/{low} V");
+    }
+    assert_eq!(figure(&twotone, "iip3_dbm"), least, "iip3_dbm is not the least of the pairs");
 }
 
 // NOISE FIGURE OF AN IDEAL ELEMENT
