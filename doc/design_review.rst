@@ -4,8 +4,8 @@ Design review
 This is the project's table of the faults found in the plan before any circuit existed, with the fix
 the plan carries and the test or run that covers each one. The first ten come from the design review of
 the first plan. Two cases come from a second reading of the plan and the specification, findings
-11 to 19 from the review of the first core, and findings 20 to 23 from the review of the model plan. "Not built yet" means the part that carries the fix comes in
-a later issue, and that part stands in ``signoff/pending``.
+11 to 19 from the review of the first core, and findings 20 to 24 from the review of the model plan. "Not built yet" means the part that carries
+the fix comes in a later issue, and that part stands in ``signoff/pending``.
 
 Findings
 --------
@@ -38,7 +38,9 @@ Findings
      - ``benches/test_spectrum.py`` holds ``benches/spectrum.py`` to the analytic gain and IIP3 of an
        ideal cubic element within 0.05 dB. The cargo test
        ``the_cubic_element_gives_the_same_gain_and_iip3_as_the_spectrum`` runs the same element through
-       the model and through ``benches/spectrum.py``, and both give 13.953 dB and -0.013 dBm.
+       the model and through ``benches/spectrum.py``, and both give 13.953 dB and -0.013 dBm. ``manvel
+       trust`` passes every code on the schematic and the extracted vga, and the gm3-flipped model fails
+       every code (finding 24).
    * - 3
      - gm1 = IC/VT ignores high injection, so the model is about 0.8 dB high at the top codes and a design
        sized to the guard band misses the gain row on the schematic.
@@ -47,14 +49,15 @@ Findings
        the model error into its targets.
      - The record keeps IC/IKF at 0.22 for every device with 10 mA a side (two Nx = 10 devices for each
        of Q1 to Q4). ``manvel predict`` prints ngspice's gm VT/IC beside the model's ratio for each code
-       (0.862 against 0.825 at code 5 on the schematic at typical). The trust test and the sizing report
-       are not built yet (``manvel:trust:codes``, ``manvel:size:search``).
+       (0.862 against 0.825 at code 5 on the schematic at typical). ``manvel trust`` holds the model to a
+       two-tone transient at every code, and the sizing report is not built yet (``manvel:size:search``).
    * - 4
      - Operating points taken before the design exists give a prediction of another design.
      - Wrong result
      - ``manvel op`` runs on the written record, and predictions carry the record's hash.
      - ``manvel op`` writes the SHA-256 of the record into each op file, and ``manvel predict`` refuses
-       an op file of another record (``an_op_file_of_another_record_is_refused``).
+       an op file of another record (``an_op_file_of_another_record_is_refused``). ``manvel trust
+       --compare`` refuses one too (``an_op_file_of_another_record_fails_the_comparison``).
    * - 5
      - Halving Re moved IIP3 by only its own margin, and a half-width tail left the gain above the row, so
        named faults were not sure to fail.
@@ -235,10 +238,10 @@ with the core's second revision, and the figures here come from the runs named i
      - Blocks the release
      - ``manvel predict`` prints the two-tone gain at the bench's drive, A H1(w1) + 3/4 A^3 H3(w1, w1,
        -w1) + 3/2 A^3 H3(w1, w2, -w2), beside the small-signal gain.
-     - The cubic element test above holds the two-tone gain to ``benches/spectrum.py``. On the schematic
-       at typical the model gives 3.78 dB small-signal and 2.86 dB under two tones at code 0, and the
-       twotone bench 2.87 dB (``doc/model.md``). The trust test itself is not built yet
-       (``manvel:trust:codes``).
+     - ``manvel trust`` compares the two-tone gain. On the schematic at typical the model gives 3.78 dB
+       small-signal and 2.86 dB under two tones at code 0, and the transient 2.87 dB (``make trust``,
+       ``doc/model.md``). The cubic element test above holds the two-tone gain to
+       ``benches/spectrum.py``.
    * - 21
      - High injection and nf were left out of the coefficients.
      - Wrong result
@@ -261,6 +264,16 @@ with the core's second revision, and the figures here come from the runs named i
      - Every nonlinear source is controlled by its device's internal base-emitter voltage.
      - ``a_degenerated_stage_matches_a_two_tone_transient``. With the sources on the base's voltage to
        ground the paper's tests still pass and this one fails.
+   * - 24
+     - The gm3 sign fault is caught by a thin margin, because the pair's third-order term is mostly the
+       gm2 interaction through the tail.
+     - Weak
+     - ``manvel trust`` prints how far each code lies beyond its bands, which under the fault is the
+       fault's catch margin. A margin under 1 dB is a listed miss. Neither the model nor the design is
+       made worse to widen it.
+     - The ``gm3_sign`` fault of ``signoff/vga.toml``, caught by ``make trust`` in signoff's faults check.
+       Its margins are in ``doc/model.md``, and those under 1 dB stand in ``signoff/pending`` as
+       ``manvel:fault:gm3_margin``.
 
 Mutations that passed every test before these repairs, and the test that fails under each now:
 

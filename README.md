@@ -174,6 +174,9 @@ nmos, measured with the kit's DRC, and how the cell meets the latch-up rule LU.b
 5. `manvel op` runs ngspice on the whole vga at each corner and writes the operating point of every code
    to `build/op/CORNER.toml`, with the hash of the design record. `manvel predict` builds the Volterra
    kernels from one op file and prints the gain and IIP3 of each code.
+6. `manvel trust` runs the operating points and a two-tone transient at each code on one netlist at one
+   corner, and compares the prediction with the transient. `make trust` runs it on the schematic at
+   typical, and signoff's trust bench on the extracted vga at the three corners.
 
 The netlist and the layout share the design record and nothing else, so LVS compares two independent
 views.
@@ -324,6 +327,11 @@ plate, its upper end in a slot of the plate with a Metal2 rise to the emitter st
 passes DRC and LVS, so the extracted netlist that signoff judges is the circuit we meant. signoff catches
 it by the iip3 row at every corner, by 1.96 dB beyond the row at slow, the nearest.
 
+The fault `gm3_sign` flips the sign of gm3 in the model's Taylor coefficients. signoff's faults check
+builds the tool with it and runs `make trust`, which counts 0 of 6 codes and fails. Its catch margins,
+how far each code lies beyond its bands, are 2.19, 1.27, 1.03, 0.90, 0.81 and 0.74 dB for codes 0 to 5
+on the schematic at typical (`doc/model.md`).
+
 The fault `cascode_short` draws Metal1 from the cascode base strip of vga_core into its OUTN plate. On vga
 the cascode base is an inner net, so signoff extracts the faulty layout and judges it twice. lvs finds
 the short ("port OUTN also has 2 npn13g2 base, 2 rppd end; unmatched nets of the schematic: vcas"), and the
@@ -338,6 +346,9 @@ short in the schematic and sees 1.69 V at typical.
   `every_word_takes_the_level_of_its_highest_line` holds each word to 0.2 mA, fails, and is ignored, and
   `signoff/pending` lists it as `manvel:test:word_levels`. Every word still lies nearer its own level than
   any other.
+- The gm3 sign fault is caught at every code, but by less than 1 dB beyond the IIP3 band at codes 3 to 5,
+  because the pair's third-order term is mostly the gm2 interaction through the tail. `signoff/pending`
+  lists it as `manvel:fault:gm3_margin`.
 - The extracted DAC gives about 5 % less code-5 tail than the schematic, from the rails and risers in
   series with the switches. The rows above are judged with that loss.
 
@@ -366,11 +377,10 @@ tone, read against the fundamental under both tones as the twotone bench reads i
 | 4 | 11.66 | 2.911 | 0.904 | 0.885 | 12.89 | 12.77 | -6.75 | 12.94 | 12.82 | -6.82 |
 | 5 | 19.08 | 4.764 | 0.862 | 0.825 | 14.38 | 14.34 | -2.58 | 14.44 | 14.39 | -2.65 |
 
-The twotone bench on the same schematic (`signoff sim signoff/vga.toml twotone --schematic --corner
-typical`) gave 2.87, 8.67, 10.45, 11.63, 12.79 and 14.42 dB of two-tone gain and -15.13, -12.27, -10.59,
--9.09, -7.11 and -3.00 dBm of IIP3 for codes 0 to 5. The model is within 0.08 dB of gain and 0.57 dB of
-IIP3 at every code. `manvel trust`, which makes this comparison on every landing, is not built yet
-(`manvel:trust:codes`).
+`make trust` compares this prediction with a two-tone transient at each code on the same schematic. Every
+code is within 0.08 dB of two-tone gain and 0.58 dB of IIP3, inside the bands of 1 dB and 2 dB, so it
+counts 6 of 6. The trust bench makes the same comparison on the extracted vga at each corner (Results).
+`doc/model.md` gives both tables and the gm3 sign fault.
 
 `make bench-predict` times the prediction against the twotone bench. One run gave 13.5 ms for the
 prediction of six codes (the whole `manvel predict` process, the mean of 20) and 2.66 s for one two-tone
@@ -392,8 +402,8 @@ layout, and runs `signoff run signoff/vga.toml`.
 
     make
 
-Run the tests and everything CI runs. This adds `cargo test` and the tests of `benches/spectrum.py`, and
-prints `signoff/pending`.
+Run the tests and everything CI runs. This adds `cargo test`, the tests of `benches/spectrum.py` and
+`make trust`, and prints `signoff/pending`.
 
     make check
 
@@ -408,12 +418,12 @@ and the benchmark `make bench-predict` are run by hand.
 | `crates/spice` | the netlister and the reader of `name = value` lines |
 | `crates/tiler` | placement with the kit's spacing rules, wires, vias, labels, net tracing and GDS through gds21 |
 | `crates/volterra` | the Volterra kernels on a nodal admittance matrix, the paper's two-node stage and the half circuits of vga, with no I/O |
-| `crates/manvel` | the command line, the design record, the netlists and layouts of vga_core, vga_dac, vga_bias and vga, the post steps of the ac, dc and ramp benches, the reader of extracted netlists, `manvel op` and `manvel predict` |
+| `crates/manvel` | the command line, the design record, the netlists and layouts of vga_core, vga_dac, vga_bias and vga, the post steps of the ac, dc and ramp benches, the reader of extracted netlists, `manvel op`, `manvel predict` and `manvel trust` |
 | `pcells/` | KLayout Python that writes SG13_dev device cells, and the tap and nmos spacing studies |
 | `designs/` | design records |
 | `benches/vga` | ngspice decks that signoff runs, and the study decks |
 | `benches/spectrum.py` | the numpy FFT of the two-tone runs, with its tests |
 | `signoff/` | the configuration, the locked limits and `pending` |
 | `doc/` | the design review table, the tap and nmos spacing notes and the note on the benches |
-| `tests/cases`, `tests/faults` | test inputs we write and the planted fault patches |
+| `tests/cases`, `tests/faults` | test inputs we write and the planted fault patches, among them the gm3 sign flip in `crates/volterra` |
 | `tests/fixtures` | ngspice output captured for the tests |

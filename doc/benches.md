@@ -253,6 +253,36 @@ low by the same factor in output and EMF, so the gain and the IM3 level hold and
 falls. IIP3 then reads low by as much, 0.06 dB at 20 ps. We take 20 ps, where one transient costs about a
 minute with six running side by side, and accept that bias, which is on the safe side of the row.
 
+## trust bench
+
+The trust bench is a command, not a deck. signoff runs `manvel trust --figures` once a corner on the
+extracted vga (`cell = "vga"`), with the netlist in `$SIGNOFF_NETLIST` and the corner's model libraries in
+`$SIGNOFF_HEADER`. `manvel trust` runs its own decks in the bench's run folder.
+
+- `op/` holds the op deck of `manvel op` on the same netlist and header, and `op.toml` the operating point
+  of every code.
+- `code0/` to `code5/` each hold one transient. The deck is the circuit of `twotone.sp` above `.control`
+  and its lines from `tran` up to `wrdata`, with Dk alone at 1.2 V and the other lines at 0 V. It writes
+  `twotone.txt`, and `benches/spectrum.py twotone.txt` writes `spectrum.txt` beside it.
+
+Two runs go at a time on one ngspice thread each. `manvel trust` predicts every code from `op.toml`,
+compares each with its spectrum, and prints these figures. The table and any code outside the bands go
+to the command's log.
+
+| figure | meaning |
+|---|---|
+| codes | the codes whose two-tone gain lies within 1 dB and whose IIP3 lies within 2 dB of the model's (row `trust`, at least 5) |
+| gain_db, iip3_dbm | code 5's two-tone gain and IIP3 at 1.2/0 V (row `iip3_trust`, at least -5 dBm) |
+| codeK_gain_db, codeK_iip3_dbm | each code's two-tone gain and IIP3 from the transient |
+| codeK_gain_error_db, codeK_iip3_error_db | the model less the transient |
+| codeK_beyond_band_db | how far the code lies beyond the band it misses by more, negative within both |
+
+The row `iip3_trust` holds the run at 1.2/0 V that the twotone bench leaves out to the iip3 row's limit,
+so the four level pairs of code 5 stay judged.
+
+A failed run, a missing record or spectrum, and an op file of another record each fail the command, so the
+rows read as not measured. A low count does not fail the command, since the row judges it.
+
 ## noise bench
 
 `benches/vga/noise.sp` takes the noise figure at 2.4 GHz and code 5 at 1.2/0 V, from 50 ohm a side through

@@ -3,7 +3,8 @@
 MANVEL predicts the gain and IIP3 of every DAC code with the common-emitter Volterra analysis of
 Linearity Improvement Analysis for PAs at mm-Wave Frequencies, section 2, carried to the degenerated
 and cascoded differential pair of vga. `manvel op` runs ngspice on the whole block and writes the
-operating point of every code, and `manvel predict` builds the kernels from it. The model lives in
+operating point of every code, and `manvel predict` builds the kernels from it. `manvel trust` compares
+the prediction with a two-tone transient of the same netlist at every code. The model lives in
 `crates/volterra`, which holds arithmetic on complex admittances and no I/O.
 
 ## The model
@@ -99,24 +100,64 @@ it gave this table.
 - The measured tail admittance at code 0 is 1.8 mS + j 8.9 mS at 4.8 GHz, about 0.3 pF of the DAC's
   drains and switches.
 
-## Against the twotone bench
+## Trust
 
-The twotone bench on the same schematic at typical (`signoff sim signoff/vga.toml twotone --schematic
---corner typical`) runs codes 0 to 5 at 1.2/0 V. This is a first look at the comparison that `manvel trust`
-will make on every landing.
+`manvel trust` holds the model to the circuit it describes. On one netlist at one corner it runs
+`manvel op`, and a two-tone transient at each code at 1.2/0 V, and compares the prediction from that op
+file with the transient. Each run has its own folder under `--out` and one ngspice thread, and `--jobs`
+runs go at a time.
 
-| code | two-tone gain, model | two-tone gain, bench | difference | IIP3, model | IIP3, bench | difference |
-|---|---|---|---|---|---|---|
-| 0 | 2.86 dB | 2.87 dB | -0.01 dB | -15.70 dBm | -15.13 dBm | -0.57 dB |
-| 1 | 8.70 dB | 8.67 dB | +0.03 dB | -12.23 dBm | -12.27 dBm | +0.04 dB |
-| 2 | 10.47 dB | 10.45 dB | +0.02 dB | -10.39 dBm | -10.59 dBm | +0.20 dB |
-| 3 | 11.63 dB | 11.63 dB | +0.00 dB | -8.80 dBm | -9.09 dBm | +0.29 dB |
-| 4 | 12.77 dB | 12.79 dB | -0.02 dB | -6.75 dBm | -7.11 dBm | +0.36 dB |
-| 5 | 14.34 dB | 14.42 dB | -0.08 dB | -2.58 dBm | -3.00 dBm | +0.42 dB |
+- The transient deck is the twotone bench's own circuit, everything above its `.control`, and its lines
+  from `tran` up to `wrdata`, with Dk alone at 1.2 V. So the drive, source, load and step are the
+  bench's.
+- `benches/spectrum.py` reads each record with its single-record checks and writes `spectrum.txt`.
+- A code is within the bands when the model's two-tone gain lies within 1 dB of the transient's and its
+  IIP3 within 2 dB. The bands are the plan's.
+- It prints a table a code, a line for each code outside the bands, and the count. Below five codes it
+  exits non-zero with "N of 6 codes within both bands, at least 5 are needed".
+- `--compare` compares again from the op file and spectra that an earlier run left, for a change of the
+  model alone. It refuses an op file of another record, a garbled one and a missing spectrum.
 
-Every code is within 0.08 dB of gain and 0.57 dB of IIP3, inside the plan's trust bands of 1 dB and
-2 dB. The model puts IIP3 high from code 2 up, and low at code 0, where the two-tone compression is
-largest.
+`make trust` runs it on the schematic of designs/vga.toml at typical, three runs at a time, in about 7 s.
+`make check` runs it before signoff. It gave this table.
+
+| code | two-tone gain, model | bench | difference | IIP3, model | IIP3, C_BC = 0 | bench | difference | beyond band |
+|---|---|---|---|---|---|---|---|---|
+| 0 | 2.86 dB | 2.87 dB | -0.00 dB | -15.70 dBm | -15.80 dBm | -15.13 dBm | -0.58 dB | -1.00 dB |
+| 1 | 8.70 dB | 8.67 dB | +0.03 dB | -12.23 dBm | -12.31 dBm | -12.27 dBm | +0.03 dB | -0.97 dB |
+| 2 | 10.47 dB | 10.45 dB | +0.02 dB | -10.39 dBm | -10.46 dBm | -10.59 dBm | +0.20 dB | -0.98 dB |
+| 3 | 11.63 dB | 11.63 dB | +0.00 dB | -8.80 dBm | -8.87 dBm | -9.09 dBm | +0.29 dB | -1.00 dB |
+| 4 | 12.77 dB | 12.79 dB | -0.03 dB | -6.75 dBm | -6.82 dBm | -7.11 dBm | +0.35 dB | -0.97 dB |
+| 5 | 14.34 dB | 14.42 dB | -0.08 dB | -2.58 dBm | -2.65 dBm | -3.00 dBm | +0.42 dB | -0.92 dB |
+
+Every code is within 0.08 dB of gain and 0.58 dB of IIP3. The model puts IIP3 high from code 2 up, and low
+at code 0, where the two-tone compression is largest. "Beyond band" is how far the code lies beyond the
+band it misses by more, so it is negative within both.
+
+The trust bench of `signoff/vga.toml` runs the same comparison with `--figures` on the extracted vga at
+the three corners, and the row `trust` holds its count at five or more. The README gives its table.
+
+### The gm3 sign fault
+
+`tests/faults/gm3_sign.patch` flips the sign of gm3 in the Taylor coefficients and leaves g_pi3 and
+C_diff3 as they are. signoff's faults check builds the tool with it and runs `make trust`, which must
+fail with the count's line. In the faults check of `signoff run signoff/vga.toml --only faults`, the
+flipped model gave this on the schematic at typical.
+
+| code | IIP3, flipped model | bench | difference | gain difference | beyond band |
+|---|---|---|---|---|---|
+| 0 | -19.31 dBm | -15.13 dBm | -4.19 dB | -1.07 dB | 2.19 dB |
+| 1 | -15.54 dBm | -12.27 dBm | -3.27 dB | -0.43 dB | 1.27 dB |
+| 2 | -13.62 dBm | -10.59 dBm | -3.03 dB | -0.28 dB | 1.03 dB |
+| 3 | -11.99 dBm | -9.09 dBm | -2.90 dB | -0.21 dB | 0.90 dB |
+| 4 | -9.92 dBm | -7.11 dBm | -2.81 dB | -0.15 dB | 0.81 dB |
+| 5 | -5.74 dBm | -3.00 dBm | -2.74 dB | -0.13 dB | 0.74 dB |
+
+No code holds, so the count is 0 of 6. The flip lowers the predicted IIP3 by only 3.2 to 3.6 dB, because
+the pair's third-order term is mostly the gm2 interaction through the tail. At codes 3 to 5 the clean
+model already sits 0.29 to 0.42 dB above the transient, so the fault lands less than 1 dB beyond the band
+there. That thin catch is the known miss `manvel:fault:gm3_margin` in `signoff/pending`. We don't make
+the model or the design worse to widen it.
 
 ## Tests
 
@@ -130,6 +171,9 @@ largest.
 | `tail_admittance_of_2_pf_matches_hand_calculation` | `manvel op` on vga with an ideal 10 mA tail and 2 pF on TAIL | j 60.53 mS against j 60.32 mS at 4.8 GHz |
 | `collector_current_at_code_5_matches_the_dc_bench` | IC a device at code 5 against the dc bench's tail over the four input devices | 4.7643 mA against 4.7695 mA |
 | the refusals in `crates/manvel/tests/op.rs` | another record, a missing field, a garbled line, nan, a missing file | each names the file and the field |
+| the count tests in `crates/manvel/tests/trust.rs` | 1.01 dB of gain and 2.01 dB of IIP3 miss, 0.99 dB and 1.99 dB hold, in both signs, and the larger miss sets the margin in either order | five codes pass and four fail |
+| `two_tone_gain_of_code_5_matches_the_ac_bench` | `manvel trust`'s code-5 two-tone gain on the schematic at typical against the ac bench's gain at 1.2/0 V | 14.417 dB against 14.467 dB, band 0.5 dB |
+| the refusals in `crates/manvel/tests/trust.rs` | a missing spectrum, a garbled or incomplete spectrum, a garbled op file, an op file of another record, a twotone deck that can't be cut | each fails |
 
 The TAIL test reads 0.35 % high, from the capacitance of Re to the substrate. A model whose sources
 follow the base's voltage to ground passes the paper's tests and fails the degenerated stage.
