@@ -91,12 +91,12 @@ fn every_miss_is_printed_in_code_order() {
 fn figures(two_tone_gain_db: f64, iip3_dbm: f64) -> Figures {
     Figures {
         pin_dbm: -30.0,
-        gain_db: two_tone_gain_db,
+        gain_db: two_tone_gain_db + 0.9,
         two_tone_gain_db,
         imd3_lower_dbc: 0.0,
         imd3_upper_dbc: 0.0,
         iip3_dbm,
-        small_signal_iip3_dbm: iip3_dbm,
+        small_signal_iip3_dbm: iip3_dbm + 0.4,
     }
 }
 
