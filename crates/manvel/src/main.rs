@@ -214,18 +214,7 @@ fn run_predict(parser: &mut lexopt::Parser) -> anyhow::Result<()> {
 
     let point = op::load(&file, &design)?;
     let rows = predict::rows(&point)?;
-    println!(
-        "{} at {}, {} netlist, VIH/VIL {}/{} V, two tones of {:.1} dBm at {} and {} GHz",
-        point.record,
-        point.corner,
-        point.netlist,
-        point.vih_v,
-        point.vil_v,
-        volterra::figures::available_dbm(2.0 * op::BENCH.emf_peak_v),
-        op::BENCH.lower_hz / 1e9,
-        op::BENCH.upper_hz / 1e9
-    );
-    println!();
+    println!("{}\n", heading(&point));
     print!("{}", predict::table(&rows));
     Ok(())
 }
@@ -285,17 +274,7 @@ fn run_trust(parser: &mut lexopt::Parser) -> anyhow::Result<()> {
     }
 
     let (point, comparisons) = trust::evaluate(&out, &design)?;
-    let mut report = format!(
-        "{} at {}, {} netlist, VIH/VIL {}/{} V, two tones of {:.1} dBm at {} and {} GHz\n\n",
-        point.record,
-        point.corner,
-        point.netlist,
-        point.vih_v,
-        point.vil_v,
-        volterra::figures::available_dbm(2.0 * op::BENCH.emf_peak_v),
-        op::BENCH.lower_hz / 1e9,
-        op::BENCH.upper_hz / 1e9
-    );
+    let mut report = format!("{}\n\n", heading(&point));
     report.push_str(&trust::table(&comparisons));
     report.push('\n');
     for line in trust::misses(&comparisons) {
@@ -321,6 +300,21 @@ fn run_trust(parser: &mut lexopt::Parser) -> anyhow::Result<()> {
         Some(line) => bail!("trust: {line}"),
         None => Ok(()),
     }
+}
+
+/// What an op file rests on, above the tables of predict and trust.
+fn heading(point: &op::OpFile) -> String {
+    format!(
+        "{} at {}, {} netlist, VIH/VIL {}/{} V, two tones of {:.1} dBm at {} and {} GHz",
+        point.record,
+        point.corner,
+        point.netlist,
+        point.vih_v,
+        point.vil_v,
+        volterra::figures::available_dbm(2.0 * op::BENCH.emf_peak_v),
+        op::BENCH.lower_hz / 1e9,
+        op::BENCH.upper_hz / 1e9
+    )
 }
 
 // INPUTS

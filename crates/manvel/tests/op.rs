@@ -3,7 +3,7 @@ mod common;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
-use common::{read, root, simulate, test_folder, write_schematics};
+use common::{case_of_this_record, read, root, simulate, test_folder, write_schematics};
 use manvel::bench::level_pair;
 use manvel::{dc, op};
 
@@ -159,17 +159,10 @@ fn the_model_takes_the_twotone_bench_as_written() {
 
 // REFUSALS
 
-/// A case of tests/cases with the hash of the design record in place of `{record_sha256}`.
-fn case(folder: &Path, name: &str) -> PathBuf {
-    let hash = op::record_sha256(&root().join("designs/vga.toml")).unwrap();
-    let path = folder.join(name);
-    std::fs::write(&path, read(&root().join("tests/cases").join(name)).replace("{record_sha256}", &hash)).unwrap();
-    path
-}
-
 fn refused(name: &str, words: &[&str]) {
     let folder = test_folder(&format!("refused_{name}"));
-    let path = case(&folder, name);
+    let path = folder.join(name);
+    case_of_this_record(name, &path);
     let run = manvel(&["predict", "--op", text(&path)]);
     let stderr = String::from_utf8_lossy(&run.stderr);
     assert!(!run.status.success(), "manvel predict took {name}");

@@ -4,7 +4,7 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
-use common::{read, root, simulate, test_folder, write_schematics};
+use common::{case_of_this_record, read, root, simulate, test_folder, write_schematics};
 use manvel::ac::read_gains;
 use manvel::bench::level_pair;
 use manvel::op;
@@ -263,8 +263,7 @@ fn a_missing_spectrum_fails_the_comparison() {
 
 fn refused_op(case: &str, words: &[&str]) {
     let folder = test_folder(&format!("trust_refused_{case}"));
-    let hash = op::record_sha256(&root().join("designs/vga.toml")).unwrap();
-    std::fs::write(folder.join(trust::OP_FILE), read(&root().join("tests/cases").join(case)).replace("{record_sha256}", &hash)).unwrap();
+    case_of_this_record(case, &folder.join(trust::OP_FILE));
     let run = compare(&folder);
     let stderr = String::from_utf8_lossy(&run.stderr);
     assert!(!run.status.success() && run.stdout.is_empty(), "{case} was compared");
