@@ -183,10 +183,11 @@ views.
 
 ## Results
 
-`signoff run signoff/vga.toml` at this landing ends SIGNOFF OPEN. We ran it through `bash .ci/run` on a
+`signoff run signoff/vga.toml` at this landing ends SIGNOFF PASS. We ran it through `bash .ci/run` on a
 clean clone, and every figure here comes from that run, on the netlists that signoff extracted with wire
 resistance (`parasitics = "rc"`). Each row takes the worst of the four logic-level pairs, and the ramp rows
-the worst of their eight runs.
+the worst of their eight runs. The iip3 row takes three pairs, and iip3_trust holds the fourth, 1.2/0 V,
+which the trust bench runs.
 
 | row | typical | slow | fast | limit |
 |---|---|---|---|---|
@@ -202,6 +203,8 @@ the worst of their eight runs.
 | iip3 | -3.61 dBm | -3.73 dBm | -3.57 dBm | at least -5 dBm |
 | vbc (own) | -192 mV | -191 mV | -193 mV | at most 0 V |
 | tail_budget (own) | 18.69 mA | 16.60 mA | 21.02 mA | at most 22.6 mA |
+| trust (own) | 6 codes | 6 codes | 6 codes | at least 5 of the 6 codes |
+| iip3_trust (own) | -3.28 dBm | -3.35 dBm | -3.30 dBm | at least -5 dBm |
 
 The stretch rows are met. nf is 1.40 dB at typical, 1.63 dB at slow and 1.20 dB at fast (at most 10 dB),
 gain_sigma is 0.096 dB over 40 mismatch samples at typical (at most 0.3 dB), and the area of vga is
@@ -215,8 +218,8 @@ gain_sigma is 0.096 dB over 40 mismatch samples at typical (at most 0.3 dB), and
 - The ramp's input pair peaks at 1.20 V, 1.21 V and 1.19 V with 10 pF of input coupling, and at 1.34 V,
   1.37 V and 1.32 V with 22 pF (typical, slow, fast), both at code 0.
 - IIP3 is worst at 0.9/0.3 V at every corner, where the switches are least on and the tail is lowest. At
-  1.2/0 V it is -3.28 dBm, -3.35 dBm and -3.30 dBm. Every IM3 product stood at least 74.8 dB above the
-  numerical floor of its run.
+  1.2/0 V it is -3.28 dBm, -3.35 dBm and -3.30 dBm (iip3_trust). Every IM3 product of the twotone and
+  trust benches stood at least 74.8 dB above the numerical floor of its run.
 
 The ac bench gives the gain of each code at the level pair of the worst code-5 gain, which is 0.9/0.3 V at
 every corner. The dc bench gives the tail of each one-hot code, the largest over the level pairs.
@@ -230,17 +233,34 @@ every corner. The dc bench gives the tail of each one-hot code, the largest over
 | 4 | 12.59 dB | 11.94 dB | 13.25 dB | 11.23 mA | 10.05 mA | 12.56 mA |
 | 5 | 14.14 dB | 13.49 dB | 14.77 dB | 18.17 mA | 16.17 mA | 20.37 mA |
 
-The twotone bench runs every code at 1.2/0 V. Its gain is measured under two tones of -30 dBm, which
-compress the fundamental most at code 0, where IIP3 is lowest.
+The trust bench runs every code at 1.2/0 V and compares the model with it (`manvel trust --figures`, whose
+table signoff keeps in the bench's log). Gain is measured under two tones of -30 dBm, which compress the
+fundamental most at code 0, where IIP3 is lowest. Each difference is the model less the transient.
 
-| code | two-tone gain, typical | slow | fast | IIP3, typical | slow | fast |
-|---|---|---|---|---|---|---|
-| 0 | 2.89 dB | 2.27 dB | 3.52 dB | -14.83 dBm | -14.75 dBm | -14.90 dBm |
-| 1 | 8.50 dB | 7.89 dB | 9.10 dB | -12.23 dBm | -12.22 dBm | -12.25 dBm |
-| 2 | 10.25 dB | 9.64 dB | 10.85 dB | -10.61 dBm | -10.62 dBm | -10.64 dBm |
-| 3 | 11.41 dB | 10.80 dB | 12.02 dB | -9.16 dBm | -9.17 dBm | -9.18 dBm |
-| 4 | 12.57 dB | 11.96 dB | 13.18 dB | -7.24 dBm | -7.27 dBm | -7.26 dBm |
-| 5 | 14.18 dB | 13.55 dB | 14.80 dB | -3.28 dBm | -3.35 dBm | -3.30 dBm |
+| corner | code | two-tone gain, model | transient | difference | IIP3, model | transient | difference |
+|---|---|---|---|---|---|---|---|
+| typical | 0 | 2.85 dB | 2.89 dB | -0.04 dB | -15.41 dBm | -14.83 dBm | -0.58 dB |
+| typical | 1 | 8.49 dB | 8.50 dB | -0.01 dB | -12.19 dBm | -12.23 dBm | +0.03 dB |
+| typical | 2 | 10.23 dB | 10.25 dB | -0.03 dB | -10.42 dBm | -10.61 dBm | +0.20 dB |
+| typical | 3 | 11.37 dB | 11.41 dB | -0.05 dB | -8.87 dBm | -9.16 dBm | +0.29 dB |
+| typical | 4 | 12.50 dB | 12.57 dB | -0.07 dB | -6.89 dBm | -7.24 dBm | +0.35 dB |
+| typical | 5 | 14.06 dB | 14.18 dB | -0.12 dB | -2.87 dBm | -3.28 dBm | +0.41 dB |
+| slow | 0 | 2.25 dB | 2.27 dB | -0.02 dB | -15.33 dBm | -14.75 dBm | -0.59 dB |
+| slow | 1 | 7.89 dB | 7.89 dB | +0.01 dB | -12.18 dBm | -12.22 dBm | +0.03 dB |
+| slow | 2 | 9.63 dB | 9.64 dB | -0.01 dB | -10.42 dBm | -10.62 dBm | +0.19 dB |
+| slow | 3 | 10.78 dB | 10.80 dB | -0.02 dB | -8.89 dBm | -9.17 dBm | +0.28 dB |
+| slow | 4 | 11.91 dB | 11.96 dB | -0.05 dB | -6.93 dBm | -7.27 dBm | +0.34 dB |
+| slow | 5 | 13.46 dB | 13.55 dB | -0.09 dB | -2.96 dBm | -3.35 dBm | +0.39 dB |
+| fast | 0 | 3.45 dB | 3.52 dB | -0.06 dB | -15.48 dBm | -14.90 dBm | -0.58 dB |
+| fast | 1 | 9.07 dB | 9.10 dB | -0.04 dB | -12.22 dBm | -12.25 dBm | +0.03 dB |
+| fast | 2 | 10.80 dB | 10.85 dB | -0.05 dB | -10.43 dBm | -10.64 dBm | +0.20 dB |
+| fast | 3 | 11.94 dB | 12.02 dB | -0.07 dB | -8.89 dBm | -9.18 dBm | +0.30 dB |
+| fast | 4 | 13.08 dB | 13.18 dB | -0.10 dB | -6.89 dBm | -7.26 dBm | +0.37 dB |
+| fast | 5 | 14.64 dB | 14.80 dB | -0.16 dB | -2.85 dBm | -3.30 dBm | +0.45 dB |
+
+Every code is within both bands at every corner, so the trust row counts 6 at each. The largest
+differences are 0.16 dB of gain and 0.59 dB of IIP3. The model's IIP3 sits low at code 0 and high from
+code 2 up, as on the schematic.
 
 | check | result |
 |---|---|
@@ -251,14 +271,16 @@ compress the fundamental most at code 0, where IIP3 is lowest.
 | cascode_short_vce fault | caught by spec:vce_dc, 1.68 V to 1.70 V over the corners, 1.696 V at slow |
 | undersized_tail fault | caught by spec:gain, 7.63 dB at slow and 9.12 dB at fast |
 | half_degeneration fault | caught by spec:iip3, -7.03 dBm at typical, -6.96 dBm at slow and -7.20 dBm at fast |
+| gm3_sign fault | caught by `make trust`, 0 of 6 codes within the bands on the schematic at typical |
 
 The benches are described in `doc/benches.md`. The dc bench runs all 64 words at the four level pairs,
 writes `show q : vbc` for every npn13G2 after each operating point, and the post step `manvel dc` prints the
 largest vbc. We read every device this way because the extraction renames the parallel devices, so a
 probe by schematic name would void the run. The ramp bench runs codes 0 and 5 with 10 pF and 22 pF of
 input coupling at 0.9/0.3 V and 1.32/0 V, and `manvel ramp` prints the largest of the eight runs. The
-twotone bench runs nine transients of 50 ns, code 5 at the four level pairs and codes 0 to 4 at 1.2/0 V,
-and `benches/spectrum.py` takes a Hann-windowed FFT of the last 40 ns of each. The noise bench takes the
+twotone bench runs three transients of 50 ns, code 5 at 0.9/0.3, 1.08/0 and 1.32/0 V, and
+`benches/spectrum.py` takes a Hann-windowed FFT of the last 40 ns of each. The trust bench runs the same
+transient at every code at 1.2/0 V beside `manvel op`, and compares the model with it. The noise bench takes the
 noise figure at 2.4 GHz and code 5 from 50 ohm a side.
 
 The tests compare each kind of figure that signoff does not simulate again with a hand calculation or a
@@ -383,8 +405,8 @@ counts 6 of 6. The trust bench makes the same comparison on the extracted vga at
 `doc/model.md` gives both tables and the gm3 sign fault.
 
 `make bench-predict` times the prediction against the twotone bench. One run gave 13.5 ms for the
-prediction of six codes (the whole `manvel predict` process, the mean of 20) and 2.66 s for one two-tone
-transient on the schematic on one core (the bench's nine in 23.9 s), a ratio of 197.
+prediction of six codes (the whole `manvel predict` process, the mean of 20) and 3.34 s for one two-tone
+transient on the schematic on one core (the bench's three in 10.0 s, with signoff's start), a ratio of 247.
 
 ## Tools
 

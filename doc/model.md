@@ -135,7 +135,9 @@ at code 0, where the two-tone compression is largest. "Beyond band" is how far t
 band it misses by more, so it is negative within both.
 
 The trust bench of `signoff/vga.toml` runs the same comparison with `--figures` on the extracted vga at
-the three corners, and the row `trust` holds its count at five or more. The README gives its table.
+the three corners, and the row `trust` holds its count at five or more. In the CI run of this landing
+every code was within both bands at every corner, within 0.16 dB of gain and 0.59 dB of IIP3. The README
+gives the table.
 
 ### The gm3 sign fault
 
@@ -180,10 +182,11 @@ follow the base's voltage to ground passes the paper's tests and fails the degen
 
 ## Cost
 
-`make bench-predict` times 20 runs of `manvel predict` on one op file and the twotone bench's nine
+`make bench-predict` times 20 runs of `manvel predict` on one op file and the twotone bench's three
 transients on the schematic at typical on one core. One run gave 13.5 ms for the prediction of six
-codes, whole process and op file included, and 2.66 s a transient (23.9 s for nine, with signoff's start
-and the FFT), a ratio of 197.
+codes, whole process and op file included, and 3.34 s a transient (10.0 s for three, with signoff's start
+and the FFT), a ratio of 247. Before the trust bench took over the runs at 1.2/0 V, the bench ran nine
+transients, and signoff's start weighed less in each (2.66 s, a ratio of 197).
 
 ## What the model leaves out
 
