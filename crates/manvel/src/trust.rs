@@ -271,6 +271,45 @@ pub struct Setup<'a> {
     pub jobs: usize,
 }
 
+/// The op file takes its corner, temperature and supply from the limits file, so a header that simulates
+/// other libraries, another `.temp` or another `vdd`, such as one of signoff's `at` points, is refused
+/// rather than predicted under the wrong name.
+pub fn check_header(header: &str, corner: &Corner, pdk_root: &Path) -> anyhow::Result<()> {
+    let lines: Vec<&str> = header.lines().map(str::trim).collect();
+    for library in op::header(corner, pdk_root)?.lines().filter(|line| line.starts_with(".lib ")) {
+        if !lines.contains(&library) {
+            bail!("the header lacks `{library}` of corner {}", corner.name);
+        }
+    }
+
+    let mut temperature = None;
+    let mut supply = None;
+    for line in &lines {
+        let words: Vec<String> = line.to_lowercase().split_whitespace().map(str::to_string).collect();
+        match words.first().map(String::as_str) {
+            Some(".temp") => temperature = Some(number(&words[1..].join(" "), line)?),
+            Some(".param") => {
+                if let Some(value) = words[1..].join("").strip_prefix("vdd=") {
+                    supply = Some(number(value, line)?);
+                }
+            }
+            _ => {}
+        }
+    }
+    for (name, found, expected) in [(".temp", temperature, corner.temp), ("vdd", supply, corner.vdd)] {
+        match found {
+            Some(value) if (value - expected).abs() <= 1e-9 => {}
+            Some(value) => bail!("the header sets {name} to {value}, and corner {} has {expected}", corner.name),
+            None => bail!("the header sets no {name}"),
+        }
+    }
+    Ok(())
+}
+
+fn number(text: &str, line: &str) -> anyhow::Result<f64> {
+    text.trim().parse().map_err(|_| anyhow!("the header line `{line}` holds no number"))
+}
+
 enum Job {
     Op,
     Code(u32),
@@ -279,6 +318,7 @@ enum Job {
 /// The op run and the six transients, each in its own folder under `out`, on `jobs` workers. Every job
 /// runs even after one fails, and the first failure in job order is returned.
 pub fn simulate(setup: &Setup) -> anyhow::Result<()> {
+    check_header(setup.header, setup.corner, setup.pdk_root)?;
     let twotone = twotone(&read(Path::new(TWOTONE_DECK))?).with_context(|| TWOTONE_DECK.to_string())?;
     let probes = op::probes(setup.cells).with_context(|| format!("netlist {}", setup.source))?;
     std::fs::create_dir_all(setup.out).with_context(|| format!("cannot make {}", setup.out.display()))?;

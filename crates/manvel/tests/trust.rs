@@ -183,6 +183,34 @@ fn a_twotone_deck_that_cannot_be_cut_is_refused() {
     }
 }
 
+// THE HEADER
+
+#[test]
+fn a_header_of_another_temperature_or_supply_is_refused() {
+    let corners = op::corners(&root().join("signoff/vga.limits.toml")).unwrap();
+    let typical = corners.iter().find(|corner| corner.name == "typical").unwrap();
+    let slow = corners.iter().find(|corner| corner.name == "slow").unwrap();
+    let kit = Path::new("/opt/pdk");
+    let header = op::header(typical, kit).unwrap();
+    trust::check_header(&header, typical, kit).unwrap();
+    trust::check_header(&format!("* typical\n.option seed=1 \n{header}"), typical, kit).unwrap();
+    let error = trust::check_header(&op::header(slow, kit).unwrap(), typical, kit).unwrap_err().to_string();
+    assert!(error.contains("lacks") && error.contains("mos_tt"), "{error}");
+
+    let temperature = format!(".temp {}", typical.temp);
+    let supply = format!(".param vdd={}", typical.vdd);
+    for (broken, words) in [
+        (header.replace(&temperature, ".temp 85"), "sets .temp to 85"),
+        (header.replace(&supply, ".param vdd=3.0"), "sets vdd to 3"),
+        (header.replace(&temperature, ""), "sets no .temp"),
+        (header.replace(&supply, ""), "sets no vdd"),
+        (header.replace(&temperature, ".temp hot"), "holds no number"),
+    ] {
+        let error = trust::check_header(&broken, typical, kit).err().unwrap_or_else(|| panic!("`{words}` was taken")).to_string();
+        assert!(error.contains(words), "`{error}` does not say `{words}`");
+    }
+}
+
 // SPECTRA
 
 #[test]
