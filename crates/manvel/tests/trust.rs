@@ -211,6 +211,21 @@ fn a_header_of_another_temperature_or_supply_is_refused() {
     }
 }
 
+#[test]
+fn trust_refuses_the_header_of_another_corner_before_it_runs() {
+    let folder = test_folder("trust_refuses_the_header_of_another_corner_before_it_runs");
+    let corners = op::corners(&root().join("signoff/vga.limits.toml")).unwrap();
+    let slow = corners.iter().find(|corner| corner.name == "slow").unwrap();
+    let header = folder.join("header.spice");
+    std::fs::write(&header, op::header(slow, Path::new("/opt/pdk")).unwrap()).unwrap();
+    let out = folder.join("trust");
+    let run = manvel(&["trust", "--header", text(&header), "--corner", "typical", "--out", text(&out)]);
+    let stderr = String::from_utf8_lossy(&run.stderr);
+    assert!(!run.status.success() && run.stdout.is_empty(), "a slow header ran as typical");
+    assert!(stderr.contains("the header lacks"), "{stderr}");
+    assert!(!out.join("op").exists(), "ngspice ran before the header was checked");
+}
+
 // SPECTRA
 
 #[test]
