@@ -281,7 +281,8 @@ The row `iip3_trust` holds the run at 1.2/0 V that the twotone bench leaves out 
 so the four level pairs of code 5 stay judged.
 
 A failed run, a missing record or spectrum, and an op file of another record each fail the command, so the
-rows read as not measured. A low count does not fail the command, since the row judges it.
+rows read as not measured. So does a header whose libraries, `.temp` or `vdd` are not those of
+`$SIGNOFF_CORNER` in the limits file, since the op file takes its corner from there. A low count does not fail the command, since the row judges it.
 
 ## noise bench
 

@@ -117,6 +117,8 @@ runs go at a time.
   exits non-zero with "N of 6 codes within both bands, at least 5 are needed".
 - `--compare` compares again from the op file and spectra that an earlier run left, for a change of the
   model alone. It refuses an op file of another record, a garbled one and a missing spectrum.
+- `--header` takes the corner's model libraries from a file, as signoff gives them. A header without the
+  corner's `.lib` lines, `.temp` or `vdd` is refused before anything runs.
 
 `make trust` runs it on the schematic of designs/vga.toml at typical, three runs at a time, in about 7 s.
 `make check` runs it before signoff. It gave this table.
