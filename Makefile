@@ -8,7 +8,7 @@ KLAYOUT ?= klayout
 MANVEL := target/release/manvel
 DESIGN := designs/vga.toml
 
-.PHONY: all tool cells netlist layout signoff test check pending op predict trust bench-predict study-coupling study-tap-spacing study-nmos-spacing clean
+.PHONY: all tool cells netlist layout signoff test check pending op predict trust size size-check size-fixtures bench-predict study-coupling study-tap-spacing study-nmos-spacing clean
 
 all: signoff
 
@@ -37,7 +37,7 @@ test: tool cells
 	$(CARGO) test --release --locked
 	python3 benches/test_spectrum.py
 
-check: test trust signoff pending
+check: test trust size-check signoff pending
 
 pending:
 	@echo "signoff/pending:"
@@ -56,6 +56,36 @@ TRUST_JOBS ?= 3
 
 trust: tool
 	$(MANVEL) trust --design $(DESIGN) --corner typical --out build/trust --jobs $(TRUST_JOBS)
+
+# SIZING
+# The op table is swept once for the Nx of the search space and reused. make size runs the search with its
+# schematic runs and writes doc/sizing.md. It is run by hand.
+SPACE := designs/vga_search.toml
+SIZE_JOBS ?= 6
+SIZE_ROUNDS ?= 3
+SIZE_CONFIRM ?= 3
+
+build/op/table.toml: $(SPACE) | tool
+	$(MANVEL) op --table --space $(SPACE) --out build/op
+
+size: tool build/op/table.toml
+	$(MANVEL) op --design $(DESIGN) --out build/op
+	$(MANVEL) size --design $(DESIGN) --space $(SPACE) --op build/op --rounds $(SIZE_ROUNDS) --confirm $(SIZE_CONFIRM) \
+		--jobs $(SIZE_JOBS) --out build/size --report doc/sizing.md
+
+# CI runs the search on the model alone, one round and no schematic run, on the test specification and
+# space, with the op files and table captured for them in tests/fixtures/size. make size-fixtures writes
+# those again from the copy of the record beside them.
+SIZE_CASES := tests/fixtures/size
+
+size-check: tool
+	$(MANVEL) size --design $(SIZE_CASES)/vga.toml --limits tests/cases/size_limits.toml --space tests/cases/size_space.toml \
+		--op $(SIZE_CASES) --confirm 0 --jobs 2 --out build/size-check --report build/size-check/report.md
+
+size-fixtures: tool
+	$(MANVEL) op --table --space tests/cases/size_space.toml --out $(SIZE_CASES)
+	$(MANVEL) op --design $(SIZE_CASES)/vga.toml --out $(SIZE_CASES)
+	rm -rf $(SIZE_CASES)/run
 
 # The prediction of six codes against one two-tone transient, run by hand. The prediction is the mean of
 # PREDICT_REPEATS runs of manvel predict on one op file. The transient is the twotone bench on the

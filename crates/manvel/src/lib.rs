@@ -10,4 +10,6 @@ pub mod predict;
 pub mod ramp;
 pub mod record;
 pub mod show;
+pub mod size;
+pub mod table;
 pub mod trust;

@@ -4,7 +4,7 @@ use std::process::ExitCode;
 use anyhow::{bail, Context};
 use lexopt::prelude::*;
 
-use manvel::{ac, dc, layout, netlist, op, predict, ramp, record, trust};
+use manvel::{ac, dc, layout, netlist, op, predict, ramp, record, size, table, trust};
 
 const USAGE: &str = "\
 usage:
@@ -14,9 +14,12 @@ usage:
   manvel ac [--folder DIR]
   manvel ramp [--folder DIR]
   manvel op [--design FILE] [--netlist FILE] [--corner NAME]... [--out DIR]
+  manvel op --table [--space FILE] [--corner NAME]... [--out DIR]
   manvel predict [--design FILE] [--op FILE]
   manvel trust [--design FILE] [--netlist FILE] [--header FILE] [--corner NAME] [--out DIR] [--jobs N]
                [--compare] [--figures]
+  manvel size [--design FILE] [--limits FILE] [--space FILE] [--op DIR] [--table FILE] [--rounds N]
+              [--confirm N] [--jobs N] [--out DIR] [--report FILE]
   manvel help
 
 defaults:
@@ -26,15 +29,22 @@ defaults:
   --folder $SIGNOFF_DIR, the run folder of the bench
   --netlist the schematic of the record (op), any netlist with .subckt vga otherwise
   --corner  every corner of signoff/vga.limits.toml (op)
-  --out     build/op (op), which holds one file a corner
+  --out     build/op (op), which holds one file a corner, and table.toml (op --table)
+  --space   designs/vga_search.toml, the sizing search's space (op --table, size)
   --op      build/op/typical.toml (predict)
   --header  the corner's model libraries as manvel writes them (trust), $SIGNOFF_HEADER under signoff
   --corner  typical (trust)
   --out     build/trust (trust)
-  --jobs    1, the ngspice runs at a time (trust)
+  --jobs    1, the ngspice runs at a time (trust), and the threads and runs at a time (size)
+  --limits  signoff/vga.limits.toml (size)
+  --op      build/op (size), the op files of the record at each corner, and table.toml unless --table
+  --rounds  3, and --confirm 3, the candidates that each round runs on the schematic; 0 is the model alone
+  --out     build/size (size), and --report, the report, none unless given
 
 trust --compare compares again from the op file and spectra that an earlier run left in --out. trust
 --figures prints signoff's figures on stdout and the table on stderr, and leaves the count to the row.
+size runs its schematic runs only with the corners of signoff/vga.limits.toml, and draws each candidate
+with KLayout before it runs.
 ";
 
 fn main() -> ExitCode {
@@ -64,6 +74,7 @@ fn run() -> anyhow::Result<()> {
         "op" => run_op(&mut parser),
         "predict" => run_predict(&mut parser),
         "trust" => run_trust(&mut parser),
+        "size" => run_size(&mut parser),
         "help" => {
             print!("{USAGE}");
             Ok(())
@@ -150,21 +161,21 @@ fn run_op(parser: &mut lexopt::Parser) -> anyhow::Result<()> {
     let mut netlist: Option<PathBuf> = None;
     let mut chosen: Vec<String> = Vec::new();
     let mut out = PathBuf::from("build/op");
+    let mut table = false;
+    let mut space = PathBuf::from(size::SPACE);
     while let Some(arg) = parser.next()? {
         match arg {
             Long("design") => design = parser.value()?.into(),
             Long("netlist") => netlist = Some(parser.value()?.into()),
             Long("corner") => chosen.push(parser.value()?.string()?),
             Long("out") => out = parser.value()?.into(),
+            Long("table") => table = true,
+            Long("space") => space = parser.value()?.into(),
             _ => return Err(arg.unexpected().into()),
         }
     }
 
     let pdk_root = pdk_root()?;
-    let record = record::load(&design)?;
-    let (cells, source) = vga_netlist(&record, &design, netlist.as_deref())?;
-    let probes = op::probes(&cells).with_context(|| format!("netlist {source}"))?;
-
     let mut corners = op::corners(std::path::Path::new("signoff/vga.limits.toml"))?;
     if !chosen.is_empty() {
         for name in &chosen {
@@ -175,6 +186,13 @@ fn run_op(parser: &mut lexopt::Parser) -> anyhow::Result<()> {
         corners.retain(|corner| chosen.contains(&corner.name));
     }
     std::fs::create_dir_all(&out).with_context(|| format!("cannot make {}", out.display()))?;
+    if table {
+        return run_op_table(&space, &corners, &pdk_root, &out);
+    }
+
+    let record = record::load(&design)?;
+    let (cells, source) = vga_netlist(&record, &design, netlist.as_deref())?;
+    let probes = op::probes(&cells).with_context(|| format!("netlist {source}"))?;
 
     let results: Vec<anyhow::Result<PathBuf>> = std::thread::scope(|scope| {
         let jobs: Vec<_> = corners
@@ -197,6 +215,30 @@ fn run_op(parser: &mut lexopt::Parser) -> anyhow::Result<()> {
     for result in results {
         println!("wrote {}", result?.display());
     }
+    Ok(())
+}
+
+/// The sweeps of one npn13G2 of each Nx of the search space at each corner, into one table beside the op
+/// files. The corners run side by side, each ngspice on one thread in a folder of its own.
+fn run_op_table(space: &std::path::Path, corners: &[op::Corner], pdk_root: &std::path::Path, out: &std::path::Path) -> anyhow::Result<()> {
+    let grid = table::grid(&size::space::load(space)?.nx());
+    let results: Vec<anyhow::Result<table::CornerTable>> = std::thread::scope(|scope| {
+        let jobs: Vec<_> = corners
+            .iter()
+            .map(|corner| {
+                let grid = &grid;
+                scope.spawn(move || -> anyhow::Result<table::CornerTable> {
+                    let header = op::header(corner, pdk_root)?;
+                    table::run(&out.join("run").join(format!("table_{}", corner.name)), &header, grid, corner, pdk_root)
+                })
+            })
+            .collect();
+        jobs.into_iter().map(|job| job.join().unwrap_or_else(|_| Err(anyhow::anyhow!("a corner's run panicked")))).collect()
+    });
+    let corner = results.into_iter().collect::<anyhow::Result<Vec<_>>>()?;
+    let path = out.join(table::FILE);
+    table::write(&path, &table::TableFile { base_v: table::BASE_V, corner })?;
+    println!("wrote {}", path.display());
     Ok(())
 }
 
@@ -300,6 +342,73 @@ fn run_trust(parser: &mut lexopt::Parser) -> anyhow::Result<()> {
         Some(line) => bail!("trust: {line}"),
         None => Ok(()),
     }
+}
+
+/// The sizing search against the limits file, with its report.
+fn run_size(parser: &mut lexopt::Parser) -> anyhow::Result<()> {
+    let mut design = PathBuf::from("designs/vga.toml");
+    let mut limits = PathBuf::from("signoff/vga.limits.toml");
+    let mut space = PathBuf::from(size::SPACE);
+    let mut op_folder = PathBuf::from("build/op");
+    let mut table_file: Option<PathBuf> = None;
+    let mut out = PathBuf::from("build/size");
+    let mut report: Option<PathBuf> = None;
+    let mut rounds = 3;
+    let mut confirm = 3;
+    let mut jobs = 1;
+    while let Some(arg) = parser.next()? {
+        match arg {
+            Long("design") => design = parser.value()?.into(),
+            Long("limits") => limits = parser.value()?.into(),
+            Long("space") => space = parser.value()?.into(),
+            Long("op") => op_folder = parser.value()?.into(),
+            Long("table") => table_file = Some(parser.value()?.into()),
+            Long("out") => out = parser.value()?.into(),
+            Long("report") => report = Some(parser.value()?.into()),
+            Long("rounds") => rounds = parser.value()?.parse()?,
+            Long("confirm") => confirm = parser.value()?.parse()?,
+            Long("jobs") => jobs = parser.value()?.parse()?,
+            _ => return Err(arg.unexpected().into()),
+        }
+    }
+    if jobs == 0 || rounds == 0 {
+        bail!("--jobs 0 and --rounds 0 run nothing");
+    }
+    if confirm > 0 && limits != std::path::Path::new("signoff/vga.limits.toml") {
+        bail!("the schematic runs take their corners from signoff/vga.limits.toml, so --limits {} needs --confirm 0", limits.display());
+    }
+
+    let spec = size::spec::load(&limits)?;
+    let space_file = size::space::load(&space)?;
+    let base = record::load(&design)?;
+    let table = table::load(&table_file.unwrap_or_else(|| op_folder.join(table::FILE)), &spec.corners)?;
+    let baseline = size::model::baseline(&base, &size::model::load_ops(&op_folder, &design, &spec)?)?;
+    let model = size::model::Model { spec: &spec, table: &table, baseline: &baseline, base: &base };
+    let candidates = space_file.candidates();
+    std::fs::create_dir_all(&out).with_context(|| format!("cannot make {}", out.display()))?;
+
+    let settings = size::search::Settings { rounds, confirm, jobs, out: out.clone() };
+    let outcome = size::search::search(&model, &candidates, &settings, &mut |line| println!("{line}"))?;
+    if let Some(path) = report {
+        let command: Vec<String> = std::env::args().skip(1).collect();
+        let text = size::report::report(&size::report::Context {
+            command: &format!("manvel {}", command.join(" ")),
+            design: &design,
+            limits: &limits,
+            space_path: &space,
+            space: &space_file,
+            spec: &spec,
+            candidates: candidates.len(),
+        }, &outcome)?;
+        std::fs::write(&path, text).with_context(|| format!("cannot write {}", path.display()))?;
+        println!("wrote {}", path.display());
+    }
+    match (confirm, outcome.chosen, &outcome.model_choice) {
+        (0, _, Some(choice)) => println!("chosen on the model alone: {}", choice.candidate.label()),
+        (_, Some(index), _) => println!("chosen: {}", outcome.confirmed[index].evaluation.candidate.label()),
+        _ => bail!("no confirmed candidate meets every row on the schematic"),
+    }
+    Ok(())
 }
 
 /// What an op file rests on, above the tables of predict and trust.

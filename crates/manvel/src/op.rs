@@ -328,7 +328,7 @@ fn cells(netlist: &str) -> anyhow::Result<HashMap<String, Cell>> {
 // DECK
 
 /// What ngspice reads of each npn13G2 after the operating point, and the key it is written under.
-const DEVICE_VALUES: [(&str, &str); 11] = [
+pub(crate) const DEVICE_VALUES: [(&str, &str); 11] = [
     ("ic", "ic"),
     ("ib", "ib"),
     ("gm", "gm"),
@@ -343,7 +343,7 @@ const DEVICE_VALUES: [(&str, &str); 11] = [
 ];
 
 /// What ngspice reads of each npn13G2's model card.
-const CARD_VALUES: [&str; 11] = ["re", "rbx", "rbi", "rcx", "ikf", "tf", "nf", "xre", "xrbx", "xrcx", "tnom"];
+pub(crate) const CARD_VALUES: [&str; 11] = ["re", "rbx", "rbi", "rcx", "ikf", "tf", "nf", "xre", "xrbx", "xrcx", "tnom"];
 
 /// The resistors of the record that the deck reads alone at the corner.
 fn probed_resistors(record: &Record) -> [(&'static str, crate::record::Resistor); 4] {
@@ -726,7 +726,7 @@ fn located(text: &str, error: &toml::de::Error) -> String {
 }
 
 /// The first float that is not finite, by its path such as `code[2].device[3].gm_s`.
-fn not_finite(value: &toml::Value, path: &str) -> Option<String> {
+pub(crate) fn not_finite(value: &toml::Value, path: &str) -> Option<String> {
     match value {
         toml::Value::Float(number) if !number.is_finite() => Some(path.to_string()),
         toml::Value::Table(table) => table.iter().find_map(|(key, inner)| {

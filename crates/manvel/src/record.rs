@@ -12,7 +12,7 @@ pub const KIT: &str = "ihp-sg13g2";
 
 // RECORD
 
-#[derive(Debug, Clone)]
+#[derive(Debug, Clone, PartialEq)]
 pub struct Record {
     pub kit: String,
     pub cell: String,
@@ -26,31 +26,31 @@ pub struct Record {
     pub bias: Bias,
 }
 
-#[derive(Debug, Clone)]
+#[derive(Debug, Clone, PartialEq)]
 pub struct Tail {
     pub min_ma: f64,
     pub max_ma: f64,
 }
 
-#[derive(Debug, Clone)]
+#[derive(Debug, Clone, PartialEq)]
 pub struct Pair {
     pub nx: u32,
     pub parallel: u32,
 }
 
-#[derive(Debug, Clone)]
+#[derive(Debug, Clone, PartialEq)]
 pub struct Resistor {
     pub w_um: f64,
     pub l_um: f64,
 }
 
-#[derive(Debug, Clone)]
+#[derive(Debug, Clone, PartialEq)]
 pub struct Substrate {
     pub tap_um: f64,
 }
 
 /// The tail mirror and its switches. A step is (I_max - I_min)/18, the unit of the leg currents.
-#[derive(Debug, Clone)]
+#[derive(Debug, Clone, PartialEq)]
 pub struct Dac {
     pub units_per_step: u32,
     pub reference_units: u32,
@@ -64,7 +64,7 @@ pub struct Dac {
 /// The rppd networks on VDD. Each side of the mirror-symmetric cell holds half the cascode network, two top
 /// segments in series from VDD to VCAS and two bottom segments in series from VCAS to VSS, so that the two
 /// sides in parallel make one divider of a top and a bottom segment. Each input has a divider of its own.
-#[derive(Debug, Clone)]
+#[derive(Debug, Clone, PartialEq)]
 pub struct Bias {
     pub w_um: f64,
     pub cascode_top_l_um: f64,
@@ -131,7 +131,7 @@ fn divider_v(top: &Resistor, bottom: &Resistor) -> f64 {
     VDD_V * kit::rppd_ohm(bottom.w_um, bottom.l_um) / series_ohm(top, bottom)
 }
 
-#[derive(Debug, Clone)]
+#[derive(Debug, Clone, PartialEq)]
 pub struct Mos {
     pub w_um: f64,
     pub l_um: f64,
@@ -277,9 +277,14 @@ struct BiasFile {
 pub fn load(path: &Path) -> anyhow::Result<Record> {
     let text = std::fs::read_to_string(path)
         .with_context(|| format!("cannot read design record {}", path.display()))?;
-    let source = Source { path, text: &text };
+    parse(&text, path)
+}
 
-    let file: RecordFile = toml::from_str(&text).map_err(|error| {
+/// A record from its text, with every check of `load`. `path` names it in the messages.
+pub fn parse(text: &str, path: &Path) -> anyhow::Result<Record> {
+    let source = Source { path, text };
+
+    let file: RecordFile = toml::from_str(text).map_err(|error| {
         let offset = error.span().map_or(0, |span| span.start);
         source.error(offset..offset, error.message())
     })?;

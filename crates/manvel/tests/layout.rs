@@ -372,3 +372,10 @@ fn a_missing_landing_is_caught() {
     let found = plate_faults(&tile);
     assert!(found.iter().any(|line| line.starts_with("RE2 B at") && line.contains("no Metal1 plate")), "{found:#?}");
 }
+
+#[test]
+fn a_view_name_drops_the_float_noise_of_a_product() {
+    // 1.5 x 32.82 is 49.230000000000004 in binary, and pcells/devices.py names that cell 49p23.
+    assert_eq!(layout::view_name("nmos", &[("w", 1.5 * 32.82), ("l", 0.13), ("ng", 6.0)]), "nmos_w49p23_l0p13_ng6");
+    assert_eq!(layout::view_name("rppd", &[("w", 0.5), ("l", 36.96)]), "rppd_w0p5_l36p96");
+}

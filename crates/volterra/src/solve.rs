@@ -30,10 +30,11 @@ impl Matrix {
         let mut a = self.entries.clone();
         let mut product = Complex64::new(1.0, 0.0);
         for column in 0..n {
+            // The squared magnitude orders the pivots as the magnitude does, without a square root.
             let pivot = (column..n)
-                .max_by(|&x, &y| a[x * n + column].norm().total_cmp(&a[y * n + column].norm()))
+                .max_by(|&x, &y| a[x * n + column].norm_sqr().total_cmp(&a[y * n + column].norm_sqr()))
                 .unwrap();
-            if a[pivot * n + column].norm() == 0.0 {
+            if a[pivot * n + column] == Complex64::new(0.0, 0.0) {
                 return Complex64::new(0.0, 0.0);
             }
             if pivot != column {

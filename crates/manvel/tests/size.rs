@@ -1,0 +1,584 @@
+mod common;
+
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+use common::{read, root, test_folder};
+use manvel::record::{self, Pair, Resistor};
+use manvel::size::confirm::{self, Schematic};
+use manvel::size::model::{self, Baseline, Model, Shifts};
+use manvel::size::search::{self, Settings};
+use manvel::size::space::{self, Candidate, Space};
+use manvel::size::spec::{self, Bound, Figure, Specification};
+use manvel::table::{self, TableFile};
+
+// FIXTURES
+// The op files and table in tests/fixtures/size were made by make size-fixtures from the copy of the
+// record beside them, and dc_typical.txt and ramp_typical.txt are the dc and ramp benches' tables of that
+// record on its schematic at typical.
+
+fn fixtures() -> PathBuf {
+    root().join("tests/fixtures/size")
+}
+
+struct Inputs {
+    spec: Specification,
+    table: TableFile,
+    baseline: Baseline,
+    base: record::Record,
+}
+
+fn inputs(limits: &str) -> Inputs {
+    let spec = spec::load(&root().join(limits)).unwrap();
+    let design = fixtures().join("vga.toml");
+    let base = record::load(&design).unwrap();
+    let table = table::load(&fixtures().join(table::FILE), &spec.corners).unwrap();
+    let baseline = model::baseline(&base, &model::load_ops(&fixtures(), &design, &spec).unwrap()).unwrap();
+    Inputs { spec, table, baseline, base }
+}
+
+impl Inputs {
+    fn model(&self) -> Model<'_> {
+        Model { spec: &self.spec, table: &self.table, baseline: &self.baseline, base: &self.base }
+    }
+}
+
+fn test_space() -> Space {
+    space::load(&root().join("tests/cases/size_space.toml")).unwrap()
+}
+
+/// The record's own sizes at `max_ma`, a point of the test space.
+fn candidate(max_ma: f64) -> Candidate {
+    Candidate {
+        input: Pair { nx: 10, parallel: 2 },
+        cascode: Pair { nx: 10, parallel: 2 },
+        degeneration: Resistor { w_um: 45.0, l_um: 0.5 },
+        load: Resistor { w_um: 12.0, l_um: 2.0 },
+        max_ma,
+        base_units: 8,
+    }
+}
+
+fn model_only(folder: &Path) -> Settings {
+    Settings { rounds: 1, confirm: 0, jobs: 2, out: folder.to_path_buf() }
+}
+
+/// The model's first candidate. The whole search, which draws it too, runs in
+/// the_command_chooses_on_the_model_alone_and_writes_its_report.
+fn chosen(inputs: &Inputs, candidates: &[Candidate]) -> Candidate {
+    let evaluations = search::evaluate_all(&inputs.model(), candidates, &Shifts::default(), 2);
+    let order = search::ranking(&evaluations);
+    evaluations[*order.first().expect("a candidate meets every row")].candidate.clone()
+}
+
+// THE SEARCH ON THE MODEL
+
+#[test]
+fn the_least_current_of_two_that_meet_every_row_is_chosen_in_either_order() {
+    let mut inputs = inputs("tests/cases/size_limits.toml");
+    inputs.spec = with_limit(&inputs.spec, "supply", 24.0);
+    let (low, high) = (candidate(18.0), candidate(20.0));
+    for point in [&low, &high] {
+        let evaluation = inputs.model().evaluate(point, &Shifts::default());
+        assert!(evaluation.feasible(), "{} misses {:?}", point.label(), evaluation.misses);
+    }
+    assert_eq!(chosen(&inputs, &[low.clone(), high.clone()]), low);
+    assert_eq!(chosen(&inputs, &[high.clone(), low.clone()]), low);
+}
+
+#[test]
+fn a_candidate_that_misses_a_row_loses_to_one_of_more_current_in_either_order() {
+    let inputs = inputs("tests/cases/size_limits.toml");
+    let (short, enough) = (candidate(12.0), candidate(18.0));
+    let evaluation = inputs.model().evaluate(&short, &Shifts::default());
+    assert!(evaluation.misses.iter().any(|miss| miss.row == "iip3"), "12 mA should miss iip3: {:?}", evaluation.misses);
+    assert_eq!(chosen(&inputs, &[short.clone(), enough.clone()]), enough);
+    assert_eq!(chosen(&inputs, &[enough.clone(), short.clone()]), enough);
+}
+
+#[test]
+fn a_specification_that_no_candidate_meets_fails_and_names_its_row() {
+    let inputs = inputs("tests/cases/size_limits_unmet.toml");
+    let folder = test_folder("a_specification_that_no_candidate_meets");
+    let error = search::search(&inputs.model(), &test_space().candidates(), &model_only(&folder), &mut |_| {}).unwrap_err().to_string();
+    // The 20 mA candidates stop at the supply row, and every other one misses gain.
+    assert!(error.contains("no candidate meets every row: gain binds, missed by 36 of 54"), "{error}");
+}
+
+#[test]
+fn the_command_chooses_on_the_model_alone_and_writes_its_report() {
+    let folder = test_folder("the_command_chooses_on_the_model_alone");
+    let report = folder.join("report.md");
+    let run = Command::new(env!("CARGO_BIN_EXE_manvel"))
+        .args(["size", "--design", "tests/fixtures/size/vga.toml", "--limits", "tests/cases/size_limits.toml"])
+        .args(["--space", "tests/cases/size_space.toml", "--op", "tests/fixtures/size", "--confirm", "0", "--jobs", "2", "--out"])
+        .arg(&folder)
+        .arg("--report")
+        .arg(&report)
+        .current_dir(root())
+        .output()
+        .unwrap();
+    let stdout = String::from_utf8_lossy(&run.stdout);
+    assert!(run.status.success(), "{stdout}{}", String::from_utf8_lossy(&run.stderr));
+
+    // Within 21 mA less its band, 18 mA is the largest I_max, and Re of 40 um does not draw yet.
+    assert!(stdout.contains("chosen on the model alone: Q1 2x10 Q3 2x10 Re 45x0.5 RL 12x2.2 Imax 18 b8"), "{stdout}");
+    let text = read(&report);
+    for part in ["## Search space", "That is 54 candidates a round.", "## Chosen point", "## Rows on the model", "the cascode chain"] {
+        assert!(text.contains(part), "the report lacks `{part}`");
+    }
+    assert!(folder.join("round1_rank2/draw/gds/vga.gds").is_file());
+}
+
+#[test]
+fn the_command_fails_on_a_specification_that_no_candidate_meets() {
+    let folder = test_folder("the_command_fails_on_a_specification");
+    let run = Command::new(env!("CARGO_BIN_EXE_manvel"))
+        .args(["size", "--design", "tests/fixtures/size/vga.toml", "--limits", "tests/cases/size_limits_unmet.toml"])
+        .args(["--space", "tests/cases/size_space.toml", "--op", "tests/fixtures/size", "--confirm", "0", "--out"])
+        .arg(&folder)
+        .current_dir(root())
+        .output()
+        .unwrap();
+    assert!(!run.status.success());
+    assert!(String::from_utf8_lossy(&run.stderr).contains("gain binds"), "{}", String::from_utf8_lossy(&run.stderr));
+}
+
+// GUARD BANDS
+// Each predicted row's limit is set so that the record's own figure at one corner lies 1e-3 past its band,
+// and then 1e-3 inside it. The first must miss that row at that corner alone, and the second must meet it.
+
+fn with_limit(spec: &Specification, name: &str, limit: f64) -> Specification {
+    let mut spec = spec.clone();
+    let row = spec.rows.iter_mut().find(|row| row.name == name).unwrap();
+    row.bound = match row.bound {
+        Bound::Min(_) => Bound::Min(limit),
+        Bound::Max(_) => Bound::Max(limit),
+    };
+    spec
+}
+
+#[test]
+fn each_band_misses_just_past_it_and_meets_just_inside() {
+    let inputs = inputs("tests/cases/size_limits.toml");
+    let point = candidate(18.0);
+    let clean = inputs.model().evaluate(&point, &Shifts::default());
+    assert!(clean.feasible(), "{:?}", clean.misses);
+
+    for name in ["gain", "gain_range", "monotonic", "bandwidth", "iip3", "supply", "vce_dc", "vbc", "tail_budget"] {
+        let row = inputs.spec.rows.iter().find(|row| row.name == name).unwrap();
+        let value = clean.figure("slow", row.figure).unwrap();
+        let band = row.band();
+        for (step, misses) in [(1e-3, true), (-1e-3, false)] {
+            // A minimum row's target is limit + band, a maximum row's is limit - band.
+            let limit = match row.bound {
+                Bound::Min(_) => value - band + step,
+                Bound::Max(_) => value + band - step,
+            };
+            let limit = if row.figure == Figure::Bandwidth { (value + step) / (1.0 + spec::BANDWIDTH_BAND) } else { limit };
+            let spec = with_limit(&inputs.spec, name, limit);
+            let model = Model { spec: &spec, ..inputs.model() };
+            let evaluation = model.evaluate(&point, &Shifts::default());
+            let found: Vec<_> = evaluation.misses.iter().map(|miss| (miss.row.as_str(), miss.corner.as_str())).collect();
+            if misses {
+                assert!(found.contains(&(name, "slow")), "{name} at limit {limit}: {found:?}");
+                assert!(found.iter().all(|(row, _)| *row == name), "{name} at limit {limit}: {found:?}");
+            } else {
+                assert!(!found.iter().any(|(row, corner)| *row == name && *corner == "slow"), "{name} at limit {limit}: {found:?}");
+            }
+        }
+    }
+}
+
+#[test]
+fn the_bands_are_those_of_the_plan() {
+    let spec = spec::load(&root().join("signoff/vga.limits.toml")).unwrap();
+    let band = |name: &str| spec.rows.iter().find(|row| row.name == name).unwrap().band();
+    assert_eq!(band("gain"), 0.5);
+    assert_eq!(band("iip3"), 1.0);
+    assert!((band("bandwidth") - 0.8).abs() < 1e-12);
+    assert_eq!(band("supply"), 0.5);
+    assert_eq!(band("vce_dc"), 0.05);
+    assert_eq!(band("vce_ramp"), 0.05);
+    assert_eq!(band("mos_dc"), 0.0);
+    assert_eq!(band("vbc"), 0.0);
+    assert_eq!(band("tail_budget"), 0.0);
+    assert!(spec.stretch.contains(&"nf".to_string()) && spec.stretch.contains(&"gain_sigma".to_string()));
+}
+
+#[test]
+fn the_window_holds_the_record_divider_and_shuts_under_a_low_vce_limit() {
+    let inputs = inputs("tests/cases/size_limits.toml");
+    let point = candidate(18.0);
+    let evaluation = inputs.model().evaluate(&point, &Shifts::default());
+    assert!(evaluation.feasible(), "{:?}", evaluation.misses);
+    let record = evaluation.record.as_ref().unwrap();
+
+    // The record's divider, 36.96 um under 9.21 um of rppd, is 0.797 of VDD with the typical sheet.
+    let ratio = record.bias.cascode_v() / 3.3;
+    assert!((ratio - 0.797).abs() < 1e-3, "{ratio}");
+    let (lowest, highest) = inputs.model().window(record, &Shifts::default()).unwrap();
+    println!("window {lowest:.4} to {highest:.4} of VDD, the divider at {ratio:.4}");
+    assert!(lowest < ratio && ratio < highest);
+
+    let spec = with_limit(&inputs.spec, "vce_dc", 1.0);
+    let model = Model { spec: &spec, ..inputs.model() };
+    let (lowest, highest) = model.window(record, &Shifts::default()).unwrap();
+    assert!(lowest > highest, "a 0.95 V target leaves no window: {lowest} to {highest}");
+    let shut = model.evaluate(&point, &Shifts::default());
+    let found: Vec<_> = shut.misses.iter().map(|miss| miss.row.as_str()).collect();
+    assert_eq!(found, ["vce_dc", "vce_dc", "vce_dc"]);
+}
+
+// TARGET SHIFT
+
+#[test]
+fn a_confirmation_moves_the_targets_by_the_model_error() {
+    let inputs = inputs("tests/cases/size_limits.toml");
+    let point = candidate(18.0);
+    let evaluation = inputs.model().evaluate(&point, &Shifts::default());
+
+    // A schematic that reads every figure as the model does, but the gain at slow, its worst corner, 0.4 dB
+    // lower.
+    let model_gain = evaluation.figure("slow", Figure::Gain).unwrap();
+    let mut schematic = Schematic::default();
+    for figures in &evaluation.corners {
+        let entry = schematic.figures.entry(figures.corner.clone()).or_default();
+        for (figure, value) in &figures.values {
+            let (bench, name) = figure.bench();
+            entry.insert(format!("{bench}.{name}"), *value);
+        }
+    }
+    schematic.figures.get_mut("slow").unwrap().insert("ac.gain_db".to_string(), model_gain - 0.4);
+
+    let shifts = search::shifts(&inputs.spec, &evaluation, &schematic).unwrap();
+    assert!((shifts.of("gain", "slow") - 0.4).abs() < 1e-12);
+    assert_eq!(shifts.of("gain", "fast"), 0.0);
+    assert_eq!(shifts.of("iip3", "slow"), 0.0);
+
+    // By hand: the gain row asks 12 dB, 0.5 dB of band and 0.4 dB of model error of the model's figure.
+    let gain = inputs.spec.rows.iter().find(|row| row.name == "gain").unwrap();
+    assert!((gain.target(shifts.of("gain", "slow")) - 12.9).abs() < 1e-12);
+    let supply = inputs.spec.rows.iter().find(|row| row.name == "supply").unwrap();
+    assert!((supply.target(-0.3) - 20.2).abs() < 1e-12, "21 mA less the band and a model 0.3 mA under the schematic");
+
+    // A gain 0.2 dB above the unshifted target meets it, and misses the shifted one.
+    let spec = with_limit(&inputs.spec, "gain", model_gain - 0.5 - 0.2);
+    let model = Model { spec: &spec, ..inputs.model() };
+    let before = model.evaluate(&point, &Shifts::default());
+    assert!(before.feasible(), "{:?}", before.misses);
+    let moved = model.evaluate(&point, &shifts);
+    let found: Vec<_> = moved.misses.iter().map(|miss| (miss.row.as_str(), miss.corner.as_str())).collect();
+    assert_eq!(found, [("gain", "slow")]);
+}
+
+// LIMITS AND SPACE FILES
+
+#[test]
+fn a_garbled_missing_or_nokit_limits_file_fails() {
+    let garbled = spec::load(&root().join("tests/cases/size_limits_garbled.toml")).unwrap_err().to_string();
+    assert!(garbled.contains("size_limits_garbled.toml"), "{garbled}");
+    let missing = spec::load(&root().join("tests/cases/size_limits_missing.toml")).unwrap_err().to_string();
+    assert!(missing.contains("cannot read limits"), "{missing}");
+    let nokit = spec::load(&root().join("tests/cases/size_limits_nokit.toml")).unwrap_err().to_string();
+    assert!(nokit.contains("nokit"), "{nokit}");
+
+    let folder = test_folder("a_garbled_missing_or_nokit_limits_file_fails");
+    let unknown = folder.join("unknown.toml");
+    std::fs::write(&unknown, read(&root().join("tests/cases/size_limits.toml")).replace("dc.vce_v", "dc.nokit_v")).unwrap();
+    assert!(spec::load(&unknown).unwrap_err().to_string().contains("dc.nokit_v"));
+    let neither = folder.join("neither.toml");
+    std::fs::write(&neither, read(&root().join("tests/cases/size_limits.toml")).replace("min = 12", "")).unwrap();
+    assert!(spec::load(&neither).unwrap_err().to_string().contains("row gain needs one finite min or max"));
+}
+
+#[test]
+fn the_locked_limits_read_with_every_binding_row() {
+    let spec = spec::load(&root().join("signoff/vga.limits.toml")).unwrap();
+    let names: Vec<&str> = spec.rows.iter().map(|row| row.name.as_str()).collect();
+    assert_eq!(
+        names,
+        ["gain", "gain_range", "monotonic", "bandwidth", "iip3", "supply", "vce_dc", "vce_ramp", "mos_dc", "mos_ramp", "vbc", "tail_budget"]
+    );
+}
+
+#[test]
+fn a_space_with_an_empty_or_impossible_list_fails() {
+    let folder = test_folder("a_space_with_an_empty_or_impossible_list_fails");
+    let text = read(&root().join("tests/cases/size_space.toml"));
+    for (from, to, says) in [
+        ("base_units = [8]", "base_units = []", "tail.base_units is empty"),
+        ("nx = [10]\nparallel = [2, 3]", "nx = [11]\nparallel = [2, 3]", "input_pair.nx holds 11"),
+        ("l_um = [0.5]", "l_um = [0.4]", "degeneration.l_um holds 0.4"),
+        ("max_ma = [16.0, 18.0, 20.0]", "max_ma = [16.0, \"18\"]", "size_space.toml"),
+    ] {
+        let path = folder.join("space.toml");
+        assert!(text.contains(from), "{from}");
+        std::fs::write(&path, text.replace(from, to)).unwrap();
+        let error = format!("{:#}", space::load(&path).unwrap_err());
+        assert!(error.contains(says) || error.contains("space.toml"), "{to}: {error}");
+    }
+    assert_eq!(test_space().candidates().len(), 54);
+}
+
+// THE MODEL AGAINST NGSPICE
+
+#[test]
+fn the_model_from_the_table_matches_the_prediction_from_the_op() {
+    let inputs = inputs("tests/cases/size_limits.toml");
+    let design = fixtures().join("vga.toml");
+    for corner in ["typical", "slow", "fast"] {
+        let op = manvel::op::load(&fixtures().join(format!("{corner}.toml")), &design).unwrap();
+        let rows = manvel::predict::rows(&op).unwrap();
+        let figures = inputs.model().corner(&inputs.base, corner).unwrap();
+        for row in &rows {
+            let gain = figures.gain_db[row.code as usize];
+            println!("{corner} code {}: gain {gain:.3} dB against {:.3} dB", row.code, row.prediction.full.gain_db);
+            assert!((gain - row.prediction.full.gain_db).abs() < 0.05, "{corner} code {}", row.code);
+        }
+        let iip3 = figures.values[&Figure::Iip3];
+        let expected = rows[5].prediction.full.iip3_dbm;
+        println!("{corner}: IIP3 {iip3:.3} dBm against {expected:.3} dBm");
+        assert!((iip3 - expected).abs() < 0.1, "{corner}");
+    }
+}
+
+/// The dc bench's row of a word at a level pair.
+fn dc_row(word: u32, pair: (f64, f64)) -> Vec<f64> {
+    let text = read(&fixtures().join("dc_typical.txt"));
+    text.lines()
+        .skip(1)
+        .map(|line| line.split_whitespace().map(|word| word.parse::<f64>().unwrap()).collect::<Vec<_>>())
+        .find(|row| row[0] == pair.0 && row[1] == pair.1 && row[2] == word as f64)
+        .unwrap()
+}
+
+#[test]
+fn the_model_dc_figures_match_the_dc_bench_at_typical() {
+    let inputs = inputs("tests/cases/size_limits.toml");
+    let (figures, _) = inputs.model().dc_figures(&inputs.base, "typical").unwrap();
+
+    // D5 alone at 1.2/0 V, the model's levels. A factor of 2 in the tail moves it by half, and one in the
+    // reference branch (0.24 mA) or the bias networks (0.35 mA) moves the supply by more than 0.1 mA.
+    let code5 = dc_row(32, (1.2, 0.0));
+    let (tail, supply) = (figures.values[&Figure::TailBudget], figures.values[&Figure::Supply]);
+    println!("tail {tail:.3} mA against {:.3}, supply {supply:.3} mA against {:.3}", code5[6], code5[3]);
+    assert!((tail - code5[6]).abs() < 0.05 * code5[6]);
+    assert!((supply - code5[3]).abs() < 0.1);
+
+    // The largest VCE is the cascode's at code 0, D0 alone.
+    let code0 = dc_row(1, (1.2, 0.0));
+    let vce = figures.values[&Figure::Vce];
+    println!("VCE {vce:.4} V against {:.4}", code0[4]);
+    assert!((vce - code0[4]).abs() < 0.02);
+}
+
+#[test]
+fn the_ramp_model_matches_the_ramp_bench_at_typical() {
+    let inputs = inputs("tests/cases/size_limits.toml");
+    let (figures, _) = inputs.model().dc_figures(&inputs.base, "typical").unwrap();
+    let text = read(&fixtures().join("ramp_typical.txt"));
+    let input_vce = text
+        .lines()
+        .skip(1)
+        .map(|line| line.split_whitespace().map(|word| word.parse::<f64>().unwrap()).collect::<Vec<_>>())
+        .filter(|row| row[3] == 22.0)
+        .map(|row| row[5])
+        .fold(f64::NEG_INFINITY, f64::max);
+    let ramp = figures.ramp_input_v;
+    println!("ramp VCE of the input pair {ramp:.4} V against {input_vce:.4} V with 22 pF");
+    // The lag is 0.27 V, so a factor of 2 in it is 0.13 V or more.
+    assert!((ramp - input_vce).abs() < 0.05);
+}
+
+#[test]
+fn the_ramp_lag_matches_the_hand_calculation() {
+    // 1.549 V through 7887 ohm and the bench's 50 ohm into 22 pF, at 1.549 V/us for 1 us
+    let tau: f64 = 7937.0 * 22e-12;
+    let hand = 1.549 / 1e-6 * tau * (1.0 - (-1e-6 / tau).exp());
+    assert!((hand - 0.26958).abs() < 1e-4);
+    assert!((model::ramp_lag_v(1.549, 7887.0) - hand).abs() < 1e-9);
+}
+
+#[test]
+fn the_ramp_model_takes_the_ramp_bench_as_written() {
+    let deck = read(&root().join("benches/vga/ramp.sp"));
+    assert!(deck.contains("VDD vdd 0 pwl(0 0 1u {vdd} 3u {vdd})"), "the ramp is not 1 us");
+    assert_eq!(model::RAMP_S, 1e-6);
+    let couplings: Vec<f64> = deck
+        .lines()
+        .find_map(|line| line.trim().strip_prefix("foreach coupling "))
+        .expect("no coupling loop")
+        .split_whitespace()
+        .map(|word| word.parse().unwrap())
+        .collect();
+    let largest = couplings.iter().copied().fold(f64::NEG_INFINITY, f64::max);
+    assert!((largest * 1e-12 / model::COUPLING_MAX_F - 1.0).abs() < 1e-9, "{largest} pF");
+    assert!(deck.contains("RSOURCEP sourcep 0 50"));
+    assert_eq!(model::RAMP_SOURCE_OHM, 50.0);
+}
+
+#[test]
+fn the_table_matches_ngspice_off_its_grid() {
+    let folder = test_folder("the_table_matches_ngspice_off_its_grid");
+    let pdk_root = PathBuf::from(std::env::var_os("PDK_ROOT").expect("PDK_ROOT"));
+    let corners = manvel::op::corners(&root().join("signoff/vga.limits.toml")).unwrap();
+    let typical = corners.iter().find(|corner| corner.name == "typical").unwrap();
+    let header = manvel::op::header(typical, &pdk_root).unwrap();
+
+    // One device between the grid's points: 0.3 mA a unit of Nx lies between 0.267 and 0.320, and
+    // 1.1 V between the columns of 1.0 and 1.2 V.
+    let grid = table::Grid { nx: vec![10], density_ma: vec![0.3, 0.31], vce_v: vec![1.1] };
+    let direct = table::run(&folder, &header, &grid, typical, &pdk_root).unwrap();
+    let point = &direct.device[0].column[0];
+    let (ic, vce) = (point.ic_a[0], point.vce_v);
+
+    let fixture = table::load(&fixtures().join(table::FILE), &corners).unwrap();
+    let sample = table::sample(fixture.corner("typical").unwrap().device(10).unwrap(), ic, vce).unwrap();
+    let close = |name: &str, table: f64, ngspice: f64, share: f64| {
+        println!("{name}: table {table:e}, ngspice {ngspice:e}");
+        assert!((table - ngspice).abs() <= share * ngspice.abs(), "{name}");
+    };
+    close("gm", sample.point.gm_s, point.gm_s[0], 0.005);
+    close("ib", sample.point.ib_a, point.ib_a[0], 0.01);
+    close("cbe", sample.point.cbe_f, point.cbe_f[0], 0.01);
+    close("cbc", sample.point.cbc_f, point.cbc_f[0], 0.01);
+    assert!((sample.terminal_vbe_v - point.terminal_vbe_v[0]).abs() < 1e-3);
+    assert!((sample.point.vbc_v - point.vbc_v[0]).abs() < 2e-3);
+    assert!((sample.point.rise_k - point.rise_k[0]).abs() < 0.1);
+}
+
+#[test]
+fn a_point_outside_the_table_is_refused() {
+    let fixture = table::load(&fixtures().join(table::FILE), &spec::load(&root().join("tests/cases/size_limits.toml")).unwrap().corners).unwrap();
+    let device = fixture.corner("typical").unwrap().device(10).unwrap();
+    assert!(table::sample(device, 3e-3, 0.3).unwrap_err().to_string().contains("outside the table"));
+    assert!(table::sample(device, 3e-3, 2.1).unwrap_err().to_string().contains("outside the table"));
+    assert!(table::sample(device, 20e-3, 1.0).unwrap_err().to_string().contains("outside the table"));
+    assert!(fixture.corner("typical").unwrap().device(8).unwrap_err().to_string().contains("no Nx = 8"));
+}
+
+#[test]
+fn a_garbled_missing_or_mismatched_table_fails() {
+    let corners = spec::load(&root().join("tests/cases/size_limits.toml")).unwrap().corners;
+    let folder = test_folder("a_garbled_missing_or_mismatched_table_fails");
+    let text = read(&fixtures().join(table::FILE));
+    assert!(table::load(&folder.join("none.toml"), &corners).unwrap_err().to_string().contains("cannot read op table"));
+
+    let cut = folder.join("cut.toml");
+    std::fs::write(&cut, &text[..text.len() / 2]).unwrap();
+    assert!(table::load(&cut, &corners).is_err());
+
+    let hot = folder.join("hot.toml");
+    std::fs::write(&hot, text.replacen("temperature_c = 27.0", "temperature_c = 85.0", 1)).unwrap();
+    assert!(table::load(&hot, &corners).unwrap_err().to_string().contains("85"));
+
+    let not_finite = folder.join("not_finite.toml");
+    let sheet = text.lines().find(|line| line.starts_with("rppd_sheet_ohm = ")).unwrap();
+    std::fs::write(&not_finite, text.replacen(sheet, "rppd_sheet_ohm = nan", 1)).unwrap();
+    let error = format!("{:#}", table::load(&not_finite, &corners).unwrap_err());
+    assert!(error.contains("rppd_sheet_ohm is not a finite number"), "{error}");
+
+    let falling = folder.join("falling.toml");
+    let first = text.find("ic_a = [").unwrap();
+    let values_end = first + text[first..].find(']').unwrap();
+    let mut values: Vec<&str> = text[first + 8..values_end].split(", ").collect();
+    values.swap(0, 1);
+    std::fs::write(&falling, format!("{}{}{}", &text[..first + 8], values.join(", "), &text[values_end..])).unwrap();
+    let error = format!("{:#}", table::load(&falling, &corners).unwrap_err());
+    assert!(error.contains("do not rise"), "{error}");
+}
+
+#[test]
+fn the_rppd_fit_matches_the_kit_card_at_typical() {
+    let fixture = table::load(&fixtures().join(table::FILE), &spec::load(&root().join("tests/cases/size_limits.toml")).unwrap().corners).unwrap();
+    let typical = fixture.corner("typical").unwrap();
+    assert!((typical.rppd_sheet_ohm - 260.0).abs() < 0.5, "{}", typical.rppd_sheet_ohm);
+    assert!((typical.rppd_end_ohm_um - 35.0).abs() < 0.1, "{}", typical.rppd_end_ohm_um);
+    // res_wcs and res_bcs move the sheet by 10 % each way and leave the ends.
+    assert!((fixture.corner("slow").unwrap().rppd_sheet_ohm / 286.0 - 1.0).abs() < 0.002);
+    assert!((fixture.corner("fast").unwrap().rppd_sheet_ohm / 234.0 - 1.0).abs() < 0.002);
+    assert!(table::rppd_fit(-1.0, 100.0).is_err());
+}
+
+// DERIVATION
+
+#[test]
+fn the_derived_dac_and_cascode_network_match_the_hand_calculation() {
+    let base = record::load(&fixtures().join("vga.toml")).unwrap();
+    let point = Candidate { max_ma: 16.0, base_units: 10, ..candidate(16.0) };
+
+    // I_min = 16 x 10/82, and the unit carries (16 - 1.9512)/72 = 0.19512 mA against the record's 0.25 mA.
+    assert!((point.min_ma(4) - 1.951_219_5).abs() < 1e-6);
+    let (top, bottom) = space::cascode_lengths(&base, 0.8);
+    let record = space::derive(&base, &point, (top, bottom));
+    assert_eq!(record.dac.unit.w_um, 5.85);
+    assert_eq!(record.dac.switch_w_um_per_step, 31.22);
+    // RREF: 10090 ohm over 0.78049 is 12928 ohm, (12928 - 70) x 1.012/260 = 50.05 um.
+    assert_eq!(record.dac.reference.l_um, 50.05);
+    assert_eq!(record.dac.base_units(&record.tail), 10);
+
+    // The joint at 0.8 of VDD over the record's 46.17 um, with 140 ohm of ends a segment:
+    // (0.8 (507.81 x 46.17 + 280) - 140)/507.81 = 37.10 um.
+    assert_eq!((top, bottom), (9.07, 37.1));
+    record::parse(&space::text(&record, "test"), Path::new("derived")).unwrap();
+}
+
+#[test]
+fn a_derived_record_reads_back_as_written() {
+    let base = record::load(&fixtures().join("vga.toml")).unwrap();
+    let again = record::parse(&space::text(&base, "copy"), Path::new("copy")).unwrap();
+    assert_eq!(again, base);
+}
+
+// SCHEMATIC RUNS
+
+#[test]
+fn the_figures_of_a_schematic_run_are_read_from_its_line() {
+    let text = "Schematic of vga\nac fast: gain_db=15.022, range_db=8.6727, bw_ghz=28.832\nrow gain, met\n";
+    let figures = confirm::read_line(text, "ac", "fast").unwrap();
+    assert_eq!(figures["ac.gain_db"], 15.022);
+    assert_eq!(figures.len(), 3);
+
+    assert!(confirm::read_line(text, "ac", "slow").unwrap_err().to_string().contains("0 lines"));
+    assert!(confirm::read_line(&format!("{text}{text}"), "ac", "fast").unwrap_err().to_string().contains("2 lines"));
+    assert!(confirm::read_line("ac fast: gain_db=nan\n", "ac", "fast").unwrap_err().to_string().contains("not finite"));
+    assert!(confirm::read_line("ac fast: gain_db=high\n", "ac", "fast").unwrap_err().to_string().contains("no number"));
+    assert!(confirm::read_line("ac fast: gain_db 15\n", "ac", "fast").unwrap_err().to_string().contains("not name=value"));
+    assert!(confirm::read_line("ac fast: a=1, a=2\n", "ac", "fast").unwrap_err().to_string().contains("twice"));
+}
+
+#[test]
+fn a_schematic_just_past_a_band_misses_and_a_missing_figure_fails() {
+    let spec = spec::load(&root().join("tests/cases/size_limits.toml")).unwrap();
+    let mut schematic = Schematic::default();
+    let values = [
+        ("ac.gain_db", 12.5),
+        ("ac.range_db", 6.5),
+        ("ac.step_db", 0.6),
+        ("ac.bw_ghz", 8.8),
+        ("twotone.iip3_dbm", -4.0),
+        ("dc.idd_ma", 20.5),
+        ("dc.vce_v", 1.45),
+        ("dc.vbc_v", 0.0),
+        ("dc.tail_ma", 22.6),
+    ];
+    for corner in ["typical", "slow", "fast"] {
+        let entry = schematic.figures.entry(corner.to_string()).or_default();
+        for (name, value) in values {
+            entry.insert(name.to_string(), value);
+        }
+    }
+    assert!(search::schematic_misses(&spec, &schematic).unwrap().is_empty());
+    for (name, step) in values.iter().map(|(name, _)| (*name, 1e-3)) {
+        let mut past = schematic.clone();
+        let value = past.figures.get_mut("slow").unwrap().get_mut(name).unwrap();
+        let minimum = ["ac.", "twotone."].iter().any(|prefix| name.starts_with(prefix));
+        *value += if minimum { -step } else { step };
+        let misses = search::schematic_misses(&spec, &past).unwrap();
+        assert_eq!(misses.len(), 1, "{name}: {misses:?}");
+        assert!(misses[0].contains("at slow"), "{name}: {misses:?}");
+    }
+    schematic.figures.get_mut("fast").unwrap().remove("dc.vbc_v");
+    assert!(search::schematic_misses(&spec, &schematic).unwrap_err().to_string().contains("printed no dc.vbc_v"));
+}
