@@ -50,14 +50,24 @@ Findings
      - The record keeps IC/IKF at 0.22 for every device with 10 mA a side (two Nx = 10 devices for each
        of Q1 to Q4). ``manvel predict`` prints ngspice's gm VT/IC beside the model's ratio for each code
        (0.862 against 0.825 at code 5 on the schematic at typical). ``manvel trust`` holds the model to a
-       two-tone transient at every code, and the sizing report is not built yet (``manvel:size:search``).
+       two-tone transient at every code. ``manvel size`` runs the current record and the best candidates
+       of each round on the schematic at the three corners with the ac, dc, twotone and ramp benches, and
+       moves each row's target by the model's figure less the schematic's
+       (``a_confirmation_moves_the_targets_by_the_model_error``). ``make size`` found the model's IIP3
+       0.59 to 0.78 dB above the schematic, and ``doc/sizing.md`` gives every row's error at every corner.
+       The record itself is still written by hand (``manvel:size:search``).
    * - 4
      - Operating points taken before the design exists give a prediction of another design.
      - Wrong result
      - ``manvel op`` runs on the written record, and predictions carry the record's hash.
      - ``manvel op`` writes the SHA-256 of the record into each op file, and ``manvel predict`` refuses
        an op file of another record (``an_op_file_of_another_record_is_refused``). ``manvel trust
-       --compare`` refuses one too (``an_op_file_of_another_record_fails_the_comparison``).
+       --compare`` refuses one too (``an_op_file_of_another_record_fails_the_comparison``). For the
+       search, ``manvel op --table`` sweeps one npn13G2 of each Nx of the space over IC and VCE at each
+       corner, and the model solves each candidate's own operating points from it. Through the table, the
+       record's gain of every code lies within 0.05 dB and its IIP3 within 0.1 dB of the prediction from its
+       own op (``the_model_from_the_table_matches_the_prediction_from_the_op``), and an off-grid point lies
+       within 0.5 % of gm of a direct ngspice run (``the_table_matches_ngspice_off_its_grid``).
    * - 5
      - Halving Re moved IIP3 by only its own margin, and a half-width tail left the gain above the row, so
        named faults were not sure to fail.
@@ -68,7 +78,10 @@ Findings
        quarter of its width and is caught by ``spec:gain``: 8.42 dB at typical, 7.69 dB at slow and
        9.16 dB at fast against at least 12 dB. The fault ``half_degeneration`` puts a second Re in
        parallel with each Re in the schematic and the layout, and ``spec:iip3`` catches it at -7.03 dBm
-       at typical, -6.96 dBm at slow and -7.20 dBm at fast against at least -5 dBm.
+       at typical, -6.96 dBm at slow and -7.20 dBm at fast against at least -5 dBm. ``manvel size``
+       refuses a candidate whose Re lies under the input device's own emitter resistance at any corner (rule
+       ``re_floor``). The faults' predicted figures and catch margins in the sizing report come with the
+       next issue (``manvel:size:search``).
    * - 6
      - A bench that probes an unlabelled inner node crashes under a layout fault, and a crash is no catch.
      - Blocks the release

@@ -177,6 +177,9 @@ nmos, measured with the kit's DRC, and how the cell meets the latch-up rule LU.b
 6. `manvel trust` runs the operating points and a two-tone transient at each code on one netlist at one
    corner, and compares the prediction with the transient. `make trust` runs it on the schematic at
    typical, and signoff's trust bench on the extracted vga at the three corners.
+7. `manvel op --table` sweeps one npn13G2 of each Nx of the search space at each corner, and `manvel size`
+   searches the space with the model, draws and runs the best candidates on the schematic and writes
+   `doc/sizing.md` (Sizing). `designs/vga.toml` is still written by hand.
 
 The netlist and the layout share the design record and nothing else, so LVS compares two independent
 views.
@@ -306,6 +309,13 @@ second simulation, on the schematic at typical.
 | TAIL admittance from `manvel op` with an ideal tail and 2 pF, at 4.8 GHz | j 60.53 mS | j 60.32 mS | 3 %, where a factor of 2 is 50 % |
 | IC a device at code 5 from `manvel op`, against the dc bench's tail over four devices | 4.7643 mA | 4.7695 mA | 1 %, where a wrong count is 25 % |
 | the model's nodal solver against the paper's equations 10, 14, 15, 19, 20 and 21 | | | 1e-9 relative |
+| code-5 gain and IIP3 of the record through the op table, against `manvel predict` on its own op | 14.386 dB, -2.581 dBm | 14.385 dB, -2.581 dBm | 0.05 dB and 0.1 dB at every code and corner |
+| gm of one Nx = 10 device at 3 mA and 1.1 V, between the table's points, against one ngspice run there | 101.01 mS | 101.04 mS | 0.5 %, where the next point of the grid lies 19 % away in current |
+| the model's code-5 tail and supply and its largest VCE, against the dc bench (D5 alone, and D0 alone, at 1.2/0 V) | 19.084 mA, 19.670 mA, 1.3967 V | 19.078 mA, 19.672 mA, 1.3967 V | 5 %, 0.1 mA and 20 mV, where a factor of 2 in the reference branch is 0.24 mA |
+| the model's ramp VCE of the input pair against the ramp bench with 22 pF | 1.3549 V | 1.3456 V | 50 mV, where a factor of 2 in the 0.27 V lag is 0.13 V |
+| the input's lag at the end of the ramp, 1.549 V through 7887 ohm and 50 ohm into 22 pF | 0.26958 V | 0.26958 V | 1e-4 V |
+| a candidate's DAC unit, RREF and a cascode network at 0.8 of VDD, derived by manvel and by hand | 5.85 um, 50.05 um, 37.10 um | the same | 10 nm |
+| the gain target after 0.4 dB of model error at slow | 12.9 dB | 12 dB + 0.5 dB + 0.4 dB | 1e-12 |
 
 ### Emitter and tail wiring
 
@@ -408,6 +418,145 @@ counts 6 of 6. The trust bench makes the same comparison on the extracted vga at
 prediction of six codes (the whole `manvel predict` process, the mean of 20) and 3.34 s for one two-tone
 transient on the schematic on one core (the bench's three in 10.0 s, with signoff's start), a ratio of 247.
 
+## Sizing
+
+`manvel size` searches the sizes of vga against the locked limits in `signoff/vga.limits.toml`, the
+file that signoff reads. The model ranks every candidate, the layout generators draw the best, and
+ngspice runs those on the schematic at the three corners. `make size` runs it by hand and writes
+`doc/sizing.md`, which sets the chosen point beside the hand-written record. The record in
+`designs/vga.toml` is still the one written by hand. The next issue makes `manvel size` write it.
+
+### Search space and derived values
+
+`designs/vga_search.toml` lists the values of each variable, and the search tries every combination.
+
+| variable | values |
+|---|---|
+| Q1, Q2 and Q3, Q4, each | Nx = 6, 8 or 10, two to four devices a side |
+| Re | w = 27.5 to 60 um at l = 0.5 um, 7.3 to 3.3 ohm |
+| RL | l = 1.3 to 2.5 um at w = 12 um, 33 to 62 ohm |
+| I_max | 12 to 21 mA in steps of 1 mA |
+| base leg | 6, 8, 10 or 12 unit devices, so I_min = I_max b/(72 + b) |
+
+The rest of a candidate's record follows from the current record.
+
+- The DAC keeps the record's current density. The unit width, the switch width a step and the RREF
+  conductance scale with the step current, so the mirror's gate voltage and the switches' drop stay those
+  of the record.
+- The bias networks stay as they are. The VCE and vbc rows judge the cascode network at each candidate,
+  and the report gives the window that the network could move in. vga_bias draws no other split of the
+  cascode network yet.
+
+The record loader's rules hold for every candidate, among them IC/IKF at most 0.3 at the 22.6 mA budget and
+at most 1.2 mA per um in Re and RL.
+
+### The model of a candidate
+
+`manvel op --table` sweeps one npn13G2 of each Nx at each corner over 25 collector currents from 0.01 to
+0.8 mA a unit of Nx and over VCE from 0.4 to 2 V, with the base at 1.55 V. Two rppd probes, one wide and
+short and one narrow and long, give the corner's sheet and end resistance. The table goes to
+`build/op/table.toml` once and is reused.
+
+For each code the model solves the dc point of one side from the table, a fixed point on the two
+collector-emitter voltages with the input and cascode networks' droop. It takes four things from the op
+of the current record at each corner.
+
+- The tail of each code against its nominal level, which carries the DAC's corner spread.
+- The emitter wiring, which is zero on the schematic.
+- The output capacitance less the record's cascodes, to which the candidate's cascodes are added.
+- The TAIL admittance, scaled by the mirror's output width.
+
+The Volterra kernels then give each code's gain, code 5's IIP3, and the bandwidth on the ac bench's grid.
+The model's figure for each row is in the table below.
+
+| row | the model's figure |
+|---|---|
+| gain, gain_range, monotonic | the first-order gain of each code at 2.4 GHz |
+| bandwidth | the first 3 dB drop above 2.4 GHz, found by bisection on the ac bench's grid |
+| iip3 | IIP3 at code 5 under the twotone bench's two tones |
+| supply, tail_budget | the code-5 tail, the reference unit's current and both bias networks |
+| vce_dc | the largest VCE of Q1 and Q3 over the codes |
+| vce_ramp | the same, or the input pair's VCE plus the input's lag at the end of the ramp, whichever is larger |
+| vbc | the largest internal base-collector voltage over the codes |
+| mos_dc, mos_ramp | not modelled, since the DAC keeps its voltages. The schematic runs judge them. |
+
+While VDD rises in 1 us, each input follows its divider through the 22 pF coupling capacitor and the
+bench's 50 ohm, so it lags by the divider's slope times that time constant, about 0.27 V at the end of the
+ramp. The input pair's VCE rises by as much. In a trial run without this term, the three candidates that
+round 2 ran met the model's vce_ramp target and read 1.489 V to 1.498 V on the schematic at slow, against
+1.45 V with the band.
+
+### Rounds
+
+A candidate must meet every binding row and the project's vbc and tail_budget rows, each with the plan's
+guard band, and Re must be at least the input device's own emitter resistance at every corner.
+
+| row | guard band |
+|---|---|
+| gain, gain_range, monotonic | 0.5 dB |
+| iip3 | 1 dB |
+| bandwidth | 10 % |
+| supply | 0.5 mA |
+| vce_dc, vce_ramp | 50 mV |
+| vbc, tail_budget, mos_dc, mos_ramp | none |
+
+The search ranks the candidates that meet every row by their largest code-5 supply current over the
+corners, to 0.1 mA, and then by their slack, the least margin over the rows with each margin over its band.
+
+1. Round 0 runs the current record on its schematic with the ac, dc, twotone and ramp benches at the three
+   corners (`benches/vga/sizing.toml` through `signoff sim`). The model's figure less the schematic's, for
+   each row and corner, moves the targets of round 1.
+2. Each round ranks every candidate. The layout generators draw the best in turn until three draw, and
+   ngspice runs those that have not run. The model error at the best that drew moves the targets of the
+   next round.
+3. The search stops after three rounds, when a round's best have all run, or when a round finds nothing.
+   The chosen point is the candidate that ran, meets every row with its band on the schematic and has the
+   least supply current.
+
+A candidate is judged in stages, and stops at the first stage where it misses: the record loader, then the
+dc rows and rules, then code 5's gain and IIP3, then the other codes and the bandwidth. One model-only
+round of the 505,440 candidates took 70 s on eight threads in a trial run. Drawing runs KLayout for the
+candidate's device cells and the layout generators, with no DRC. Each KLayout run has its own temporary folder, because the kit's
+PCell library writes a module under a fixed name there and deletes it, so two runs that share it break each
+other.
+
+### Result
+
+`make size` at this landing ran three rounds of 505,440 candidates in 7 min 25 s with the build (39
+CPU-minutes with six jobs), drew and ran nine candidates, and wrote `doc/sizing.md`. An earlier run of the
+same search wrote the same figures. All nine meet every row with its band on
+the schematic. The chosen point spends 4.5 mA less than the hand-written record at the fast corner. Its
+figures are those of the schematic, from the same run.
+
+| | chosen point | hand-written record |
+|---|---|---|
+| Q1, Q2 and Q3, Q4 | 4 x Nx = 8 and 3 x Nx = 6 | 2 x Nx = 10 each |
+| Re and RL | 6.66 ohm (30 x 0.5 um) and 60 ohm (12 x 2.5 um) | 4.44 ohm and 50 ohm |
+| I_min and I_max | 1.23 mA and 16 mA | 2 mA and 20 mA |
+| supply, largest word at fast | 18.35 mA | 22.81 mA |
+| supply, largest word at typical | 16.30 mA | 20.21 mA |
+| gain at slow, against 12.5 dB with the band | 12.63 dB | 13.70 dB |
+| IIP3 at slow, against -4 dBm with the band | -3.72 dBm | -3.48 dBm |
+| VCE at slow, against 1.45 V with the band | 1.4067 V | 1.4098 V |
+
+Gain and IIP3 at the slow corner bind the chosen point, with 0.13 dB and 0.28 dB over their bands. Below
+16 mA of I_max no candidate meets every row on the model. Each misses the gain row or the IIP3 row, since a
+larger Re buys IIP3 with gain, unless the record loader refuses it first. The VCE rows keep 43 mV to 59 mV beyond their 50 mV band.
+
+The model reads IIP3 0.59 dB to 0.78 dB above the schematic, the bandwidth 26 % to 34 % high, and the
+supply 0.44 mA to 0.65 mA low. On the record at typical, 0.41 mA of that comes from the word with D1 to D5
+hot, whose lower legs see their switches in parallel, and 0.12 mA from the 1.32 V level. It reads the code-0 gain up to
+2.4 dB low at the fast corner, because the ac bench reads every code at the level pair of the worst code-5
+gain, 0.9/0.3 V, where the off switches leak and the code-0 tail is higher than at 1.2/0 V. Each of these
+moves its row's target, as the rounds table of `doc/sizing.md` shows.
+
+The layout generators could not draw 24 of the candidates that ranked above those that ran, for three
+reasons that `signoff/pending` lists as `manvel:size:drawn`. No DRC ran on the nine that drew.
+
+CI runs the search on the model alone (`make size-check`): one round and no ngspice on the test
+specification and space in `tests/cases`, with the op files and table that `make size-fixtures` captured
+in `tests/fixtures/size`.
+
 ## Tools
 
 The project needs these tools on the machine.
@@ -430,8 +579,8 @@ Run the tests and everything CI runs. This adds `cargo test`, the tests of `benc
     make check
 
 CI runs `bash .ci/run`, which installs what it uses and calls `make check`. The studies
-`make study-coupling`, `make study-tap-spacing` and `make study-nmos-spacing`, the model's `make predict`
-and the benchmark `make bench-predict` are run by hand.
+`make study-coupling`, `make study-tap-spacing` and `make study-nmos-spacing`, the model's `make predict`,
+the benchmark `make bench-predict` and the sizing search `make size` are run by hand.
 
 ## Repository
 
@@ -440,12 +589,12 @@ and the benchmark `make bench-predict` are run by hand.
 | `crates/spice` | the netlister and the reader of `name = value` lines |
 | `crates/tiler` | placement with the kit's spacing rules, wires, vias, labels, net tracing and GDS through gds21 |
 | `crates/volterra` | the Volterra kernels on a nodal admittance matrix, the paper's two-node stage and the half circuits of vga, with no I/O |
-| `crates/manvel` | the command line, the design record, the netlists and layouts of vga_core, vga_dac, vga_bias and vga, the post steps of the ac, dc and ramp benches, the reader of extracted netlists, `manvel op`, `manvel predict` and `manvel trust` |
+| `crates/manvel` | the command line, the design record, the netlists and layouts of vga_core, vga_dac, vga_bias and vga, the post steps of the ac, dc and ramp benches, the reader of extracted netlists, `manvel op` with its table, `manvel predict`, `manvel trust` and `manvel size` |
 | `pcells/` | KLayout Python that writes SG13_dev device cells, and the tap and nmos spacing studies |
-| `designs/` | design records |
-| `benches/vga` | ngspice decks that signoff runs, and the study decks |
+| `designs/` | design records and the sizing search's space |
+| `benches/vga` | ngspice decks that signoff runs, the study decks, and the configuration of the sizing search's schematic runs |
 | `benches/spectrum.py` | the numpy FFT of the two-tone runs, with its tests |
 | `signoff/` | the configuration, the locked limits and `pending` |
-| `doc/` | the design review table, the tap and nmos spacing notes and the note on the benches |
+| `doc/` | the design review table, the tap and nmos spacing notes, the note on the benches, the model note and the sizing report |
 | `tests/cases`, `tests/faults` | test inputs we write and the planted fault patches, among them the gm3 sign flip in `crates/volterra` |
 | `tests/fixtures` | ngspice output captured for the tests |

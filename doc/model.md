@@ -163,6 +163,26 @@ model already sits 0.29 to 0.42 dB above the transient, so the fault lands less 
 there. That thin catch is the known miss `manvel:fault:gm3_margin` in `signoff/pending`. We don't make
 the model or the design worse to widen it.
 
+## Operating points for the search
+
+A candidate of the sizing search has no netlist of its own in the model's loop, so `manvel op --table`
+sweeps one npn13G2 of each Nx of the search space at each corner instead. The emitter is pulled by a
+current source and the collector held VCE above the emitter, with the base at 1.55 V, and every device
+value of the op table above, the terminal VBE and the thermal node go to `build/op/table.toml` at each
+point. The grid has 25 collector currents from 0.01 to 0.8 mA a unit of Nx and VCE at 0.4 to 0.8 V in
+steps of 0.1 V and up to 2 V in steps of 0.2 V.
+
+- A point between the grid's is linear in VCE and in the logarithm of IC, and a value that is positive at
+  both ends is taken in its logarithm, since most scale with the current. A point outside the grid is
+  refused, which refuses a candidate that would saturate.
+- Two rppd probes, 50 x 0.5 um and 0.5 x 50 um, give the corner's sheet and end resistance. They read
+  260.08 ohm and 34.98 ohm um at typical, against 260 and 35 on the kit's card.
+- The dc point of each code is a fixed point on the two collector-emitter voltages, with the input and
+  cascode networks' source resistance carrying the base currents.
+
+The TAIL admittance, the emitter wiring, the output capacitance less the cascodes and each code's tail
+against its nominal level come from the op of the current record. Sizing is in the README.
+
 ## Tests
 
 | test | what it holds | figures |
@@ -178,6 +198,8 @@ the model or the design worse to widen it.
 | the count tests in `crates/manvel/tests/trust.rs` | 1.01 dB of gain and 2.01 dB of IIP3 miss, 0.99 dB and 1.99 dB hold, in both signs, and the larger miss sets the margin in either order | five codes pass and four fail |
 | `two_tone_gain_of_code_5_matches_the_ac_bench` | `manvel trust`'s code-5 two-tone gain on the schematic at typical against the ac bench's gain at 1.2/0 V | 14.417 dB against 14.467 dB, band 0.5 dB |
 | the refusals in `crates/manvel/tests/trust.rs` | a missing spectrum, a garbled or incomplete spectrum, a garbled op file, an op file of another record, a twotone deck that can't be cut | each fails |
+| `the_model_from_the_table_matches_the_prediction_from_the_op` | the record through the op table against `manvel predict` on its own op, every code at three corners | within 0.05 dB of gain and 0.1 dB of IIP3 |
+| `the_table_matches_ngspice_off_its_grid` | the table at 3 mA and 1.1 V, between grid points, against one ngspice run there, Nx = 10 at typical | gm within 0.5 %, ib, cbe and cbc within 1 %, VBE within 1 mV |
 
 The TAIL test reads 0.35 % high, from the capacitance of Re to the substrate. A model whose sources
 follow the base's voltage to ground passes the paper's tests and fails the degenerated stage.
