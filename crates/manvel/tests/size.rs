@@ -14,8 +14,8 @@ use manvel::table::{self, TableFile};
 
 // FIXTURES
 // The op files and table in tests/fixtures/size were made by make size-fixtures from the copy of the
-// record beside them, and dc_typical.txt and ramp_typical.txt are the dc and ramp benches' tables of that
-// record on its schematic at typical.
+// record beside them, and dc_typical.txt, ramp_typical.txt and ac_sweep_typical.txt are the dc, ramp and
+// ac benches' tables of that record on its schematic at typical, from the schematic runs of make size.
 
 fn fixtures() -> PathBuf {
     root().join("tests/fixtures/size")
@@ -389,6 +389,44 @@ fn the_ramp_model_matches_the_ramp_bench_at_typical() {
     println!("ramp VCE of the input pair {ramp:.4} V against {input_vce:.4} V with 22 pF");
     // The lag is 0.27 V, so a factor of 2 in it is 0.13 V or more.
     assert!((ramp - input_vce).abs() < 0.05);
+}
+
+#[test]
+fn the_model_bandwidth_lies_within_a_band_of_the_ac_bench_at_typical() {
+    let inputs = inputs("tests/cases/size_limits.toml");
+    let figures = inputs.model().corner(&inputs.base, "typical").unwrap();
+    let points = manvel::ac::read_sweep(&read(&fixtures().join("ac_sweep_typical.txt"))).unwrap();
+    let worst = (0..manvel::bench::LEVEL_PAIRS.len())
+        .map(|pair| {
+            let sweep: Vec<_> = points.iter().filter(|point| point.pair == pair).cloned().collect();
+            manvel::ac::bandwidth(&sweep).hertz / 1e9
+        })
+        .fold(f64::INFINITY, f64::min);
+    let model = figures.values[&Figure::Bandwidth];
+    println!("bandwidth {model:.2} GHz against {worst:.2} GHz");
+    // The model reads 26 % to 34 % high in make size. A factor of 2 either way leaves the band.
+    assert!(model > worst && model < 1.45 * worst);
+}
+
+#[test]
+fn the_window_lower_bound_puts_the_cascode_at_its_vce_target() {
+    let inputs = inputs("tests/cases/size_limits.toml");
+    let (lowest, _) = inputs.model().window(&inputs.base, &Shifts::default()).unwrap();
+    let (top, bottom) = space::cascode_lengths(&inputs.base, lowest);
+    let mut moved = inputs.base.clone();
+    moved.bias.cascode_top_l_um = top;
+    moved.bias.cascode_bottom_l_um = bottom;
+
+    // The bound comes from one linear step, so a second dc solution at it lands on the 1.45 V target of
+    // the worst corner to within the step's error. A slope wrong by 2 stops half way, 20 mV short.
+    let vce = inputs
+        .spec
+        .corners
+        .iter()
+        .map(|corner| inputs.model().dc_figures(&moved, &corner.name).unwrap().0.values[&Figure::Vce])
+        .fold(f64::NEG_INFINITY, f64::max);
+    println!("window from {lowest:.4} of VDD: top {top} um, bottom {bottom} um, VCE {vce:.4} V");
+    assert!((vce - 1.45).abs() < 0.01, "{vce}");
 }
 
 #[test]

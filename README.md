@@ -314,6 +314,8 @@ second simulation, on the schematic at typical.
 | the model's code-5 tail and supply and its largest VCE, against the dc bench (D5 alone, and D0 alone, at 1.2/0 V) | 19.084 mA, 19.670 mA, 1.3967 V | 19.078 mA, 19.672 mA, 1.3967 V | 5 %, 0.1 mA and 20 mV, where a factor of 2 in the reference branch is 0.24 mA |
 | the model's ramp VCE of the input pair against the ramp bench with 22 pF | 1.3549 V | 1.3456 V | 50 mV, where a factor of 2 in the 0.27 V lag is 0.13 V |
 | the input's lag at the end of the ramp, 1.549 V through 7887 ohm and 50 ohm into 22 pF | 0.26958 V | 0.26958 V | 1e-4 V |
+| the model's bandwidth at code 5 against the ac bench, the worst level pair | 33.03 GHz | 25.79 GHz | above it and under 1.45 times it, which a factor of 2 leaves |
+| the cascode's VCE with the network moved to the window's lower bound, against the 1.45 V target | 1.4485 V | 1.45 V | 10 mV, where a slope wrong by 2 stops 20 mV short |
 | a candidate's DAC unit, RREF and a cascode network at 0.8 of VDD, derived by manvel and by hand | 5.85 um, 50.05 um, 37.10 um | the same | 10 nm |
 | the gain target after 0.4 dB of model error at slow | 12.9 dB | 12 dB + 0.5 dB + 0.4 dB | 1e-12 |
 
