@@ -15,8 +15,10 @@ DRAWN_LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0)}
 LEG_STEPS = (3, 2, 2, 3, 8)
 
 
+# A size is named to a millionth with no trailing zeros, as view_name in crates/manvel/src/layout does, so
+# that a width such as 1.5 x 32.82 um, 49.230000000000004 in binary, names the same cell on both sides.
 def size_name(value):
-    text = f"{value:g}"
+    text = f"{value:.6f}".rstrip("0").rstrip(".")
     return text.replace(".", "p")
 
 

@@ -14,6 +14,11 @@ pub fn rppd_ohm(w_um: f64, l_um: f64) -> f64 {
     RPPD_SHEET_OHM * l_um / (w_um + RPPD_WIDTH_GAIN_UM) + 2.0 * RPPD_END_OHM_UM / w_um
 }
 
+/// The length of an rppd of width `w_um` that gives `ohm`, the inverse of `rppd_ohm`.
+pub fn rppd_length_um(w_um: f64, ohm: f64) -> f64 {
+    (ohm - 2.0 * RPPD_END_OHM_UM / w_um) * (w_um + RPPD_WIDTH_GAIN_UM) / RPPD_SHEET_OHM
+}
+
 // WIRING
 // Magic's extraction rules in the kit, typical variant: sheet resistance a square and resistance a cut.
 pub const METAL1_SHEET_OHM: f64 = 0.110;

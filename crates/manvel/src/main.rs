@@ -382,6 +382,7 @@ fn run_size(parser: &mut lexopt::Parser) -> anyhow::Result<()> {
     let space_file = size::space::load(&space)?;
     let base = record::load(&design)?;
     let table = table::load(&table_file.unwrap_or_else(|| op_folder.join(table::FILE)), &spec.corners)?;
+    table.check_nx(&space_file.nx())?;
     let baseline = size::model::baseline(&base, &size::model::load_ops(&op_folder, &design, &spec)?)?;
     let model = size::model::Model { spec: &spec, table: &table, baseline: &baseline, base: &base };
     let candidates = space_file.candidates();

@@ -149,10 +149,14 @@ impl Dac {
         LEG_STEPS[leg - 1] * self.units_per_step
     }
 
+    /// Unit devices of the base leg and legs 1 to 5 together, which all conduct at code 5.
+    pub fn output_units(&self, tail: &Tail) -> u32 {
+        self.base_units(tail) + STEPS * self.units_per_step
+    }
+
     /// Output unit devices at code 5 over reference unit devices.
     pub fn mirror_ratio(&self, tail: &Tail) -> f64 {
-        let output = self.base_units(tail) + STEPS * self.units_per_step;
-        output as f64 / self.reference_units as f64
+        self.output_units(tail) as f64 / self.reference_units as f64
     }
 }
 

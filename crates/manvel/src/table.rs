@@ -12,8 +12,8 @@ pub const FILE: &str = "table.toml";
 
 // GRID
 
-/// The sweep of one npn13G2 of each Nx: its collector current density over a geometric grid and its
-/// collector-emitter voltage over a linear one.
+/// The sweep of one npn13G2 of each Nx: its collector current density and its collector-emitter
+/// voltage.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Grid {
     pub nx: Vec<u32>,
@@ -168,23 +168,23 @@ pub struct DeviceTable {
     pub column: Vec<Column>,
 }
 
+/// The quantities of each point of a column, under the keys that the deck echoes.
+pub const QUANTITIES: [&str; 13] = ["ic", "ib", "gm", "gpi", "gx", "cbe", "cbc", "cbep", "cbcp", "vbe", "vbc", "rise", "terminal_vbe"];
+
+/// The points of one VCE in rising collector current, a list for each of QUANTITIES, in amperes, siemens,
+/// farads, volts and kelvin.
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
-#[serde(deny_unknown_fields)]
 pub struct Column {
     pub vce_v: f64,
-    pub ic_a: Vec<f64>,
-    pub ib_a: Vec<f64>,
-    pub gm_s: Vec<f64>,
-    pub gpi_s: Vec<f64>,
-    pub gx_s: Vec<f64>,
-    pub cbe_f: Vec<f64>,
-    pub cbc_f: Vec<f64>,
-    pub cbep_f: Vec<f64>,
-    pub cbcp_f: Vec<f64>,
-    pub vbe_v: Vec<f64>,
-    pub vbc_v: Vec<f64>,
-    pub rise_k: Vec<f64>,
-    pub terminal_vbe_v: Vec<f64>,
+    #[serde(flatten)]
+    pub values: BTreeMap<String, Vec<f64>>,
+}
+
+impl Column {
+    /// One quantity's list, which `CornerTable::check` has made sure of.
+    fn series(&self, key: &str) -> &[f64] {
+        &self.values[key]
+    }
 }
 
 /// The table of one corner from what ngspice wrote.
@@ -207,38 +207,14 @@ pub fn collect(values: &BTreeMap<Key, f64>, grid: &Grid, corner: &Corner) -> any
         let mut columns = Vec::new();
         for vce in &grid.vce_v {
             let vce_key = format!("{vce:.6}");
-            let mut column = Column {
-                vce_v: *vce,
-                ic_a: Vec::new(),
-                ib_a: Vec::new(),
-                gm_s: Vec::new(),
-                gpi_s: Vec::new(),
-                gx_s: Vec::new(),
-                cbe_f: Vec::new(),
-                cbc_f: Vec::new(),
-                cbep_f: Vec::new(),
-                cbcp_f: Vec::new(),
-                vbe_v: Vec::new(),
-                vbc_v: Vec::new(),
-                rise_k: Vec::new(),
-                terminal_vbe_v: Vec::new(),
-            };
-            for density in &grid.density_ma {
-                let density_key = format!("{density:.6}");
-                let value = |key: &str| get(nx, &density_key, &vce_key, key);
-                column.ic_a.push(value("ic")?);
-                column.ib_a.push(value("ib")?);
-                column.gm_s.push(value("gm")?);
-                column.gpi_s.push(value("gpi")?);
-                column.gx_s.push(value("gx")?);
-                column.cbe_f.push(value("cbe")?);
-                column.cbc_f.push(value("cbc")?);
-                column.cbep_f.push(value("cbep")?);
-                column.cbcp_f.push(value("cbcp")?);
-                column.vbe_v.push(value("vbe")?);
-                column.vbc_v.push(value("vbc")?);
-                column.rise_k.push(value("rise")?);
-                column.terminal_vbe_v.push(value("terminal_vbe")?);
+            let mut column = Column { vce_v: *vce, values: BTreeMap::new() };
+            for key in QUANTITIES {
+                let series = grid
+                    .density_ma
+                    .iter()
+                    .map(|density| get(nx, &format!("{density:.6}"), &vce_key, key))
+                    .collect::<anyhow::Result<Vec<f64>>>()?;
+                column.values.insert(key.to_string(), series);
             }
             columns.push(column);
         }
@@ -308,26 +284,19 @@ impl CornerTable {
                 }
             }
             for column in &device.column {
-                let count = column.ic_a.len();
-                let lengths = [
-                    column.ib_a.len(),
-                    column.gm_s.len(),
-                    column.gpi_s.len(),
-                    column.gx_s.len(),
-                    column.cbe_f.len(),
-                    column.cbc_f.len(),
-                    column.cbep_f.len(),
-                    column.cbcp_f.len(),
-                    column.vbe_v.len(),
-                    column.vbc_v.len(),
-                    column.rise_k.len(),
-                    column.terminal_vbe_v.len(),
-                ];
-                if count < 2 || lengths.iter().any(|&length| length != count) {
-                    bail!("corner {}: Nx = {} at VCE {} V has columns of unequal length or fewer than two points", self.name, device.nx, column.vce_v);
+                let at = format!("corner {}: Nx = {} at VCE {} V", self.name, device.nx, column.vce_v);
+                let keys: Vec<&str> = column.values.keys().map(String::as_str).collect();
+                let mut expected = QUANTITIES.to_vec();
+                expected.sort_unstable();
+                if keys != expected {
+                    bail!("{at} holds {keys:?} where {expected:?} were expected");
                 }
-                if column.ic_a.windows(2).any(|pair| !(pair[1] > pair[0] && pair[0] > 0.0)) {
-                    bail!("corner {}: Nx = {} at VCE {} V has collector currents that do not rise from above zero", self.name, device.nx, column.vce_v);
+                let count = column.series("ic").len();
+                if count < 2 || column.values.values().any(|series| series.len() != count) {
+                    bail!("{at} has columns of unequal length or fewer than two points");
+                }
+                if column.series("ic").windows(2).any(|pair| !(pair[1] > pair[0] && pair[0] > 0.0)) {
+                    bail!("{at} has collector currents that do not rise from above zero");
                 }
             }
         }
@@ -374,6 +343,17 @@ impl TableFile {
     pub fn corner(&self, name: &str) -> anyhow::Result<&CornerTable> {
         self.corner.iter().find(|corner| corner.name == name).ok_or_else(|| anyhow!("the op table has no corner {name}"))
     }
+
+    /// A table without one of the search's Nx at a corner is refused before the search, since each
+    /// candidate of that Nx would otherwise miss as if the device had left the table.
+    pub fn check_nx(&self, nx: &[u32]) -> anyhow::Result<()> {
+        for corner in &self.corner {
+            for wanted in nx {
+                corner.device(*wanted).context("run manvel op --table for the search space again")?;
+            }
+        }
+        Ok(())
+    }
 }
 
 // INTERPOLATION
@@ -393,25 +373,28 @@ pub fn sample(device: &DeviceTable, ic_a: f64, vce_v: f64) -> anyhow::Result<Sam
     let (below, above, share) = columns_around(device, vce_v)?;
     let a = along(below, ic_a, device.nx)?;
     let b = along(above, ic_a, device.nx)?;
-    let mix = |index: usize| blend(a[index], b[index], share);
+    let mix = |key: &str| {
+        let index = QUANTITIES.iter().position(|quantity| *quantity == key).expect("a quantity of the table");
+        blend(a[index], b[index], share)
+    };
 
     let point = DevicePoint {
         name: format!("table nx={}", device.nx),
         role: Role::Input,
         side: Side::P,
         nx: device.nx,
-        ic_a: mix(0),
-        ib_a: mix(1),
-        gm_s: mix(2),
-        gpi_s: mix(3),
-        gx_s: mix(4),
-        cbe_f: mix(5),
-        cbc_f: mix(6),
-        cbep_f: mix(7),
-        cbcp_f: mix(8),
-        vbe_v: mix(9),
-        vbc_v: mix(10),
-        rise_k: mix(11),
+        ic_a: mix("ic"),
+        ib_a: mix("ib"),
+        gm_s: mix("gm"),
+        gpi_s: mix("gpi"),
+        gx_s: mix("gx"),
+        cbe_f: mix("cbe"),
+        cbc_f: mix("cbc"),
+        cbep_f: mix("cbep"),
+        cbcp_f: mix("cbcp"),
+        vbe_v: mix("vbe"),
+        vbc_v: mix("vbc"),
+        rise_k: mix("rise"),
         re_ohm: device.re_ohm,
         rbx_ohm: device.rbx_ohm,
         rbi_ohm: device.rbi_ohm,
@@ -424,7 +407,7 @@ pub fn sample(device: &DeviceTable, ic_a: f64, vce_v: f64) -> anyhow::Result<Sam
         xrcx: device.xrcx,
         tnom_c: device.tnom_c,
     };
-    Ok(Sample { point, terminal_vbe_v: mix(12) })
+    Ok(Sample { point, terminal_vbe_v: mix("terminal_vbe") })
 }
 
 /// The base current and terminal base-emitter voltage alone, which each step of the dc solution needs, on
@@ -433,10 +416,8 @@ pub fn bias(device: &DeviceTable, ic_a: f64, vce_v: f64) -> anyhow::Result<(f64,
     let (below, above, share) = columns_around(device, vce_v)?;
     let pick = |column: &Column| -> anyhow::Result<(f64, f64)> {
         let (index, along_share) = bracket(column, ic_a, device.nx)?;
-        Ok((
-            blend(column.ib_a[index - 1], column.ib_a[index], along_share),
-            blend(column.terminal_vbe_v[index - 1], column.terminal_vbe_v[index], along_share),
-        ))
+        let (base, vbe) = (column.series("ib"), column.series("terminal_vbe"));
+        Ok((blend(base[index - 1], base[index], along_share), blend(vbe[index - 1], vbe[index], along_share)))
     };
     let (a, b) = (pick(below)?, pick(above)?);
     Ok((blend(a.0, b.0, share), blend(a.1, b.1, share)))
@@ -465,7 +446,7 @@ fn blend(a: f64, b: f64, share: f64) -> f64 {
 /// The index of the first point at or above `ic_a` in a column, at least 1, and the share of the way to it
 /// from the point below in the logarithm of the current.
 fn bracket(column: &Column, ic_a: f64, nx: u32) -> anyhow::Result<(usize, f64)> {
-    let currents = &column.ic_a;
+    let currents = column.series("ic");
     let (low, high) = (currents[0], currents[currents.len() - 1]);
     if !(ic_a >= low * (1.0 - 1e-9) && ic_a <= high * (1.0 + 1e-9)) {
         bail!(
@@ -481,25 +462,13 @@ fn bracket(column: &Column, ic_a: f64, nx: u32) -> anyhow::Result<(usize, f64)> 
     Ok((upper, share))
 }
 
-/// The values of one column at `ic_a`, in the order of `sample`.
+/// The values of one column at `ic_a`, in the order of QUANTITIES.
 fn along(column: &Column, ic_a: f64, nx: u32) -> anyhow::Result<[f64; 13]> {
     let (upper, share) = bracket(column, ic_a, nx)?;
-    let series: [&Vec<f64>; 13] = [
-        &column.ic_a,
-        &column.ib_a,
-        &column.gm_s,
-        &column.gpi_s,
-        &column.gx_s,
-        &column.cbe_f,
-        &column.cbc_f,
-        &column.cbep_f,
-        &column.cbcp_f,
-        &column.vbe_v,
-        &column.vbc_v,
-        &column.rise_k,
-        &column.terminal_vbe_v,
-    ];
-    Ok(series.map(|values| blend(values[upper - 1], values[upper], share)))
+    Ok(QUANTITIES.map(|key| {
+        let series = column.series(key);
+        blend(series[upper - 1], series[upper], share)
+    }))
 }
 
 // RUN

@@ -2,8 +2,6 @@ use std::collections::BTreeMap;
 use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 use std::process::Command;
-use std::sync::atomic::{AtomicUsize, Ordering};
-use std::sync::Mutex;
 
 use anyhow::{anyhow, bail, Context};
 
@@ -324,23 +322,12 @@ pub fn simulate(setup: &Setup) -> anyhow::Result<()> {
     std::fs::create_dir_all(setup.out).with_context(|| format!("cannot make {}", setup.out.display()))?;
 
     let jobs: Vec<Job> = std::iter::once(Job::Op).chain((0..CODES).map(Job::Code)).collect();
-    let next = AtomicUsize::new(0);
-    let results: Mutex<Vec<Option<anyhow::Result<()>>>> = Mutex::new(jobs.iter().map(|_| None).collect());
-    std::thread::scope(|scope| {
-        for _ in 0..setup.jobs.clamp(1, jobs.len()) {
-            scope.spawn(|| loop {
-                let index = next.fetch_add(1, Ordering::SeqCst);
-                let Some(job) = jobs.get(index) else { break };
-                let result = match job {
-                    Job::Op => run_op(setup, &probes),
-                    Job::Code(code) => run_code(setup, &twotone, *code),
-                };
-                results.lock().unwrap()[index] = Some(result);
-            });
-        }
+    let results = crate::jobs::each(&jobs, setup.jobs, |job| match job {
+        Job::Op => run_op(setup, &probes),
+        Job::Code(code) => run_code(setup, &twotone, *code),
     });
-    for result in results.into_inner().unwrap() {
-        result.unwrap_or_else(|| Err(anyhow!("a trust job did not finish")))?;
+    for result in results {
+        result?;
     }
     Ok(())
 }

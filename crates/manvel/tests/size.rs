@@ -293,6 +293,30 @@ fn a_garbled_missing_or_nokit_limits_file_fails() {
 }
 
 #[test]
+fn every_figure_reads_back_from_its_bench_name() {
+    let figures = [
+        Figure::Gain,
+        Figure::Range,
+        Figure::Step,
+        Figure::Bandwidth,
+        Figure::Iip3,
+        Figure::Supply,
+        Figure::Vce,
+        Figure::RampVce,
+        Figure::Mos,
+        Figure::RampMos,
+        Figure::Vbc,
+        Figure::TailBudget,
+    ];
+    for figure in figures {
+        let (bench, name) = figure.bench();
+        assert_eq!(Figure::of(&format!("{bench}.{name}")), Some(figure));
+    }
+    assert_eq!(Figure::of("ramp.vce_v"), Some(Figure::RampVce));
+    assert_eq!(Figure::of("dc.nokit_v"), None);
+}
+
+#[test]
 fn the_locked_limits_read_with_every_binding_row() {
     let spec = spec::load(&root().join("signoff/vga.limits.toml")).unwrap();
     let names: Vec<&str> = spec.rows.iter().map(|row| row.name.as_str()).collect();
@@ -469,7 +493,8 @@ fn the_table_matches_ngspice_off_its_grid() {
     let grid = table::Grid { nx: vec![10], density_ma: vec![0.3, 0.31], vce_v: vec![1.1] };
     let direct = table::run(&folder, &header, &grid, typical, &pdk_root).unwrap();
     let point = &direct.device[0].column[0];
-    let (ic, vce) = (point.ic_a[0], point.vce_v);
+    let direct_value = |key: &str| point.values[key][0];
+    let (ic, vce) = (direct_value("ic"), point.vce_v);
 
     let fixture = table::load(&fixtures().join(table::FILE), &corners).unwrap();
     let sample = table::sample(fixture.corner("typical").unwrap().device(10).unwrap(), ic, vce).unwrap();
@@ -477,13 +502,13 @@ fn the_table_matches_ngspice_off_its_grid() {
         println!("{name}: table {table:e}, ngspice {ngspice:e}");
         assert!((table - ngspice).abs() <= share * ngspice.abs(), "{name}");
     };
-    close("gm", sample.point.gm_s, point.gm_s[0], 0.005);
-    close("ib", sample.point.ib_a, point.ib_a[0], 0.01);
-    close("cbe", sample.point.cbe_f, point.cbe_f[0], 0.01);
-    close("cbc", sample.point.cbc_f, point.cbc_f[0], 0.01);
-    assert!((sample.terminal_vbe_v - point.terminal_vbe_v[0]).abs() < 1e-3);
-    assert!((sample.point.vbc_v - point.vbc_v[0]).abs() < 2e-3);
-    assert!((sample.point.rise_k - point.rise_k[0]).abs() < 0.1);
+    close("gm", sample.point.gm_s, direct_value("gm"), 0.005);
+    close("ib", sample.point.ib_a, direct_value("ib"), 0.01);
+    close("cbe", sample.point.cbe_f, direct_value("cbe"), 0.01);
+    close("cbc", sample.point.cbc_f, direct_value("cbc"), 0.01);
+    assert!((sample.terminal_vbe_v - direct_value("terminal_vbe")).abs() < 1e-3);
+    assert!((sample.point.vbc_v - direct_value("vbc")).abs() < 2e-3);
+    assert!((sample.point.rise_k - direct_value("rise")).abs() < 0.1);
 }
 
 #[test]
@@ -518,13 +543,30 @@ fn a_garbled_missing_or_mismatched_table_fails() {
     assert!(error.contains("rppd_sheet_ohm is not a finite number"), "{error}");
 
     let falling = folder.join("falling.toml");
-    let first = text.find("ic_a = [").unwrap();
+    let first = text.find("\nic = [").unwrap() + 1;
     let values_end = first + text[first..].find(']').unwrap();
-    let mut values: Vec<&str> = text[first + 8..values_end].split(", ").collect();
+    let mut values: Vec<&str> = text[first + 6..values_end].split(", ").collect();
     values.swap(0, 1);
-    std::fs::write(&falling, format!("{}{}{}", &text[..first + 8], values.join(", "), &text[values_end..])).unwrap();
+    std::fs::write(&falling, format!("{}{}{}", &text[..first + 6], values.join(", "), &text[values_end..])).unwrap();
     let error = format!("{:#}", table::load(&falling, &corners).unwrap_err());
     assert!(error.contains("do not rise"), "{error}");
+
+    let lacking = folder.join("lacking.toml");
+    std::fs::write(&lacking, text.replacen("\ngx = [", "\nunknown = [", 1)).unwrap();
+    let error = format!("{:#}", table::load(&lacking, &corners).unwrap_err());
+    assert!(error.contains("where [\"cbc\""), "{error}");
+
+    let short = folder.join("short.toml");
+    let line = text.lines().find(|line| line.starts_with("cbe = [")).unwrap();
+    let cut = format!("{}]", &line[..line.rfind(", ").unwrap()]);
+    std::fs::write(&short, text.replacen(line, &cut, 1)).unwrap();
+    let error = format!("{:#}", table::load(&short, &corners).unwrap_err());
+    assert!(error.contains("unequal length"), "{error}");
+
+    let fixture = table::load(&fixtures().join(table::FILE), &corners).unwrap();
+    assert!(fixture.check_nx(&[10]).is_ok());
+    let error = format!("{:#}", fixture.check_nx(&[10, 8]).unwrap_err());
+    assert!(error.contains("no Nx = 8") && error.contains("manvel op --table"), "{error}");
 }
 
 #[test]

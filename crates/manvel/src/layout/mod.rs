@@ -14,8 +14,8 @@ use crate::record::Record;
 pub fn view_name(pcell: &str, sizes: &[(&str, f64)]) -> String {
     let mut name = pcell.to_string();
     for (key, value) in sizes {
-        // A size such as 1.5 x 32.82 um comes out as 49.230000000000004, which pcells/devices.py writes as
-        // 49p23, so the name takes the value to a millionth first.
+        // A size such as 1.5 x 32.82 um comes out as 49.230000000000004, so the name takes it to a
+        // millionth, as size_name in pcells/devices.py does.
         let value = (value * 1e6).round() / 1e6;
         name.push_str(&format!("_{key}{}", format!("{value}").replace('.', "p")));
     }

@@ -1,8 +1,6 @@
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::process::Command;
-use std::sync::atomic::{AtomicUsize, Ordering};
-use std::sync::Mutex;
 
 use anyhow::{anyhow, bail, Context};
 
@@ -88,24 +86,11 @@ pub fn run(records: &[Job], spec: &Specification, jobs: usize) -> anyhow::Result
         .flat_map(|(index, _)| spec.corners.iter().flat_map(move |corner| BENCHES.iter().map(move |bench| (index, corner.name.as_str(), *bench))))
         .collect();
 
-    let next = AtomicUsize::new(0);
-    let results: Mutex<Vec<Option<anyhow::Result<BTreeMap<String, f64>>>>> = Mutex::new(runs.iter().map(|_| None).collect());
-    std::thread::scope(|scope| {
-        for _ in 0..jobs.clamp(1, runs.len().max(1)) {
-            scope.spawn(|| loop {
-                let index = next.fetch_add(1, Ordering::SeqCst);
-                let Some(&(record, corner, bench)) = runs.get(index) else { break };
-                let result = simulate(&records[record].folder, &manvel, bench, corner);
-                results.lock().unwrap()[index] = Some(result);
-            });
-        }
-    });
+    let results = crate::jobs::each(&runs, jobs, |&(record, corner, bench)| simulate(&records[record].folder, &manvel, bench, corner));
 
     let mut schematics = vec![Schematic::default(); records.len()];
-    for ((record, corner, bench), result) in runs.iter().zip(results.into_inner().unwrap()) {
-        let figures = result
-            .unwrap_or_else(|| Err(anyhow!("a run did not finish")))
-            .with_context(|| format!("{} at {corner}, {bench} bench", records[*record].heading))?;
+    for ((record, corner, bench), result) in runs.iter().zip(results) {
+        let figures = result.with_context(|| format!("{} at {corner}, {bench} bench", records[*record].heading))?;
         schematics[*record].figures.entry(corner.to_string()).or_default().extend(figures);
     }
     Ok(schematics)

@@ -45,7 +45,7 @@ pub fn nominal_ma(min_ma: f64, max_ma: f64, code: usize) -> f64 {
 
 /// The mirror's output width in um, which sets the capacitance on TAIL.
 pub fn mirror_width_um(record: &Record) -> f64 {
-    space::mirror_units(record) as f64 * record.dac.unit.w_um
+    record.dac.output_units(&record.tail) as f64 * record.dac.unit.w_um
 }
 
 pub fn baseline(record: &Record, ops: &[OpFile]) -> anyhow::Result<Baseline> {
@@ -160,21 +160,21 @@ pub struct CornerFigures {
     pub corner: String,
     pub values: BTreeMap<Figure, f64>,
     pub gain_db: Vec<f64>,
-    pub cascode_v: f64,
     pub ramp_input_v: f64,
     pub ic_ikf: f64,
     pub re_floor_ohm: f64,
     pub degeneration_ohm: f64,
 }
 
-/// A row, rule or step that a candidate misses, with its value and target where it has them.
+/// A row or rule that a candidate misses, with its value and target where it has them, and the reason
+/// where it has none.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Miss {
     pub row: String,
     pub corner: String,
     pub value: f64,
     pub target: f64,
-    pub note: String,
+    pub reason: String,
 }
 
 #[derive(Debug, Clone, PartialEq)]
@@ -202,6 +202,12 @@ impl Evaluation {
 /// The search ranks supplies to 0.1 mA, a fifth of the supply's guard band, and takes the larger slack
 /// between two candidates that round alike, rather than a few microamperes of reference current.
 pub const OBJECTIVE_STEP_MA: f64 = 0.1;
+
+/// The largest code-5 supply current of the corners, to OBJECTIVE_STEP_MA.
+pub fn objective_ma(corners: &[CornerFigures]) -> f64 {
+    let supply = corners.iter().map(|c| c.values[&Figure::Supply]).fold(f64::NEG_INFINITY, f64::max);
+    (supply / OBJECTIVE_STEP_MA).round() * OBJECTIVE_STEP_MA
+}
 
 /// Rules that are not rows: the record loader's, IC/IKF and Re against the device's own re at every corner,
 /// and the table's range.
@@ -337,7 +343,7 @@ impl Model<'_> {
             objective_ma: f64::INFINITY,
             slack: f64::NEG_INFINITY,
         };
-        let miss = |row: &str, note: String| Miss { row: row.to_string(), corner: String::new(), value: f64::NAN, target: f64::NAN, note };
+        let miss = |row: &str, reason: String| Miss { row: row.to_string(), corner: String::new(), value: f64::NAN, target: f64::NAN, reason };
 
         // RECORD
         let base_lengths = (self.base.bias.cascode_top_l_um, self.base.bias.cascode_bottom_l_um);
@@ -363,8 +369,7 @@ impl Model<'_> {
                 }
             }
         }
-        evaluation.objective_ma = evaluation.corners.iter().map(|c| c.values[&Figure::Supply]).fold(f64::NEG_INFINITY, f64::max);
-        evaluation.objective_ma = (evaluation.objective_ma / OBJECTIVE_STEP_MA).round() * OBJECTIVE_STEP_MA;
+        evaluation.objective_ma = objective_ma(&evaluation.corners);
         for figures in &evaluation.corners {
             if figures.ic_ikf > IC_IKF_MAX {
                 evaluation.misses.push(Miss {
@@ -372,7 +377,7 @@ impl Model<'_> {
                     corner: figures.corner.clone(),
                     value: figures.ic_ikf,
                     target: IC_IKF_MAX,
-                    note: String::new(),
+                    reason: String::new(),
                 });
             }
             if figures.degeneration_ohm < figures.re_floor_ohm {
@@ -381,7 +386,7 @@ impl Model<'_> {
                     corner: figures.corner.clone(),
                     value: figures.degeneration_ohm,
                     target: figures.re_floor_ohm,
-                    note: String::new(),
+                    reason: String::new(),
                 });
             }
         }
@@ -423,7 +428,7 @@ impl Model<'_> {
                 let margin = row.margin(value, target);
                 *slack = slack.min(margin / scale(row));
                 if margin < 0.0 {
-                    evaluation.misses.push(Miss { row: row.name.clone(), corner: figures.corner.clone(), value, target, note: String::new() });
+                    evaluation.misses.push(Miss { row: row.name.clone(), corner: figures.corner.clone(), value, target, reason: String::new() });
                 }
             }
         }
@@ -448,7 +453,7 @@ impl Model<'_> {
         let mut values = BTreeMap::new();
         let vce = points.iter().map(|dc| dc.vce_input_v.max(dc.vce_cascode_v)).fold(f64::NEG_INFINITY, f64::max);
         let vbc = points.iter().map(|dc| dc.input.point.vbc_v.max(dc.cascode.point.vbc_v)).fold(f64::NEG_INFINITY, f64::max);
-        let reference_ma = top.tail_ma * record.dac.reference_units as f64 / space::mirror_units(record) as f64;
+        let reference_ma = top.tail_ma / record.dac.mirror_ratio(&record.tail);
         let input_vce = points.iter().map(|dc| dc.vce_input_v).fold(f64::NEG_INFINITY, f64::max);
         let lag = ramp_lag_v(networks.input_level_v, networks.input_ohm);
         values.insert(Figure::Vce, vce);
@@ -463,7 +468,6 @@ impl Model<'_> {
             corner: name.to_string(),
             values,
             gain_db: Vec::new(),
-            cascode_v: networks.cascode_level_v,
             ramp_input_v: input_vce + lag,
             ic_ikf,
             re_floor_ohm: input.emitter_ohm / record.input_pair.parallel as f64,

@@ -1,59 +1,39 @@
 use std::collections::BTreeMap;
 use std::path::PathBuf;
-use std::sync::atomic::{AtomicUsize, Ordering};
-use std::sync::Mutex;
 
 use anyhow::{anyhow, bail};
 
 use super::confirm::{self, Schematic};
 use super::model::{Evaluation, Model, Shifts, RULES};
 use super::space::Candidate;
-use super::spec::{Figure, Specification};
+use super::spec::Specification;
 use crate::record::Record;
 
 // RANKING
 
-/// Every candidate through the model on `jobs` threads, in the candidates' order.
+/// Every candidate through the model on `jobs` threads, in the candidates' order. A candidate that misses
+/// keeps its misses alone, so that a large space fits in memory.
 pub fn evaluate_all(model: &Model, candidates: &[Candidate], shifts: &Shifts, jobs: usize) -> Vec<Evaluation> {
-    let next = AtomicUsize::new(0);
-    let chunk = 64;
-    let results: Mutex<Vec<Option<Evaluation>>> = Mutex::new(vec![None; candidates.len()]);
-    std::thread::scope(|scope| {
-        for _ in 0..jobs.max(1) {
-            scope.spawn(|| loop {
-                let start = next.fetch_add(chunk, Ordering::SeqCst);
-                if start >= candidates.len() {
-                    break;
-                }
-                // A candidate that misses keeps its misses alone, so that a large space fits in memory.
-                let done: Vec<(usize, Evaluation)> = (start..(start + chunk).min(candidates.len()))
-                    .map(|index| {
-                        let mut evaluation = model.evaluate(&candidates[index], shifts);
-                        if !evaluation.feasible() {
-                            evaluation.record = None;
-                            evaluation.corners = Vec::new();
-                        }
-                        (index, evaluation)
-                    })
-                    .collect();
-                let mut results = results.lock().unwrap();
-                for (index, evaluation) in done {
-                    results[index] = Some(evaluation);
-                }
-            });
+    crate::jobs::each(candidates, jobs, |candidate| {
+        let mut evaluation = model.evaluate(candidate, shifts);
+        if !evaluation.feasible() {
+            evaluation.record = None;
+            evaluation.corners = Vec::new();
         }
-    });
-    results.into_inner().unwrap().into_iter().map(|evaluation| evaluation.expect("every candidate is evaluated")).collect()
+        evaluation
+    })
+}
+
+/// The order of two candidates that both meet every row: less supply first, then the larger slack.
+pub fn better(a: &Evaluation, b: &Evaluation) -> std::cmp::Ordering {
+    a.objective_ma.total_cmp(&b.objective_ma).then(b.slack.total_cmp(&a.slack))
 }
 
 /// The indices of the candidates that meet every row, least supply first. Equal supplies go to the larger
 /// slack, then to the earlier candidate.
 pub fn ranking(evaluations: &[Evaluation]) -> Vec<usize> {
     let mut order: Vec<usize> = (0..evaluations.len()).filter(|&index| evaluations[index].feasible()).collect();
-    order.sort_by(|&a, &b| {
-        let (a, b) = (&evaluations[a], &evaluations[b]);
-        a.objective_ma.total_cmp(&b.objective_ma).then(b.slack.total_cmp(&a.slack))
-    });
+    order.sort_by(|&a, &b| better(&evaluations[a], &evaluations[b]));
     order
 }
 
@@ -92,10 +72,18 @@ pub fn nothing_meets(spec: &Specification, evaluations: &[Evaluation]) -> String
     let counts = misses_by_row(evaluations);
     let listed = counts.iter().map(|(row, count)| format!("{row} {count}")).collect::<Vec<_>>().join(", ");
     match binding(spec, evaluations) {
-        Some((row, count)) => format!(
-            "no candidate meets every row: {row} binds, missed by {count} of {} candidates (misses by row: {listed})",
-            evaluations.len()
-        ),
+        Some((row, count)) => {
+            let reason = evaluations
+                .iter()
+                .flat_map(|evaluation| &evaluation.misses)
+                .find(|miss| miss.row == row && !miss.reason.is_empty())
+                .map(|miss| format!(", first for this reason: {}", miss.reason))
+                .unwrap_or_default();
+            format!(
+                "no candidate meets every row: {row} binds, missed by {count} of {} candidates (misses by row: {listed}){reason}",
+                evaluations.len()
+            )
+        }
         None => format!("no candidate meets every row among {} candidates", evaluations.len()),
     }
 }
@@ -172,17 +160,11 @@ fn draw_best(
             drawings.iter().find(|(seen, _)| Some(seen) == record).map(|(_, result)| result.clone())
         };
         let earlier: Vec<Option<Result<(), String>>> = batch.iter().map(|&index| known(drawings, index)).collect();
-        let results: Vec<Result<(), String>> = std::thread::scope(|scope| {
-            let handles: Vec<_> = batch
-                .iter()
-                .zip(&earlier)
-                .map(|(&index, earlier)| {
-                    let earlier = earlier.clone();
-                    let job = job(number, &evaluations[index], evaluations, order, settings);
-                    scope.spawn(move || earlier.unwrap_or_else(|| confirm::draw(&job).map_err(|error| format!("{error:#}"))))
-                })
-                .collect();
-            handles.into_iter().map(|handle| handle.join().unwrap_or_else(|_| Err("a drawing panicked".to_string()))).collect()
+        let tries: Vec<(usize, &Option<Result<(), String>>)> = batch.iter().copied().zip(&earlier).collect();
+        let results = crate::jobs::each(&tries, settings.jobs, |&(index, earlier)| {
+            earlier.clone().unwrap_or_else(|| {
+                confirm::draw(&job(number, &evaluations[index], evaluations, order, settings)).map_err(|error| format!("{error:#}"))
+            })
         });
         for ((&index, result), earlier) in batch.iter().zip(results).zip(&earlier) {
             if earlier.is_none() {
@@ -258,13 +240,12 @@ pub fn record_evaluation(model: &Model, record: &Record) -> anyhow::Result<Evalu
         .iter()
         .map(|corner| model.corner(record, &corner.name))
         .collect::<anyhow::Result<Vec<_>>>()?;
-    let supply = corners.iter().map(|c| c.values[&Figure::Supply]).fold(f64::NEG_INFINITY, f64::max);
     Ok(Evaluation {
         candidate,
         record: Some(record.clone()),
+        objective_ma: super::model::objective_ma(&corners),
         corners,
         misses: Vec::new(),
-        objective_ma: (supply / super::model::OBJECTIVE_STEP_MA).round() * super::model::OBJECTIVE_STEP_MA,
         slack: f64::NAN,
     })
 }
@@ -304,26 +285,26 @@ pub fn search(model: &Model, candidates: &[Candidate], settings: &Settings, prog
     for number in 1..=rounds {
         let evaluations = evaluate_all(model, candidates, &shifts, settings.jobs);
         let order = ranking(&evaluations);
-        let counts = misses_by_row(&evaluations);
+        let mut round = Round {
+            number,
+            shifts: shifts.clone(),
+            evaluated: evaluations.len(),
+            feasible: order.len(),
+            misses_by_row: misses_by_row(&evaluations),
+            below: 0,
+            below_feasible: 0,
+            below_by_row: BTreeMap::new(),
+            best: Vec::new(),
+            refused: Vec::new(),
+            confirmed: Vec::new(),
+        };
         let Some(&first) = order.first() else {
             let message = nothing_meets(spec, &evaluations);
             progress(&format!("round {number}: {message}"));
             if confirmed.is_empty() {
                 bail!("{message}");
             }
-            history.push(Round {
-                number,
-                shifts: shifts.clone(),
-                evaluated: evaluations.len(),
-                feasible: 0,
-                misses_by_row: counts,
-                below: 0,
-                below_feasible: 0,
-                below_by_row: BTreeMap::new(),
-                best: Vec::new(),
-                refused: Vec::new(),
-                confirmed: Vec::new(),
-            });
+            history.push(round);
             break;
         };
         progress(&format!(
@@ -333,6 +314,14 @@ pub fn search(model: &Model, candidates: &[Candidate], settings: &Settings, prog
             evaluations[first].candidate.label(),
             evaluations[first].objective_ma
         ));
+        let below: Vec<Evaluation> = evaluations
+            .iter()
+            .filter(|evaluation| evaluation.candidate.max_ma < evaluations[first].candidate.max_ma)
+            .cloned()
+            .collect();
+        round.below = below.len();
+        round.below_feasible = below.iter().filter(|evaluation| evaluation.feasible()).count();
+        round.below_by_row = misses_by_row(&below);
 
         // DRAWING
         let wanted = settings.confirm.max(1);
@@ -341,24 +330,8 @@ pub fn search(model: &Model, candidates: &[Candidate], settings: &Settings, prog
             progress(&format!("  {label}: the generators do not draw it: {reason}"));
         }
         let best: Vec<Evaluation> = drawn.iter().map(|&index| evaluations[index].clone()).collect();
-        let below: Vec<Evaluation> = evaluations
-            .iter()
-            .filter(|evaluation| evaluation.candidate.max_ma < evaluations[first].candidate.max_ma)
-            .cloned()
-            .collect();
-        let mut round = Round {
-            number,
-            shifts: shifts.clone(),
-            evaluated: evaluations.len(),
-            feasible: order.len(),
-            misses_by_row: counts,
-            below: below.len(),
-            below_feasible: below.iter().filter(|evaluation| evaluation.feasible()).count(),
-            below_by_row: misses_by_row(&below),
-            best: best.clone(),
-            refused,
-            confirmed: Vec::new(),
-        };
+        round.best = best.clone();
+        round.refused = refused;
         let Some(top) = best.first() else {
             let message = format!("none of the first {DRAW_TRIES} candidates of round {number} draws");
             progress(&format!("round {number}: {message}"));
@@ -410,9 +383,7 @@ pub fn search(model: &Model, candidates: &[Candidate], settings: &Settings, prog
         .iter()
         .enumerate()
         .filter(|(_, done)| done.misses.is_empty())
-        .min_by(|(_, a), (_, b)| {
-            a.evaluation.objective_ma.total_cmp(&b.evaluation.objective_ma).then(b.evaluation.slack.total_cmp(&a.evaluation.slack))
-        })
+        .min_by(|(_, a), (_, b)| better(&a.evaluation, &b.evaluation))
         .map(|(index, _)| index);
 
     let mut windows = vec![("current record".to_string(), model.window(model.base, &Shifts::default())?)];

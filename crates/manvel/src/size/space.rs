@@ -5,7 +5,7 @@ use anyhow::{anyhow, bail, Context};
 use serde::Deserialize;
 
 use crate::kit;
-use crate::record::{self, Pair, Record, Resistor, LEG_STEPS, STEPS};
+use crate::record::{self, Pair, Record, Resistor, STEPS};
 
 // SEARCH SPACE
 
@@ -228,11 +228,10 @@ pub fn unit_ma(record: &Record) -> f64 {
 /// The lengths of the cascode network's top and bottom segment that put its joint at `ratio` of VDD with
 /// the typical rppd, keeping the record's total length.
 pub fn cascode_lengths(base: &Record, ratio: f64) -> (f64, f64) {
-    let w = base.bias.w_um;
-    let total = base.bias.cascode_top_l_um + base.bias.cascode_bottom_l_um;
-    let sheet = kit::RPPD_SHEET_OHM / (w + kit::RPPD_WIDTH_GAIN_UM);
-    let ends = 2.0 * kit::RPPD_END_OHM_UM / w;
-    let bottom = snap((ratio * (sheet * total + 2.0 * ends) - ends) / sheet).clamp(record::RPPD_L_MIN_UM, total - record::RPPD_L_MIN_UM);
+    let bias = &base.bias;
+    let total = bias.cascode_top_l_um + bias.cascode_bottom_l_um;
+    let series_ohm = kit::rppd_ohm(bias.w_um, bias.cascode_top_l_um) + kit::rppd_ohm(bias.w_um, bias.cascode_bottom_l_um);
+    let bottom = snap(kit::rppd_length_um(bias.w_um, ratio * series_ohm)).clamp(record::RPPD_L_MIN_UM, total - record::RPPD_L_MIN_UM);
     (snap(total - bottom), bottom)
 }
 
@@ -249,19 +248,12 @@ pub fn derive(base: &Record, candidate: &Candidate, cascode: (f64, f64)) -> Reco
     let scale = unit_ma(&record) / unit_ma(base);
     record.dac.unit.w_um = snap(base.dac.unit.w_um * scale);
     record.dac.switch_w_um_per_step = snap(base.dac.switch_w_um_per_step * scale);
-    let reference_ohm = kit::rppd_ohm(base.dac.reference.w_um, base.dac.reference.l_um) / scale;
-    let w = base.dac.reference.w_um;
-    record.dac.reference.l_um =
-        snap((reference_ohm - 2.0 * kit::RPPD_END_OHM_UM / w) * (w + kit::RPPD_WIDTH_GAIN_UM) / kit::RPPD_SHEET_OHM);
+    let reference = &base.dac.reference;
+    record.dac.reference.l_um = snap(kit::rppd_length_um(reference.w_um, kit::rppd_ohm(reference.w_um, reference.l_um) / scale));
 
     record.bias.cascode_top_l_um = cascode.0;
     record.bias.cascode_bottom_l_um = cascode.1;
     record
-}
-
-/// The output units of the mirror, base leg and legs 1 to 5 together.
-pub fn mirror_units(record: &Record) -> u32 {
-    record.dac.base_units(&record.tail) + LEG_STEPS.iter().sum::<u32>() * record.dac.units_per_step
 }
 
 /// The text of a record as the loader reads it, under `heading`, a comment line.

@@ -40,42 +40,32 @@ pub enum Figure {
     TailBudget,
 }
 
+/// Each figure with the bench and name that signoff judges it by.
+const BENCH_FIGURES: [(Figure, &str, &str); 12] = [
+    (Figure::Gain, "ac", "gain_db"),
+    (Figure::Range, "ac", "range_db"),
+    (Figure::Step, "ac", "step_db"),
+    (Figure::Bandwidth, "ac", "bw_ghz"),
+    (Figure::Iip3, "twotone", "iip3_dbm"),
+    (Figure::Supply, "dc", "idd_ma"),
+    (Figure::Vce, "dc", "vce_v"),
+    (Figure::RampVce, "ramp", "vce_v"),
+    (Figure::Mos, "dc", "mos_v"),
+    (Figure::RampMos, "ramp", "mos_v"),
+    (Figure::Vbc, "dc", "vbc_v"),
+    (Figure::TailBudget, "dc", "tail_ma"),
+];
+
 impl Figure {
     /// The figure of a limits row, by the bench figure that signoff judges.
     pub fn of(figure: &str) -> Option<Figure> {
-        Some(match figure {
-            "ac.gain_db" => Figure::Gain,
-            "ac.range_db" => Figure::Range,
-            "ac.step_db" => Figure::Step,
-            "ac.bw_ghz" => Figure::Bandwidth,
-            "twotone.iip3_dbm" => Figure::Iip3,
-            "dc.idd_ma" => Figure::Supply,
-            "dc.vce_v" => Figure::Vce,
-            "ramp.vce_v" => Figure::RampVce,
-            "dc.mos_v" => Figure::Mos,
-            "ramp.mos_v" => Figure::RampMos,
-            "dc.vbc_v" => Figure::Vbc,
-            "dc.tail_ma" => Figure::TailBudget,
-            _ => return None,
-        })
+        BENCH_FIGURES.iter().find(|(_, bench, name)| figure == format!("{bench}.{name}")).map(|(figure, _, _)| *figure)
     }
 
     /// The bench figure that the schematic run prints for it.
     pub fn bench(&self) -> (&'static str, &'static str) {
-        match self {
-            Figure::Gain => ("ac", "gain_db"),
-            Figure::Range => ("ac", "range_db"),
-            Figure::Step => ("ac", "step_db"),
-            Figure::Bandwidth => ("ac", "bw_ghz"),
-            Figure::Iip3 => ("twotone", "iip3_dbm"),
-            Figure::Supply => ("dc", "idd_ma"),
-            Figure::Vce => ("dc", "vce_v"),
-            Figure::RampVce => ("ramp", "vce_v"),
-            Figure::Mos => ("dc", "mos_v"),
-            Figure::RampMos => ("ramp", "mos_v"),
-            Figure::Vbc => ("dc", "vbc_v"),
-            Figure::TailBudget => ("dc", "tail_ma"),
-        }
+        let (_, bench, name) = BENCH_FIGURES.iter().find(|(figure, _, _)| figure == self).expect("every figure has its bench");
+        (bench, name)
     }
 
     /// The model predicts every figure but the MOS terminal voltages. The DAC of a candidate keeps the
