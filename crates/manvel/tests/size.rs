@@ -124,7 +124,15 @@ fn the_command_chooses_on_the_model_alone_and_writes_its_report() {
     // Within 21 mA less its band, 18 mA is the largest I_max, and Re of 40 um does not draw yet.
     assert!(stdout.contains("chosen on the model alone: Q1 2x10 Q3 2x10 Re 45x0.5 RL 12x2.2 Imax 18 b8"), "{stdout}");
     let text = read(&report);
-    for part in ["## Search space", "That is 54 candidates a round.", "## Chosen point", "## Rows on the model", "the cascode chain"] {
+    // The 18 candidates of 16 mA lie below the best's 18 mA, and the 20 mA ones miss the supply row.
+    for part in [
+        "## Search space",
+        "That is 54 candidates a round.",
+        "Of the 18 candidates of less I_max than the best's 18 mA, 0 meet every row",
+        "## Chosen point",
+        "## Rows on the model",
+        "the cascode chain",
+    ] {
         assert!(text.contains(part), "the report lacks `{part}`");
     }
     assert!(folder.join("round1_rank2/draw/gds/vga.gds").is_file());
@@ -661,4 +669,145 @@ fn a_schematic_just_past_a_band_misses_and_a_missing_figure_fails() {
     }
     schematic.figures.get_mut("fast").unwrap().remove("dc.vbc_v");
     assert!(search::schematic_misses(&spec, &schematic).unwrap_err().to_string().contains("printed no dc.vbc_v"));
+}
+
+// RULES AND WORST FIGURES
+
+/// The candidate's misses of one row or rule, by corner.
+fn missed(evaluation: &model::Evaluation, row: &str) -> Vec<String> {
+    evaluation.misses.iter().filter(|miss| miss.row == row).map(|miss| miss.corner.clone()).collect()
+}
+
+#[test]
+fn ic_over_ikf_takes_the_larger_of_input_and_cascode_in_either_order() {
+    // At 18 mA and fast, a side carries about 9.7 mA: 4.8 mA a device of two, 3.2 mA a device of three.
+    // With ikf at 15 mA only the pair of two at fast lies above 0.3, and at 17 mA none does.
+    let mut inputs = inputs("tests/cases/size_limits.toml");
+    let two_over_three = Candidate { cascode: Pair { nx: 10, parallel: 3 }, ..candidate(18.0) };
+    let three_over_two = Candidate { input: Pair { nx: 10, parallel: 3 }, ..candidate(18.0) };
+    let scale_ikf = |inputs: &mut Inputs, ikf_a: f64| {
+        for corner in &mut inputs.table.corner {
+            for device in &mut corner.device {
+                device.ikf_a = ikf_a;
+            }
+        }
+    };
+
+    scale_ikf(&mut inputs, 15e-3);
+    for point in [&two_over_three, &three_over_two] {
+        let evaluation = inputs.model().evaluate(point, &Shifts::default());
+        assert_eq!(missed(&evaluation, "ic_ikf"), ["fast"], "{}: {:?}", point.label(), evaluation.misses);
+    }
+    scale_ikf(&mut inputs, 17e-3);
+    for point in [&two_over_three, &three_over_two] {
+        let evaluation = inputs.model().evaluate(point, &Shifts::default());
+        assert!(missed(&evaluation, "ic_ikf").is_empty(), "{}: {:?}", point.label(), evaluation.misses);
+    }
+}
+
+#[test]
+fn re_under_the_device_emitter_resistance_is_a_miss_just_past_it() {
+    let inputs = inputs("tests/cases/size_limits.toml");
+    let clean = inputs.model().evaluate(&candidate(18.0), &Shifts::default());
+    let slow = clean.corners.iter().find(|c| c.corner == "slow").unwrap();
+    let floor = slow.re_floor_ohm;
+    let table = inputs.table.corner("slow").unwrap();
+
+    // The width at l = 0.5 um whose Re at slow is `ohm`, by bisection.
+    let width = |ohm: f64| {
+        let (mut narrow, mut wide) = (1.0, 1000.0);
+        for _ in 0..100 {
+            let middle = (narrow + wide) / 2.0;
+            if table.rppd_ohm(middle, 0.5) > ohm {
+                narrow = middle;
+            } else {
+                wide = middle;
+            }
+        }
+        narrow
+    };
+    for (share, misses) in [(0.99, true), (1.01, false)] {
+        let point = Candidate { degeneration: Resistor { w_um: width(floor * share), l_um: 0.5 }, ..candidate(18.0) };
+        let evaluation = inputs.model().evaluate(&point, &Shifts::default());
+        println!("Re {:.3} ohm against {floor:.3} ohm: {:?}", floor * share, missed(&evaluation, "re_floor"));
+        assert_eq!(missed(&evaluation, "re_floor").contains(&"slow".to_string()), misses);
+    }
+}
+
+#[test]
+fn the_largest_vce_vbc_and_ramp_vce_are_taken_from_either_device() {
+    let inputs = inputs("tests/cases/size_limits.toml");
+    let model = inputs.model();
+
+    // A low cascode network leaves the cascode the larger VCE, a high one the input pair.
+    for (ratio, cascode_larger) in [(0.78, true), (0.86, false)] {
+        let (top, bottom) = space::cascode_lengths(&inputs.base, ratio);
+        let mut moved = inputs.base.clone();
+        moved.bias.cascode_top_l_um = top;
+        moved.bias.cascode_bottom_l_um = bottom;
+        let (figures, points) = model.dc_figures(&moved, "typical").unwrap();
+        let largest = |pick: &dyn Fn(&model::Dc) -> f64| points.iter().map(pick).fold(f64::NEG_INFINITY, f64::max);
+        let (input_vce, cascode_vce) = (largest(&|dc| dc.vce_input_v), largest(&|dc| dc.vce_cascode_v));
+        let (input_vbc, cascode_vbc) = (largest(&|dc| dc.input.point.vbc_v), largest(&|dc| dc.cascode.point.vbc_v));
+        println!("ratio {ratio}: VCE {input_vce:.4} and {cascode_vce:.4} V, vbc {input_vbc:.4} and {cascode_vbc:.4} V");
+        assert_eq!(cascode_vce > input_vce, cascode_larger);
+        assert_eq!(figures.values[&Figure::Vce], input_vce.max(cascode_vce));
+        assert_eq!(figures.values[&Figure::Vbc], input_vbc.max(cascode_vbc));
+        assert_eq!(figures.values[&Figure::RampVce], figures.values[&Figure::Vce].max(figures.ramp_input_v));
+    }
+}
+
+#[test]
+fn the_objective_is_the_largest_supply_of_the_corners_in_either_order() {
+    let inputs = inputs("tests/cases/size_limits.toml");
+    let (typical, _) = inputs.model().dc_figures(&inputs.base, "typical").unwrap();
+    let (fast, _) = inputs.model().dc_figures(&inputs.base, "fast").unwrap();
+    let largest = fast.values[&Figure::Supply];
+    assert!(largest > typical.values[&Figure::Supply] + 1.0);
+    for corners in [[typical.clone(), fast.clone()], [fast.clone(), typical.clone()]] {
+        let objective = model::objective_ma(&corners);
+        assert!((objective - largest).abs() <= model::OBJECTIVE_STEP_MA / 2.0 + 1e-12, "{objective} against {largest}");
+    }
+}
+
+#[test]
+fn equal_supplies_rank_by_the_larger_slack_in_either_order() {
+    let inputs = inputs("tests/cases/size_limits.toml");
+    let points = [candidate(18.0), Candidate { load: Resistor { w_um: 12.0, l_um: 2.2 }, ..candidate(18.0) }];
+    let evaluations = search::evaluate_all(&inputs.model(), &points, &Shifts::default(), 1);
+    assert!(evaluations.iter().all(|evaluation| evaluation.feasible()));
+    assert_eq!(evaluations[0].objective_ma, evaluations[1].objective_ma);
+    assert_ne!(evaluations[0].slack, evaluations[1].slack);
+    let larger = if evaluations[0].slack > evaluations[1].slack { &points[0] } else { &points[1] };
+    assert_eq!(&chosen(&inputs, &points), larger);
+    assert_eq!(&chosen(&inputs, &[points[1].clone(), points[0].clone()]), larger);
+}
+
+#[test]
+fn a_space_whose_nx_the_table_lacks_fails_before_the_search() {
+    let folder = test_folder("a_space_whose_nx_the_table_lacks");
+    let space = folder.join("space.toml");
+    let text = read(&root().join("tests/cases/size_space.toml"));
+    std::fs::write(&space, text.replacen("nx = [10]", "nx = [8]", 1)).unwrap();
+    let run = Command::new(env!("CARGO_BIN_EXE_manvel"))
+        .args(["size", "--design", "tests/fixtures/size/vga.toml", "--limits", "tests/cases/size_limits.toml", "--space"])
+        .arg(&space)
+        .args(["--op", "tests/fixtures/size", "--confirm", "0", "--out"])
+        .arg(&folder)
+        .current_dir(root())
+        .output()
+        .unwrap();
+    let stderr = String::from_utf8_lossy(&run.stderr);
+    assert!(!run.status.success());
+    assert!(stderr.contains("no Nx = 8") && !String::from_utf8_lossy(&run.stdout).contains("round 1"), "{stderr}");
+}
+
+#[test]
+fn a_binding_row_over_mismatch_samples_is_refused() {
+    let folder = test_folder("a_binding_row_over_mismatch_samples");
+    let limits = folder.join("limits.toml");
+    let text = read(&root().join("tests/cases/size_limits.toml"));
+    std::fs::write(&limits, text.replacen("min = 12\n", "min = 12\nsamples = 40\n", 1)).unwrap();
+    let error = spec::load(&limits).unwrap_err().to_string();
+    assert!(error.contains("row gain is over mismatch samples"), "{error}");
 }
