@@ -526,6 +526,8 @@ fn a_point_outside_the_table_is_refused() {
     assert!(table::sample(device, 3e-3, 0.3).unwrap_err().to_string().contains("outside the table"));
     assert!(table::sample(device, 3e-3, 2.1).unwrap_err().to_string().contains("outside the table"));
     assert!(table::sample(device, 20e-3, 1.0).unwrap_err().to_string().contains("outside the table"));
+    assert!(table::sample(device, 1e-6, 1.0).unwrap_err().to_string().contains("outside the table"));
+    assert!(table::bias(device, 1e-6, 1.0).unwrap_err().to_string().contains("outside the table"));
     assert!(fixture.corner("typical").unwrap().device(8).unwrap_err().to_string().contains("no Nx = 8"));
 }
 
@@ -755,6 +757,21 @@ fn the_largest_vce_vbc_and_ramp_vce_are_taken_from_either_device() {
         assert_eq!(figures.values[&Figure::Vbc], input_vbc.max(cascode_vbc));
         assert_eq!(figures.values[&Figure::RampVce], figures.values[&Figure::Vce].max(figures.ramp_input_v));
     }
+}
+
+#[test]
+fn the_step_row_takes_the_smallest_step_between_codes() {
+    let inputs = inputs("tests/cases/size_limits.toml");
+    let figures = inputs.model().corner(&inputs.base, "typical").unwrap();
+    let steps: Vec<f64> = figures.gain_db.windows(2).map(|pair| pair[1] - pair[0]).collect();
+    println!("steps {steps:?}");
+
+    // The first step is the largest and a middle one the smallest, so neither the first nor the largest
+    // passes for the least.
+    let least = steps.iter().copied().fold(f64::INFINITY, f64::min);
+    assert!(steps[0] > 3.0 * least);
+    assert_eq!(figures.values[&Figure::Step], least);
+    assert!((figures.values[&Figure::Range] - (figures.gain_db[5] - figures.gain_db[0])).abs() < 1e-12);
 }
 
 #[test]
