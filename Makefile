@@ -65,7 +65,7 @@ SIZE_JOBS ?= 6
 SIZE_ROUNDS ?= 3
 SIZE_CONFIRM ?= 3
 
-build/op/table.toml: $(SPACE) crates/manvel/src/table.rs | tool
+build/op/table.toml: $(SPACE) crates/manvel/src/model/table.rs | tool
 	$(MANVEL) op --table --space $(SPACE) --out build/op
 
 size: tool build/op/table.toml

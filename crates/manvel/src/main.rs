@@ -4,7 +4,8 @@ use std::process::ExitCode;
 use anyhow::{bail, Context};
 use lexopt::prelude::*;
 
-use manvel::{ac, dc, layout, netlist, op, predict, ramp, record, size, table, trust};
+use manvel::model::{op, predict, size, table, trust};
+use manvel::{ac, dc, layout, netlist, ramp, record};
 
 const USAGE: &str = "\
 usage:
@@ -383,8 +384,8 @@ fn run_size(parser: &mut lexopt::Parser) -> anyhow::Result<()> {
     let base = record::load(&design)?;
     let table = table::load(&table_file.unwrap_or_else(|| op_folder.join(table::FILE)), &spec.corners)?;
     table.check_nx(&space_file.nx())?;
-    let baseline = size::model::baseline(&base, &size::model::load_ops(&op_folder, &design, &spec)?)?;
-    let model = size::model::Model { spec: &spec, table: &table, baseline: &baseline, base: &base };
+    let baseline = size::evaluate::baseline(&base, &size::evaluate::load_ops(&op_folder, &design, &spec)?)?;
+    let model = size::evaluate::Model { spec: &spec, table: &table, baseline: &baseline, base: &base };
     let candidates = space_file.candidates();
     std::fs::create_dir_all(&out).with_context(|| format!("cannot make {}", out.display()))?;
 

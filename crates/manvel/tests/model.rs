@@ -5,7 +5,7 @@ use std::path::Path;
 use std::process::Command;
 
 use common::{read, root, test_folder};
-use manvel::op::{self, Found, Role, Side};
+use manvel::model::op::{self, Found, Role, Side};
 use volterra::figures::{available_dbm, figures, Tone};
 use volterra::vga::{predict, Side as HalfSide};
 use volterra::Complex64;
@@ -90,7 +90,7 @@ fn a_degenerated_stage_matches_a_two_tone_transient() {
     println!("IC {:.4} mA", point.ic_a * 1e3);
     let sink_f = 1e-6;
     let side = HalfSide {
-        input: manvel::predict::transistor(&[&point], typical.temp).unwrap(),
+        input: manvel::model::predict::transistor(&[&point], typical.temp).unwrap(),
         input_count: 1,
         cascode: None,
         degeneration_ohm: 5.0,

@@ -5,7 +5,8 @@ use std::process::Command;
 
 use common::{case_of_this_record, read, root, simulate, test_folder, write_schematics};
 use manvel::bench::level_pair;
-use manvel::{dc, op};
+use manvel::dc;
+use manvel::model::op;
 
 // RUNS
 

@@ -5,12 +5,12 @@ use std::process::Command;
 
 use common::{read, root, test_folder};
 use manvel::record::{self, Pair, Resistor};
-use manvel::size::confirm::{self, Schematic};
-use manvel::size::model::{self, Baseline, Model, Shifts};
-use manvel::size::search::{self, Settings};
-use manvel::size::space::{self, Candidate, Space};
-use manvel::size::spec::{self, Bound, Figure, Specification};
-use manvel::table::{self, TableFile};
+use manvel::model::size::confirm::{self, Schematic};
+use manvel::model::size::evaluate::{self as model, Baseline, Model, Shifts};
+use manvel::model::size::search::{self, Settings};
+use manvel::model::size::space::{self, Candidate, Space};
+use manvel::model::size::spec::{self, Bound, Figure, Specification};
+use manvel::model::table::{self, TableFile};
 
 // FIXTURES
 // The op files and table in tests/fixtures/size were made by make size-fixtures from the copy of the
@@ -360,8 +360,8 @@ fn the_model_from_the_table_matches_the_prediction_from_the_op() {
     let inputs = inputs("tests/cases/size_limits.toml");
     let design = fixtures().join("vga.toml");
     for corner in ["typical", "slow", "fast"] {
-        let op = manvel::op::load(&fixtures().join(format!("{corner}.toml")), &design).unwrap();
-        let rows = manvel::predict::rows(&op).unwrap();
+        let op = manvel::model::op::load(&fixtures().join(format!("{corner}.toml")), &design).unwrap();
+        let rows = manvel::model::predict::rows(&op).unwrap();
         let figures = inputs.model().corner(&inputs.base, corner).unwrap();
         for row in &rows {
             let gain = figures.gain_db[row.code as usize];
@@ -492,9 +492,9 @@ fn the_ramp_model_takes_the_ramp_bench_as_written() {
 fn the_table_matches_ngspice_off_its_grid() {
     let folder = test_folder("the_table_matches_ngspice_off_its_grid");
     let pdk_root = PathBuf::from(std::env::var_os("PDK_ROOT").expect("PDK_ROOT"));
-    let corners = manvel::op::corners(&root().join("signoff/vga.limits.toml")).unwrap();
+    let corners = manvel::model::op::corners(&root().join("signoff/vga.limits.toml")).unwrap();
     let typical = corners.iter().find(|corner| corner.name == "typical").unwrap();
-    let header = manvel::op::header(typical, &pdk_root).unwrap();
+    let header = manvel::model::op::header(typical, &pdk_root).unwrap();
 
     // One device between the grid's points: 0.3 mA a unit of Nx lies between 0.267 and 0.320, and
     // 1.1 V between the columns of 1.0 and 1.2 V.

@@ -7,9 +7,9 @@ use std::process::Command;
 use common::{case_of_this_record, read, root, simulate, test_folder, write_schematics};
 use manvel::ac::read_gains;
 use manvel::bench::level_pair;
-use manvel::op;
-use manvel::predict::Row;
-use manvel::trust::{self, Comparison, Measured};
+use manvel::model::op;
+use manvel::model::predict::Row;
+use manvel::model::trust::{self, Comparison, Measured};
 use volterra::figures::Figures;
 use volterra::vga::Prediction;
 

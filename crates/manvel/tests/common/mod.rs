@@ -61,7 +61,7 @@ pub fn post_output(run: &std::process::Output) -> Result<(Vec<(String, f64)>, St
 
 /// A case of tests/cases written to `path` with the hash of the design record in place of `{record_sha256}`.
 pub fn case_of_this_record(name: &str, path: &Path) {
-    let hash = manvel::op::record_sha256(&root().join("designs/vga.toml")).unwrap();
+    let hash = manvel::model::op::record_sha256(&root().join("designs/vga.toml")).unwrap();
     std::fs::write(path, read(&root().join("tests/cases").join(name)).replace("{record_sha256}", &hash)).unwrap();
 }
 

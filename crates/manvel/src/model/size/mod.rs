@@ -1,5 +1,5 @@
 pub mod confirm;
-pub mod model;
+pub mod evaluate;
 pub mod search;
 pub mod space;
 pub mod report;

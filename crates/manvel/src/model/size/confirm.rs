@@ -5,7 +5,7 @@ use std::process::Command;
 use anyhow::{anyhow, bail, Context};
 
 use super::spec::{Figure, Specification};
-use crate::op::CODES;
+use crate::model::op::CODES;
 use crate::record::Record;
 
 /// The signoff configuration whose benches confirm a candidate on its schematic.

@@ -3,7 +3,7 @@ use std::path::Path;
 use anyhow::{anyhow, bail, Context};
 use serde::Deserialize;
 
-use crate::op::Corner;
+use crate::model::op::Corner;
 
 // GUARD BANDS
 // The plan's bands cover the difference between the schematic and the extracted layout. The model's own
@@ -183,7 +183,7 @@ pub fn load(path: &Path) -> anyhow::Result<Specification> {
         bail!("{}: no [[corner]]", path.display());
     }
     for corner in &file.corner {
-        crate::op::header(corner, Path::new("")).with_context(|| path.display().to_string())?;
+        crate::model::op::header(corner, Path::new("")).with_context(|| path.display().to_string())?;
         if !(corner.vdd > 0.0 && corner.vdd.is_finite() && corner.temp.is_finite()) {
             bail!("{}: corner {} has vdd = {} and temp = {}", path.display(), corner.name, corner.vdd, corner.temp);
         }

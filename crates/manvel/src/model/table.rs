@@ -6,7 +6,7 @@ use anyhow::{anyhow, bail, Context};
 use serde::{Deserialize, Serialize};
 
 use crate::kit;
-use crate::op::{self, Corner, DevicePoint, Role, Side};
+use crate::model::op::{self, Corner, DevicePoint, Role, Side};
 
 pub const FILE: &str = "table.toml";
 

@@ -7,9 +7,9 @@ use volterra::Complex64;
 
 use super::space::{self, Candidate};
 use super::spec::{Bound, Figure, Row, Specification};
-use crate::op::{OpFile, Role, Side, BENCH, CODES, OUTPUT_HZ};
+use crate::model::op::{OpFile, Role, Side, BENCH, CODES, OUTPUT_HZ};
 use crate::record::{Record, IC_IKF_MAX, LEG_STEPS, STEPS};
-use crate::table::{self, CornerTable, DeviceTable, Sample, TableFile};
+use crate::model::table::{self, CornerTable, DeviceTable, Sample, TableFile};
 
 // BASELINE
 // What the model takes from the op of the current record at each corner: the tail of each code against its
@@ -93,7 +93,7 @@ pub fn load_ops(folder: &Path, design: &Path, spec: &Specification) -> anyhow::R
     spec.corners
         .iter()
         .map(|corner| {
-            let op = crate::op::load(&crate::op::path(folder, &corner.name), design)?;
+            let op = crate::model::op::load(&crate::model::op::path(folder, &corner.name), design)?;
             if op.corner != corner.name || (op.vdd_v - corner.vdd).abs() > 1e-9 || (op.temperature_c - corner.temp).abs() > 1e-9 {
                 bail!("the op file of corner {} is of {} at {} V and {} C", corner.name, op.corner, op.vdd_v, op.temperature_c);
             }
@@ -462,7 +462,7 @@ impl Model<'_> {
         values.insert(Figure::TailBudget, top.tail_ma);
         values.insert(Figure::Supply, top.tail_ma + reference_ma + networks.supply_ma);
 
-        let input = crate::predict::transistor(&[&top.input.point], table.temperature_c)?;
+        let input = crate::model::predict::transistor(&[&top.input.point], table.temperature_c)?;
         let ic_ikf = (top.input.point.ic_a / top.input.point.ikf_a).max(top.cascode.point.ic_a / top.cascode.point.ikf_a);
         let figures = CornerFigures {
             corner: name.to_string(),
@@ -488,10 +488,10 @@ impl Model<'_> {
             let base = &baseline.codes[code];
             let cascode = &dc.cascode.point;
             Ok(HalfSide {
-                input: crate::predict::transistor(&[&dc.input.point], table.temperature_c)?,
+                input: crate::model::predict::transistor(&[&dc.input.point], table.temperature_c)?,
                 input_count: record.input_pair.parallel,
                 cascode: Some(Cascode {
-                    device: crate::predict::transistor(&[cascode], table.temperature_c)?,
+                    device: crate::model::predict::transistor(&[cascode], table.temperature_c)?,
                     count: record.cascode.parallel,
                 }),
                 degeneration_ohm: figures.degeneration_ohm,

@@ -5,8 +5,8 @@ use std::process::Command;
 
 use anyhow::{anyhow, bail, Context};
 
-use crate::op::{self, Corner, CODES, LEVELS};
-use crate::predict::Row;
+use crate::model::op::{self, Corner, CODES, LEVELS};
+use crate::model::predict::Row;
 use crate::record::Record;
 
 // BANDS
@@ -351,7 +351,7 @@ fn run_code(setup: &Setup, twotone: &Twotone, code: u32) -> anyhow::Result<()> {
 /// spectrum of each code.
 pub fn evaluate(out: &Path, design: &Path) -> anyhow::Result<(op::OpFile, Vec<Comparison>)> {
     let point = op::load(&out.join(OP_FILE), design)?;
-    let rows = crate::predict::rows(&point)?;
+    let rows = crate::model::predict::rows(&point)?;
     let mut measured = BTreeMap::new();
     for code in 0..CODES {
         measured.insert(code, read_spectrum(&code_folder(out, code).join(SPECTRUM_FILE)).with_context(|| format!("code {code}"))?);

@@ -4,7 +4,7 @@ use std::path::PathBuf;
 use anyhow::{anyhow, bail};
 
 use super::confirm::{self, Schematic};
-use super::model::{Evaluation, Model, Shifts, RULES};
+use super::evaluate::{Evaluation, Model, Shifts, RULES};
 use super::space::Candidate;
 use super::spec::Specification;
 use crate::record::Record;
@@ -243,7 +243,7 @@ pub fn record_evaluation(model: &Model, record: &Record) -> anyhow::Result<Evalu
     Ok(Evaluation {
         candidate,
         record: Some(record.clone()),
-        objective_ma: super::model::objective_ma(&corners),
+        objective_ma: super::evaluate::objective_ma(&corners),
         corners,
         misses: Vec::new(),
         slack: f64::NAN,

@@ -2,12 +2,12 @@ use std::fmt::Write as _;
 use std::path::Path;
 
 use super::confirm::Schematic;
-use super::model::Evaluation;
+use super::evaluate::Evaluation;
 use super::search::{Confirmed, Outcome};
 use super::space::Space;
 use super::spec::{Figure, Specification};
 use crate::kit;
-use crate::op::CODES;
+use crate::model::op::CODES;
 use crate::record::Record;
 
 pub struct Context<'a> {
@@ -21,7 +21,7 @@ pub struct Context<'a> {
 }
 
 fn sha256(path: &Path) -> String {
-    crate::op::record_sha256(path).unwrap_or_else(|_| "unreadable".to_string())
+    crate::model::op::record_sha256(path).unwrap_or_else(|_| "unreadable".to_string())
 }
 
 fn list<T: std::fmt::Display>(values: &[T]) -> String {
@@ -318,7 +318,7 @@ fn row_table(text: &mut String, spec: &Specification, done: &Confirmed) {
             let cell = |value: Option<f64>| value.map_or("not run".to_string(), |v| format!("{v:.4}"));
             let judged = if done.schematic.figures.is_empty() { model } else { schematic };
             let margin = judged.map_or("not run".to_string(), |v| format!("{:+.4}", row.margin(v, target)));
-            let limit = format!("{} {:.4} {}", super::model::bound_word(row), target, row.unit);
+            let limit = format!("{} {:.4} {}", super::evaluate::bound_word(row), target, row.unit);
             writeln!(text, "| {} | {} | {} | {} | {} | {} |", row.name, corner.name, limit.trim_end(), cell(model), cell(schematic), margin).unwrap();
         }
     }

@@ -5,7 +5,7 @@ use volterra::taylor::{thermal_voltage, ZERO_CELSIUS_K};
 use volterra::vga::{predict, Cascode, Prediction, Side as HalfSide, Transistor};
 use volterra::Complex64;
 
-use crate::op::{CodePoint, DevicePoint, OpFile, Role, Side, BENCH, OUTPUT_HZ};
+use crate::model::op::{CodePoint, DevicePoint, OpFile, Role, Side, BENCH, OUTPUT_HZ};
 
 /// One code of the prediction, with the operating point that it rests on.
 #[derive(Debug, Clone, PartialEq)]

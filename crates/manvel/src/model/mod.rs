@@ -1,0 +1,5 @@
+pub mod op;
+pub mod predict;
+pub mod size;
+pub mod table;
+pub mod trust;
