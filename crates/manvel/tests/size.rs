@@ -132,6 +132,9 @@ fn the_command_chooses_on_the_model_alone_and_writes_its_report() {
         "## Chosen point",
         "## Rows on the model",
         "the cascode chain",
+        "## Planted faults",
+        "| half_degeneration | iip3 | slow |",
+        "This run has no schematic run.",
     ] {
         assert!(text.contains(part), "the report lacks `{part}`");
     }

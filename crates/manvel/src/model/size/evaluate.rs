@@ -476,33 +476,40 @@ impl Model<'_> {
         Ok((figures, points))
     }
 
+    /// The dc solution of a record at one corner with a tail of `tail_ma`.
+    pub fn dc_at(&self, record: &Record, name: &str, tail_ma: f64) -> anyhow::Result<Dc> {
+        let (table, baseline) = self.corner_data(name)?;
+        self.dc(record, table, &self.networks(record, table, baseline), tail_ma)
+    }
+
+    /// The half circuit of `code` at one corner on its dc solution `dc`.
+    pub fn side(&self, record: &Record, name: &str, dc: &Dc, code: usize) -> anyhow::Result<HalfSide> {
+        let (table, baseline) = self.corner_data(name)?;
+        let networks = self.networks(record, table, baseline);
+        let width = mirror_width_um(record);
+        let base = baseline.codes.get(code).ok_or_else(|| anyhow!("the op of corner {name} has no code {code}"))?;
+        let cascode = &dc.cascode.point;
+        Ok(HalfSide {
+            input: crate::model::predict::transistor(&[&dc.input.point], table.temperature_c)?,
+            input_count: record.input_pair.parallel,
+            cascode: Some(Cascode {
+                device: crate::model::predict::transistor(&[cascode], table.temperature_c)?,
+                count: record.cascode.parallel,
+            }),
+            degeneration_ohm: table.rppd_ohm(record.degeneration.w_um, record.degeneration.l_um),
+            wiring_ohm: base.wiring_ohm,
+            load_ohm: table.rppd_ohm(record.load.w_um, record.load.l_um),
+            output_f: base.output_rest_f + record.cascode.parallel as f64 * (cascode.cbc_f + cascode.cbep_f + cascode.cbcp_f),
+            bias_ohm: networks.input_ohm,
+            tail: base.tail_per_width.iter().map(|&(hertz, y)| (hertz, y * width)).collect(),
+        })
+    }
+
     /// The small-signal figures of one corner from its dc solution: the gain and IIP3 of code 5 at the
     /// top stage, and the gain of the other codes and the bandwidth at the rest.
     pub fn small_signal(&self, record: &Record, points: &[Dc], figures: &mut CornerFigures, stage: Stage) -> anyhow::Result<()> {
-        let (table, baseline) = self.corner_data(&figures.corner)?;
-        let networks = self.networks(record, table, baseline);
-        let width = mirror_width_um(record);
-        let load_ohm = table.rppd_ohm(record.load.w_um, record.load.l_um);
-        let half = |code: usize| -> anyhow::Result<HalfSide> {
-            let dc = &points[code];
-            let base = &baseline.codes[code];
-            let cascode = &dc.cascode.point;
-            Ok(HalfSide {
-                input: crate::model::predict::transistor(&[&dc.input.point], table.temperature_c)?,
-                input_count: record.input_pair.parallel,
-                cascode: Some(Cascode {
-                    device: crate::model::predict::transistor(&[cascode], table.temperature_c)?,
-                    count: record.cascode.parallel,
-                }),
-                degeneration_ohm: figures.degeneration_ohm,
-                wiring_ohm: base.wiring_ohm,
-                load_ohm,
-                output_f: base.output_rest_f
-                    + record.cascode.parallel as f64 * (cascode.cbc_f + cascode.cbep_f + cascode.cbcp_f),
-                bias_ohm: networks.input_ohm,
-                tail: base.tail_per_width.iter().map(|&(hertz, y)| (hertz, y * width)).collect(),
-            })
-        };
+        let corner = figures.corner.clone();
+        let half = |code: usize| self.side(record, &corner, &points[code], code);
         let top = CODES as usize - 1;
         let circuits = HalfCircuits::new(&half(top)?, &BENCH);
         if stage == Stage::Top {

@@ -1,5 +1,6 @@
 pub mod confirm;
 pub mod evaluate;
+pub mod faults;
 pub mod search;
 pub mod space;
 pub mod report;

@@ -211,6 +211,9 @@ detector's 1.2/0 V levels.\n\n",
         writeln!(text, "### Current record\n").unwrap();
         error_table(&mut text, spec, &outcome.record.evaluation, &outcome.record.schematic);
     }
+
+    // PLANTED FAULTS
+    super::faults::section(&mut text, &outcome.faults);
     Ok(text)
 }
 

@@ -229,6 +229,8 @@ pub struct Outcome {
     /// The cascode window of the record and of the point chosen, as the lowest and highest ratio of VDD
     /// for the cascode network with the guard bands and no model error.
     pub windows: Vec<(String, (f64, f64))>,
+    /// Each planted fault's predicted figure and catch margin at the chosen point and the record.
+    pub faults: Vec<super::faults::Point>,
 }
 
 /// The record through the model as it is written.
@@ -391,5 +393,7 @@ pub fn search(model: &Model, candidates: &[Candidate], settings: &Settings, prog
     if let Some(record) = point.and_then(|evaluation| evaluation.record.as_ref()) {
         windows.push(("chosen point".to_string(), model.window(record, &Shifts::default())?));
     }
-    Ok(Outcome { record, rounds: history, confirmed, chosen, model_choice, windows })
+    let mut outcome = Outcome { record, rounds: history, confirmed, chosen, model_choice, windows, faults: Vec::new() };
+    outcome.faults = super::faults::points(model, &outcome)?;
+    Ok(outcome)
 }

@@ -373,6 +373,28 @@ dc bench gives 1.68 V to 1.70 V of VCE against the 1.5 V row, since the 50 ohm l
 base near VDD and Q1 takes the rest. The cargo test `cascode_short_lifts_vce_over_the_row` draws the same
 short in the schematic and sees 1.69 V at typical.
 
+`manvel size` predicts every fault at every corner, for the chosen point and the record, and its report
+gives a table of fault, row, corner, predicted figure, limit and catch margin under Planted faults. The
+margin is how far the figure lies beyond the row that must catch the fault, or beyond make trust's bands
+for gm3_sign. The model halves Re with 4 % of Re of emitter wiring in series, quarters the code-5 tail and
+flips gm3 in Taylor coefficients of its own, and the cascode short is a hand calculation of the joint that
+RL and the cascode network hold. Where a point ran on the schematic, the model's error at code 5 comes off
+the first two. Every assumption errs towards a thin catch.
+
+On the record the model alone gives these figures, at typical, slow and fast where three are given. The
+gm3_sign margins are those against make trust's transient at typical.
+
+| fault | predicted | measured |
+|---|---|---|
+| half_degeneration | -5.79, -5.76 and -5.91 dBm, 0.76 dB beyond the row at slow | -7.03, -6.96 and -7.20 dBm by signoff |
+| undersized_tail | 8.87, 8.20 and 9.50 dB | 7.63 dB at slow and 9.12 dB at fast by signoff |
+| gm3_sign | 2.18, 1.27, 1.03, 0.90, 0.81 and 0.74 dB beyond the bands at codes 0 to 5 | 2.19, 1.27, 1.03, 0.90, 0.81 and 0.74 dB by make trust |
+| cascode_short | 1.690, 1.692 and 1.689 V | 1.69 V at typical on the schematic, 1.68 V to 1.70 V extracted |
+
+The model alone puts the half_degeneration catch under 1 dB at every corner. Less the model's IIP3 error on
+the schematic it is 1.53 dB to 1.65 dB. The cargo tests in `crates/manvel/tests/faults.rs` hold each
+figure to the measured one or to a hand calculation.
+
 ### Known misses
 
 - With several DAC lines hot the lower legs see their switches in parallel, so the tail sits above the
@@ -383,6 +405,9 @@ short in the schematic and sees 1.69 V at typical.
 - The gm3 sign fault is caught at every code, but by less than 1 dB beyond the IIP3 band at codes 3 to 5,
   because the pair's third-order term is mostly the gm2 interaction through the tail. `signoff/pending`
   lists it as `manvel:fault:gm3_margin`.
+- On the model alone the half_degeneration fault is predicted caught by less than 1 dB at every corner,
+  0.76 dB at slow, though signoff catches it by 1.96 dB there. `signoff/pending` lists it as
+  `manvel:fault:half_degeneration_margin`.
 - The extracted DAC gives about 5 % less code-5 tail than the schematic, from the rails and risers in
   series with the switches. The rows above are judged with that loss.
 
