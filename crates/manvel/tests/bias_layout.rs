@@ -122,8 +122,7 @@ fn swapped_input_labels_are_caught() {
 fn a_cascode_joint_left_open_is_caught() {
     let (record, mut tile) = drawn();
     let upper = tile.terminal(instance(&tile, "RCT1A"), "A").unwrap().rect;
-    let lower = tile.terminal(instance(&tile, "RCT1B"), "B").unwrap().rect;
-    tile.shapes.retain(|&(layer, rect)| !(layer == Layer::Metal1 && rect.intersection(&upper).is_some() && rect.intersection(&lower).is_some()));
+    tile.shapes.retain(|&(layer, rect)| !(layer == Layer::Metal1 && rect.intersection(&upper).is_some()));
     let found = net_faults(&record, &tile);
     assert!(found.iter().any(|line| line.starts_with("CT1 is drawn in 2 pieces")), "{found:#?}");
 }

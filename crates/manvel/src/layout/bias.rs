@@ -4,10 +4,13 @@ use anyhow::{anyhow, bail, Result};
 use tiler::{DeviceKind, DeviceView, Layer, Nm, Orientation, Point, Rect, Tile};
 
 use super::core::BETA_FLOOR;
-use super::{find, metal_under, mirror_since, view_name};
+use super::{find, metal_under, mirror_since, side_ma, view_name};
 use crate::kit;
 use crate::netlist::BIAS_CELL;
-use crate::record::{Record, Resistor, SIDE_MAX_MA, VDD_V};
+use crate::record::{Record, Resistor, VDD_V};
+
+/// Floating resistors and their pads keep M1.f of a wide plate, with a margin, from the VSS strip.
+const STRIP_CLEARANCE: Nm = 600;
 
 /// The lines of vga_core that the bias networks meet, in the core's own coordinates, which vga keeps.
 #[derive(Debug, Clone, Copy)]
@@ -61,7 +64,7 @@ impl Currents {
         Currents {
             input_ma: VDD_V / input_ohm * 1000.0,
             cascode_ma: VDD_V / cascode_ohm * 1000.0,
-            base_ma: SIDE_MAX_MA / BETA_FLOOR,
+            base_ma: side_ma(record) / BETA_FLOOR,
         }
     }
 
@@ -93,9 +96,11 @@ pub fn draw(record: &Record, cells: &Path) -> Result<Tile> {
 }
 
 /// Draws the two sides of vga_bias in the free space left and right of the core, side 2 the mirror image of
-/// side 1. Each side stands in four columns of vertical rppd from the core outward: RIB, RIT, the cascode chain
-/// (RCT A over RCT B over RCB A) and RCB B. The input joint sits where RIT ends above RIB, the cascode joint
-/// between RCT B and RCB A, and a Metal1 strip at the top and one at the bottom take VDD and VSS. Every wire is
+/// side 1. Each side stands in six columns of vertical rppd, one resistor a column, from the core outward: RIB,
+/// RIT, RCT A, RCT B, RCB A and RCB B. A Metal1 strip at the top takes VDD to RIT and RCT A, and one at the
+/// bottom takes VSS from RIB and RCB B. The others float, and each joint of a chain is a Metal1 jog in the gap
+/// between two columns, so that any lengths that fit in the height of the core draw. RCT B ends in the band of
+/// the core's cascode base strip, where vga meets it, and RIB ends at or below the input strip. Every wire is
 /// sized for its current at the fast corner.
 pub fn beside(record: &Record, cells: &Path, frame: &Frame) -> Result<Tile> {
     let bias = &record.bias;
@@ -120,78 +125,89 @@ pub fn beside(record: &Record, cells: &Path, frame: &Frame) -> Result<Tile> {
         .unwrap_or(0);
     let gap = tiler::clearance(DeviceKind::Rppd, DeviceKind::Rppd).min_nm;
     let column_right = |column: Nm| frame.inner - tiler::clearance(DeviceKind::Rppd, DeviceKind::Npn).min_nm - column * (width + gap);
-    let place = |tile: &mut Tile, name: &str, view: usize, column: Nm, anchor: Anchor| -> Result<usize> {
+    let place = |tile: &mut Tile, name: &str, view: usize, column: Nm, terminal: &str, bottom: Nm| -> Result<usize> {
         let x = column_right(column) - tile.views[view].bbox.right;
-        let y = match anchor {
-            Anchor::End(terminal, bottom) => bottom - tile.views[view].terminals[terminal].rect.bottom,
-            Anchor::Under(above) => tile.bbox_of(&tile.instances[above]).bottom - gap - tile.views[view].bbox.top,
-        };
+        let y = bottom - tile.views[view].terminals[terminal].rect.bottom;
         let left = tile.place(&name.replace('#', "1"), view, Point::new(x, y), Orientation::R0)?;
         tile.place(&name.replace('#', "2"), view, Point::new(-x, y), Orientation::MirrorY)?;
         Ok(left)
     };
-
-    // DEVICES
-    // RIT and RCT A hang from the VDD strip, whose depth the side's whole supply current sets.
-    let supply_depth = tiler::wire_width(Layer::Metal1, currents.supply_ma());
-    let top_ends = frame.top - supply_depth;
-    let rit = place(&mut tile, "RIT#", input_top, 1, Anchor::End("B", top_ends))?;
-    let rct_a = place(&mut tile, "RCT#A", cascode_top, 2, Anchor::End("B", top_ends))?;
-    let rct_b = place(&mut tile, "RCT#B", cascode_top, 2, Anchor::Under(rct_a))?;
-    let rcb_a = place(&mut tile, "RCB#A", cascode_bottom, 2, Anchor::Under(rct_b))?;
-
-    // RIB meets the lower end of RIT at one height, which takes its lower end down into the VSS bar of vga.
-    let input_end = tile.terminal(rit, "A")?.rect;
-    let rib = place(&mut tile, "RIB#", input_bottom, 0, Anchor::End("B", input_end.bottom))?;
-    let ground_end = tile.terminal(rib, "A")?.rect;
-    let rcb_b = place(&mut tile, "RCB#B", cascode_bottom, 3, Anchor::End("A", ground_end.bottom))?;
     let start = tile.shapes.len();
 
-    // SUPPLY AND GROUND
+    // SUPPLY AND GROUND ENDS
+    // RIT and RCT A hang from the VDD strip, whose depth the side's whole supply current sets, and RIB and RCB B
+    // stand in the VSS strip, which reaches the top of the bar that vga draws under the core.
+    let supply_depth = tiler::wire_width(Layer::Metal1, currents.supply_ma());
+    let top_ends = frame.top - supply_depth;
+    let ground_depth = tiler::wire_width(Layer::Metal1, currents.ground_ma());
+    let ground_ends = frame.bottom - ground_depth;
+    let rib = place(&mut tile, "RIB#", input_bottom, 0, "A", ground_ends)?;
+    let rit = place(&mut tile, "RIT#", input_top, 1, "B", top_ends)?;
+    let rct_a = place(&mut tile, "RCT#A", cascode_top, 2, "B", top_ends)?;
+    let rcb_b = place(&mut tile, "RCB#B", cascode_bottom, 5, "A", ground_ends)?;
     let vdd = Rect::new(tile.terminal(rct_a, "B")?.rect.left, top_ends, tile.terminal(rit, "B")?.rect.right, frame.top);
     tile.wire(Layer::Metal1, vdd, vdd.height(), currents.supply_ma())?;
-    // The strip reaches the top of the bar, so that the bar of vga overlaps it.
-    let ground_depth = tiler::wire_width(Layer::Metal1, currents.ground_ma());
-    let vss = Rect::new(
-        tile.terminal(rcb_b, "A")?.rect.left,
-        ground_end.bottom.min(frame.bottom - ground_depth),
-        ground_end.right,
-        ground_end.top.max(frame.bottom),
-    );
+    let ground_end = tile.terminal(rib, "A")?.rect;
+    let vss = Rect::new(tile.terminal(rcb_b, "A")?.rect.left, ground_ends, ground_end.right, ground_end.top.max(frame.bottom));
     tile.wire(Layer::Metal1, vss, vss.height(), currents.ground_ma())?;
-    let chain_end = tile.terminal(rcb_a, "A")?.rect;
-    if chain_end.bottom - tiler::rules::METAL1_SPACE < vss.top {
-        bail!("{BIAS_CELL}: the cascode chain ends at {chain_end}, on the VSS strip {vss}");
+
+    // FLOATING SEGMENTS
+    // The A end of RCT B sits in the middle of the band of the cascode base strip, and its pad fills the band.
+    // RCB A ends level with it where it then clears the VSS strip, and otherwise stands just above the strip.
+    let band = frame.cascode;
+    let end_height = tile.views[cascode_top].terminals["A"].rect.height();
+    let rct_b = place(&mut tile, "RCT#B", cascode_top, 3, "A", band.center().y - end_height / 2)?;
+    let lowest = vss.top + STRIP_CLEARANCE - tile.views[cascode_bottom].bbox.bottom + tile.views[cascode_bottom].terminals["A"].rect.bottom;
+    let level = tile.terminal(rct_b, "A")?.rect.bottom - tile.views[cascode_bottom].terminals["B"].rect.bottom
+        + tile.views[cascode_bottom].terminals["A"].rect.bottom;
+    let rcb_a = place(&mut tile, "RCB#A", cascode_bottom, 4, "A", level.max(lowest))?;
+
+    // FIT
+    for (index, name) in [(rit, "RIT"), (rct_a, "RCT A"), (rct_b, "RCT B"), (rcb_a, "RCB A")] {
+        let bbox = tile.bbox_of(&tile.instances[index]);
+        if bbox.bottom < vss.top + STRIP_CLEARANCE || bbox.top > frame.top {
+            bail!(
+                "{BIAS_CELL}: {name} at {bbox} does not fit between the VSS strip at {:.3} um and the top of the core at {:.3} um",
+                tiler::um(vss.top),
+                tiler::um(frame.top)
+            );
+        }
+    }
+    let joint_end = tile.terminal(rib, "B")?.rect;
+    if joint_end.top > frame.input.top {
+        bail!("{BIAS_CELL}: RIB ends at {joint_end}, above the input strip {}, which vga reaches from below", frame.input);
     }
 
-    // INPUT JOINT
-    let upper_end = tile.terminal(rib, "B")?.rect;
+    // JOINTS
+    let jog = |tile: &mut Tile, column: Nm, ends: [(usize, &str); 2], ma: f64| -> Result<()> {
+        let jog_width = tiler::wire_width(Layer::Metal1, ma);
+        let centre = (column_right(column + 1) + column_right(column) - width) / 2;
+        let left = tiler::rules::snap_down(centre - jog_width / 2);
+        let mut pads = Vec::new();
+        for (index, terminal) in ends {
+            let end = tile.terminal(index, terminal)?.rect;
+            let depth = tiler::wire_width(Layer::Metal1, ma).max(end.height());
+            let (bottom, top) = if terminal == "A" { (end.top - depth, end.top) } else { (end.bottom, end.bottom + depth) };
+            let pad = Rect::new(end.left.min(left), bottom, end.right.max(left + jog_width), top);
+            tile.wire(Layer::Metal1, pad, pad.height(), ma)?;
+            pads.push(pad);
+        }
+        let run = Rect::new(left, pads[0].bottom.min(pads[1].bottom), left + jog_width, pads[0].top.max(pads[1].top));
+        tile.wire(Layer::Metal1, run, run.width(), ma)
+    };
+    jog(&mut tile, 0, [(rit, "A"), (rib, "B")], currents.input_top_ma())?;
+    jog(&mut tile, 2, [(rct_a, "A"), (rct_b, "B")], currents.cascode_top_ma())?;
+    jog(&mut tile, 3, [(rct_b, "A"), (rcb_a, "B")], currents.cascode_top_ma())?;
+    jog(&mut tile, 4, [(rcb_a, "A"), (rcb_b, "B")], currents.cascode_ma)?;
+
+    // The input joint's pad over RIB and the cascode joint's pad over RCT B, where vga meets them
+    let input_end = tile.terminal(rib, "B")?.rect;
     let input_depth = tiler::wire_width(Layer::Metal1, currents.input_top_ma()).max(input_end.height());
-    let inp = Rect::new(input_end.left, input_end.top - input_depth, upper_end.right, input_end.top);
+    let inp = Rect::new(input_end.left, input_end.bottom, input_end.right, input_end.bottom + input_depth);
     tile.wire(Layer::Metal1, inp, inp.height(), currents.input_top_ma())?;
-
-    // CASCODE CHAIN
-    let ct_lower = tile.terminal(rct_b, "B")?.rect;
-    let ct_upper = tile.terminal(rct_a, "A")?.rect;
-    let ct = Rect::new(ct_lower.left, ct_lower.bottom, ct_upper.right, ct_upper.top);
-    tile.wire(Layer::Metal1, ct, ct.width(), currents.cascode_top_ma())?;
-    let vcas_lower = tile.terminal(rcb_a, "B")?.rect;
-    let vcas_upper = tile.terminal(rct_b, "A")?.rect;
-    let vcas = Rect::new(vcas_lower.left, vcas_lower.bottom, vcas_upper.right, vcas_upper.top);
+    let cascode_end = tile.terminal(rct_b, "A")?.rect;
+    let vcas = Rect::new(cascode_end.left, band.bottom.min(cascode_end.bottom), cascode_end.right, band.top.max(cascode_end.top));
     tile.wire(Layer::Metal1, vcas, vcas.width(), currents.cascode_top_ma())?;
-
-    // RCB A ends at the foot of the chain and RCB B at the head of its column, so a Metal1 jog in the gap between
-    // the two columns joins them at CB.
-    let cascode_ma = currents.cascode_ma;
-    let outer_end = tile.terminal(rcb_b, "B")?.rect;
-    let jog_width = tiler::wire_width(Layer::Metal1, cascode_ma);
-    let jog_left = tiler::rules::snap_down((column_right(3) + column_right(2) - width) / 2 - jog_width / 2);
-    let jog = Rect::new(jog_left, chain_end.bottom, jog_left + jog_width, outer_end.top);
-    tile.wire(Layer::Metal1, jog, jog.width(), cascode_ma)?;
-    let inner_stub = Rect::new(jog.left, chain_end.bottom, chain_end.right, chain_end.top);
-    tile.wire(Layer::Metal1, inner_stub, inner_stub.height(), cascode_ma)?;
-    let outer_stub = Rect::new(outer_end.left, outer_end.bottom, jog.right, outer_end.top);
-    tile.wire(Layer::Metal1, outer_stub, outer_stub.height(), cascode_ma)?;
 
     // SIDE 2
     mirror_since(&mut tile, start);
@@ -202,11 +218,4 @@ pub fn beside(record: &Record, cells: &Path, frame: &Frame) -> Result<Tile> {
         tile.port(Layer::Metal1, if port == "INP" { "INN" } else { port }, rect.mirror_y());
     }
     Ok(tile)
-}
-
-/// Where a resistor of a column goes: one of its terminals with its lower edge at a height, or the gap below
-/// another resistor.
-enum Anchor {
-    End(&'static str, Nm),
-    Under(usize),
 }

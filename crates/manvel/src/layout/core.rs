@@ -3,9 +3,9 @@ use std::path::Path;
 use anyhow::Result;
 use tiler::{DeviceView, Layer, Nm, Orientation, Point, Rect, Tile};
 
-use super::view_name;
+use super::{side_ma, view_name};
 use crate::kit;
-use crate::record::{Record, SIDE_MAX_MA};
+use crate::record::Record;
 
 /// Gap between the two halves, and between device rows.
 const CENTRE_GAP: Nm = 1000;
@@ -21,9 +21,15 @@ const STRIP_DEPTH: Nm = 540;
 const LABEL: Nm = 2000;
 const MARKER: Nm = 400;
 
+/// Metal1 more than 30 um wide both ways needs a slit (Slt.c.M1), so a deeper plate is drawn as bars of at most
+/// 28 um with a slit of WIDE_SPACE between them, joined across each slit by ribs.
+const PLATE_MAX: Nm = 28_000;
+const RIB: Nm = 2000;
+const RIB_PITCH: Nm = 10_000;
+
 /// Draws vga_core, mirror-symmetric about x = 0: input pair, cascodes above, loads at the top, degeneration
-/// and the tail plate below, the substrate tap at the bottom. Every wire is sized for the code-5 tail at its
-/// fast-corner budget.
+/// and the tail plate below, the substrate tap at the bottom. Every wire is sized for the record's largest tail
+/// at the fast corner.
 pub fn draw(record: &Record, cells: &Path) -> Result<Tile> {
     let mut tile = Tile::new(&record.cell);
 
@@ -38,7 +44,7 @@ pub fn draw(record: &Record, cells: &Path) -> Result<Tile> {
     let rl = tile.add_view(DeviceView::load(cells, &rl_name)?);
     let tap = tile.add_view(DeviceView::load(cells, &tap_name)?);
 
-    let side_ma = SIDE_MAX_MA;
+    let side_ma = side_ma(record);
     let base_ma = side_ma / BETA_FLOOR;
     let via_depth = tiler::via1_span(tiler::VIA1_MAX_ROWS);
 
@@ -106,8 +112,7 @@ pub fn draw(record: &Record, cells: &Path) -> Result<Tile> {
     let reach_um = tiler::um(re_bottom.center().x.abs());
     let reach_depth = tiler::nm(kit::METAL1_SHEET_OHM * reach_um / (kit::DEGENERATION_WIRING_SHARE * re_ohm));
     let tail_depth = tiler::wire_width(Layer::Metal1, side_ma).max(tiler::rules::snap_up(reach_depth));
-    let tail = Rect::new(re_bottom.left, re_bottom.bottom - tail_depth, -re_bottom.left, re_bottom.top);
-    tile.wire(Layer::Metal1, tail, tail.height(), side_ma)?;
+    let tail = slit_plate(&mut tile, re_bottom.left, re_bottom.top, re_bottom.top - re_bottom.bottom + tail_depth, side_ma)?;
     tile.port(Layer::Metal1, "TAIL", centred(0, tail.bottom + LABEL / 2));
 
     // SUBSTRATE TAP
@@ -160,6 +165,35 @@ pub fn draw(record: &Record, cells: &Path) -> Result<Tile> {
     tile.port(Layer::Metal1, "VDD", centred(0, supply.top - LABEL / 2));
 
     Ok(tile)
+}
+
+/// A Metal1 plate from `left` to its mirror image, `depth` deep below `top`, as bars no deeper than PLATE_MAX that
+/// are `depth` deep together. Ribs across each slit, one at the centre and then every RIB_PITCH outwards, let the
+/// current share the bars. Returns the outline, whose bottom is that of the lowest bar.
+fn slit_plate(tile: &mut Tile, left: Nm, top: Nm, depth: Nm, ma: f64) -> Result<Rect> {
+    let bars = (depth + PLATE_MAX - 1) / PLATE_MAX;
+    let bar = tiler::rules::snap_up((depth + bars - 1) / bars);
+    let mut slits = Vec::new();
+    let mut y = top;
+    for _ in 0..bars {
+        let rect = Rect::new(left, y - bar, -left, y);
+        tile.wire(Layer::Metal1, rect, rect.height(), ma / bars as f64)?;
+        y = rect.bottom - WIDE_SPACE;
+        slits.push((y, rect.bottom));
+    }
+    slits.pop();
+
+    // RIBS
+    let mut x = 0;
+    while x + RIB / 2 <= -left {
+        for centre in if x == 0 { vec![0] } else { vec![-x, x] } {
+            for &(bottom, top) in &slits {
+                tile.rect(Layer::Metal1, Rect::new(centre - RIB / 2, bottom, centre + RIB / 2, top))?;
+            }
+        }
+        x += RIB_PITCH;
+    }
+    Ok(Rect::new(left, y + WIDE_SPACE, -left, top))
 }
 
 struct Row {

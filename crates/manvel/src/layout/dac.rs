@@ -3,10 +3,10 @@ use std::path::Path;
 use anyhow::{anyhow, bail, Result};
 use tiler::{DeviceKind, DeviceView, Layer, Nm, Orientation, Point, Rect, Side, Stripe, Tile};
 
-use super::{mirror_since, view_name};
+use super::{mirror_since, tail_ma, view_name};
 use crate::kit;
 use crate::netlist::{switch_name, DAC_CELL};
-use crate::record::{Dac, Record, LEG_STEPS, TAIL_MAX_MA, VDD_V};
+use crate::record::{Dac, Record, LEG_STEPS, VDD_V};
 
 // GAPS
 const ROW_TO_RAIL: Nm = 400;
@@ -33,8 +33,9 @@ const PIN_PITCH: Nm = 8000;
 const LABEL: Nm = 2000;
 const MARKER: Nm = 400;
 
-/// The currents of vga_dac at the fast-corner budget, which size every wire.
+/// The currents of vga_dac at the record's largest tail at the fast corner, which size every wire.
 struct Budget {
+    tail_ma: f64,
     unit_ma: f64,
     base_ma: f64,
     reference_ma: f64,
@@ -46,8 +47,10 @@ impl Budget {
         let dac = &record.dac;
         let base_units = dac.base_units(&record.tail);
         let output_units = base_units + (1..=LEG_STEPS.len()).map(|leg| dac.leg_units(leg)).sum::<u32>();
-        let unit_ma = TAIL_MAX_MA / output_units as f64;
+        let tail_ma = tail_ma(record);
+        let unit_ma = tail_ma / output_units as f64;
         Budget {
+            tail_ma,
             unit_ma,
             base_ma: base_units as f64 * unit_ma,
             reference_ma: reference_ma_max(record),
@@ -84,7 +87,7 @@ const VSS_RAIL: usize = 0;
 const GATE_RAIL: usize = 1;
 
 /// Draws vga_dac, mirror-symmetric about x = 0 but for the reference resistor at the left end. Every wire is
-/// sized for the code-5 tail at its fast-corner budget.
+/// sized for the record's largest tail at the fast corner.
 pub fn draw(record: &Record, cells: &Path) -> Result<Tile> {
     let dac = &record.dac;
     let budget = Budget::new(record);
@@ -135,14 +138,14 @@ pub fn draw(record: &Record, cells: &Path) -> Result<Tile> {
 
     // The core's tail plate joins the bus from above, at worst only in the middle, so each half of the bus
     // carries half the tail.
-    let tail_depth = tiler::wire_width(Layer::Metal2, TAIL_MAX_MA / 2.0);
+    let tail_depth = tiler::wire_width(Layer::Metal2, budget.tail_ma / 2.0);
     let tail = Rect::new(-row_half, gate_bar.top + RAIL_GAP, row_half, gate_bar.top + RAIL_GAP + tail_depth);
-    tile.wire(Layer::Metal2, tail, tail.height(), TAIL_MAX_MA / 2.0)?;
+    tile.wire(Layer::Metal2, tail, tail.height(), budget.tail_ma / 2.0)?;
     let top = tail.top;
 
     // RAILS
     // The level above joins both VSS pins, so each trunk carries half of all the current.
-    let trunk_width = tiler::wire_width(Layer::Metal2, (TAIL_MAX_MA + budget.reference_ma) / 2.0);
+    let trunk_width = tiler::wire_width(Layer::Metal2, (budget.tail_ma + budget.reference_ma) / 2.0);
     let trunk_inner = row_half + SIDE_GAP;
     let trunk_outer = trunk_inner + trunk_width;
     let gate_width = tiler::wire_width(Layer::Metal1, budget.reference_ma);
@@ -154,7 +157,8 @@ pub fn draw(record: &Record, cells: &Path) -> Result<Tile> {
     let mut rails = Vec::new();
     let mut y = row_bottom - ROW_TO_RAIL;
     for (index, &ma) in rail_ma.iter().enumerate() {
-        let mut depth = tiler::wire_width(Layer::Metal1, ma);
+        // Every rail takes a row of Via1 cuts, which a small reference current alone would leave no room for.
+        let mut depth = tiler::wire_width(Layer::Metal1, ma).max(tiler::via1_span(1));
         let reach = match index {
             VSS_RAIL => {
                 depth = depth.max(tap_box.height());
@@ -285,7 +289,7 @@ pub fn draw(record: &Record, cells: &Path) -> Result<Tile> {
     }
     let trunk = Rect::new(trunk_inner, bus.bottom, trunk_outer, top);
     for side in [trunk, trunk.mirror_y()] {
-        tile.wire(Layer::Metal2, side, side.width(), (TAIL_MAX_MA + budget.reference_ma) / 2.0)?;
+        tile.wire(Layer::Metal2, side, side.width(), (budget.tail_ma + budget.reference_ma) / 2.0)?;
         let meet = Rect::new(side.left, vss_rail.bottom, side.right, vss_rail.top);
         tile.via1_array(meet, vss_ma)?;
         let middle = tiler::rules::snap_down(side.center().x);

@@ -9,7 +9,26 @@ use anyhow::{anyhow, Result};
 use tiler::{Label, Rect, Tile};
 
 pub use self::core::draw;
-use crate::record::Record;
+use crate::kit;
+use crate::record::{Record, TAIL_MAX_MA};
+
+// BRANCH CURRENTS
+
+/// With several DAC lines hot the tail sits above the code-5 level, by up to 0.71 mA at typical on the schematic
+/// (signoff/pending, manvel:test:word_levels). The wires take 0.8 mA more than code 5, which covers that excess
+/// with the rppd reference at its lowest.
+pub const WORD_ALLOWANCE_MA: f64 = 0.8;
+
+/// The largest tail of the record at the fast corner, which sizes every wire: I_max with the reference rppd at its
+/// lowest sheet resistance, and the allowance for the largest word, never above the budget.
+pub fn tail_ma(record: &Record) -> f64 {
+    (record.tail.max_ma / (1.0 - kit::RPPD_SPREAD) + WORD_ALLOWANCE_MA).min(TAIL_MAX_MA)
+}
+
+/// Half the tail, the current of one side of the core.
+pub fn side_ma(record: &Record) -> f64 {
+    tail_ma(record) / 2.0
+}
 
 pub fn view_name(pcell: &str, sizes: &[(&str, f64)]) -> String {
     let mut name = pcell.to_string();

@@ -5,13 +5,16 @@ use tiler::{Layer, Nm, Point, Rect, Tile};
 
 use super::bias::{Currents, Frame};
 use super::dac::reference_ma_max;
-use super::{find, metal_under, mirror_since};
+use super::{find, metal_under, mirror_since, tail_ma};
 use crate::netlist::{VGA_CELL, VGA_PORTS};
-use crate::record::{Record, TAIL_MAX_MA};
+use crate::record::Record;
 
 /// M1.e with a margin, for Metal1 wider than 0.3 um, and the core's own clearance to its tail plate.
 const METAL1_WIDE_SPACE: Nm = 600;
 const LABEL: Nm = 2000;
+
+/// The reference riser's clearance to the outer column of vga_bias.
+const RISER_GAP: Nm = 1000;
 
 /// The nets that the benches probe inside the cells, with the flattened names that signoff gives them in vga.
 pub const PROBED: [(&str, &str, &str); 10] = [
@@ -42,6 +45,7 @@ pub fn draw(record: &Record, cells: &Path) -> Result<Tile> {
     let bias = super::bias::beside(record, cells, &frame)?;
     let currents = Currents::new(record);
     let reference_ma = reference_ma_max(record);
+    let tail_ma = tail_ma(record);
     let mut tile = Tile::new(VGA_CELL);
     let via_depth = tiler::via1_span(tiler::VIA1_MAX_ROWS);
 
@@ -65,7 +69,7 @@ pub fn draw(record: &Record, cells: &Path) -> Result<Tile> {
     // VSS BAR
     // The bar's top meets the core's tap pad, which keeps the core's clearance to its tail plate. Each half
     // carries half the tail and the reference, and the return of one bias side.
-    let vss_ma = (TAIL_MAX_MA + reference_ma) / 2.0 + currents.ground_ma();
+    let vss_ma = (tail_ma + reference_ma) / 2.0 + currents.ground_ma();
     let bar_top = tap_pad.top;
     let bar_bottom = bar_top - tiler::wire_width(Layer::Metal1, vss_ma);
 
@@ -81,8 +85,10 @@ pub fn draw(record: &Record, cells: &Path) -> Result<Tile> {
     if trunks.len() != 2 {
         return Err(anyhow!("vga_dac has {} VSS pins, the join expects two", trunks.len()));
     }
-    let bar_left = trunks.iter().map(|trunk| trunk.left).min().unwrap_or(0);
-    let bar_right = trunks.iter().map(|trunk| trunk.right).max().unwrap_or(0);
+    // The bar reaches the VSS strips of vga_bias where the core and its bias networks are wider than the DAC.
+    let ground = bias_side("VSS")?;
+    let bar_left = trunks.iter().map(|trunk| trunk.left).min().unwrap_or(0).min(ground.left);
+    let bar_right = trunks.iter().map(|trunk| trunk.right).max().unwrap_or(0).max(-ground.left);
     let below_bar = dac
         .shapes
         .iter()
@@ -105,7 +111,6 @@ pub fn draw(record: &Record, cells: &Path) -> Result<Tile> {
     }
     tile.via1_array(Rect::new(trunk.left, bar_bottom, trunk.right, bar_top), vss_ma)?;
     mirror_since(&mut tile, start);
-    let ground = bias_side("VSS")?;
     if ground.intersection(&bar).is_none() {
         return Err(anyhow!("the VSS strip {ground} of vga_bias misses the VSS bar {bar}"));
     }
@@ -113,8 +118,8 @@ pub fn draw(record: &Record, cells: &Path) -> Result<Tile> {
     // TAIL STRAP
     let bus = metal_under(&tile, dac_label("TAIL")?)?;
     let strap = Rect::new(plate.left.max(bus.left), bus.bottom, plate.right.min(bus.right), plate.bottom + via_depth);
-    tile.wire(Layer::Metal2, strap, strap.width(), TAIL_MAX_MA)?;
-    tile.via1_array(Rect::new(strap.left, plate.bottom, strap.right, strap.top), TAIL_MAX_MA)?;
+    tile.wire(Layer::Metal2, strap, strap.width(), tail_ma)?;
+    tile.via1_array(Rect::new(strap.left, plate.bottom, strap.right, strap.top), tail_ma)?;
 
     // SUPPLY FEED
     // The feed leaves the supply plate through cuts under the VDD port only, so that the plate carries no more
@@ -132,11 +137,16 @@ pub fn draw(record: &Record, cells: &Path) -> Result<Tile> {
     mirror_since(&mut tile, start);
 
     // RISER TO THE REFERENCE
-    // A Metal2 riser left of the bias networks takes VDD from the left end of the feed down to RREF.
+    // A Metal2 riser left of the bias networks takes VDD from the left end of the feed down to RREF. Where the
+    // bias networks reach further out than RREF, a Metal2 link along the DAC's top edge takes it out past them.
     let reference_pin = metal_under(&tile, dac_label("VDD")?)?;
     let riser_width = tiler::wire_width(Layer::Metal2, reference_ma).max(reference_pin.width());
-    let riser = Rect::new(reference_pin.left, reference_pin.bottom, reference_pin.left + riser_width, feed.top);
+    let outer = bias.bbox().ok_or_else(|| anyhow!("vga_bias draws nothing"))?.left;
+    let riser_left = reference_pin.left.min(outer - RISER_GAP - riser_width);
+    let riser = Rect::new(riser_left, reference_pin.bottom, riser_left + riser_width, feed.top);
     tile.wire(Layer::Metal2, riser, riser.width(), reference_ma)?;
+    let link = Rect::new(riser.left, reference_pin.bottom, reference_pin.right, reference_pin.top);
+    tile.wire(Layer::Metal2, link, link.height(), reference_ma)?;
     tile.via1_array(reference_pin, reference_ma)?;
     let run = Rect::new(riser.left, feed.bottom, feed.left, feed.top);
     tile.wire(Layer::Metal2, run, run.height(), reference_ma)?;
