@@ -8,7 +8,7 @@ KLAYOUT ?= klayout
 MANVEL := target/release/manvel
 DESIGN := designs/vga.toml
 
-.PHONY: all tool cells netlist layout signoff test check pending op predict trust size size-check size-fixtures bench-predict study-coupling study-tap-spacing study-nmos-spacing clean
+.PHONY: all tool cells netlist layout signoff test check pending extremes extremes-records op predict trust size size-check size-fixtures bench-predict study-coupling study-tap-spacing study-nmos-spacing clean
 
 all: signoff
 
@@ -33,15 +33,33 @@ layout: tool cells
 signoff: netlist layout
 	signoff run signoff/vga.toml
 
-test: tool cells
+test: tool cells extremes-records
 	$(CARGO) test --release --locked
 	python3 benches/test_spectrum.py
 
-check: test trust size-check signoff pending
+check: test trust size-check signoff extremes pending
 
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# EXTREMES OF THE SEARCH SPACE
+# The smallest and the largest record of the space, drawn and judged by signoff's drc and lvs alone, each in a
+# folder of its own. The sample that the drawing test draws gets its device cells here too.
+EXTREMES := build/extremes
+
+extremes-records: tool
+	$(MANVEL) extremes --design $(DESIGN) --space $(SPACE) --out $(EXTREMES)
+	RECORD="$$(echo $(EXTREMES)/sample/*.toml)" OUT=$(EXTREMES)/sample/cells $(KLAYOUT) -zz -r pcells/devices.py > $(EXTREMES)/sample/cells.txt
+
+extremes: extremes-records
+	for extreme in smallest largest; do \
+		rm -rf $(EXTREMES)/$$extreme; \
+		RECORD=$(EXTREMES)/$$extreme.toml OUT=$(EXTREMES)/$$extreme/cells $(KLAYOUT) -zz -r pcells/devices.py > /dev/null || exit 1; \
+		$(MANVEL) netlist --design $(EXTREMES)/$$extreme.toml --out $(EXTREMES)/$$extreme/spice || exit 1; \
+		$(MANVEL) layout --design $(EXTREMES)/$$extreme.toml --cells $(EXTREMES)/$$extreme/cells --out $(EXTREMES)/$$extreme/gds || exit 1; \
+		signoff run signoff/vga_extremes.toml -D extreme=$$extreme --only drc,lvs -j 2 || exit 1; \
+	done
 
 # MODEL
 op: tool

@@ -5,6 +5,7 @@ import tomllib
 
 import pya
 
+# RECORD may name several records, separated by spaces, whose cells all go to OUT.
 RECORD = os.environ.get("RECORD", "designs/vga.toml")
 OUT = os.environ.get("OUT", "build/cells")
 
@@ -129,11 +130,13 @@ def nmos_terminals(layout, cell):
 
 # WRITE CELLS
 def main():
-    with open(RECORD, "rb") as handle:
-        record = tomllib.load(handle)
+    cells = {}
+    for path in RECORD.split():
+        with open(path, "rb") as handle:
+            cells.update(devices(tomllib.load(handle)))
     os.makedirs(OUT, exist_ok=True)
 
-    for name, (pcell, params) in devices(record).items():
+    for name, (pcell, params) in cells.items():
         layout = pya.Layout()
         layout.technology_name = "sg13g2"
         device = layout.create_cell(pcell, "SG13_dev", params)

@@ -2,6 +2,7 @@ pub mod ac;
 pub mod bench;
 pub mod dc;
 pub mod extracted;
+pub mod extremes;
 pub mod jobs;
 pub mod kit;
 pub mod layout;

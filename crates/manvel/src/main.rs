@@ -5,7 +5,7 @@ use anyhow::{bail, Context};
 use lexopt::prelude::*;
 
 use manvel::model::{op, predict, size, table, trust};
-use manvel::{ac, dc, layout, netlist, ramp, record};
+use manvel::{ac, dc, extremes, layout, netlist, ramp, record};
 
 const USAGE: &str = "\
 usage:
@@ -21,6 +21,7 @@ usage:
                [--compare] [--figures]
   manvel size [--design FILE] [--limits FILE] [--space FILE] [--op DIR] [--table FILE] [--rounds N]
               [--confirm N] [--jobs N] [--out DIR] [--report FILE]
+  manvel extremes [--design FILE] [--space FILE] [--out DIR]
   manvel help
 
 defaults:
@@ -41,11 +42,13 @@ defaults:
   --op      build/op (size), the op files of the record at each corner, and table.toml unless --table
   --rounds  3, and --confirm 3, the candidates that each round runs on the schematic; 0 is the model alone
   --out     build/size (size), and --report, the report, none unless given
+  --out     build/extremes (extremes)
 
 trust --compare compares again from the op file and spectra that an earlier run left in --out. trust
 --figures prints signoff's figures on stdout and the table on stderr, and leaves the count to the row.
 size runs its schematic runs only with the corners of signoff/vga.limits.toml, and draws each candidate
-with KLayout before it runs.
+with KLayout before it runs. extremes writes smallest.toml and largest.toml, the two extremes of the space,
+and the records of the drawing test's sample under sample/.
 ";
 
 fn main() -> ExitCode {
@@ -76,6 +79,7 @@ fn run() -> anyhow::Result<()> {
         "predict" => run_predict(&mut parser),
         "trust" => run_trust(&mut parser),
         "size" => run_size(&mut parser),
+        "extremes" => run_extremes(&mut parser),
         "help" => {
             print!("{USAGE}");
             Ok(())
@@ -410,6 +414,41 @@ fn run_size(parser: &mut lexopt::Parser) -> anyhow::Result<()> {
         (_, Some(index), _) => println!("chosen: {}", outcome.confirmed[index].evaluation.candidate.label()),
         _ => bail!("no confirmed candidate meets every row on the schematic"),
     }
+    Ok(())
+}
+
+/// The smallest and the largest record of the search space, and the sample that the drawing test draws.
+fn run_extremes(parser: &mut lexopt::Parser) -> anyhow::Result<()> {
+    let mut design = PathBuf::from("designs/vga.toml");
+    let mut space = PathBuf::from(size::SPACE);
+    let mut out = PathBuf::from("build/extremes");
+    while let Some(arg) = parser.next()? {
+        match arg {
+            Long("design") => design = parser.value()?.into(),
+            Long("space") => space = parser.value()?.into(),
+            Long("out") => out = parser.value()?.into(),
+            _ => return Err(arg.unexpected().into()),
+        }
+    }
+
+    let base = record::load(&design)?;
+    let space_file = size::space::load(&space)?;
+    let (smallest, largest) = extremes::extremes(&base, &space_file)?;
+    let source = format!("{} over {}", design.display(), space.display());
+    for (name, record) in [("smallest", &smallest), ("largest", &largest)] {
+        let path = out.join(format!("{name}.toml"));
+        extremes::write(record, &format!("manvel extremes: the {name} record of {source}"), &path)?;
+        println!("wrote {}", path.display());
+    }
+    let sample = out.join("sample");
+    if sample.exists() {
+        std::fs::remove_dir_all(&sample).with_context(|| format!("cannot empty {}", sample.display()))?;
+    }
+    let records = extremes::sample(&base, &space_file)?;
+    for (index, record) in records.iter().enumerate() {
+        extremes::write(record, &format!("manvel extremes: point {index} of the drawing test's sample of {source}"), &sample.join(format!("{index:02}.toml")))?;
+    }
+    println!("wrote {} records of the sample in {}", records.len(), sample.display());
     Ok(())
 }
 

@@ -100,7 +100,7 @@ pub fn draw(record: &Record, cells: &Path) -> Result<Tile> {
 /// RIT, RCT A, RCT B, RCB A and RCB B. A Metal1 strip at the top takes VDD to RIT and RCT A, and one at the
 /// bottom takes VSS from RIB and RCB B. The others float, and each joint of a chain is a Metal1 jog in the gap
 /// between two columns, so that any lengths that fit in the height of the core draw. RCT B ends in the band of
-/// the core's cascode base strip, where vga meets it, and RIB ends at or below the input strip. Every wire is
+/// the core's cascode base strip, where vga meets it, and RIB ends below that band. Every wire is
 /// sized for its current at the fast corner.
 pub fn beside(record: &Record, cells: &Path, frame: &Frame) -> Result<Tile> {
     let bias = &record.bias;
@@ -173,9 +173,10 @@ pub fn beside(record: &Record, cells: &Path, frame: &Frame) -> Result<Tile> {
             );
         }
     }
+    // vga takes the input joint to the input strip in column 0 and the cascode joint across it at the band.
     let joint_end = tile.terminal(rib, "B")?.rect;
-    if joint_end.top > frame.input.top {
-        bail!("{BIAS_CELL}: RIB ends at {joint_end}, above the input strip {}, which vga reaches from below", frame.input);
+    if joint_end.top + STRIP_CLEARANCE > band.bottom {
+        bail!("{BIAS_CELL}: RIB ends at {joint_end}, in the way of the cascode base band {band}");
     }
 
     // JOINTS

@@ -159,10 +159,19 @@ pub fn draw(record: &Record, cells: &Path) -> Result<Tile> {
     let joint = bias_side("INP")?;
     let column = tile.terminal(instance(&tile, "bias.RIB1")?, "B")?.rect;
     let strip = frame.input;
-    let rise = Rect::new(column.left, joint.bottom, column.right, strip.top);
-    tile.wire(Layer::Metal1, rise, rise.width(), base_ma)?;
     let run = Rect::new(column.left, strip.bottom, strip.left, strip.top);
     tile.wire(Layer::Metal1, run, run.height(), base_ma)?;
+    if joint.bottom <= strip.top {
+        let rise = Rect::new(column.left, joint.bottom, column.right, strip.top);
+        tile.wire(Layer::Metal1, rise, rise.width(), base_ma)?;
+    } else {
+        // Where RIB ends above the strip, a Metal2 drop over its body takes the joint down to the run.
+        let drop = Rect::new(column.left, strip.bottom, column.right, joint.top);
+        tile.wire(Layer::Metal2, drop, drop.width(), base_ma)?;
+        let upper = joint.intersection(&drop).ok_or_else(|| anyhow!("the input drop {drop} misses the joint {joint}"))?;
+        tile.via1_array(upper, base_ma)?;
+        tile.via1_array(Rect::new(column.left, strip.bottom, column.right, strip.top), base_ma)?;
+    }
 
     // CASCODE BASE
     // A Metal2 bridge crosses RIT from the cascode joint to a Metal1 landing on the outer end of the cascode
