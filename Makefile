@@ -50,7 +50,7 @@ EXTREMES := build/extremes
 
 extremes-records: tool
 	$(MANVEL) extremes --design $(DESIGN) --space $(SPACE) --out $(EXTREMES)
-	RECORD="$$(echo $(EXTREMES)/sample/*.toml)" OUT=$(EXTREMES)/sample/cells $(KLAYOUT) -zz -r pcells/devices.py > $(EXTREMES)/sample/cells.txt
+	RECORD="$$(echo $(EXTREMES)/sample/*.toml) tests/cases/record_chosen_point.toml" OUT=$(EXTREMES)/sample/cells $(KLAYOUT) -zz -r pcells/devices.py > $(EXTREMES)/sample/cells.txt
 
 extremes: extremes-records
 	for extreme in smallest largest; do \

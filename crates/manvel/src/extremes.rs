@@ -132,7 +132,8 @@ fn longest_bias(base: &Record) -> record::Bias {
 
 /// Points spread over the space for the drawing test: both extremes, then thirteen points in which point k takes
 /// value k of every list, counted from the list's start for some lists and from its end for others, so that every
-/// value of every list is drawn with small and large neighbours.
+/// value of every list is drawn with small and large neighbours, and four points that the generators refused
+/// before.
 pub fn sample(base: &Record, space: &Space) -> anyhow::Result<Vec<Record>> {
     let (smallest, largest) = extremes(base, space)?;
     let mut records = vec![smallest, largest];
@@ -169,6 +170,24 @@ pub fn sample(base: &Record, space: &Space) -> anyhow::Result<Vec<Record>> {
         if ic_over_ikf(&candidate.input) <= record::IC_IKF_MAX && ic_over_ikf(&candidate.cascode) <= record::IC_IKF_MAX {
             records.push(record_of(base, &candidate));
         }
+    }
+    // Points that the generators refused before, in doc/sizing.md and signoff/pending
+    let earlier = [
+        ((6, 3), (8, 3), 35.0, 2.5, 16.0, 8),
+        ((6, 3), (10, 4), 35.0, 2.5, 16.0, 10),
+        ((10, 3), (6, 3), 47.5, 2.3, 15.0, 6),
+        ((8, 3), (10, 3), 60.0, 2.5, 13.0, 12),
+    ];
+    for (input, cascode, re_w, rl_l, max_ma, base_units) in earlier {
+        let candidate = Candidate {
+            input: Pair { nx: input.0, parallel: input.1 },
+            cascode: Pair { nx: cascode.0, parallel: cascode.1 },
+            degeneration: Resistor { w_um: re_w, l_um: 0.5 },
+            load: Resistor { w_um: 12.0, l_um: rl_l },
+            max_ma,
+            base_units,
+        };
+        records.push(record_of(base, &candidate));
     }
     Ok(records)
 }

@@ -19,7 +19,8 @@ pub struct Frame {
     pub top: Nm,
     /// The top of the VSS bar that vga draws under the core, level with the core's tap pad.
     pub bottom: Nm,
-    /// The left edge of the core's devices.
+    /// The furthest right that an rppd may reach left of the core, clear of every device of the core by the
+    /// kit's spacing for its kind, which for Re is the wider spacing of two rppd.
     pub inner: Nm,
     /// The base strips of Q1 and of the cascodes.
     pub input: Rect,
@@ -32,7 +33,7 @@ impl Frame {
         let inner = core
             .instances
             .iter()
-            .map(|instance| core.bbox_of(instance).left)
+            .map(|instance| core.bbox_of(instance).left - tiler::clearance(DeviceKind::Rppd, core.views[instance.view].kind).min_nm)
             .min()
             .ok_or_else(|| anyhow!("{} places no devices", core.name))?;
         Ok(Frame {
@@ -124,7 +125,7 @@ pub fn beside(record: &Record, cells: &Path, frame: &Frame) -> Result<Tile> {
         .max()
         .unwrap_or(0);
     let gap = tiler::clearance(DeviceKind::Rppd, DeviceKind::Rppd).min_nm;
-    let column_right = |column: Nm| frame.inner - tiler::clearance(DeviceKind::Rppd, DeviceKind::Npn).min_nm - column * (width + gap);
+    let column_right = |column: Nm| frame.inner - column * (width + gap);
     let place = |tile: &mut Tile, name: &str, view: usize, column: Nm, terminal: &str, bottom: Nm| -> Result<usize> {
         let x = column_right(column) - tile.views[view].bbox.right;
         let y = bottom - tile.views[view].terminals[terminal].rect.bottom;

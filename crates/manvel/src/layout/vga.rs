@@ -162,7 +162,7 @@ pub fn draw(record: &Record, cells: &Path) -> Result<Tile> {
     let run = Rect::new(column.left, strip.bottom, strip.left, strip.top);
     tile.wire(Layer::Metal1, run, run.height(), base_ma)?;
     if joint.bottom <= strip.top {
-        let rise = Rect::new(column.left, joint.bottom, column.right, strip.top);
+        let rise = Rect::new(column.left, joint.bottom.min(strip.bottom), column.right, strip.top);
         tile.wire(Layer::Metal1, rise, rise.width(), base_ma)?;
     } else {
         // Where RIB ends above the strip, a Metal2 drop over its body takes the joint down to the run.
