@@ -49,14 +49,21 @@ axis but for RREF and the riser to it.
   with Via1 cuts along the plate's lower edge.
 - A Metal2 feed along the top takes VDD from cuts under the VDD port out to both sides of vga_bias and to
   a riser outside the bias columns down to RREF, so the core's supply plate carries only its loads.
-- vga_bias stands beside the core above the bar. Each side is four columns of vertical rppd, 0.42 um apart
-  and 0.31 um from the core's outermost npn13G2. From the core outwards they are the input divider's
-  bottom and top resistors, the cascode chain and the last bottom segment.
-- The input joint sits about 5 um below Q1's base strip and meets its outer end with a short Metal1 join,
-  so the RF input's wiring stays short. The cascode joint is level with the cascode base strip and crosses
-  the input divider's top resistor in Metal2 to the strip's outer end.
+- vga_bias stands beside the core above the bar. Each side is six columns of vertical rppd, one resistor a
+  column, 0.42 um apart and clear of the core's outermost device by the kit's spacing for its kind. From the
+  core outwards they are RIB, RIT, RCT A, RCT B, RCB A and RCB B. RIT and RCT A hang from a VDD strip, RIB
+  and RCB B stand in a VSS strip, and each joint of a chain is a Metal1 jog in the gap between two columns,
+  so vga_bias draws any segment lengths that fit in the core's height.
+- The input joint sits at the top of RIB, below Q1's base strip, and meets its outer end with a short Metal1
+  join, so the RF input's wiring stays short. Where RIB ends above the strip, a Metal2 drop over RIB takes
+  the joint down. The lower end of RCT B sits in the band of the cascode base strip, and a Metal2 bridge
+  crosses the columns between it and the strip's outer end.
+- The VSS bar reaches the VSS strips of vga_bias where the core and its bias networks are wider than the
+  DAC, and the riser to RREF then runs outside them.
+- A tail plate deeper than 28 um is drawn as bars with 0.6 um slits and ribs across them, since Metal1 more
+  than 30 um wide both ways needs a slit (Slt.c.M1). The bars together keep the plate's depth.
 
-The cell is 173.3 um wide and 120.8 um tall (20938 um2). The DAC sets the width, and the bias networks fit
+The cell is 173.3 um wide and 121.4 um tall (21042 um2). The DAC sets the width, and the bias networks fit
 in the free space beside the core. In `vga_bias` alone the two sides are separate pieces, and signoff
 takes VDD, VSS and VCAS as joined by the level above (`joined` in `signoff/vga.toml`).
 
@@ -153,7 +160,8 @@ switches sit below them as mirror halves, each half rising to its leg's rail. Th
 lines run along the bottom, VSS trunks at both ends and RREF at the left end reach the top edge, and D0 to
 D5 are pins on the bottom edge. GATE and S1 to S5 are labelled for the benches.
 
-Every Via1 pad, strip, rail, bus and trunk is sized for its current at the budget, and no length of a
+Every Via1 pad, strip, rail, bus and trunk is sized for its current at the record's largest tail at the fast
+corner, and every rail holds at least one row of Via1 cuts, and no length of a
 PCell's 0.16 um Metal1 stripe carries more than 0.16 mA. `doc/nmos_spacing.md` gives the clearances of the
 nmos, measured with the kit's DRC, and how the cell meets the latch-up rule LU.b.
 
@@ -164,8 +172,8 @@ nmos, measured with the kit's DRC, and how the cell meets the latch-up rule LU.b
 2. `manvel netlist` writes `build/spice/vga_core.spice`, `vga_dac.spice`, `vga_bias.spice` and the whole
    `vga.spice` from the record.
 3. `manvel layout` places the device cells with the tiler (`crates/tiler`) and draws Metal1 and Metal2
-   plates and Via1 arrays, each sized for the branch current at the 22.6 mA tail budget
-   (1 mA per um on Metal1, 2 mA per um on Metal2 and 0.4 mA a Via1 cut, from the kit's process
+   plates and Via1 arrays, each sized for the record's own branch current at the fast corner, never above
+   the 22.6 mA tail budget (1 mA per um on Metal1, 2 mA per um on Metal2 and 0.4 mA a Via1 cut, from the kit's process
    specification). It writes `build/gds/vga_core.gds`, `vga_dac.gds`, `vga_bias.gds` and `vga.gds`. Every
    floorplan is mirror-symmetric about its vertical axis, but for the DAC's reference resistor and the VDD
    riser to it.
@@ -446,8 +454,8 @@ The rest of a candidate's record follows from the current record.
   conductance scale with the step current, so the mirror's gate voltage and the switches' drop stay those
   of the record.
 - The bias networks stay as they are. The VCE and vbc rows judge the cascode network at each candidate,
-  and the report gives the window that the network could move in. vga_bias draws no other split of the
-  cascode network yet.
+  and the report gives the window that the network could move in. vga_bias draws any split of the
+  cascode network and any input network that the record loader accepts and that fits in the core's height.
 
 The record loader's rules hold for every candidate, among them IC/IKF at most 0.3 at the 22.6 mA budget and
 at most 1.2 mA per um in Re and RL.
@@ -559,6 +567,28 @@ CI runs the search on the model alone (`make size-check`): one round and no ngsp
 specification and space in `tests/cases`, with the op files and table that `make size-fixtures` captured
 in `tests/fixtures/size`.
 
+### Wire widths and the drawn extremes
+
+The layout sizes every wire for the record's own largest tail at the fast corner. That is I_max over 0.9, the
+rppd reference at its lowest sheet resistance, with 0.8 mA more for the largest word above the code-5 level
+(0.71 mA at typical, `manvel:test:word_levels`), and never above the 22.6 mA budget. The hand-written record
+stays at the budget. The chosen point of `make size` (I_max = 16 mA) takes 18.58 mA, 9.29 mA a side. The tail
+plate keeps the emitter path under 2 % of Re whatever the current (design review, finding 14).
+
+`manvel extremes` writes the smallest and the largest record of the space into `build/extremes`, and
+`make extremes` draws both and runs signoff's drc and lvs on each with `signoff/vga_extremes.toml`. Both pass.
+
+| record | devices | Re, RL | I_max, base leg | bias networks |
+|---|---|---|---|---|
+| smallest | 3 x Nx = 6 each side, since two fail IC/IKF in the loader | 27.5 x 0.5 um, 12 x 1.3 um | 12 mA, 6 units | every segment shortened by one factor to 0.4 mA at fast, cascode split at 0.83 of VDD |
+| largest | 4 x Nx = 10 each side | 60 x 0.5 um, 12 x 2.5 um | 21 mA, 12 units | each input network at 8 kohm, cascode split at 0.77 of VDD of the record's total |
+
+The cascode splits lie outside the windows of 0.7841 to 0.8231 of VDD in the sizing report. One run of
+`make extremes`, with the records, the KLayout cell runs and both signoff runs, took 91 CPU-s of user time and
+6 s of system time, within the plan's 4 CPU-minutes. The cargo test `every_sampled_point_draws` draws both
+extremes, thirteen points that take every value of every list, and four points that the generators refused
+before, from the cells that `make extremes-records` writes.
+
 ## Tools
 
 The project needs these tools on the machine.
@@ -575,8 +605,8 @@ layout, and runs `signoff run signoff/vga.toml`.
 
     make
 
-Run the tests and everything CI runs. This adds `cargo test`, the tests of `benches/spectrum.py` and
-`make trust`, and prints `signoff/pending`.
+Run the tests and everything CI runs. This adds `cargo test`, the tests of `benches/spectrum.py`,
+`make trust` and `make extremes`, and prints `signoff/pending`.
 
     make check
 
