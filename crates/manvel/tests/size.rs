@@ -121,8 +121,8 @@ fn the_command_chooses_on_the_model_alone_and_writes_its_report() {
     let stdout = String::from_utf8_lossy(&run.stdout);
     assert!(run.status.success(), "{stdout}{}", String::from_utf8_lossy(&run.stderr));
 
-    // Within 21 mA less its band, 18 mA is the largest I_max, and Re of 40 um does not draw yet.
-    assert!(stdout.contains("chosen on the model alone: Q1 2x10 Q3 2x10 Re 45x0.5 RL 12x2.2 Imax 18 b8"), "{stdout}");
+    // Within 21 mA less its band, 18 mA is the largest I_max, and the best of it draws.
+    assert!(stdout.contains("chosen on the model alone: Q1 2x10 Q3 2x10 Re 40x0.5 RL 12x2.2 Imax 18 b8"), "{stdout}");
     let text = read(&report);
     // The 18 candidates of 16 mA lie below the best's 18 mA, and the 20 mA ones miss the supply row.
     for part in [
@@ -131,11 +131,10 @@ fn the_command_chooses_on_the_model_alone_and_writes_its_report() {
         "Of the 18 candidates of less I_max than the best's 18 mA, 0 meet every row",
         "## Chosen point",
         "## Rows on the model",
-        "the cascode chain",
     ] {
         assert!(text.contains(part), "the report lacks `{part}`");
     }
-    assert!(folder.join("round1_rank2/draw/gds/vga.gds").is_file());
+    assert!(folder.join("round1_rank0/draw/gds/vga.gds").is_file());
 }
 
 #[test]

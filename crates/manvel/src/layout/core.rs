@@ -21,9 +21,10 @@ const STRIP_DEPTH: Nm = 540;
 const LABEL: Nm = 2000;
 const MARKER: Nm = 400;
 
-/// Metal1 more than 30 um wide both ways needs a slit (Slt.c.M1), so a deeper plate is drawn as bars of at most
-/// 28 um with a slit of WIDE_SPACE between them, joined across each slit by ribs.
-const PLATE_MAX: Nm = 28_000;
+/// Metal1 30 um wide both ways needs a slit (Slt.c.M1), so a deeper plate is drawn as bars of at most 29.9 um
+/// with a slit of WIDE_SPACE between them, joined across each slit by ribs. The hand-written record's plate of
+/// 29.82 um passes the kit's DRC whole.
+const PLATE_MAX: Nm = 29_900;
 const RIB: Nm = 2000;
 const RIB_PITCH: Nm = 10_000;
 

@@ -60,7 +60,7 @@ axis but for RREF and the riser to it.
   crosses the columns between it and the strip's outer end.
 - The VSS bar reaches the VSS strips of vga_bias where the core and its bias networks are wider than the
   DAC, and the riser to RREF then runs outside them.
-- A tail plate deeper than 28 um is drawn as bars with 0.6 um slits and ribs across them, since Metal1 more
+- A tail plate deeper than 29.9 um is drawn as bars with 0.6 um slits and ribs across them, since Metal1 more
   than 30 um wide both ways needs a slit (Slt.c.M1). The bars together keep the plate's depth.
 
 The cell is 173.3 um wide and 121.4 um tall (21042 um2). The DAC sets the width, and the bias networks fit
@@ -583,9 +583,9 @@ plate keeps the emitter path under 2 % of Re whatever the current (design review
 | smallest | 3 x Nx = 6 each side, since two fail IC/IKF in the loader | 27.5 x 0.5 um, 12 x 1.3 um | 12 mA, 6 units | every segment shortened by one factor to 0.4 mA at fast, cascode split at 0.83 of VDD |
 | largest | 4 x Nx = 10 each side | 60 x 0.5 um, 12 x 2.5 um | 21 mA, 12 units | each input network at 8 kohm, cascode split at 0.77 of VDD of the record's total |
 
-The cascode splits lie outside the windows of 0.7841 to 0.8231 of VDD in the sizing report. One run of
-`make extremes`, with the records, the KLayout cell runs and both signoff runs, took 91 CPU-s of user time and
-6 s of system time, within the plan's 4 CPU-minutes. The cargo test `every_sampled_point_draws` draws both
+The cascode splits lie outside the windows of 0.7841 to 0.8231 of VDD in the sizing report. Two runs of
+`make extremes`, with the records, the KLayout cell runs and both signoff runs, took 76 and 91 CPU-s of user
+time and 5 and 6 s of system time, within the plan's 4 CPU-minutes. The cargo test `every_sampled_point_draws` draws both
 extremes, thirteen points that take every value of every list, and four points that the generators refused
 before, from the cells that `make extremes-records` writes.
 
