@@ -58,8 +58,10 @@ trust: tool
 	$(MANVEL) trust --design $(DESIGN) --corner typical --out build/trust --jobs $(TRUST_JOBS)
 
 # SIZING
-# The op table is swept once for the Nx of the search space and reused. make size runs the search with its
-# schematic runs and writes doc/sizing.md. It is run by hand.
+# The op table is swept once for the Nx of the search space and reused. make size starts from the record
+# written by hand, runs the search with its schematic runs, and writes designs/vga.toml and doc/sizing.md.
+# It is run by hand.
+HAND := designs/vga_hand.toml
 SPACE := designs/vga_search.toml
 SIZE_JOBS ?= 6
 SIZE_ROUNDS ?= 3
@@ -69,18 +71,20 @@ build/op/table.toml: $(SPACE) crates/manvel/src/model/table.rs | tool
 	$(MANVEL) op --table --space $(SPACE) --out build/op
 
 size: tool build/op/table.toml
-	$(MANVEL) op --design $(DESIGN) --out build/op
-	$(MANVEL) size --design $(DESIGN) --space $(SPACE) --op build/op --rounds $(SIZE_ROUNDS) --confirm $(SIZE_CONFIRM) \
-		--jobs $(SIZE_JOBS) --out build/size --report doc/sizing.md
+	$(MANVEL) op --design $(HAND) --out build/op/hand
+	$(MANVEL) size --design $(HAND) --space $(SPACE) --op build/op/hand --table build/op/table.toml --rounds $(SIZE_ROUNDS) \
+		--confirm $(SIZE_CONFIRM) --jobs $(SIZE_JOBS) --out build/size --write $(DESIGN) --report doc/sizing.md
 
 # CI runs the search on the model alone, one round and no schematic run, on the test specification and
-# space, with the op files and table captured for them in tests/fixtures/size. make size-fixtures writes
-# those again from the copy of the record beside them.
+# space, with the op files and table captured for them in tests/fixtures/size, and writes the model's choice
+# into build/size-check. make size-fixtures writes those again from the copy of the hand-written record beside
+# them.
 SIZE_CASES := tests/fixtures/size
 
 size-check: tool
 	$(MANVEL) size --design $(SIZE_CASES)/vga.toml --limits tests/cases/size_limits.toml --space tests/cases/size_space.toml \
-		--op $(SIZE_CASES) --confirm 0 --jobs 2 --out build/size-check --report build/size-check/report.md
+		--op $(SIZE_CASES) --confirm 0 --jobs 2 --out build/size-check --write build/size-check/vga.toml \
+		--report build/size-check/report.md
 
 size-fixtures: tool
 	$(MANVEL) op --table --space tests/cases/size_space.toml --out $(SIZE_CASES)

@@ -20,7 +20,7 @@ usage:
   manvel trust [--design FILE] [--netlist FILE] [--header FILE] [--corner NAME] [--out DIR] [--jobs N]
                [--compare] [--figures]
   manvel size [--design FILE] [--limits FILE] [--space FILE] [--op DIR] [--table FILE] [--rounds N]
-              [--confirm N] [--jobs N] [--out DIR] [--report FILE]
+              [--confirm N] [--jobs N] [--out DIR] [--report FILE] [--write FILE]
   manvel help
 
 defaults:
@@ -37,10 +37,12 @@ defaults:
   --corner  typical (trust)
   --out     build/trust (trust)
   --jobs    1, the ngspice runs at a time (trust), and the threads and runs at a time (size)
+  --design  designs/vga_hand.toml (size), the base record of the search
   --limits  signoff/vga.limits.toml (size)
   --op      build/op (size), the op files of the record at each corner, and table.toml unless --table
   --rounds  3, and --confirm 3, the candidates that each round runs on the schematic; 0 is the model alone
-  --out     build/size (size), and --report, the report, none unless given
+  --out     build/size (size), and --report, the report, and --write, the chosen point's record, none
+            unless given
 
 trust --compare compares again from the op file and spectra that an earlier run left in --out. trust
 --figures prints signoff's figures on stdout and the table on stderr, and leaves the count to the row.
@@ -347,13 +349,14 @@ fn run_trust(parser: &mut lexopt::Parser) -> anyhow::Result<()> {
 
 /// The sizing search against the limits file, with its report.
 fn run_size(parser: &mut lexopt::Parser) -> anyhow::Result<()> {
-    let mut design = PathBuf::from("designs/vga.toml");
+    let mut design = PathBuf::from("designs/vga_hand.toml");
     let mut limits = PathBuf::from("signoff/vga.limits.toml");
     let mut space = PathBuf::from(size::SPACE);
     let mut op_folder = PathBuf::from("build/op");
     let mut table_file: Option<PathBuf> = None;
     let mut out = PathBuf::from("build/size");
     let mut report: Option<PathBuf> = None;
+    let mut write: Option<PathBuf> = None;
     let mut rounds = 3;
     let mut confirm = 3;
     let mut jobs = 1;
@@ -366,6 +369,7 @@ fn run_size(parser: &mut lexopt::Parser) -> anyhow::Result<()> {
             Long("table") => table_file = Some(parser.value()?.into()),
             Long("out") => out = parser.value()?.into(),
             Long("report") => report = Some(parser.value()?.into()),
+            Long("write") => write = Some(parser.value()?.into()),
             Long("rounds") => rounds = parser.value()?.parse()?,
             Long("confirm") => confirm = parser.value()?.parse()?,
             Long("jobs") => jobs = parser.value()?.parse()?,
@@ -377,6 +381,10 @@ fn run_size(parser: &mut lexopt::Parser) -> anyhow::Result<()> {
     }
     if confirm > 0 && limits != std::path::Path::new("signoff/vga.limits.toml") {
         bail!("the schematic runs take their corners from signoff/vga.limits.toml, so --limits {} needs --confirm 0", limits.display());
+    }
+
+    if write.as_deref() == Some(design.as_path()) {
+        bail!("--write {} would replace the base record that the search starts from", design.display());
     }
 
     let spec = size::spec::load(&limits)?;
@@ -391,16 +399,33 @@ fn run_size(parser: &mut lexopt::Parser) -> anyhow::Result<()> {
 
     let settings = size::search::Settings { rounds, confirm, jobs, out: out.clone() };
     let outcome = size::search::search(&model, &candidates, &settings, &mut |line| println!("{line}"))?;
+    let command = format!("manvel {}", std::env::args().skip(1).collect::<Vec<_>>().join(" "));
+    let choice = match (confirm, outcome.chosen, &outcome.model_choice) {
+        (0, _, Some(choice)) => Some(choice),
+        (0, _, None) => None,
+        (_, index, _) => index.map(|index| &outcome.confirmed[index].evaluation),
+    };
+
+    // RECORD
+    // The record is written before the report, which carries its hash. The search has none to write where no
+    // point meets every row, and then the record is left as it was.
+    if let (Some(path), Some(choice)) = (&write, choice) {
+        let record = choice.record.as_ref().context("the chosen point has no record")?;
+        let text = size::space::text(record, &format!("manvel size wrote this record: {command}"));
+        record::parse(&text, path).context("the written record does not load")?;
+        std::fs::write(path, text).with_context(|| format!("cannot write {}", path.display()))?;
+        println!("wrote {}", path.display());
+    }
     if let Some(path) = report {
-        let command: Vec<String> = std::env::args().skip(1).collect();
         let text = size::report::report(&size::report::Context {
-            command: &format!("manvel {}", command.join(" ")),
+            command: &command,
             design: &design,
             limits: &limits,
             space_path: &space,
             space: &space_file,
             spec: &spec,
             candidates: candidates.len(),
+            written: write.as_deref().filter(|_| choice.is_some()),
         }, &outcome)?;
         std::fs::write(&path, text).with_context(|| format!("cannot write {}", path.display()))?;
         println!("wrote {}", path.display());

@@ -32,11 +32,17 @@ fn assert_fails_at(name: &str, line: usize, words: &str) {
 
 #[test]
 fn vga_record_loads() {
-    let path = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("../../designs/vga.toml");
-    let record = record::load(&path).unwrap();
-    assert_eq!(record.kit, "ihp-sg13g2");
-    assert_eq!(record.cell, "vga_core");
-    assert!(record.tail.min_ma < record.tail.max_ma);
+    for path in ["designs/vga.toml", "designs/vga_hand.toml"] {
+        let record = record::load(&root_case(path)).unwrap();
+        assert_eq!(record.kit, "ihp-sg13g2");
+        assert_eq!(record.cell, "vga_core");
+        assert!(record.tail.min_ma < record.tail.max_ma);
+    }
+}
+
+#[test]
+fn a_cell_name_with_a_dash_fails() {
+    assert_fails_at("record_cell_dash.toml", 2, "cell = \"vga-core\" is not a name of letters, digits and underscores");
 }
 
 #[test]
@@ -146,6 +152,27 @@ fn dac_past_its_limits_fails() {
 }
 
 #[test]
+fn dac_counts_and_sizes_just_past_their_limits_fail() {
+    assert_fails_at("record_dac_units_17.toml", 28, "dac.units_per_step = 17 is outside 1 to 16");
+    let record = record::load(&case("record_dac_units_16.toml")).unwrap();
+    assert_eq!(record.dac.units_per_step, 16);
+    assert_fails_at("record_dac_reference_units_17.toml", 29, "dac.reference_units = 17 is outside 1 to 16");
+    assert_fails_at("record_dac_unit_w_0.14.toml", 30, "dac.unit_w_um = 0.14 is below 0.15");
+    assert_fails_at("record_dac_unit_l_0.12.toml", 31, "dac.unit_l_um = 0.12 is below 0.13");
+    assert_fails_at("record_dac_unit_ng_65.toml", 32, "dac.unit_ng = 65 is outside 1 to 64");
+    assert_fails_at("record_dac_reference_w_0.49.toml", 33, "dac.reference_w_um = 0.49 is below 0.5");
+    assert_fails_at("record_dac_reference_l_0.49.toml", 34, "dac.reference_l_um = 0.49 is below 0.5");
+    assert_fails_at("record_dac_switch_w_0.14.toml", 35, "dac.switch_w_um_per_step = 0.14 is below 0.15");
+}
+
+#[test]
+fn switch_fingers_past_64_fail() {
+    assert_fails_at("record_dac_switch_fingers_65.toml", 37, "dac.switch_fingers_per_step = 65 is outside 1 to 64");
+    let record = record::load(&case("record_dac_switch_fingers_64.toml")).unwrap();
+    assert_eq!(record.dac.switch_fingers_per_step, 64);
+}
+
+#[test]
 fn mirror_ratio_under_50_fails() {
     // 24 base units and 216 leg units over 5 reference units is 48, where 20 and 180 over 4 give 50
     assert_fails_at("record_dac_ratio_48.toml", 29, "the mirror ratio is 48.00, below 50");
@@ -171,8 +198,9 @@ fn the_record_gives_the_plan_legs() {
     let record = record::load(&root_case("designs/vga.toml")).unwrap();
     let units: Vec<u32> = (1..=5).map(|leg| record.dac.leg_units(leg)).collect();
     assert_eq!(units, [12, 8, 8, 12, 32]);
-    assert_eq!(record.dac.base_units(&record.tail), 8);
-    assert_eq!(record.dac.mirror_ratio(&record.tail), 80.0);
+    let hand = record::load(&root_case("designs/vga_hand.toml")).unwrap();
+    assert_eq!(hand.dac.base_units(&hand.tail), 8);
+    assert_eq!(hand.dac.mirror_ratio(&hand.tail), 80.0);
 }
 
 fn root_case(path: &str) -> PathBuf {
@@ -198,6 +226,13 @@ fn networks_past_their_current_fail() {
 }
 
 #[test]
+fn bias_lengths_past_the_rppd_minimum_fail() {
+    assert_fails_at("record_bias_w_0.49.toml", 40, "bias.w_um = 0.49 is below 0.5");
+    assert_fails_at("record_bias_cascode_top_0.49.toml", 41, "bias.cascode_top_l_um = 0.49 is below 0.5");
+    assert_fails_at("record_bias_input_bottom_0.49.toml", 44, "bias.input_bottom_l_um = 0.49 is below 0.5");
+}
+
+#[test]
 fn record_without_bias_fails() {
     assert!(failure("record_bias_missing.toml").contains("`bias`"), "{}", failure("record_bias_missing.toml"));
 }
@@ -205,7 +240,7 @@ fn record_without_bias_fails() {
 #[test]
 fn the_record_gives_the_plan_bias() {
     // the cascode base near 2.61 V and the inputs near 1.5 V at 3.3 V, from the kit's typical rppd
-    let record = record::load(&root_case("designs/vga.toml")).unwrap();
+    let record = record::load(&root_case("designs/vga_hand.toml")).unwrap();
     let bias = &record.bias;
     println!(
         "cascode {:.4} V from {:.0} ohm, inputs {:.4} V from {:.0} ohm, {:.4} mA at typical",

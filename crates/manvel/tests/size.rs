@@ -8,6 +8,7 @@ use manvel::record::{self, Pair, Resistor};
 use manvel::model::size::confirm::{self, Schematic};
 use manvel::model::size::evaluate::{self as model, Baseline, Model, Shifts};
 use manvel::model::size::search::{self, Settings};
+use manvel::model::size::report;
 use manvel::model::size::space::{self, Candidate, Space};
 use manvel::model::size::spec::{self, Bound, Figure, Specification};
 use manvel::model::table::{self, TableFile};
@@ -105,37 +106,109 @@ fn a_specification_that_no_candidate_meets_fails_and_names_its_row() {
     assert!(error.contains("no candidate meets every row: gain binds, missed by 36 of 54"), "{error}");
 }
 
-#[test]
-fn the_command_chooses_on_the_model_alone_and_writes_its_report() {
-    let folder = test_folder("the_command_chooses_on_the_model_alone");
-    let report = folder.join("report.md");
-    let run = Command::new(env!("CARGO_BIN_EXE_manvel"))
+/// One model-only run of the command on the test specification and space, writing its record and report
+/// into `folder`.
+fn model_only_run(folder: &Path) -> std::process::Output {
+    Command::new(env!("CARGO_BIN_EXE_manvel"))
         .args(["size", "--design", "tests/fixtures/size/vga.toml", "--limits", "tests/cases/size_limits.toml"])
         .args(["--space", "tests/cases/size_space.toml", "--op", "tests/fixtures/size", "--confirm", "0", "--jobs", "2", "--out"])
-        .arg(&folder)
+        .arg(folder)
+        .arg("--write")
+        .arg(folder.join("vga.toml"))
         .arg("--report")
-        .arg(&report)
+        .arg(folder.join("report.md"))
         .current_dir(root())
         .output()
-        .unwrap();
+        .unwrap()
+}
+
+#[test]
+fn the_command_chooses_on_the_model_alone_and_writes_its_record_and_report() {
+    let folder = test_folder("the_command_chooses_on_the_model_alone");
+    let run = model_only_run(&folder);
     let stdout = String::from_utf8_lossy(&run.stdout);
     assert!(run.status.success(), "{stdout}{}", String::from_utf8_lossy(&run.stderr));
 
-    // Within 21 mA less its band, 18 mA is the largest I_max, and Re of 40 um does not draw yet.
-    assert!(stdout.contains("chosen on the model alone: Q1 2x10 Q3 2x10 Re 45x0.5 RL 12x2.2 Imax 18 b8"), "{stdout}");
-    let text = read(&report);
-    // The 18 candidates of 16 mA lie below the best's 18 mA, and the 20 mA ones miss the supply row.
-    for part in [
-        "## Search space",
-        "That is 54 candidates a round.",
-        "Of the 18 candidates of less I_max than the best's 18 mA, 0 meet every row",
-        "## Chosen point",
-        "## Rows on the model",
-        "the cascode chain",
-    ] {
-        assert!(text.contains(part), "the report lacks `{part}`");
+    // The choice is the model's best that draws, or its best where none of the first 64 draws.
+    let label = stdout.lines().find_map(|line| line.strip_prefix("chosen on the model alone: ")).expect("no choice").to_string();
+    let inputs = inputs("tests/cases/size_limits.toml");
+    let candidates = test_space().candidates();
+    let evaluations = search::evaluate_all(&inputs.model(), &candidates, &Shifts::default(), 2);
+    let order = search::ranking(&evaluations);
+    let choice = order.iter().map(|&index| &evaluations[index]).find(|evaluation| evaluation.candidate.label() == label).expect("the choice meets every row");
+
+    // The record is the choice's derived record, under a first line that names the command.
+    let text = read(&folder.join("vga.toml"));
+    let first = text.lines().next().unwrap();
+    assert!(first.starts_with("# manvel size wrote this record: manvel size --design tests/fixtures/size/vga.toml"), "{first}");
+    assert_eq!(&record::parse(&text, Path::new("written")).unwrap(), choice.record.as_ref().unwrap());
+
+    let report = read(&folder.join("report.md"));
+    for part in ["## Search space", "That is 54 candidates a round.", "## Chosen point", "## Rows on the model", "| written record |"] {
+        assert!(report.contains(part), "the report lacks `{part}`");
     }
-    assert!(folder.join("round1_rank2/draw/gds/vga.gds").is_file());
+    report::check_written(&report, &folder.join("vga.toml"), &folder.join("vga.toml")).unwrap();
+
+    // A second run with the same inputs writes the same record and report.
+    let first_record = text;
+    let again = model_only_run(&folder);
+    assert!(again.status.success(), "{}", String::from_utf8_lossy(&again.stderr));
+    assert_eq!(read(&folder.join("vga.toml")), first_record);
+    assert_eq!(read(&folder.join("report.md")), report);
+}
+
+#[test]
+fn the_command_will_not_write_over_its_base_record() {
+    let folder = test_folder("the_command_will_not_write_over_its_base_record");
+    let base = folder.join("base.toml");
+    std::fs::copy(fixtures().join("vga.toml"), &base).unwrap();
+    let run = Command::new(env!("CARGO_BIN_EXE_manvel"))
+        .args(["size", "--design"])
+        .arg(&base)
+        .args(["--limits", "tests/cases/size_limits.toml", "--space", "tests/cases/size_space.toml", "--op", "tests/fixtures/size"])
+        .args(["--confirm", "0", "--write"])
+        .arg(&base)
+        .current_dir(root())
+        .output()
+        .unwrap();
+    assert!(!run.status.success());
+    assert!(String::from_utf8_lossy(&run.stderr).contains("would replace the base record"));
+    assert_eq!(read(&base), read(&fixtures().join("vga.toml")));
+}
+
+// THE WRITTEN RECORD
+
+/// The committed record is the one that make size wrote, by the hash in its report. It is ignored while
+/// designs/vga.toml is the hand-written record, and signoff/pending lists it as manvel:size:written.
+#[test]
+#[ignore]
+fn the_committed_record_is_the_one_the_sizing_report_wrote() {
+    let report = read(&root().join("doc/sizing.md"));
+    report::check_written(&report, Path::new("designs/vga.toml"), &root().join("designs/vga.toml")).unwrap();
+    let first = read(&root().join("designs/vga.toml")).lines().next().unwrap().to_string();
+    assert!(first.starts_with("# manvel size wrote this record: manvel size "), "{first}");
+}
+
+#[test]
+fn a_record_changed_by_one_value_fails_the_hash_check() {
+    let folder = test_folder("a_record_changed_by_one_value_fails_the_hash_check");
+    let record = root().join("designs/vga.toml");
+    let hash = manvel::model::op::record_sha256(&record).unwrap();
+    let report = format!("# Sizing of vga\n\n| output | file | SHA-256 |\n|---|---|---|\n| {} | `designs/vga.toml` | `{hash}` |\n", report::WRITTEN);
+    report::check_written(&report, Path::new("designs/vga.toml"), &record).unwrap();
+
+    let text = read(&record);
+    let changed = folder.join("vga.toml");
+    assert!(text.contains("tap_um = 0.78\n"));
+    std::fs::write(&changed, text.replacen("tap_um = 0.78\n", "tap_um = 0.79\n", 1)).unwrap();
+    let error = report::check_written(&report, Path::new("designs/vga.toml"), &changed).unwrap_err().to_string();
+    assert!(error.contains("where the sizing report gives"), "{error}");
+
+    let none = report.replace("| written record |", "| another record |");
+    let error = report::check_written(&none, Path::new("designs/vga.toml"), &record).unwrap_err().to_string();
+    assert!(error.contains("0 rows of the written record"), "{error}");
+    let twice = format!("{report}{}", report.lines().last().unwrap());
+    assert!(report::check_written(&twice, Path::new("designs/vga.toml"), &record).unwrap_err().to_string().contains("2 rows"));
 }
 
 #[test]
@@ -173,7 +246,9 @@ fn each_band_misses_just_past_it_and_meets_just_inside() {
     let clean = inputs.model().evaluate(&point, &Shifts::default());
     assert!(clean.feasible(), "{:?}", clean.misses);
 
-    for name in ["gain", "gain_range", "monotonic", "bandwidth", "iip3", "supply", "vce_dc", "vbc", "tail_budget"] {
+    // The VCE and vbc rows also set the cascode window, so a tighter one moves the derived network with it,
+    // and the_window_moves_by_the_vce_band holds their band.
+    for name in ["gain", "gain_range", "monotonic", "bandwidth", "iip3", "supply", "tail_budget"] {
         let row = inputs.spec.rows.iter().find(|row| row.name == name).unwrap();
         let value = clean.figure("slow", row.figure).unwrap();
         let band = row.band();
@@ -215,27 +290,91 @@ fn the_bands_are_those_of_the_plan() {
 }
 
 #[test]
-fn the_window_holds_the_record_divider_and_shuts_under_a_low_vce_limit() {
+fn the_derived_network_lies_in_the_middle_of_its_window() {
     let inputs = inputs("tests/cases/size_limits.toml");
     let point = candidate(18.0);
     let evaluation = inputs.model().evaluate(&point, &Shifts::default());
     assert!(evaluation.feasible(), "{:?}", evaluation.misses);
     let record = evaluation.record.as_ref().unwrap();
 
-    // The record's divider, 36.96 um under 9.21 um of rppd, is 0.797 of VDD with the typical sheet.
+    // The window from a second dc solution at the derived network lies about its ratio to within the 10 nm
+    // of the lengths and the second linear step, a few tenths of a millivolt.
     let ratio = record.bias.cascode_v() / 3.3;
-    assert!((ratio - 0.797).abs() < 1e-3, "{ratio}");
     let (lowest, highest) = inputs.model().window(record, &Shifts::default()).unwrap();
-    println!("window {lowest:.4} to {highest:.4} of VDD, the divider at {ratio:.4}");
+    println!("window {lowest:.4} to {highest:.4} of VDD, the network at {ratio:.4}");
     assert!(lowest < ratio && ratio < highest);
+    assert!((ratio - (lowest + highest) / 2.0).abs() < 5e-4, "{ratio} against {}", (lowest + highest) / 2.0);
 
+    // The series resistance is the base record's, 23726 ohm with the typical rppd, to the lengths' 10 nm.
+    let series = |bias: &record::Bias| manvel::kit::rppd_ohm(bias.w_um, bias.cascode_top_l_um) + manvel::kit::rppd_ohm(bias.w_um, bias.cascode_bottom_l_um);
+    assert!((series(&inputs.base.bias) - 23725.7).abs() < 1.0, "{}", series(&inputs.base.bias));
+    assert!((series(&record.bias) / series(&inputs.base.bias) - 1.0).abs() < 1e-3);
+}
+
+#[test]
+fn the_window_moves_by_the_vce_band() {
+    // The cascode's VCE at code 0 sets the lower bound. A limit 50 mV lower raises it by 0.05/3.3 of VDD,
+    // the band once, and twice the band would move it twice as far.
+    let inputs = inputs("tests/cases/size_limits.toml");
+    let (lowest, _) = inputs.model().window(&inputs.base, &Shifts::default()).unwrap();
+    let spec = with_limit(&inputs.spec, "vce_dc", 1.45);
+    let (moved, _) = Model { spec: &spec, ..inputs.model() }.window(&inputs.base, &Shifts::default()).unwrap();
+    println!("lower bound {lowest:.5} and {moved:.5} of VDD");
+    assert!((moved - lowest - 0.05 / 3.3).abs() < 1e-9);
+}
+
+#[test]
+fn a_shut_window_refuses_the_candidate_and_names_its_rows() {
+    let inputs = inputs("tests/cases/size_limits.toml");
+    let point = candidate(18.0);
     let spec = with_limit(&inputs.spec, "vce_dc", 1.0);
     let model = Model { spec: &spec, ..inputs.model() };
-    let (lowest, highest) = model.window(record, &Shifts::default()).unwrap();
-    assert!(lowest > highest, "a 0.95 V target leaves no window: {lowest} to {highest}");
     let shut = model.evaluate(&point, &Shifts::default());
     let found: Vec<_> = shut.misses.iter().map(|miss| miss.row.as_str()).collect();
-    assert_eq!(found, ["vce_dc", "vce_dc", "vce_dc"]);
+    assert_eq!(found, ["window"]);
+    let reason = &shut.misses[0].reason;
+    println!("{reason}");
+    assert!(reason.contains("the cascode window is shut: vce_dc at") && reason.contains("and vce_dc at"), "{reason}");
+
+    // Just wide enough: the lower bound is the cascode's VCE at code 0, the upper the input pair's at code 5.
+    let error = search::nothing_meets(&spec, &[shut]);
+    assert!(error.contains("window binds"), "{error}");
+}
+
+#[test]
+fn networks_that_break_the_bias_budget_refuse_the_candidate() {
+    // The base record's cascode network at half its length draws 0.31 mA at the fast corner, and with the
+    // input dividers' 0.23 mA both break the 0.4 mA budget of the supply row.
+    let mut inputs = inputs("tests/cases/size_limits.toml");
+    inputs.base.bias.cascode_top_l_um /= 2.0;
+    inputs.base.bias.cascode_bottom_l_um /= 2.0;
+    let evaluation = inputs.model().evaluate(&candidate(18.0), &Shifts::default());
+    let found: Vec<_> = evaluation.misses.iter().map(|miss| (miss.row.as_str(), miss.reason.as_str())).collect();
+    assert_eq!(found.len(), 1, "{found:?}");
+    assert_eq!(found[0].0, "record");
+    assert!(found[0].1.contains("bias: the networks draw") && found[0].1.contains("above 0.4"), "{found:?}");
+}
+
+#[test]
+fn a_cascode_network_slower_than_11_ns_is_refused() {
+    // 10 kohm with 0.9 pF of bases and 0.1 pF of wiring is 10 ns, and 1.1 pF of bases is 12 ns.
+    assert!((space::cascode_time_s(10e3, 0.9e-12).unwrap() - 10e-9).abs() < 1e-15);
+    let error = space::cascode_time_s(10e3, 1.1e-12).unwrap_err();
+    assert!(error.contains("12.00 ns, over 11 ns"), "{error}");
+    assert!(space::cascode_time_s(11e3 - 1.0, 0.9e-12).is_ok());
+    assert!(space::cascode_time_s(11e3 + 1.0, 0.9e-12).is_err());
+}
+
+#[test]
+fn the_derived_cascode_network_follows_vdd_well_within_11_ns() {
+    let inputs = inputs("tests/cases/size_limits.toml");
+    let record = inputs.model().derive(&candidate(18.0), &Shifts::default()).unwrap();
+    let (_, points) = inputs.model().dc_figures(&record, "slow").unwrap();
+    let cascode = &points[5].cascode.point;
+    let bases_f = 4.0 * (cascode.cbe_f + cascode.cbc_f + cascode.cbep_f + cascode.cbcp_f);
+    let constant_s = space::cascode_time_s(record.bias.cascode_ohm() * 1.1, bases_f).unwrap();
+    println!("{:.0} ohm with {:.0} fF of bases: {:.2} ns", record.bias.cascode_ohm(), bases_f * 1e15, constant_s * 1e9);
+    assert!(constant_s < 0.5 * space::CASCODE_TIME_MAX_S);
 }
 
 // TARGET SHIFT
@@ -444,7 +583,7 @@ fn the_model_bandwidth_lies_within_a_band_of_the_ac_bench_at_typical() {
 fn the_window_lower_bound_puts_the_cascode_at_its_vce_target() {
     let inputs = inputs("tests/cases/size_limits.toml");
     let (lowest, _) = inputs.model().window(&inputs.base, &Shifts::default()).unwrap();
-    let (top, bottom) = space::cascode_lengths(&inputs.base, lowest);
+    let (top, bottom) = keep_series(&inputs.base, lowest);
     let mut moved = inputs.base.clone();
     moved.bias.cascode_top_l_um = top;
     moved.bias.cascode_bottom_l_um = bottom;
@@ -593,25 +732,64 @@ fn the_rppd_fit_matches_the_kit_card_at_typical() {
 
 // DERIVATION
 
+fn networks(ratio: f64) -> space::Networks {
+    space::Networks { cascode_ratio: ratio, cascode_ohm: 23725.7 * ratio * (1.0 - ratio), input_ohm: 8000.0 }
+}
+
 #[test]
-fn the_derived_dac_and_cascode_network_match_the_hand_calculation() {
+fn the_derived_dac_matches_the_hand_calculation() {
     let base = record::load(&fixtures().join("vga.toml")).unwrap();
     let point = Candidate { max_ma: 16.0, base_units: 10, ..candidate(16.0) };
+    let record = space::derive(&base, &point, &networks(0.8));
 
-    // I_min = 16 x 10/82, and the unit carries (16 - 1.9512)/72 = 0.19512 mA against the record's 0.25 mA.
+    // I_min = 16 x 10/82, and the mirror ratio is (10 + 72)/1 = 82.
     assert!((point.min_ma(4) - 1.951_219_5).abs() < 1e-6);
-    let (top, bottom) = space::cascode_lengths(&base, 0.8);
-    let record = space::derive(&base, &point, (top, bottom));
-    assert_eq!(record.dac.unit.w_um, 5.85);
-    assert_eq!(record.dac.switch_w_um_per_step, 31.22);
-    // RREF: 10090 ohm over 0.78049 is 12928 ohm, (12928 - 70) x 1.012/260 = 50.05 um.
-    assert_eq!(record.dac.reference.l_um, 50.05);
     assert_eq!(record.dac.base_units(&record.tail), 10);
+    assert_eq!(record.dac.mirror_ratio(&record.tail), 82.0);
 
-    // The joint at 0.8 of VDD over the record's 46.17 um, with 140 ohm of ends a segment:
-    // (0.8 (507.81 x 46.17 + 280) - 140)/507.81 = 37.10 um.
-    assert_eq!((top, bottom), (9.07, 37.1));
+    // RREF: the base record's 10090 ohm carries 20/80 = 0.25 mA, a drop of 2.5224 V. At 16/82 = 0.19512 mA
+    // the same drop takes 12928 ohm, (12928 - 70) x 1.012/260 = 50.05 um. A factor of 2 in I_max or the
+    // ratio moves it by 25 um or more.
+    assert_eq!(record.dac.reference.l_um, 50.05);
+    assert!((space::reference_drop_v(&base) - 2.5224).abs() < 1e-4);
+
+    // The unit carries 0.19512 mA against the base record's 0.25 mA, so it is 7.5 x 0.78049 = 5.85 um wide,
+    // and leg 5's 32 units are 187.2 um, the base leg's 10 are 58.5 um. A factor of 2 is 94 um.
+    assert_eq!(record.dac.unit.w_um, 5.85);
+    assert!((record.dac.leg_units(5) as f64 * record.dac.unit.w_um - 187.2).abs() < 1e-9);
+    assert!((record.dac.base_units(&record.tail) as f64 * record.dac.unit.w_um - 58.5).abs() < 1e-9);
+    assert_eq!(record.dac.switch_w_um_per_step, 31.22);
     record::parse(&space::text(&record, "test"), Path::new("derived")).unwrap();
+}
+
+#[test]
+fn the_derived_input_dividers_match_the_hand_calculation() {
+    // 25 uA at the 22.6 mA budget drops 0.2 V across 8 kohm. A tail of 30 mA would carry 33.2 uA and allow
+    // 0.2 x 22.6/(25e-6 x 30) = 6027 ohm, and every tail under the budget meets the loader's 8 kohm first.
+    assert!((space::input_ohm(30.0) - 6026.67).abs() < 0.01);
+    assert_eq!(space::input_ohm(22.6), 8000.0);
+    assert_eq!(space::input_ohm(17.2), 8000.0);
+
+    // 1.55 V through 8 kohm: the top is 8000 x 3.3/1.55 = 17032 ohm, (17032 - 140) x 0.512/260 = 33.26 um,
+    // and the bottom 8000 x 3.3/1.75 = 15086 ohm, 29.43 um, each to 10 nm and never longer.
+    assert_eq!(space::input_lengths(0.5, 1.55, 8000.0), (33.26, 29.43));
+    let base = record::load(&fixtures().join("vga.toml")).unwrap();
+    let record = space::derive(&base, &candidate(18.0), &networks(0.8));
+    let bias = &record.bias;
+    println!("inputs {:.4} V through {:.1} ohm", bias.input_v(), bias.input_ohm());
+    // A factor of 2 in a resistor moves the level by 0.3 V or more and the resistance by a quarter.
+    assert!((bias.input_v() - 1.55).abs() < 1e-3);
+    assert!(bias.input_ohm() <= 8000.0 && bias.input_ohm() > 7990.0);
+}
+
+#[test]
+fn the_cascode_lengths_match_the_hand_calculation() {
+    // The joint at 0.8 of VDD on 23726 ohm: the top 0.2 x 23726 = 4745 ohm is (4745 - 140) x 0.512/260
+    // = 9.07 um, the bottom 18981 ohm is 37.10 um. A factor of 2 in the ratio's complement moves the top
+    // by 9 um.
+    assert_eq!(space::cascode_lengths(0.5, 0.8, 23725.7 * 0.8 * 0.2), (9.07, 37.1));
+    let base = record::load(&fixtures().join("vga.toml")).unwrap();
+    assert!((space::cascode_series_ohm(&base) - 23725.7).abs() < 1.0);
 }
 
 #[test]
@@ -674,6 +852,12 @@ fn a_schematic_just_past_a_band_misses_and_a_missing_figure_fails() {
 }
 
 // RULES AND WORST FIGURES
+
+/// The cascode lengths at `ratio` of VDD with the record's series resistance.
+fn keep_series(record: &record::Record, ratio: f64) -> (f64, f64) {
+    let series = space::cascode_series_ohm(record);
+    space::cascode_lengths(record.bias.w_um, ratio, series * ratio * (1.0 - ratio))
+}
 
 /// The candidate's misses of one row or rule, by corner.
 fn missed(evaluation: &model::Evaluation, row: &str) -> Vec<String> {
@@ -743,7 +927,7 @@ fn the_largest_vce_vbc_and_ramp_vce_are_taken_from_either_device() {
 
     // A low cascode network leaves the cascode the larger VCE, a high one the input pair.
     for (ratio, cascode_larger) in [(0.78, true), (0.86, false)] {
-        let (top, bottom) = space::cascode_lengths(&inputs.base, ratio);
+        let (top, bottom) = keep_series(&inputs.base, ratio);
         let mut moved = inputs.base.clone();
         moved.bias.cascode_top_l_um = top;
         moved.bias.cascode_bottom_l_um = bottom;

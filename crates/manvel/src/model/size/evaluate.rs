@@ -12,7 +12,7 @@ use crate::record::{Record, IC_IKF_MAX, LEG_STEPS, STEPS};
 use crate::model::table::{self, CornerTable, DeviceTable, Sample, TableFile};
 
 // BASELINE
-// What the model takes from the op of the current record at each corner: the tail of each code against its
+// What the model takes from the op of the base record at each corner: the tail of each code against its
 // nominal level, the emitter wiring, the output capacitance less the record's cascodes, and the TAIL
 // admittance for each unit of the mirror's output width.
 
@@ -199,6 +199,10 @@ impl Evaluation {
     }
 }
 
+/// The cascode network's ratio is centred in its window this many times, each at the source resistance of
+/// the last ratio. The second moves it by well under a millivolt.
+pub const WINDOW_STEPS: usize = 3;
+
 /// The search ranks supplies to 0.1 mA, a fifth of the supply's guard band, and takes the larger slack
 /// between two candidates that round alike, rather than a few microamperes of reference current.
 pub const OBJECTIVE_STEP_MA: f64 = 0.1;
@@ -209,9 +213,9 @@ pub fn objective_ma(corners: &[CornerFigures]) -> f64 {
     (supply / OBJECTIVE_STEP_MA).round() * OBJECTIVE_STEP_MA
 }
 
-/// Rules that are not rows: the record loader's, IC/IKF and Re against the device's own re at every corner,
-/// and the table's range.
-pub const RULES: [&str; 4] = ["record", "table", "ic_ikf", "re_floor"];
+/// Rules that are not rows: the record loader's, the table's range, the cascode window and the cascode network's
+/// time constant, IC/IKF and Re against the device's own re at every corner.
+pub const RULES: [&str; 6] = ["record", "table", "window", "cascode_time", "ic_ikf", "re_floor"];
 
 /// The rows a margin is normalised by where the row has no band.
 fn scale(row: &Row) -> f64 {
@@ -220,6 +224,34 @@ fn scale(row: &Row) -> f64 {
         Figure::TailBudget => super::spec::SUPPLY_BAND_MA,
         _ => row.band(),
     }
+}
+
+/// One dc solution of a record at every corner, with what the cascode window needs of it: the network's ratio
+/// and its source resistance over the typical one, the ramp's lag, and each code's base current and capacitance
+/// on VCAS.
+struct Pass {
+    corners: Vec<PassCorner>,
+}
+
+struct PassCorner {
+    name: String,
+    vdd_v: f64,
+    ratio: f64,
+    ohm_scale: f64,
+    ohm: f64,
+    lag_v: f64,
+    base_a: Vec<f64>,
+    vcas_f: Vec<f64>,
+    points: Vec<Dc>,
+}
+
+/// The cascode window as the lowest and highest ratio of VDD, with the row, corner and code that set each.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Window {
+    pub lowest: f64,
+    pub highest: f64,
+    pub lowest_by: String,
+    pub highest_by: String,
 }
 
 struct Networks {
@@ -236,10 +268,10 @@ impl Model<'_> {
         Ok((self.table.corner(name)?, baseline))
     }
 
-    fn networks(&self, record: &Record, table: &CornerTable, baseline: &BaselineCorner) -> Networks {
+    fn networks(&self, record: &Record, table: &CornerTable) -> Networks {
         let vdd = table.vdd_v;
-        let (top, bottom) = (baseline.input_top_ohm, baseline.input_bottom_ohm);
         let bias = &record.bias;
+        let (top, bottom) = (table.rppd_ohm(bias.w_um, bias.input_top_l_um), table.rppd_ohm(bias.w_um, bias.input_bottom_l_um));
         let cascode_top = table.rppd_ohm(bias.w_um, bias.cascode_top_l_um);
         let cascode_bottom = table.rppd_ohm(bias.w_um, bias.cascode_bottom_l_um);
         Networks {
@@ -298,39 +330,128 @@ impl Model<'_> {
             .collect()
     }
 
-    /// The window of the cascode network's ratio between the VCE rows, the ramp's among them, and vbc at every
-    /// code and corner, as the lowest and highest ratio of VDD. It is found by one dc solution at the
-    /// record's own ratio, taking the voltages to move one for one with the joint. The cascode's VCE and the
-    /// input pair's vbc fall as the joint rises, and the input pair's VCE and the cascode's vbc rise. The
-    /// window is shut where the lowest lies above the highest.
-    pub fn window(&self, record: &Record, shifts: &Shifts) -> anyhow::Result<(f64, f64)> {
-        let (mut lowest, mut highest) = (f64::NEG_INFINITY, f64::INFINITY);
+    /// The dc solution of a record at every code and corner, on which the cascode window rests.
+    fn pass(&self, record: &Record) -> anyhow::Result<Pass> {
+        let mut corners = Vec::new();
         for corner in &self.spec.corners {
             let (table, baseline) = self.corner_data(&corner.name)?;
-            let networks = self.networks(record, table, baseline);
-            let ratio = networks.cascode_level_v / table.vdd_v;
-            let per_volt = 1.0 / table.vdd_v;
-            let lag = ramp_lag_v(networks.input_level_v, networks.input_ohm);
-            for tail_ma in self.tails(record, baseline) {
-                let dc = self.dc(record, table, &networks, tail_ma)?;
+            let networks = self.networks(record, table);
+            let points = self.tails(record, baseline).into_iter().map(|tail| self.dc(record, table, &networks, tail)).collect::<anyhow::Result<Vec<_>>>()?;
+            let bases = 2.0 * record.cascode.parallel as f64;
+            corners.push(PassCorner {
+                name: corner.name.clone(),
+                vdd_v: table.vdd_v,
+                ratio: networks.cascode_level_v / table.vdd_v,
+                ohm_scale: networks.cascode_ohm / record.bias.cascode_ohm(),
+                ohm: record.bias.cascode_ohm(),
+                lag_v: ramp_lag_v(networks.input_level_v, networks.input_ohm),
+                base_a: points.iter().map(|dc| bases * dc.cascode.point.ib_a).collect(),
+                vcas_f: points.iter().map(|dc| {
+                    let point = &dc.cascode.point;
+                    bases * (point.cbe_f + point.cbc_f + point.cbep_f + point.cbcp_f)
+                }).collect(),
+                points,
+            });
+        }
+        Ok(Pass { corners })
+    }
+
+    /// The window of the cascode network's ratio between the VCE rows, the ramp's among them, and vbc at every
+    /// code and corner, for a network of source resistance `ohm` with the typical rppd. It rests on one dc
+    /// solution, taking the voltages to move one for one with the cascode base: by the joint's move, less the
+    /// change of droop of each code's base current through the change of resistance. The cascode's VCE and
+    /// the input pair's vbc fall as the base rises, and the input pair's VCE and the cascode's vbc rise. The
+    /// window is shut where the lowest lies above the highest.
+    fn window_of(&self, pass: &Pass, ohm: f64, shifts: &Shifts) -> Window {
+        let mut window = Window { lowest: f64::NEG_INFINITY, highest: f64::INFINITY, lowest_by: String::new(), highest_by: String::new() };
+        for corner in &pass.corners {
+            let change_ohm = (ohm - corner.ohm) * corner.ohm_scale;
+            for (code, dc) in corner.points.iter().enumerate() {
+                let droop_v = change_ohm * corner.base_a[code];
                 for row in &self.spec.rows {
                     let target = row.target(shifts.of(&row.name, &corner.name));
-                    let (input, cascode) = match row.figure {
-                        Figure::Vce => (dc.vce_input_v, dc.vce_cascode_v),
-                        Figure::RampVce => (dc.vce_input_v + lag, dc.vce_cascode_v),
-                        Figure::Vbc => {
-                            lowest = lowest.max(ratio + (dc.input.point.vbc_v - target) * per_volt);
-                            highest = highest.min(ratio + (target - dc.cascode.point.vbc_v) * per_volt);
-                            continue;
-                        }
+                    // Each device voltage with the direction it takes as the cascode base rises.
+                    let voltages: &[(f64, f64)] = match row.figure {
+                        Figure::Vce => &[(dc.vce_cascode_v, -1.0), (dc.vce_input_v, 1.0)],
+                        Figure::RampVce => &[(dc.vce_cascode_v, -1.0), (dc.vce_input_v + corner.lag_v, 1.0)],
+                        Figure::Vbc => &[(dc.input.point.vbc_v, -1.0), (dc.cascode.point.vbc_v, 1.0)],
                         _ => continue,
                     };
-                    lowest = lowest.max(ratio + (cascode - target) * per_volt);
-                    highest = highest.min(ratio + (target - input) * per_volt);
+                    for &(value, direction) in voltages {
+                        let by = format!("{} at {}, code {code}", row.name, corner.name);
+                        let bound = corner.ratio + (direction * (target - value) + droop_v) / corner.vdd_v;
+                        if direction < 0.0 && bound > window.lowest {
+                            window.lowest = bound;
+                            window.lowest_by = by;
+                        } else if direction > 0.0 && bound < window.highest {
+                            window.highest = bound;
+                            window.highest_by = by;
+                        }
+                    }
                 }
             }
         }
-        Ok((lowest, highest))
+        window
+    }
+
+    /// The cascode window of a record's own network, as the lowest and highest ratio of VDD, from one dc
+    /// solution at its own ratio.
+    pub fn window(&self, record: &Record, shifts: &Shifts) -> anyhow::Result<(f64, f64)> {
+        let window = self.window_of(&self.pass(record)?, record.bias.cascode_ohm(), shifts);
+        Ok((window.lowest, window.highest))
+    }
+
+    /// The record of a candidate with its derived bias networks. Each input divider takes the resistance of
+    /// `space::input_ohm` at the candidate's largest code-5 tail over the corners. The cascode network keeps the
+    /// base record's series resistance and takes the ratio in the middle of its window, from one dc solution
+    /// with the base record's ratio. Its source resistance, and so the droop that widens the window, follows
+    /// the ratio, so the middle is found again at the resistance of the last, WINDOW_STEPS times. A shut
+    /// window, or a network slower than CASCODE_TIME_MAX_S with its load, refuses the candidate.
+    pub fn derive(&self, candidate: &Candidate, shifts: &Shifts) -> Result<Record, Miss> {
+        let refuse = |row: &str, reason: String| Miss { row: row.to_string(), corner: String::new(), value: f64::NAN, target: f64::NAN, reason };
+        let base = self.base;
+        let min_ma = candidate.min_ma(base.dac.units_per_step);
+        let top = CODES as usize - 1;
+        let tail_ma = self
+            .baseline
+            .corners
+            .iter()
+            .map(|corner| nominal_ma(min_ma, candidate.max_ma, top) * corner.codes[top].tail_factor)
+            .fold(f64::NEG_INFINITY, f64::max);
+        let input_ohm = space::input_ohm(tail_ma);
+        let series_ohm = space::cascode_series_ohm(base);
+        let mut networks = space::Networks { cascode_ratio: base.bias.cascode_v() / crate::record::VDD_V, cascode_ohm: base.bias.cascode_ohm(), input_ohm };
+        let start = space::derive(base, candidate, &networks);
+        let pass = self.pass(&start).map_err(|error| refuse("table", format!("{error:#}")))?;
+
+        // RATIO
+        for _ in 0..WINDOW_STEPS {
+            let window = self.window_of(&pass, networks.cascode_ohm, shifts);
+            if window.lowest > window.highest {
+                return Err(Miss {
+                    value: window.lowest,
+                    target: window.highest,
+                    ..refuse(
+                        "window",
+                        format!(
+                            "the cascode window is shut: {} asks at least {:.4} of VDD and {} at most {:.4}",
+                            window.lowest_by, window.lowest, window.highest_by, window.highest
+                        ),
+                    )
+                });
+            }
+            networks.cascode_ratio = (window.lowest + window.highest) / 2.0;
+            networks.cascode_ohm = series_ohm * networks.cascode_ratio * (1.0 - networks.cascode_ratio);
+        }
+
+        // TIME CONSTANT
+        for corner in &pass.corners {
+            let load_f = corner.vcas_f.iter().copied().fold(f64::NEG_INFINITY, f64::max);
+            if let Err(reason) = space::cascode_time_s(networks.cascode_ohm * corner.ohm_scale, load_f) {
+                return Err(Miss { corner: corner.name.clone(), ..refuse("cascode_time", reason) });
+            }
+        }
+        Ok(space::derive(base, candidate, &networks))
     }
 
     /// The candidate through the model at every corner against every row's target.
@@ -346,8 +467,13 @@ impl Model<'_> {
         let miss = |row: &str, reason: String| Miss { row: row.to_string(), corner: String::new(), value: f64::NAN, target: f64::NAN, reason };
 
         // RECORD
-        let base_lengths = (self.base.bias.cascode_top_l_um, self.base.bias.cascode_bottom_l_um);
-        let record = space::derive(self.base, candidate, base_lengths);
+        let record = match self.derive(candidate, shifts) {
+            Ok(record) => record,
+            Err(refused) => {
+                evaluation.misses.push(refused);
+                return evaluation;
+            }
+        };
         if let Err(error) = crate::record::parse(&space::text(&record, "candidate"), Path::new("candidate")) {
             evaluation.misses.push(miss("record", format!("{error:#}")));
             return evaluation;
@@ -445,7 +571,7 @@ impl Model<'_> {
     /// The dc solution of every code at one corner and the figures that it gives.
     pub fn dc_figures(&self, record: &Record, name: &str) -> anyhow::Result<(CornerFigures, Vec<Dc>)> {
         let (table, baseline) = self.corner_data(name)?;
-        let networks = self.networks(record, table, baseline);
+        let networks = self.networks(record, table);
         let tails = self.tails(record, baseline);
         let points: Vec<Dc> = tails.iter().map(|&tail| self.dc(record, table, &networks, tail)).collect::<anyhow::Result<_>>()?;
         let top = &points[CODES as usize - 1];
@@ -480,7 +606,7 @@ impl Model<'_> {
     /// top stage, and the gain of the other codes and the bandwidth at the rest.
     pub fn small_signal(&self, record: &Record, points: &[Dc], figures: &mut CornerFigures, stage: Stage) -> anyhow::Result<()> {
         let (table, baseline) = self.corner_data(&figures.corner)?;
-        let networks = self.networks(record, table, baseline);
+        let networks = self.networks(record, table);
         let width = mirror_width_um(record);
         let load_ohm = table.rppd_ohm(record.load.w_um, record.load.l_um);
         let half = |code: usize| -> anyhow::Result<HalfSide> {

@@ -18,6 +18,26 @@ pub struct Context<'a> {
     pub space: &'a Space,
     pub spec: &'a Specification,
     pub candidates: usize,
+    /// The record that the run wrote, whose hash the report carries.
+    pub written: Option<&'a Path>,
+}
+
+/// The row of the report's output table that holds the written record.
+pub const WRITTEN: &str = "written record";
+
+/// Fails unless `report` holds the written record's row for `name` with the hash of the text in `file`.
+pub fn check_written(report: &str, name: &Path, file: &Path) -> anyhow::Result<()> {
+    let prefix = format!("| {WRITTEN} | `{}` | `", name.display());
+    let rows: Vec<&str> = report.lines().filter(|line| line.starts_with(&prefix)).collect();
+    let [row] = rows[..] else {
+        anyhow::bail!("the report holds {} rows of the written record {} where one was expected", rows.len(), name.display());
+    };
+    let hash = row[prefix.len()..].strip_suffix("` |").ok_or_else(|| anyhow::anyhow!("`{row}` does not end in a hash"))?;
+    let actual = crate::model::op::record_sha256(file)?;
+    if hash != actual {
+        anyhow::bail!("{} has SHA-256 {actual}, where the sizing report gives {hash} for the record it wrote", file.display());
+    }
+    Ok(())
 }
 
 fn sha256(path: &Path) -> String {
@@ -43,10 +63,20 @@ pub fn report(context: &Context, outcome: &Outcome) -> anyhow::Result<String> {
     )
     .unwrap();
     writeln!(text, "| input | file | SHA-256 |\n|---|---|---|").unwrap();
-    for (what, path) in [("current record", context.design), ("limits", context.limits), ("search space", context.space_path)] {
+    for (what, path) in [("base record", context.design), ("limits", context.limits), ("search space", context.space_path)] {
         writeln!(text, "| {what} | `{}` | `{}` |", path.display(), sha256(path)).unwrap();
     }
     writeln!(text).unwrap();
+    if let Some(path) = context.written {
+        writeln!(
+            text,
+            "It wrote the record of the chosen point. A test holds the committed record to this hash, so that a \
+record edited by hand does not pass as sized.\n\n| output | file | SHA-256 |\n|---|---|---|\n| {WRITTEN} | `{}` | `{}` |\n",
+            path.display(),
+            sha256(path)
+        )
+        .unwrap();
+    }
 
     // SEARCH
     text.push_str("## The search\n\n");
@@ -61,9 +91,9 @@ over the rows, each over its band, breaks a tie.\n\n",
         text.push_str("This run used the model alone, with one round and no schematic run.\n\n");
     } else {
         text.push_str(
-            "ngspice runs the current record on its schematic first, and then the best candidates of each \
+            "ngspice runs the base record on its schematic first, and then the best candidates of each \
 round, with the ac, dc, twotone and ramp benches at every corner. The model's figure less the schematic's, \
-at the current record for round 1 and at the best of the round after that, moves every target of the next \
+at the base record for round 1 and at the best of the round after that, moves every target of the next \
 round, so that the guard bands are left for the difference between schematic and extracted layout.\n\n",
         );
     }
@@ -133,6 +163,15 @@ row of a later stage counts only the candidates that reached it.\n\n",
         .iter()
         .flat_map(|round| round.refused.iter().map(move |(label, reason)| format!("| {} | {label} | {} |", round.number, reason.replace('|', "/"))))
         .collect();
+    for round in outcome.rounds.iter().filter(|round| round.undrawn) {
+        writeln!(
+            text,
+            "None of the first {} candidates of round {} drew, so its best went on without a drawing.\n",
+            super::search::DRAW_TRIES,
+            round.number
+        )
+        .unwrap();
+    }
     if refused.is_empty() {
         text.push_str("The layout generators drew every candidate that the search took to run, before it ran. No DRC ran on them.\n\n");
     } else {
@@ -143,7 +182,7 @@ row of a later stage counts only the candidates that reached it.\n\n",
     if !model_only {
         shift_table(&mut text, spec, outcome);
         text.push_str("| round | candidate | on the schematic |\n|---|---|---|\n");
-        writeln!(text, "| 0 | the current record | {} |", verdict(&outcome.record)).unwrap();
+        writeln!(text, "| 0 | the base record | {} |", verdict(&outcome.record)).unwrap();
         for done in &outcome.confirmed {
             writeln!(text, "| {} | {} | {} |", done.round, done.evaluation.candidate.label(), verdict(done)).unwrap();
         }
@@ -195,7 +234,7 @@ is met. The model's figure of the same point stands beside it.\n\n",
             writeln!(text, "### Chosen point\n").unwrap();
             row_table(&mut text, spec, &outcome.confirmed[index]);
         }
-        writeln!(text, "### Current record\n").unwrap();
+        writeln!(text, "### Base record\n").unwrap();
         row_table(&mut text, spec, &outcome.record);
 
         text.push_str("## Model error of each code\n\n");
@@ -208,7 +247,7 @@ detector's 1.2/0 V levels.\n\n",
             writeln!(text, "### Chosen point\n").unwrap();
             error_table(&mut text, spec, &outcome.confirmed[index].evaluation, &outcome.confirmed[index].schematic);
         }
-        writeln!(text, "### Current record\n").unwrap();
+        writeln!(text, "### Base record\n").unwrap();
         error_table(&mut text, spec, &outcome.record.evaluation, &outcome.record.schematic);
     }
     Ok(text)
@@ -248,8 +287,8 @@ fn point_table(text: &mut String, chosen: &Evaluation, record: &Evaluation, spec
     let (Some(point), Some(hand)) = (chosen.record.as_ref(), record.record.as_ref()) else {
         return;
     };
-    text.push_str("| | chosen point | current record |\n|---|---|---|\n");
-    let describe: [(&str, fn(&Record) -> String); 12] = [
+    text.push_str("| | chosen point | base record |\n|---|---|---|\n");
+    let describe: [(&str, fn(&Record) -> String); 14] = [
         ("Q1, Q2", |r| format!("{} x Nx = {}", r.input_pair.parallel, r.input_pair.nx)),
         ("Q3, Q4", |r| format!("{} x Nx = {}", r.cascode.parallel, r.cascode.nx)),
         ("Re", |r| format!("{} x {} um, {:.2} ohm", r.degeneration.w_um, r.degeneration.l_um, kit::rppd_ohm(r.degeneration.w_um, r.degeneration.l_um))),
@@ -261,7 +300,9 @@ fn point_table(text: &mut String, chosen: &Evaluation, record: &Evaluation, spec
         ("RREF", |r| format!("l = {} um, {:.0} ohm", r.dac.reference.l_um, kit::rppd_ohm(r.dac.reference.w_um, r.dac.reference.l_um))),
         ("switches a step", |r| format!("{} um", r.dac.switch_w_um_per_step)),
         ("cascode network", |r| format!("top {} um, bottom {} um", r.bias.cascode_top_l_um, r.bias.cascode_bottom_l_um)),
-        ("cascode level, no load", |r| format!("{:.3} V", r.bias.cascode_v())),
+        ("cascode level, no load", |r| format!("{:.3} V, {:.0} ohm", r.bias.cascode_v(), r.bias.cascode_ohm())),
+        ("input dividers", |r| format!("top {} um, bottom {} um", r.bias.input_top_l_um, r.bias.input_bottom_l_um)),
+        ("input level, no load", |r| format!("{:.3} V, {:.0} ohm", r.bias.input_v(), r.bias.input_ohm())),
     ];
     for (name, value) in describe {
         writeln!(text, "| {name} | {} | {} |", value(point), value(hand)).unwrap();
@@ -282,26 +323,33 @@ fn point_table(text: &mut String, chosen: &Evaluation, record: &Evaluation, spec
     )
     .unwrap();
     text.push_str(
-        "The DAC's units, switches and RREF keep the record's current density. The bias networks are the \
-record's, since vga_bias draws no other split of the cascode network yet.\n\n",
+        "The DAC's units and switches keep the base record's current density, and RREF carries I_max over the \
+mirror ratio with the base record's drop across it. Each input divider sits at 1.55 V with the source resistance \
+that the base current of the largest code-5 tail drops 0.2 V across, capped at the record loader's 8 kohm. The \
+cascode network takes the source resistance across which the code-5 base current of Q3 and Q4 drops 0.1 V at \
+the worst corner, and its ratio in the middle of the window. The model judges every candidate with its own \
+networks, and the schematic runs run them as written.\n\n",
     );
-    window_table(text, windows, point);
+    window_table(text, windows, &[hand, point]);
 }
 
-/// The cascode window of each point beside its network's ratio with the typical rppd.
-fn window_table(text: &mut String, windows: &[(String, (f64, f64))], point: &Record) {
+/// The cascode window of each point beside its network.
+fn window_table(text: &mut String, windows: &[(String, (f64, f64))], points: &[&Record]) {
     text.push_str(
         "The cascode window is the range of the cascode network's ratio of VDD that keeps the VCE rows, the \
-ramp's among them, and vbc with their bands at every code and corner, from one dc solution of the model a point. \
-The network that centres the window is given for the next issue, which derives the network.\n\n",
+ramp's among them, and vbc with their bands at every code and corner, from one dc solution of the model a point \
+with its own network.\n\n",
     );
-    text.push_str("| point | window, ratio of VDD | network's ratio | network that centres it |\n|---|---|---|---|\n");
-    for (name, (lowest, highest)) in windows {
-        let (top, bottom) = super::space::cascode_lengths(point, (lowest + highest) / 2.0);
+    text.push_str("| point | window, ratio of VDD | network's ratio | network | source resistance |\n|---|---|---|---|---|\n");
+    for ((name, (lowest, highest)), point) in windows.iter().zip(points) {
+        let bias = &point.bias;
         writeln!(
             text,
-            "| {name} | {lowest:.4} to {highest:.4} | {:.4} | top {top} um, bottom {bottom} um |",
-            point.bias.cascode_v() / crate::record::VDD_V
+            "| {name} | {lowest:.4} to {highest:.4} | {:.4} | top {} um, bottom {} um | {:.0} ohm |",
+            bias.cascode_v() / crate::record::VDD_V,
+            bias.cascode_top_l_um,
+            bias.cascode_bottom_l_um,
+            bias.cascode_ohm()
         )
         .unwrap();
     }

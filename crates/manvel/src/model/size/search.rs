@@ -216,6 +216,8 @@ pub struct Round {
     pub best: Vec<Evaluation>,
     /// The candidates ranked above the last of `best` that the generators could not draw, with the reason.
     pub refused: Vec<(String, String)>,
+    /// None of the round's first DRAW_TRIES candidates drew, and its best went on undrawn.
+    pub undrawn: bool,
     pub confirmed: Vec<usize>,
 }
 
@@ -255,7 +257,8 @@ pub fn record_evaluation(model: &Model, record: &Record) -> anyhow::Result<Evalu
 /// draw, and ngspice runs those that it has not run yet. The
 /// model error at the round's best moves the targets of the next. The search stops after `rounds`, when
 /// the best of a round have all run, or when a round finds nothing after an earlier one found points to
-/// run. With `confirm` 0 it is one round on the model alone, whose choice is the best that draws.
+/// run. With `confirm` 0 it is one round on the model alone, whose choice is the best that draws. Where none
+/// of a round's first DRAW_TRIES draws, its best go on undrawn.
 pub fn search(model: &Model, candidates: &[Candidate], settings: &Settings, progress: &mut dyn FnMut(&str)) -> anyhow::Result<Outcome> {
     let spec = model.spec;
     let mut confirmed: Vec<Confirmed> = Vec::new();
@@ -263,11 +266,11 @@ pub fn search(model: &Model, candidates: &[Candidate], settings: &Settings, prog
     // ROUND 0
     let record_model = record_evaluation(model, model.base)?;
     let record = if settings.confirm > 0 {
-        progress("round 0: the current record on its schematic");
+        progress("round 0: the base record on its schematic");
         let job = confirm::Job {
             folder: settings.out.join("record"),
             record: model.base.clone(),
-            heading: "manvel size ran this copy of the current record".to_string(),
+            heading: "manvel size ran this copy of the base record".to_string(),
         };
         let schematic = confirm::run(&[job], spec, settings.jobs)?.remove(0);
         let misses = schematic_misses(spec, &schematic)?;
@@ -296,6 +299,7 @@ pub fn search(model: &Model, candidates: &[Candidate], settings: &Settings, prog
             below_by_row: BTreeMap::new(),
             best: Vec::new(),
             refused: Vec::new(),
+            undrawn: false,
             confirmed: Vec::new(),
         };
         let Some(&first) = order.first() else {
@@ -325,9 +329,17 @@ pub fn search(model: &Model, candidates: &[Candidate], settings: &Settings, prog
 
         // DRAWING
         let wanted = settings.confirm.max(1);
-        let (drawn, refused) = draw_best(&evaluations, &order, &mut drawings, wanted, number, settings);
+        let (mut drawn, refused) = draw_best(&evaluations, &order, &mut drawings, wanted, number, settings);
         for (label, reason) in &refused {
             progress(&format!("  {label}: the generators do not draw it: {reason}"));
+        }
+        // vga_bias draws only the hand-written record's split of the cascode network so far, so a derived
+        // network need not draw. Where none of the first DRAW_TRIES draws, the best run undrawn and the report
+        // says so, rather than the search stopping at the layout.
+        if drawn.is_empty() {
+            progress(&format!("round {number}: none of the first {DRAW_TRIES} candidates draws, and the best go on undrawn"));
+            drawn = order.iter().copied().take(wanted).collect();
+            round.undrawn = true;
         }
         let best: Vec<Evaluation> = drawn.iter().map(|&index| evaluations[index].clone()).collect();
         round.best = best.clone();
@@ -386,7 +398,7 @@ pub fn search(model: &Model, candidates: &[Candidate], settings: &Settings, prog
         .min_by(|(_, a), (_, b)| better(&a.evaluation, &b.evaluation))
         .map(|(index, _)| index);
 
-    let mut windows = vec![("current record".to_string(), model.window(model.base, &Shifts::default())?)];
+    let mut windows = vec![("base record".to_string(), model.window(model.base, &Shifts::default())?)];
     let point = chosen.map(|index| &confirmed[index].evaluation).or(model_choice.as_ref());
     if let Some(record) = point.and_then(|evaluation| evaluation.record.as_ref()) {
         windows.push(("chosen point".to_string(), model.window(record, &Shifts::default())?));

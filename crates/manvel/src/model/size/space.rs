@@ -205,12 +205,12 @@ pub fn of_record(record: &Record) -> Candidate {
 }
 
 // DERIVATION
-// The values the search does not choose follow from the current record. The DAC keeps the record's unit
-// current density, so every unit, switch and the reference scale with the step current, and the mirror's
-// gate voltage and the switches' drop stay those of the record. The bias networks stay as they are, and
-// the VCE and vbc rows judge the cascode network at each candidate. The layout of vga_bias draws the
-// record's segments, and another split of the cascode network does not draw yet, so `cascode_lengths`
-// serves the report's window alone.
+// The values the search does not choose follow from those it does. The DAC keeps the base record's unit
+// current density, so every unit and switch scales with the step current, the mirror's gate voltage and the
+// switches' drop stay those of the base record, and RREF carries the reference current I_max over the mirror
+// ratio with the base record's drop across it. The input dividers sit at INPUT_LEVEL_V with the source
+// resistance of `input_ohm`. The cascode network keeps the series resistance of `cascode_series_ohm`, and the
+// model's dc solution sets its ratio (evaluate.rs, `Model::derive`).
 
 /// Lengths are drawn to 10 nm.
 pub const LENGTH_STEP_UM: f64 = 0.01;
@@ -220,23 +220,105 @@ fn snap(value: f64) -> f64 {
     (value * steps).round() / steps
 }
 
+/// To 10 nm, never longer, so that a resistance stays under the bound it was derived for.
+fn snap_down(value: f64) -> f64 {
+    let steps = (1.0 / LENGTH_STEP_UM).round();
+    ((value * steps) + 1e-6).floor() / steps
+}
+
 /// The unit current of a record's DAC in mA, a step over its units.
 pub fn unit_ma(record: &Record) -> f64 {
     (record.tail.max_ma - record.tail.min_ma) / (STEPS * record.dac.units_per_step) as f64
 }
 
-/// The lengths of the cascode network's top and bottom segment that put its joint at `ratio` of VDD with
-/// the typical rppd, keeping the record's total length.
-pub fn cascode_lengths(base: &Record, ratio: f64) -> (f64, f64) {
-    let bias = &base.bias;
-    let total = bias.cascode_top_l_um + bias.cascode_bottom_l_um;
-    let series_ohm = kit::rppd_ohm(bias.w_um, bias.cascode_top_l_um) + kit::rppd_ohm(bias.w_um, bias.cascode_bottom_l_um);
-    let bottom = snap(kit::rppd_length_um(bias.w_um, ratio * series_ohm)).clamp(record::RPPD_L_MIN_UM, total - record::RPPD_L_MIN_UM);
-    (snap(total - bottom), bottom)
+/// The reference current of a record in mA, I_max over the mirror ratio.
+pub fn reference_ma(record: &Record) -> f64 {
+    record.tail.max_ma / record.dac.mirror_ratio(&record.tail)
 }
 
-/// The record of a candidate with its cascode network's segments.
-pub fn derive(base: &Record, candidate: &Candidate, cascode: (f64, f64)) -> Record {
+/// The drop across RREF at the reference current, VDD less the diode's gate voltage, with the typical rppd.
+pub fn reference_drop_v(record: &Record) -> f64 {
+    let reference = &record.dac.reference;
+    kit::rppd_ohm(reference.w_um, reference.l_um) * reference_ma(record) / 1000.0
+}
+
+// INPUT DIVIDERS
+// Finding 18 of the design review: the source resistance is as large as the base-current droop allows, so that
+// the dividers draw least, and the ramp VCE of the input pair with the largest coupling capacitor then bounds
+// the cascode window from above.
+
+/// The inputs' level at VDD_V with no base current.
+pub const INPUT_LEVEL_V: f64 = 1.55;
+
+/// One input's base current at the 22.6 mA tail budget, which may drop BASE_DROOP_V across its divider.
+pub const BUDGET_BASE_A: f64 = 25e-6;
+pub const BASE_DROOP_V: f64 = 0.2;
+
+/// The source resistance of each input divider for a largest code-5 tail of `tail_ma` over the corners. The
+/// base current scales with the tail, and the loader's INPUT_OHM_MAX, which holds BUDGET_BASE_A to
+/// BASE_DROOP_V, caps it.
+pub fn input_ohm(tail_ma: f64) -> f64 {
+    let base_a = BUDGET_BASE_A * tail_ma / record::TAIL_MAX_MA;
+    (BASE_DROOP_V / base_a).min(record::INPUT_OHM_MAX)
+}
+
+/// The top and bottom lengths of a divider at `level_v` of VDD_V with a source resistance of `ohm`, both
+/// drawn to 10 nm and never longer.
+pub fn input_lengths(w_um: f64, level_v: f64, ohm: f64) -> (f64, f64) {
+    let ratio = level_v / record::VDD_V;
+    (snap_down(kit::rppd_length_um(w_um, ohm / ratio)), snap_down(kit::rppd_length_um(w_um, ohm / (1.0 - ratio))))
+}
+
+// CASCODE NETWORK
+
+/// The network follows VDD within this time constant with the cascode bases and wiring on VCAS, since a
+/// 20 ns network lifts the cascode's ramp VCE at code 0 into the guard band (design review, finding 18).
+pub const CASCODE_TIME_MAX_S: f64 = 11e-9;
+
+/// The time constant of the cascode network of source resistance `ohm` with `load_f` of cascode bases on VCAS
+/// and CASCODE_WIRING_F, refused over CASCODE_TIME_MAX_S.
+pub fn cascode_time_s(ohm: f64, load_f: f64) -> Result<f64, String> {
+    let constant_s = ohm * (load_f + CASCODE_WIRING_F);
+    if constant_s > CASCODE_TIME_MAX_S {
+        return Err(format!(
+            "the cascode network of {ohm:.0} ohm follows VDD in {:.2} ns, over {:.0} ns",
+            constant_s * 1e9,
+            CASCODE_TIME_MAX_S * 1e9
+        ));
+    }
+    Ok(constant_s)
+}
+
+/// Wiring on VCAS, over four times the 22 fF that the extraction of the hand-written vga gives, to cover
+/// larger cells.
+pub const CASCODE_WIRING_F: f64 = 0.1e-12;
+
+/// The series resistance of the cascode network with the typical rppd. A candidate keeps the base record's, so
+/// that the network draws the base record's share of the 0.4 mA that both networks may draw at the fast corner,
+/// 0.154 mA of the hand-written record's, beside the 0.228 mA of the input dividers at 8 kohm.
+pub fn cascode_series_ohm(base: &Record) -> f64 {
+    let bias = &base.bias;
+    kit::rppd_ohm(bias.w_um, bias.cascode_top_l_um) + kit::rppd_ohm(bias.w_um, bias.cascode_bottom_l_um)
+}
+
+/// The lengths of the cascode network's top and bottom segment that put its joint at `ratio` of VDD with a
+/// source resistance of `ohm`, with the typical rppd.
+pub fn cascode_lengths(w_um: f64, ratio: f64, ohm: f64) -> (f64, f64) {
+    let length = |ohm: f64| snap(kit::rppd_length_um(w_um, ohm)).max(record::RPPD_L_MIN_UM);
+    (length(ohm / ratio), length(ohm / (1.0 - ratio)))
+}
+
+/// The bias networks that the model derives for a candidate: the cascode network's ratio of VDD and source
+/// resistance, and each input divider's source resistance, all with the typical rppd.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Networks {
+    pub cascode_ratio: f64,
+    pub cascode_ohm: f64,
+    pub input_ohm: f64,
+}
+
+/// The record of a candidate with its bias networks.
+pub fn derive(base: &Record, candidate: &Candidate, networks: &Networks) -> Record {
     let mut record = base.clone();
     record.input_pair = candidate.input.clone();
     record.cascode = candidate.cascode.clone();
@@ -245,14 +327,19 @@ pub fn derive(base: &Record, candidate: &Candidate, cascode: (f64, f64)) -> Reco
     record.tail.max_ma = candidate.max_ma;
     record.tail.min_ma = candidate.min_ma(base.dac.units_per_step);
 
+    // DAC
     let scale = unit_ma(&record) / unit_ma(base);
     record.dac.unit.w_um = snap(base.dac.unit.w_um * scale);
     record.dac.switch_w_um_per_step = snap(base.dac.switch_w_um_per_step * scale);
     let reference = &base.dac.reference;
-    record.dac.reference.l_um = snap(kit::rppd_length_um(reference.w_um, kit::rppd_ohm(reference.w_um, reference.l_um) / scale));
+    let reference_ohm = reference_drop_v(base) / reference_ma(&record) * 1000.0;
+    record.dac.reference.l_um = snap(kit::rppd_length_um(reference.w_um, reference_ohm));
 
-    record.bias.cascode_top_l_um = cascode.0;
-    record.bias.cascode_bottom_l_um = cascode.1;
+    // BIAS NETWORKS
+    let w_um = base.bias.w_um;
+    (record.bias.cascode_top_l_um, record.bias.cascode_bottom_l_um) =
+        cascode_lengths(w_um, networks.cascode_ratio, networks.cascode_ohm);
+    (record.bias.input_top_l_um, record.bias.input_bottom_l_um) = input_lengths(w_um, INPUT_LEVEL_V, networks.input_ohm);
     record
 }
 

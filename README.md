@@ -179,7 +179,7 @@ nmos, measured with the kit's DRC, and how the cell meets the latch-up rule LU.b
    typical, and signoff's trust bench on the extracted vga at the three corners.
 7. `manvel op --table` sweeps one npn13G2 of each Nx of the search space at each corner, and `manvel size`
    searches the space with the model, draws and runs the best candidates on the schematic and writes
-   `doc/sizing.md` (Sizing). `designs/vga.toml` is still written by hand.
+   `doc/sizing.md` (Sizing). With `--write` it writes the chosen point to `designs/vga.toml`.
 
 The netlist and the layout share the design record and nothing else, so LVS compares two independent
 views.
@@ -424,9 +424,11 @@ transient on the schematic on one core (the bench's three in 10.0 s, with signof
 
 `manvel size` searches the sizes of vga against the locked limits in `signoff/vga.limits.toml`, the
 file that signoff reads. The model ranks every candidate, the layout generators draw the best, and
-ngspice runs those on the schematic at the three corners. `make size` runs it by hand and writes
-`doc/sizing.md`, which sets the chosen point beside the hand-written record. The record in
-`designs/vga.toml` is still the one written by hand. The next issue makes `manvel size` write it.
+ngspice runs those on the schematic at the three corners. `make size` runs it by hand from the
+hand-written record in `designs/vga_hand.toml`, writes the chosen point to `designs/vga.toml` and writes
+`doc/sizing.md`, which sets the chosen point beside the hand-written record. At this landing
+`designs/vga.toml` is still a copy of the hand-written record, since `make size` with the record's
+derivation has not been run to its end (`manvel:size:written` in `signoff/pending`).
 
 ### Search space and derived values
 
@@ -440,14 +442,26 @@ ngspice runs those on the schematic at the three corners. `make size` runs it by
 | I_max | 12 to 21 mA in steps of 1 mA |
 | base leg | 6, 8, 10 or 12 unit devices, so I_min = I_max b/(72 + b) |
 
-The rest of a candidate's record follows from the current record.
+The rest of a candidate's record is derived in code from the values the search chooses and from the
+hand-written record in `designs/vga_hand.toml`, the base of the search.
 
-- The DAC keeps the record's current density. The unit width, the switch width a step and the RREF
-  conductance scale with the step current, so the mirror's gate voltage and the switches' drop stay those
-  of the record.
-- The bias networks stay as they are. The VCE and vbc rows judge the cascode network at each candidate,
-  and the report gives the window that the network could move in. vga_bias draws no other split of the
-  cascode network yet.
+- The DAC keeps the base record's unit current density. The unit width and the switch width a step scale
+  with the step current, so the mirror's gate voltage and the switches' drop stay those of the base record.
+  RREF carries I_max over the mirror ratio with the base record's 2.52 V across it.
+- Each input divider sits at 1.55 V. Its source resistance is what the base current drops 0.2 V across, at
+  25 uA for the 22.6 mA budget and scaled with the candidate's largest code-5 tail, capped at the loader's
+  8 kohm. Every tail of the space meets the cap first, so each input sees just under 8 kohm. The ramp VCE of
+  the input pair with 22 pF at that resistance then bounds the cascode window from above.
+- The cascode network keeps the base record's series resistance, 23.7 kohm with the typical rppd, so it
+  draws the base record's 0.154 mA at the fast corner beside the inputs' 0.228 mA. Its ratio of VDD sits in
+  the middle of the cascode window, found from one dc solution of the model with the droop of each code's
+  base current through the network's source resistance. A shut window refuses the candidate and names the
+  rows that bound it, and so does a network slower than 11 ns with the cascode bases and 0.1 pF of wiring
+  on VCAS.
+
+The model judges every candidate with its own derived networks, and the schematic runs run the record as it
+is written. `manvel size --write` writes the chosen point's record under a first line that names the
+command, and `doc/sizing.md` carries its SHA-256. A test holds the committed record to that hash.
 
 The record loader's rules hold for every candidate, among them IC/IKF at most 0.3 at the 22.6 mA budget and
 at most 1.2 mA per um in Re and RL.
