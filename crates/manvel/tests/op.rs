@@ -99,8 +99,9 @@ fn collector_current_at_code_5_matches_the_dc_bench() {
     let folder = test_folder("collector_current_at_code_5_matches_the_dc_bench");
     let file = op_at_typical(&folder, None);
     let point = op::load(&file, &root().join("designs/vga.toml")).unwrap();
+    let record = manvel::record::load(&root().join("designs/vga.toml")).unwrap();
     let inputs: Vec<&op::DevicePoint> = point.code[5].device.iter().filter(|d| d.role == op::Role::Input).collect();
-    assert_eq!(inputs.len(), 4);
+    assert_eq!(inputs.len() as u32, 2 * record.input_pair.parallel);
     let collector_ma = inputs.iter().map(|d| d.ic_a).sum::<f64>() / inputs.len() as f64 * 1e3;
 
     write_schematics(&folder);
@@ -108,8 +109,9 @@ fn collector_current_at_code_5_matches_the_dc_bench() {
     let rows = dc::read_table(&read(&folder.join("dc/spec/dc/typical").join(dc::TABLE))).unwrap();
     let pair = level_pair(1.2, 0.0).unwrap();
     let tail_ma = rows.iter().find(|row| row.pair == pair && row.word == 32).expect("no row of D5 alone at 1.2/0 V").tail_ma;
-    println!("IC a device {collector_ma:.4} mA from manvel op, dc bench tail {tail_ma:.4} mA over 4 is {:.4} mA", tail_ma / 4.0);
-    assert!((collector_ma / (tail_ma / 4.0) - 1.0).abs() <= COLLECTOR_SHARE, "{collector_ma} mA against {tail_ma} mA / 4");
+    let devices = inputs.len() as f64;
+    println!("IC a device {collector_ma:.4} mA from manvel op, dc bench tail {tail_ma:.4} mA over {devices} is {:.4} mA", tail_ma / devices);
+    assert!((collector_ma / (tail_ma / devices) - 1.0).abs() <= COLLECTOR_SHARE, "{collector_ma} mA against {tail_ma} mA / {devices}");
 }
 
 // THE TAIL ADMITTANCE
@@ -217,14 +219,15 @@ fn schematic_text(folder: &Path) -> String {
 fn the_schematic_holds_four_input_and_four_cascode_devices() {
     let folder = test_folder("the_schematic_holds_four_input_and_four_cascode_devices");
     let probes = op::probes(&schematic_text(&folder)).unwrap();
-    let count = |role, side| probes.transistors.iter().filter(|t| t.role == role && t.side == side).count();
-    for role in [op::Role::Input, op::Role::Cascode] {
+    let record = manvel::record::load(&root().join("designs/vga.toml")).unwrap();
+    let count = |role, side| probes.transistors.iter().filter(|t| t.role == role && t.side == side).count() as u32;
+    for (role, parallel) in [(op::Role::Input, record.input_pair.parallel), (op::Role::Cascode, record.cascode.parallel)] {
         for side in [op::Side::P, op::Side::N] {
-            assert_eq!(count(role, side), 2, "{role:?} on {side:?}: {:?}", probes.transistors);
+            assert_eq!(count(role, side), parallel, "{role:?} on {side:?}: {:?}", probes.transistors);
         }
     }
     let q1 = probes.transistors.iter().find(|t| t.path == "xdut.xcore.xq1a").unwrap();
-    assert_eq!((q1.role, q1.side, q1.nx), (op::Role::Input, op::Side::P, 10));
+    assert_eq!((q1.role, q1.side, q1.nx), (op::Role::Input, op::Side::P, record.input_pair.nx));
     let q3 = probes.transistors.iter().find(|t| t.path == "xdut.xcore.xq3a").unwrap();
     assert_eq!((q3.role, q3.side), (op::Role::Cascode, op::Side::P), "Q3 sits over Q1");
     assert_eq!(probes.emitters, ["xdut.xcore.e1".to_string(), "xdut.xcore.e2".to_string()]);
@@ -264,7 +267,9 @@ fn a_netlist_without_tail_or_with_a_stray_device_is_refused() {
     let error = op::probes(&stray).unwrap_err().to_string();
     assert!(error.contains("xq9"), "{error}");
 
-    let lopsided = text.replace("XQ2B C2 INN E2 VSS npn13G2 Nx=10\n", "");
+    let record = manvel::record::load(&root().join("designs/vga.toml")).unwrap();
+    let lopsided = text.replace(&format!("XQ2B C2 INN E2 VSS npn13G2 Nx={}\n", record.input_pair.nx), "");
+    assert_ne!(lopsided, text);
     let error = op::probes(&lopsided).unwrap_err().to_string();
     assert!(error.contains("INN"), "{error}");
 

@@ -178,10 +178,8 @@ fn the_command_will_not_write_over_its_base_record() {
 
 // THE WRITTEN RECORD
 
-/// The committed record is the one that make size wrote, by the hash in its report. It is ignored while
-/// designs/vga.toml is the hand-written record, and signoff/pending lists it as manvel:size:written.
+/// The committed record is the one that make size wrote, by the hash in its report.
 #[test]
-#[ignore]
 fn the_committed_record_is_the_one_the_sizing_report_wrote() {
     let report = read(&root().join("doc/sizing.md"));
     report::check_written(&report, Path::new("designs/vga.toml"), &root().join("designs/vga.toml")).unwrap();

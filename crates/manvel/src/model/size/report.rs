@@ -326,8 +326,8 @@ fn point_table(text: &mut String, chosen: &Evaluation, record: &Evaluation, spec
         "The DAC's units and switches keep the base record's current density, and RREF carries I_max over the \
 mirror ratio with the base record's drop across it. Each input divider sits at 1.55 V with the source resistance \
 that the base current of the largest code-5 tail drops 0.2 V across, capped at the record loader's 8 kohm. The \
-cascode network takes the source resistance across which the code-5 base current of Q3 and Q4 drops 0.1 V at \
-the worst corner, and its ratio in the middle of the window. The model judges every candidate with its own \
+cascode network keeps the base record's series resistance, and so its current, and takes its ratio in the \
+middle of the window, from which its source resistance follows. The model judges every candidate with its own \
 networks, and the schematic runs run them as written.\n\n",
     );
     window_table(text, windows, &[hand, point]);

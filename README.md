@@ -426,9 +426,8 @@ transient on the schematic on one core (the bench's three in 10.0 s, with signof
 file that signoff reads. The model ranks every candidate, the layout generators draw the best, and
 ngspice runs those on the schematic at the three corners. `make size` runs it by hand from the
 hand-written record in `designs/vga_hand.toml`, writes the chosen point to `designs/vga.toml` and writes
-`doc/sizing.md`, which sets the chosen point beside the hand-written record. At this landing
-`designs/vga.toml` is still a copy of the hand-written record, since `make size` with the record's
-derivation has not been run to its end (`manvel:size:written` in `signoff/pending`).
+`doc/sizing.md`, which sets the chosen point beside the hand-written record. The written record is not
+signed off yet, and the figures of the other sections are those of the hand-written record.
 
 ### Search space and derived values
 
@@ -538,26 +537,25 @@ other.
 
 ### Result
 
-`make size` at this landing ran three rounds of 505,440 candidates in 7 min 25 s with the build (39
-CPU-minutes with six jobs), drew and ran nine candidates, and wrote `doc/sizing.md`. An earlier run of the
-same search wrote the same figures. All nine meet every row with its band on
-the schematic. The chosen point spends 4.5 mA less than the hand-written record at the fast corner. Its
-figures are those of the schematic, from the same run.
+`make size SIZE_JOBS=3` at this landing ran three rounds of 505,440 candidates in 17 min 45 s, with the op
+table and the op of the hand-written record, drew and ran nine candidates, and wrote `designs/vga.toml` and
+`doc/sizing.md`. All nine meet every row with its band on the schematic. The chosen point spends 4.5 mA less
+than the hand-written record at the fast corner on the model. Its figures are those of the schematic, from
+the same run.
 
 | | chosen point | hand-written record |
 |---|---|---|
-| Q1, Q2 and Q3, Q4 | 4 x Nx = 8 and 3 x Nx = 6 | 2 x Nx = 10 each |
+| Q1, Q2 and Q3, Q4 | 4 x Nx = 8 and 3 x Nx = 10 | 2 x Nx = 10 each |
 | Re and RL | 6.66 ohm (30 x 0.5 um) and 60 ohm (12 x 2.5 um) | 4.44 ohm and 50 ohm |
-| I_min and I_max | 1.23 mA and 16 mA | 2 mA and 20 mA |
-| supply, largest word at fast | 18.35 mA | 22.81 mA |
-| supply, largest word at typical | 16.30 mA | 20.21 mA |
-| gain at slow, against 12.5 dB with the band | 12.63 dB | 13.70 dB |
-| IIP3 at slow, against -4 dBm with the band | -3.72 dBm | -3.48 dBm |
-| VCE at slow, against 1.45 V with the band | 1.4067 V | 1.4098 V |
+| I_min and I_max | 1.6 mA and 16 mA | 2 mA and 20 mA |
+| RREF | l = 48.82 um, 12613 ohm | l = 39 um, 10090 ohm |
+| cascode network | 9.13 um over 37.04 um, 2.636 V, 3815 ohm | 9.21 um over 36.96 um, 2.630 V, 3839 ohm |
+| input dividers | 33.26 um over 29.43 um, 1.550 V, 7999 ohm | 32.8 um over 29 um, 1.549 V, 7886 ohm |
 
-Gain and IIP3 at the slow corner bind the chosen point, with 0.13 dB and 0.28 dB over their bands. Below
-16 mA of I_max no candidate meets every row on the model. Each misses the gain row or the IIP3 row, since a
-larger Re buys IIP3 with gain, unless the record loader refuses it first. The VCE rows keep 43 mV to 59 mV beyond their 50 mV band.
+Gain and IIP3 at the slow corner bind the chosen point, with 0.14 dB and 0.28 dB over their bands, and its
+supply at the fast corner is 18.36 mA on the schematic. Below 16 mA of I_max no candidate meets every row on
+the model. Each misses the gain row or the IIP3 row, since a larger Re buys IIP3 with gain, unless the record
+loader refuses it first. The VCE rows keep 64 mV to 82 mV beyond their 50 mV band.
 
 The model reads IIP3 0.59 dB to 0.78 dB above the schematic, the bandwidth 26 % to 34 % high, and the
 supply 0.44 mA to 0.65 mA low. On the record at typical, 0.41 mA of that comes from the word with D1 to D5
@@ -566,8 +564,8 @@ hot, whose lower legs see their switches in parallel, and 0.12 mA from the 1.32 
 gain, 0.9/0.3 V, where the off switches leak and the code-0 tail is higher than at 1.2/0 V. Each of these
 moves its row's target, as the rounds table of `doc/sizing.md` shows.
 
-The layout generators could not draw 24 of the candidates that ranked above those that ran, for three
-reasons that `signoff/pending` lists as `manvel:size:drawn`. No DRC ran on the nine that drew.
+The layout generators could not draw 44 of the candidates that ranked above those that ran, for the reasons
+that `signoff/pending` lists as `manvel:size:drawn`. No DRC ran on the nine that drew.
 
 CI runs the search on the model alone (`make size-check`): one round and no ngspice on the test
 specification and space in `tests/cases`, with the op files and table that `make size-fixtures` captured

@@ -1,18 +1,24 @@
 # Sizing of vga
 
-`manvel size --design designs/vga.toml --space designs/vga_search.toml --op build/op --rounds 3 --confirm 3 --jobs 6 --out build/size --report doc/sizing.md` wrote this report. Its figures come from that run. It read these files.
+`manvel size --design designs/vga_hand.toml --space designs/vga_search.toml --op build/op/hand --table build/op/table.toml --rounds 3 --confirm 3 --jobs 3 --out build/size --write designs/vga.toml --report doc/sizing.md` wrote this report. Its figures come from that run. It read these files.
 
 | input | file | SHA-256 |
 |---|---|---|
-| current record | `designs/vga.toml` | `26da14d4279a41c167ce370747d1ea72fa99250e9d5f715c28558663199a6470` |
+| base record | `designs/vga_hand.toml` | `c003b6547015e7917979f6adf1a28188aec04253afb04ee2a2baa3cfad61b45b` |
 | limits | `signoff/vga.limits.toml` | `d6717bc97157a64307c0e8e144edc4d648edbc86859b81ac282be5ebd32a454d` |
 | search space | `designs/vga_search.toml` | `06634a0b0a6eb9987d09fc066da3e36506e5eab8d666a25c32bdaba4d54a2b44` |
+
+It wrote the record of the chosen point. A test holds the committed record to this hash, so that a record edited by hand does not pass as sized.
+
+| output | file | SHA-256 |
+|---|---|---|
+| written record | `designs/vga.toml` | `755746edb0c6dc1be88554fba099ff11246eec95fe949d14792f8e5a9e49e699` |
 
 ## The search
 
 The model ranks every candidate of the search space at every corner of the limits file. A candidate must meet every binding row with its guard band, the project's vbc and tail_budget rows, IC/IKF at most 0.3 for every npn13G2 and Re at least the input device's own emitter resistance. It must also pass the record loader. The least code-5 supply current at the worst corner ranks first, to 0.1 mA, and the larger slack over the rows, each over its band, breaks a tie.
 
-ngspice runs the current record on its schematic first, and then the best candidates of each round, with the ac, dc, twotone and ramp benches at every corner. The model's figure less the schematic's, at the current record for round 1 and at the best of the round after that, moves every target of the next round, so that the guard bands are left for the difference between schematic and extracted layout.
+ngspice runs the base record on its schematic first, and then the best candidates of each round, with the ac, dc, twotone and ramp benches at every corner. The model's figure less the schematic's, at the base record for round 1 and at the best of the round after that, moves every target of the next round, so that the guard bands are left for the difference between schematic and extracted layout.
 
 | row | figure | limit | guard band |
 |---|---|---|---|
@@ -52,47 +58,67 @@ That is 505440 candidates a round.
 
 | round | candidates | meet every row | best that draws | code-5 supply, model |
 |---|---|---|---|---|
-| 1 | 505440 | 17194 | Q1 3x10 Q3 3x6 Re 30x0.5 RL 12x2.5 Imax 16 b8 | 17.8 mA |
-| 2 | 505440 | 18190 | Q1 4x8 Q3 3x6 Re 30x0.5 RL 12x2.5 Imax 16 b6 | 17.8 mA |
-| 3 | 505440 | 14862 | Q1 4x8 Q3 3x10 Re 30x0.5 RL 12x2.5 Imax 16 b8 | 17.8 mA |
+| 1 | 505440 | 17194 | Q1 3x10 Q3 4x6 Re 30x0.5 RL 12x2.5 Imax 16 b8 | 17.8 mA |
+| 2 | 505440 | 18040 | Q1 4x8 Q3 3x10 Re 30x0.5 RL 12x2.5 Imax 16 b8 | 17.8 mA |
+| 3 | 505440 | 17860 | Q1 4x8 Q3 3x10 Re 30x0.5 RL 12x2.5 Imax 16 b8 | 17.8 mA |
 
 A candidate is judged in stages: the record loader, the dc rows and rules, code 5's gain and IIP3, and then the other codes and the bandwidth. It stops at the first stage where it misses, so a row of a later stage counts only the candidates that reached it.
 
-- Round 1: the candidates that miss each row or rule are gain 131360, gain_range 5762, iip3 205660, record 199680, supply 30576, tail_budget 30576.
-  Of the 202176 candidates of less I_max than the best's 16 mA, 0 meet every row, and they miss gain 75704, iip3 116480, record 79872.
-- Round 2: the candidates that miss each row or rule are gain 136252, gain_range 4590, iip3 202644, record 199680, supply 30576, tail_budget 30576.
-  Of the 202176 candidates of less I_max than the best's 16 mA, 0 meet every row, and they miss gain 77848, iip3 115388, record 79872.
-- Round 3: the candidates that miss each row or rule are gain 137600, gain_range 7530, iip3 203112, record 199680, supply 30576, tail_budget 30576.
-  Of the 202176 candidates of less I_max than the best's 16 mA, 0 meet every row, and they miss gain 78520, iip3 115388, record 79872.
+- Round 1: the candidates that miss each row or rule are gain 131320, gain_range 5762, iip3 205660, record 157248, supply 30576, table 42432, tail_budget 30576.
+  Of the 202176 candidates of less I_max than the best's 16 mA, 0 meet every row, and they miss gain 75676, iip3 116480, record 79872.
+- Round 2: the candidates that miss each row or rule are gain 136210, gain_range 4596, iip3 203008, record 157248, supply 30576, table 42432, tail_budget 30576.
+  Of the 202176 candidates of less I_max than the best's 16 mA, 0 meet every row, and they miss gain 77840, iip3 115388, record 79872.
+- Round 3: the candidates that miss each row or rule are gain 137331, gain_range 4612, iip3 202956, record 157248, supply 30576, table 42432, tail_budget 30576.
+  Of the 202176 candidates of less I_max than the best's 16 mA, 0 meet every row, and they miss gain 78355, iip3 115388, record 79872.
 
 The layout generators draw each candidate before it runs, in ranking order, and these ranked above the ones that ran but do not draw. No DRC ran on the ones that drew.
 
 | round | candidate | why it does not draw |
 |---|---|---|
-| 1 | Q1 3x6 Q3 3x8 Re 35x0.5 RL 12x2.5 Imax 16 b8 | vga_bias: the cascode chain ends at (-63.080, -31.720; -62.620, -31.420), on the VSS strip (-64.400, -35.420; -59.980, -29.295) |
-| 1 | Q1 3x6 Q3 3x8 Re 35x0.5 RL 12x2.5 Imax 16 b6 | vga_bias: the cascode chain ends at (-63.080, -31.720; -62.620, -31.420), on the VSS strip (-64.400, -35.420; -59.980, -29.295) |
 | 1 | Q1 3x6 Q3 3x8 Re 35x0.5 RL 12x2.5 Imax 16 b10 | vga_dac: via region (0.545, -2.685; 0.835, -2.400) holds 0 Via1 cuts, 0.28 mA needs 1 |
-| 1 | Q1 3x6 Q3 4x6 Re 35x0.5 RL 12x2.5 Imax 16 b6 | vga_bias: the cascode chain ends at (-67.930, -31.720; -67.470, -31.420), on the VSS strip (-69.250, -35.420; -64.830, -29.295) |
-| 1 | Q1 3x6 Q3 4x6 Re 35x0.5 RL 12x2.5 Imax 16 b10 | vga_dac: via region (0.545, -2.685; 0.835, -2.400) holds 0 Via1 cuts, 0.28 mA needs 1 |
-| 1 | Q1 3x6 Q3 4x6 Re 35x0.5 RL 12x2.5 Imax 16 b8 | vga_bias: the cascode chain ends at (-67.930, -31.720; -67.470, -31.420), on the VSS strip (-69.250, -35.420; -64.830, -29.295) |
-| 1 | Q1 3x6 Q3 2x10 Re 35x0.5 RL 12x2.5 Imax 16 b6 | vga_bias: the cascode chain ends at (-51.980, -31.720; -51.520, -31.420), on the VSS strip (-53.300, -35.420; -48.880, -29.295) |
-| 1 | Q1 3x6 Q3 2x10 Re 35x0.5 RL 12x2.5 Imax 16 b8 | vga_bias: the cascode chain ends at (-51.980, -31.720; -51.520, -31.420), on the VSS strip (-53.300, -35.420; -48.880, -29.295) |
-| 1 | Q1 3x6 Q3 2x10 Re 35x0.5 RL 12x2.5 Imax 16 b10 | vga_dac: via region (0.545, -2.685; 0.835, -2.400) holds 0 Via1 cuts, 0.28 mA needs 1 |
-| 1 | Q1 3x6 Q3 3x10 Re 35x0.5 RL 12x2.5 Imax 16 b8 | vga_bias: the cascode chain ends at (-74.180, -31.720; -73.720, -31.420), on the VSS strip (-75.500, -35.420; -71.080, -29.295) |
-| 1 | Q1 3x6 Q3 3x10 Re 35x0.5 RL 12x2.5 Imax 16 b6 | vga_bias: the cascode chain ends at (-74.180, -31.720; -73.720, -31.420), on the VSS strip (-75.500, -35.420; -71.080, -29.295) |
+| 1 | Q1 3x6 Q3 3x8 Re 35x0.5 RL 12x2.5 Imax 16 b8 | vga_bias: the cascode chain ends at (-63.080, -31.735; -62.620, -31.435), on the VSS strip (-64.400, -36.305; -59.980, -29.295) |
+| 1 | Q1 3x6 Q3 3x8 Re 35x0.5 RL 12x2.5 Imax 16 b6 | vga_bias: the cascode chain ends at (-63.080, -31.725; -62.620, -31.425), on the VSS strip (-64.400, -36.305; -59.980, -29.295) |
 | 1 | Q1 3x6 Q3 3x10 Re 35x0.5 RL 12x2.5 Imax 16 b10 | vga_dac: via region (0.545, -2.685; 0.835, -2.400) holds 0 Via1 cuts, 0.28 mA needs 1 |
-| 1 | Q1 3x6 Q3 3x6 Re 35x0.5 RL 12x2.5 Imax 16 b6 | vga_bias: the cascode chain ends at (-51.980, -31.720; -51.520, -31.420), on the VSS strip (-53.300, -35.420; -48.880, -29.295) |
-| 1 | Q1 3x6 Q3 3x6 Re 35x0.5 RL 12x2.5 Imax 16 b8 | vga_bias: the cascode chain ends at (-51.980, -31.720; -51.520, -31.420), on the VSS strip (-53.300, -35.420; -48.880, -29.295) |
-| 1 | Q1 3x6 Q3 3x6 Re 35x0.5 RL 12x2.5 Imax 16 b10 | vga_dac: via region (0.545, -2.685; 0.835, -2.400) holds 0 Via1 cuts, 0.28 mA needs 1 |
-| 1 | Q1 3x6 Q3 4x8 Re 35x0.5 RL 12x2.5 Imax 16 b8 | vga_bias: the cascode chain ends at (-82.730, -31.720; -82.270, -31.420), on the VSS strip (-84.050, -35.420; -79.630, -29.295) |
-| 1 | Q1 3x6 Q3 4x8 Re 35x0.5 RL 12x2.5 Imax 16 b6 | vga_bias: the cascode chain ends at (-82.730, -31.720; -82.270, -31.420), on the VSS strip (-84.050, -35.420; -79.630, -29.295) |
+| 1 | Q1 3x6 Q3 4x6 Re 35x0.5 RL 12x2.5 Imax 16 b10 | vga_dac: via region (0.545, -2.685; 0.835, -2.400) holds 0 Via1 cuts, 0.28 mA needs 1 |
+| 1 | Q1 3x6 Q3 4x6 Re 35x0.5 RL 12x2.5 Imax 16 b8 | vga_bias: the cascode chain ends at (-67.930, -31.735; -67.470, -31.435), on the VSS strip (-69.250, -36.305; -64.830, -29.295) |
+| 1 | Q1 3x6 Q3 3x10 Re 35x0.5 RL 12x2.5 Imax 16 b8 | vga_bias: the cascode chain ends at (-74.180, -31.835; -73.720, -31.535), on the VSS strip (-75.500, -36.305; -71.080, -29.295) |
+| 1 | Q1 3x6 Q3 4x6 Re 35x0.5 RL 12x2.5 Imax 16 b6 | vga_bias: the cascode chain ends at (-67.930, -31.725; -67.470, -31.425), on the VSS strip (-69.250, -36.305; -64.830, -29.295) |
+| 1 | Q1 3x6 Q3 3x10 Re 35x0.5 RL 12x2.5 Imax 16 b6 | vga_bias: the cascode chain ends at (-74.180, -31.825; -73.720, -31.525), on the VSS strip (-75.500, -36.305; -71.080, -29.295) |
+| 1 | Q1 3x6 Q3 2x10 Re 35x0.5 RL 12x2.5 Imax 16 b10 | vga_dac: via region (0.545, -2.685; 0.835, -2.400) holds 0 Via1 cuts, 0.28 mA needs 1 |
 | 1 | Q1 3x6 Q3 4x8 Re 35x0.5 RL 12x2.5 Imax 16 b10 | vga_dac: via region (0.545, -2.685; 0.835, -2.400) holds 0 Via1 cuts, 0.28 mA needs 1 |
-| 1 | Q1 3x6 Q3 4x10 Re 35x0.5 RL 12x2.5 Imax 16 b6 | vga_bias: the cascode chain ends at (-97.530, -31.720; -97.070, -31.420), on the VSS strip (-98.850, -35.420; -94.430, -29.295) |
-| 1 | Q1 3x6 Q3 4x10 Re 35x0.5 RL 12x2.5 Imax 16 b8 | vga_bias: the cascode chain ends at (-97.530, -31.720; -97.070, -31.420), on the VSS strip (-98.850, -35.420; -94.430, -29.295) |
+| 1 | Q1 3x6 Q3 2x10 Re 35x0.5 RL 12x2.5 Imax 16 b8 | vga_bias: the cascode chain ends at (-51.980, -31.645; -51.520, -31.345), on the VSS strip (-53.300, -36.305; -48.880, -29.295) |
+| 1 | Q1 3x6 Q3 2x10 Re 35x0.5 RL 12x2.5 Imax 16 b6 | vga_bias: the cascode chain ends at (-51.980, -31.635; -51.520, -31.335), on the VSS strip (-53.300, -36.305; -48.880, -29.295) |
+| 1 | Q1 3x6 Q3 4x8 Re 35x0.5 RL 12x2.5 Imax 16 b8 | vga_bias: the cascode chain ends at (-82.730, -31.865; -82.270, -31.565), on the VSS strip (-84.050, -36.305; -79.630, -29.295) |
+| 1 | Q1 3x6 Q3 4x8 Re 35x0.5 RL 12x2.5 Imax 16 b6 | vga_bias: the cascode chain ends at (-82.730, -31.855; -82.270, -31.555), on the VSS strip (-84.050, -36.305; -79.630, -29.295) |
+| 1 | Q1 3x6 Q3 3x6 Re 35x0.5 RL 12x2.5 Imax 16 b10 | vga_dac: via region (0.545, -2.685; 0.835, -2.400) holds 0 Via1 cuts, 0.28 mA needs 1 |
+| 1 | Q1 3x6 Q3 3x6 Re 35x0.5 RL 12x2.5 Imax 16 b8 | vga_bias: the cascode chain ends at (-51.980, -31.585; -51.520, -31.285), on the VSS strip (-53.300, -36.305; -48.880, -29.295) |
+| 1 | Q1 3x6 Q3 3x6 Re 35x0.5 RL 12x2.5 Imax 16 b6 | vga_bias: the cascode chain ends at (-51.980, -31.575; -51.520, -31.275), on the VSS strip (-53.300, -36.305; -48.880, -29.295) |
 | 1 | Q1 3x6 Q3 4x10 Re 35x0.5 RL 12x2.5 Imax 16 b10 | vga_dac: via region (0.545, -2.685; 0.835, -2.400) holds 0 Via1 cuts, 0.28 mA needs 1 |
+| 1 | Q1 3x6 Q3 4x10 Re 35x0.5 RL 12x2.5 Imax 16 b8 | vga_bias: the cascode chain ends at (-97.530, -31.965; -97.070, -31.665), on the VSS strip (-98.850, -36.305; -94.430, -29.295) |
+| 1 | Q1 3x6 Q3 4x10 Re 35x0.5 RL 12x2.5 Imax 16 b6 | vga_bias: the cascode chain ends at (-97.530, -31.955; -97.070, -31.655), on the VSS strip (-98.850, -36.305; -94.430, -29.295) |
+| 1 | Q1 3x10 Q3 3x6 Re 30x0.5 RL 12x2.5 Imax 16 b8 | vga: via region (-74.180, 6.305; -73.720, 6.400) is too small |
 | 1 | Q1 3x10 Q3 3x6 Re 30x0.5 RL 12x2.5 Imax 16 b10 | vga_dac: via region (0.545, -2.685; 0.835, -2.400) holds 0 Via1 cuts, 0.28 mA needs 1 |
+| 1 | Q1 3x10 Q3 3x6 Re 30x0.5 RL 12x2.5 Imax 16 b6 | vga: via region (-74.180, 6.325; -73.720, 6.400) is too small |
+| 1 | Q1 3x10 Q3 2x10 Re 30x0.5 RL 12x2.5 Imax 16 b8 | vga: via region (-74.180, 6.225; -73.720, 6.400) holds 0 Via1 cuts, 0.23 mA needs 1 |
+| 1 | Q1 3x10 Q3 2x10 Re 30x0.5 RL 12x2.5 Imax 16 b10 | vga_dac: via region (0.545, -2.685; 0.835, -2.400) holds 0 Via1 cuts, 0.28 mA needs 1 |
+| 1 | Q1 3x10 Q3 2x10 Re 30x0.5 RL 12x2.5 Imax 16 b6 | vga: via region (-74.180, 6.245; -73.720, 6.400) holds 0 Via1 cuts, 0.23 mA needs 1 |
+| 1 | Q1 3x10 Q3 4x6 Re 30x0.5 RL 12x2.5 Imax 16 b10 | vga_dac: via region (0.545, -2.685; 0.835, -2.400) holds 0 Via1 cuts, 0.28 mA needs 1 |
+| 1 | Q1 3x10 Q3 3x8 Re 30x0.5 RL 12x2.5 Imax 16 b10 | vga_dac: via region (0.545, -2.685; 0.835, -2.400) holds 0 Via1 cuts, 0.28 mA needs 1 |
+| 2 | Q1 4x8 Q3 3x6 Re 30x0.5 RL 12x2.5 Imax 16 b8 | vga: via region (-82.730, 6.365; -82.270, 6.400) is too small |
 | 2 | Q1 4x8 Q3 3x6 Re 30x0.5 RL 12x2.5 Imax 16 b10 | vga_dac: via region (0.545, -2.685; 0.835, -2.400) holds 0 Via1 cuts, 0.28 mA needs 1 |
+| 2 | Q1 4x8 Q3 3x6 Re 30x0.5 RL 12x2.5 Imax 16 b6 | vga: via region (-82.730, 6.385; -82.270, 6.400) is too small |
+| 2 | Q1 4x8 Q3 2x10 Re 30x0.5 RL 12x2.5 Imax 16 b8 | vga: via region (-82.730, 6.285; -82.270, 6.400) holds 0 Via1 cuts, 0.23 mA needs 1 |
+| 2 | Q1 4x8 Q3 2x10 Re 30x0.5 RL 12x2.5 Imax 16 b10 | vga_dac: via region (0.545, -2.685; 0.835, -2.400) holds 0 Via1 cuts, 0.28 mA needs 1 |
+| 2 | Q1 4x8 Q3 2x10 Re 30x0.5 RL 12x2.5 Imax 16 b6 | vga: via region (-82.730, 6.305; -82.270, 6.400) is too small |
+| 2 | Q1 4x8 Q3 4x6 Re 30x0.5 RL 12x2.5 Imax 16 b8 | vga: via region (-82.730, 6.145; -82.270, 6.400) holds 0 Via1 cuts, 0.23 mA needs 1 |
+| 2 | Q1 4x8 Q3 3x8 Re 30x0.5 RL 12x2.5 Imax 16 b8 | vga: via region (-82.730, 6.145; -82.270, 6.400) holds 0 Via1 cuts, 0.23 mA needs 1 |
+| 2 | Q1 4x8 Q3 4x6 Re 30x0.5 RL 12x2.5 Imax 16 b10 | vga_dac: via region (0.545, -2.685; 0.835, -2.400) holds 0 Via1 cuts, 0.28 mA needs 1 |
+| 2 | Q1 4x8 Q3 3x8 Re 30x0.5 RL 12x2.5 Imax 16 b10 | vga_dac: via region (0.545, -2.685; 0.835, -2.400) holds 0 Via1 cuts, 0.28 mA needs 1 |
+| 2 | Q1 4x8 Q3 4x6 Re 30x0.5 RL 12x2.5 Imax 16 b6 | vga: via region (-82.730, 6.145; -82.270, 6.400) holds 0 Via1 cuts, 0.23 mA needs 1 |
+| 2 | Q1 4x8 Q3 3x8 Re 30x0.5 RL 12x2.5 Imax 16 b6 | vga: via region (-82.730, 6.145; -82.270, 6.400) holds 0 Via1 cuts, 0.23 mA needs 1 |
+| 2 | Q1 4x8 Q3 3x10 Re 30x0.5 RL 12x2.5 Imax 16 b10 | vga_dac: via region (0.545, -2.685; 0.835, -2.400) holds 0 Via1 cuts, 0.28 mA needs 1 |
 | 3 | Q1 4x8 Q3 3x10 Re 30x0.5 RL 12x2.5 Imax 16 b10 | vga_dac: via region (0.545, -2.685; 0.835, -2.400) holds 0 Via1 cuts, 0.28 mA needs 1 |
+| 3 | Q1 4x8 Q3 4x8 Re 30x0.5 RL 12x2.5 Imax 16 b10 | vga_dac: via region (0.545, -2.685; 0.835, -2.400) holds 0 Via1 cuts, 0.28 mA needs 1 |
 
 The targets of each round moved by the model's error, model less schematic, in each row's unit.
 
@@ -108,68 +134,70 @@ The targets of each round moved by the model's error, model less schematic, in e
 | 1 | vce_ramp | -0.000 | -0.000 | -0.000 |
 | 1 | vbc | -0.002 | -0.002 | -0.014 |
 | 1 | tail_budget | -0.530 | -0.443 | -0.640 |
-| 2 | gain | +0.111 | +0.135 | +0.080 |
-| 2 | gain_range | +0.550 | +0.089 | +1.806 |
+| 2 | gain | +0.112 | +0.135 | +0.080 |
+| 2 | gain_range | +0.549 | +0.087 | +1.806 |
 | 2 | monotonic | +0.013 | -0.014 | +0.092 |
-| 2 | bandwidth | +6.326 | +5.131 | +8.031 |
-| 2 | iip3 | +0.635 | +0.661 | +0.592 |
-| 2 | supply | -0.492 | -0.474 | -0.550 |
+| 2 | bandwidth | +6.195 | +5.042 | +7.840 |
+| 2 | iip3 | +0.640 | +0.666 | +0.595 |
+| 2 | supply | -0.491 | -0.471 | -0.551 |
 | 2 | vce_dc | -0.000 | -0.000 | -0.000 |
-| 2 | vce_ramp | -0.000 | -0.000 | -0.000 |
-| 2 | vbc | -0.002 | -0.003 | -0.014 |
-| 2 | tail_budget | -0.485 | -0.473 | -0.540 |
-| 3 | gain | +0.126 | +0.149 | +0.095 |
-| 3 | gain_range | +0.785 | +0.137 | +2.475 |
-| 3 | monotonic | -0.015 | -0.018 | +0.075 |
-| 3 | bandwidth | +6.066 | +4.898 | +7.723 |
-| 3 | iip3 | +0.647 | +0.673 | +0.603 |
-| 3 | supply | -0.489 | -0.475 | -0.544 |
+| 2 | vce_ramp | -0.000 | +0.002 | -0.000 |
+| 2 | vbc | -0.007 | -0.002 | -0.014 |
+| 2 | tail_budget | -0.485 | -0.470 | -0.540 |
+| 3 | gain | +0.122 | +0.147 | +0.091 |
+| 3 | gain_range | +0.553 | +0.088 | +1.815 |
+| 3 | monotonic | +0.013 | -0.014 | +0.093 |
+| 3 | bandwidth | +5.869 | +4.770 | +7.448 |
+| 3 | iip3 | +0.634 | +0.663 | +0.588 |
+| 3 | supply | -0.498 | -0.479 | -0.558 |
 | 3 | vce_dc | -0.000 | -0.000 | -0.000 |
-| 3 | vce_ramp | -0.000 | -0.000 | -0.000 |
-| 3 | vbc | -0.002 | -0.003 | -0.014 |
-| 3 | tail_budget | -0.482 | -0.473 | -0.532 |
+| 3 | vce_ramp | -0.000 | +0.004 | -0.000 |
+| 3 | vbc | -0.002 | -0.002 | -0.014 |
+| 3 | tail_budget | -0.491 | -0.477 | -0.546 |
 
 | round | candidate | on the schematic |
 |---|---|---|
-| 0 | the current record | meets every row with its band |
-| 1 | Q1 3x10 Q3 3x6 Re 30x0.5 RL 12x2.5 Imax 16 b8 | meets every row with its band |
-| 1 | Q1 3x10 Q3 3x6 Re 30x0.5 RL 12x2.5 Imax 16 b6 | meets every row with its band |
-| 1 | Q1 3x10 Q3 2x10 Re 30x0.5 RL 12x2.5 Imax 16 b8 | meets every row with its band |
-| 2 | Q1 4x8 Q3 3x6 Re 30x0.5 RL 12x2.5 Imax 16 b6 | meets every row with its band |
-| 2 | Q1 4x8 Q3 3x6 Re 30x0.5 RL 12x2.5 Imax 16 b8 | meets every row with its band |
-| 2 | Q1 4x8 Q3 2x10 Re 30x0.5 RL 12x2.5 Imax 16 b8 | meets every row with its band |
+| 0 | the base record | meets every row with its band |
+| 1 | Q1 3x10 Q3 4x6 Re 30x0.5 RL 12x2.5 Imax 16 b8 | meets every row with its band |
+| 1 | Q1 3x10 Q3 3x8 Re 30x0.5 RL 12x2.5 Imax 16 b8 | meets every row with its band |
+| 1 | Q1 3x10 Q3 4x6 Re 30x0.5 RL 12x2.5 Imax 16 b6 | meets every row with its band |
+| 2 | Q1 4x8 Q3 3x10 Re 30x0.5 RL 12x2.5 Imax 16 b8 | meets every row with its band |
+| 2 | Q1 4x8 Q3 3x10 Re 30x0.5 RL 12x2.5 Imax 16 b6 | meets every row with its band |
+| 2 | Q1 4x8 Q3 4x8 Re 30x0.5 RL 12x2.5 Imax 16 b8 | meets every row with its band |
 | 3 | Q1 4x8 Q3 3x10 Re 30x0.5 RL 12x2.5 Imax 16 b8 | meets every row with its band |
 | 3 | Q1 4x8 Q3 3x10 Re 30x0.5 RL 12x2.5 Imax 16 b6 | meets every row with its band |
-| 3 | Q1 4x8 Q3 3x8 Re 30x0.5 RL 12x2.5 Imax 16 b6 | meets every row with its band |
+| 3 | Q1 4x8 Q3 4x8 Re 30x0.5 RL 12x2.5 Imax 16 b6 | meets every row with its band |
 
 ## Chosen point
 
 The chosen point is the confirmed candidate of least code-5 supply current that meets every row with its guard band on the schematic at every corner.
 
-| | chosen point | current record |
+| | chosen point | base record |
 |---|---|---|
 | Q1, Q2 | 4 x Nx = 8 | 2 x Nx = 10 |
-| Q3, Q4 | 3 x Nx = 6 | 2 x Nx = 10 |
+| Q3, Q4 | 3 x Nx = 10 | 2 x Nx = 10 |
 | Re | 30 x 0.5 um, 6.66 ohm | 45 x 0.5 um, 4.44 ohm |
 | RL | 12 x 2.5 um, 59.95 ohm | 12 x 2.04 um, 49.99 ohm |
-| I_min | 1.2308 mA | 2.0000 mA |
+| I_min | 1.6000 mA | 2.0000 mA |
 | I_max | 16.0000 mA | 20.0000 mA |
-| mirror unit | w = 6.15 um | w = 7.5 um |
-| base leg | 6 units | 8 units |
-| RREF | l = 47.59 um, 12297 ohm | l = 39 um, 10090 ohm |
-| switches a step | 32.82 um | 40 um |
-| cascode network | top 9.21 um, bottom 36.96 um | top 9.21 um, bottom 36.96 um |
-| cascode level, no load | 2.630 V | 2.630 V |
+| mirror unit | w = 6 um | w = 7.5 um |
+| base leg | 8 units | 8 units |
+| RREF | l = 48.82 um, 12613 ohm | l = 39 um, 10090 ohm |
+| switches a step | 32 um | 40 um |
+| cascode network | top 9.13 um, bottom 37.04 um | top 9.21 um, bottom 36.96 um |
+| cascode level, no load | 2.636 V, 3815 ohm | 2.630 V, 3839 ohm |
+| input dividers | top 33.26 um, bottom 29.43 um | top 32.8 um, bottom 29 um |
+| input level, no load | 1.550 V, 7999 ohm | 1.549 V, 7886 ohm |
 | code-5 supply on the model, fast | 17.8 mA | 22.2 mA |
 
-The DAC's units, switches and RREF keep the record's current density. The bias networks are the record's, since vga_bias draws no other split of the cascode network yet.
+The DAC's units and switches keep the base record's current density, and RREF carries I_max over the mirror ratio with the base record's drop across it. Each input divider sits at 1.55 V with the source resistance that the base current of the largest code-5 tail drops 0.2 V across, capped at the record loader's 8 kohm. The cascode network keeps the base record's series resistance, and so its current, and takes its ratio in the middle of the window, from which its source resistance follows. The model judges every candidate with its own networks, and the schematic runs run them as written.
 
-The cascode window is the range of the cascode network's ratio of VDD that keeps the VCE rows, the ramp's among them, and vbc with their bands at every code and corner, from one dc solution of the model a point. The network that centres the window is given for the next issue, which derives the network.
+The cascode window is the range of the cascode network's ratio of VDD that keeps the VCE rows, the ramp's among them, and vbc with their bands at every code and corner, from one dc solution of the model a point with its own network.
 
-| point | window, ratio of VDD | network's ratio | network that centres it |
-|---|---|---|---|
-| current record | 0.7851 to 0.8173 | 0.7970 | top 9.01 um, bottom 37.16 um |
-| chosen point | 0.7841 to 0.8231 | 0.7970 | top 8.9 um, bottom 37.27 um |
+| point | window, ratio of VDD | network's ratio | network | source resistance |
+|---|---|---|---|---|
+| base record | 0.7851 to 0.8173 | 0.7970 | top 9.21 um, bottom 36.96 um | 3839 ohm |
+| chosen point | 0.7796 to 0.8168 | 0.7987 | top 9.13 um, bottom 37.04 um | 3815 ohm |
 
 ## Rows on the schematic
 
@@ -179,44 +207,44 @@ Each margin is the schematic's figure against the limit and its guard band, posi
 
 | row | corner | limit and band | model | schematic | margin |
 |---|---|---|---|---|---|
-| gain | typical | at least 12.5000 dB | 13.3296 | 13.2040 | +0.7040 |
-| gain | slow | at least 12.5000 dB | 12.7835 | 12.6340 | +0.1340 |
-| gain | fast | at least 12.5000 dB | 13.8408 | 13.7460 | +1.2460 |
-| gain_range | typical | at least 6.5000 dB | 12.6453 | 11.8600 | +5.3600 |
-| gain_range | slow | at least 6.5000 dB | 12.7596 | 12.6230 | +6.1230 |
-| gain_range | fast | at least 6.5000 dB | 12.5073 | 10.0320 | +3.5320 |
-| monotonic | typical | at least 0.6000 dB | 1.1632 | 1.1786 | +0.5786 |
-| monotonic | slow | at least 0.6000 dB | 1.1752 | 1.1936 | +0.5936 |
-| monotonic | fast | at least 0.6000 dB | 1.1495 | 1.0749 | +0.4749 |
-| bandwidth | typical | at least 8.8000 GHz | 26.3290 | 20.2630 | +11.4630 |
-| bandwidth | slow | at least 8.8000 GHz | 22.9990 | 18.1010 | +9.3010 |
-| bandwidth | fast | at least 8.8000 GHz | 30.6713 | 22.9480 | +14.1480 |
-| iip3 | typical | at least -4.0000 dBm | -2.7546 | -3.4012 | +0.5988 |
-| iip3 | slow | at least -4.0000 dBm | -3.0427 | -3.7155 | +0.2845 |
-| iip3 | fast | at least -4.0000 dBm | -2.5231 | -3.1265 | +0.8735 |
-| supply | typical | at most 23.5000 mA | 15.8100 | 16.2990 | +7.2010 |
-| supply | slow | at most 23.5000 mA | 14.0110 | 14.4860 | +9.0140 |
-| supply | fast | at most 23.5000 mA | 17.8082 | 18.3520 | +5.1480 |
-| vce_dc | typical | at most 1.4500 V | 1.3969 | 1.3969 | +0.0531 |
-| vce_dc | slow | at most 1.4500 V | 1.4066 | 1.4067 | +0.0433 |
-| vce_dc | fast | at most 1.4500 V | 1.3911 | 1.3912 | +0.0588 |
-| vce_ramp | typical | at most 1.4500 V | 1.3969 | 1.3969 | +0.0531 |
-| vce_ramp | slow | at most 1.4500 V | 1.4066 | 1.4067 | +0.0433 |
-| vce_ramp | fast | at most 1.4500 V | 1.3911 | 1.3912 | +0.0588 |
+| gain | typical | at least 12.5000 dB | 13.3332 | 13.2110 | +0.7110 |
+| gain | slow | at least 12.5000 dB | 12.7881 | 12.6410 | +0.1410 |
+| gain | fast | at least 12.5000 dB | 13.8434 | 13.7520 | +1.2520 |
+| gain_range | typical | at least 6.5000 dB | 10.7825 | 10.2300 | +3.7300 |
+| gain_range | slow | at least 6.5000 dB | 10.8887 | 10.8010 | +4.3010 |
+| gain_range | fast | at least 6.5000 dB | 10.6534 | 8.8386 | +2.3386 |
+| monotonic | typical | at least 0.6000 dB | 1.0907 | 1.0776 | +0.4776 |
+| monotonic | slow | at least 0.6000 dB | 1.1020 | 1.1157 | +0.5157 |
+| monotonic | fast | at least 0.6000 dB | 1.0777 | 0.9847 | +0.3847 |
+| bandwidth | typical | at least 8.8000 GHz | 25.8415 | 19.9720 | +11.1720 |
+| bandwidth | slow | at least 8.8000 GHz | 22.6232 | 17.8520 | +9.0520 |
+| bandwidth | fast | at least 8.8000 GHz | 30.0383 | 22.5900 | +13.7900 |
+| iip3 | typical | at least -4.0000 dBm | -2.7629 | -3.3967 | +0.6033 |
+| iip3 | slow | at least -4.0000 dBm | -3.0532 | -3.7160 | +0.2840 |
+| iip3 | fast | at least -4.0000 dBm | -2.5295 | -3.1174 | +0.8826 |
+| supply | typical | at most 23.5000 mA | 15.8022 | 16.3000 | +7.2000 |
+| supply | slow | at most 23.5000 mA | 14.0040 | 14.4830 | +9.0170 |
+| supply | fast | at most 23.5000 mA | 17.7995 | 18.3570 | +5.1430 |
+| vce_dc | typical | at most 1.4500 V | 1.3744 | 1.3746 | +0.0754 |
+| vce_dc | slow | at most 1.4500 V | 1.3859 | 1.3860 | +0.0640 |
+| vce_dc | fast | at most 1.4500 V | 1.3676 | 1.3678 | +0.0822 |
+| vce_ramp | typical | at most 1.4500 V | 1.3744 | 1.3746 | +0.0754 |
+| vce_ramp | slow | at most 1.4500 V | 1.3912 | 1.3860 | +0.0640 |
+| vce_ramp | fast | at most 1.4500 V | 1.3676 | 1.3678 | +0.0822 |
 | mos_dc | typical | at most 1.3200 V | not run | 1.3200 | +0.0000 |
 | mos_dc | slow | at most 1.3200 V | not run | 1.3200 | +0.0000 |
 | mos_dc | fast | at most 1.3200 V | not run | 1.3200 | +0.0000 |
 | mos_ramp | typical | at most 1.3200 V | not run | 1.3200 | +0.0000 |
 | mos_ramp | slow | at most 1.3200 V | not run | 1.3200 | +0.0000 |
 | mos_ramp | fast | at most 1.3200 V | not run | 1.3200 | +0.0000 |
-| vbc | typical | at most 0.0000 V | -0.2175 | -0.2154 | +0.2154 |
-| vbc | slow | at most 0.0000 V | -0.2129 | -0.2104 | +0.2104 |
-| vbc | fast | at most 0.0000 V | -0.2024 | -0.1884 | +0.1884 |
-| tail_budget | typical | at most 22.6000 mA | 15.2669 | 15.7490 | +6.8510 |
-| tail_budget | slow | at most 22.6000 mA | 13.5216 | 13.9950 | +8.6050 |
-| tail_budget | fast | at most 22.6000 mA | 17.2021 | 17.7340 | +4.8660 |
+| vbc | typical | at most 0.0000 V | -0.2461 | -0.2436 | +0.2436 |
+| vbc | slow | at most 0.0000 V | -0.2452 | -0.2435 | +0.2435 |
+| vbc | fast | at most 0.0000 V | -0.2117 | -0.1977 | +0.1977 |
+| tail_budget | typical | at most 22.6000 mA | 15.2669 | 15.7580 | +6.8420 |
+| tail_budget | slow | at most 22.6000 mA | 13.5216 | 13.9990 | +8.6010 |
+| tail_budget | fast | at most 22.6000 mA | 17.2021 | 17.7480 | +4.8520 |
 
-### Current record
+### Base record
 
 | row | corner | limit and band | model | schematic | margin |
 |---|---|---|---|---|---|
@@ -265,26 +293,26 @@ The small-signal gain of each code from the model against the ac bench, which re
 
 | corner | code | gain, model | gain, schematic | difference | IIP3, model | IIP3, schematic | difference |
 |---|---|---|---|---|---|---|---|
-| typical | 0 | 0.68 dB | 1.34 dB | -0.66 dB |  |  |  |
-| typical | 1 | 7.52 dB | 7.40 dB | +0.13 dB |  |  |  |
-| typical | 2 | 9.38 dB | 9.19 dB | +0.19 dB |  |  |  |
-| typical | 3 | 10.57 dB | 10.37 dB | +0.20 dB |  |  |  |
-| typical | 4 | 11.73 dB | 11.55 dB | +0.18 dB |  |  |  |
-| typical | 5 | 13.33 dB | 13.20 dB | +0.13 dB | -2.75 dBm | -3.40 dBm | +0.65 dB |
-| slow | 0 | 0.02 dB | 0.01 dB | +0.01 dB |  |  |  |
-| slow | 1 | 6.92 dB | 6.63 dB | +0.30 dB |  |  |  |
-| slow | 2 | 8.80 dB | 8.51 dB | +0.29 dB |  |  |  |
-| slow | 3 | 10.00 dB | 9.74 dB | +0.26 dB |  |  |  |
-| slow | 4 | 11.18 dB | 10.95 dB | +0.23 dB |  |  |  |
-| slow | 5 | 12.78 dB | 12.63 dB | +0.15 dB | -3.04 dBm | -3.72 dBm | +0.67 dB |
-| fast | 0 | 1.33 dB | 3.71 dB | -2.38 dB |  |  |  |
-| fast | 1 | 8.10 dB | 8.40 dB | -0.30 dB |  |  |  |
-| fast | 2 | 9.94 dB | 9.97 dB | -0.03 dB |  |  |  |
-| fast | 3 | 11.11 dB | 11.05 dB | +0.07 dB |  |  |  |
-| fast | 4 | 12.26 dB | 12.15 dB | +0.11 dB |  |  |  |
-| fast | 5 | 13.84 dB | 13.75 dB | +0.09 dB | -2.52 dBm | -3.13 dBm | +0.60 dB |
+| typical | 0 | 2.55 dB | 2.98 dB | -0.43 dB |  |  |  |
+| typical | 1 | 7.96 dB | 7.86 dB | +0.11 dB |  |  |  |
+| typical | 2 | 9.62 dB | 9.45 dB | +0.17 dB |  |  |  |
+| typical | 3 | 10.71 dB | 10.53 dB | +0.18 dB |  |  |  |
+| typical | 4 | 11.80 dB | 11.63 dB | +0.17 dB |  |  |  |
+| typical | 5 | 13.33 dB | 13.21 dB | +0.12 dB | -2.76 dBm | -3.40 dBm | +0.63 dB |
+| slow | 0 | 1.90 dB | 1.84 dB | +0.06 dB |  |  |  |
+| slow | 1 | 7.37 dB | 7.11 dB | +0.26 dB |  |  |  |
+| slow | 2 | 9.04 dB | 8.78 dB | +0.26 dB |  |  |  |
+| slow | 3 | 10.14 dB | 9.90 dB | +0.24 dB |  |  |  |
+| slow | 4 | 11.24 dB | 11.03 dB | +0.22 dB |  |  |  |
+| slow | 5 | 12.79 dB | 12.64 dB | +0.15 dB | -3.05 dBm | -3.72 dBm | +0.66 dB |
+| fast | 0 | 3.19 dB | 4.91 dB | -1.72 dB |  |  |  |
+| fast | 1 | 8.54 dB | 8.81 dB | -0.27 dB |  |  |  |
+| fast | 2 | 10.17 dB | 10.21 dB | -0.04 dB |  |  |  |
+| fast | 3 | 11.25 dB | 11.19 dB | +0.06 dB |  |  |  |
+| fast | 4 | 12.33 dB | 12.23 dB | +0.10 dB |  |  |  |
+| fast | 5 | 13.84 dB | 13.75 dB | +0.09 dB | -2.53 dBm | -3.12 dBm | +0.59 dB |
 
-### Current record
+### Base record
 
 | corner | code | gain, model | gain, schematic | difference | IIP3, model | IIP3, schematic | difference |
 |---|---|---|---|---|---|---|---|
