@@ -15,9 +15,21 @@ pub const LARGEST_CASCODE_RATIO: f64 = 0.77;
 /// Lengths are drawn to 10 nm.
 const LENGTH_STEP_UM: f64 = space::LENGTH_STEP_UM;
 
-/// The record of a point of the space. Every record here comes through this one call of `derive`.
+/// The record of a point of the space with the base record's bias networks. Every record here comes through
+/// this one call of `derive`.
 pub fn record_of(base: &Record, candidate: &Candidate) -> Record {
-    space::derive(base, candidate, (base.bias.cascode_top_l_um, base.bias.cascode_bottom_l_um))
+    let networks = space::Networks {
+        cascode_ratio: base.bias.cascode_v() / VDD_V,
+        cascode_ohm: base.bias.cascode_ohm(),
+        input_ohm: base.bias.input_ohm(),
+    };
+    space::derive(base, candidate, &networks)
+}
+
+/// The cascode network's segments at `ratio` of VDD over the base record's series resistance.
+fn cascode_split(base: &Record, ratio: f64) -> (f64, f64) {
+    let series_ohm = space::cascode_series_ohm(base);
+    space::cascode_lengths(base.bias.w_um, ratio, series_ohm * ratio * (1.0 - ratio))
 }
 
 /// The smallest and the largest record of the space: the least and the greatest value of every list, with the
@@ -85,7 +97,7 @@ fn snap_down(value: f64) -> f64 {
 /// shortened by one factor until both draw the loader's 0.4 mA at the fast corner. Each length is then rounded
 /// up, which keeps the current under it.
 fn shortest_bias(base: &Record) -> anyhow::Result<record::Bias> {
-    let (top, bottom) = space::cascode_lengths(base, SMALLEST_CASCODE_RATIO);
+    let (top, bottom) = cascode_split(base, SMALLEST_CASCODE_RATIO);
     let scaled = |factor: f64| {
         let mut bias = base.bias.clone();
         bias.cascode_top_l_um = snap_up((top * factor).max(record::RPPD_L_MIN_UM));
@@ -122,7 +134,7 @@ fn longest_bias(base: &Record) -> record::Bias {
     let w = bias.w_um;
     bias.input_top_l_um = snap_down(kit::rppd_length_um(w, INPUT_OHM_MAX / ratio));
     bias.input_bottom_l_um = snap_down(kit::rppd_length_um(w, INPUT_OHM_MAX / (1.0 - ratio)));
-    let (top, bottom) = space::cascode_lengths(base, LARGEST_CASCODE_RATIO);
+    let (top, bottom) = cascode_split(base, LARGEST_CASCODE_RATIO);
     bias.cascode_top_l_um = top;
     bias.cascode_bottom_l_um = bottom;
     bias
