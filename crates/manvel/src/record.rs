@@ -570,7 +570,7 @@ impl Source<'_> {
         if supply_ma > BIAS_MA_MAX {
             return Err(self.error(
                 file.w_um.span(),
-                format!("bias: the networks draw {supply_ma:.4} mA at the fast corner, above {BIAS_MA_MAX}"),
+                format!("bias: the networks draw {supply_ma:.4} mA at the fast corner, above {BIAS_MA_MAX} mA, their share of the supply row"),
             ));
         }
         Ok(bias)

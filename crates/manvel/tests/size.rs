@@ -350,7 +350,7 @@ fn networks_that_break_the_bias_budget_refuse_the_candidate() {
     let found: Vec<_> = evaluation.misses.iter().map(|miss| (miss.row.as_str(), miss.reason.as_str())).collect();
     assert_eq!(found.len(), 1, "{found:?}");
     assert_eq!(found[0].0, "record");
-    assert!(found[0].1.contains("bias: the networks draw") && found[0].1.contains("above 0.4"), "{found:?}");
+    assert!(found[0].1.contains("bias: the networks draw") && found[0].1.contains("above 0.4 mA, their share of the supply row"), "{found:?}");
 }
 
 #[test]

@@ -1,6 +1,6 @@
 # Sizing of vga
 
-`manvel size --design designs/vga_hand.toml --space designs/vga_search.toml --op build/op/hand --table build/op/table.toml --rounds 3 --confirm 3 --jobs 3 --out build/size --write designs/vga.toml --report doc/sizing.md` wrote this report. Its figures come from that run. It read these files.
+`manvel size --design designs/vga_hand.toml --space designs/vga_search.toml --op build/op/hand --table build/op/table.toml --rounds 3 --confirm 3 --jobs 7 --out build/size --write designs/vga.toml --report doc/sizing.md` wrote this report. Its figures come from that run. It read these files.
 
 | input | file | SHA-256 |
 |---|---|---|
@@ -12,7 +12,7 @@ It wrote the record of the chosen point. A test holds the committed record to th
 
 | output | file | SHA-256 |
 |---|---|---|
-| written record | `designs/vga.toml` | `755746edb0c6dc1be88554fba099ff11246eec95fe949d14792f8e5a9e49e699` |
+| written record | `designs/vga.toml` | `8384655a97d980186a934168a640256b4559b5707ee75122cfb1f661908faae5` |
 
 ## The search
 
@@ -58,67 +58,20 @@ That is 505440 candidates a round.
 
 | round | candidates | meet every row | best that draws | code-5 supply, model |
 |---|---|---|---|---|
-| 1 | 505440 | 17194 | Q1 3x10 Q3 4x6 Re 30x0.5 RL 12x2.5 Imax 16 b8 | 17.8 mA |
-| 2 | 505440 | 18040 | Q1 4x8 Q3 3x10 Re 30x0.5 RL 12x2.5 Imax 16 b8 | 17.8 mA |
-| 3 | 505440 | 17860 | Q1 4x8 Q3 3x10 Re 30x0.5 RL 12x2.5 Imax 16 b8 | 17.8 mA |
+| 1 | 505440 | 17194 | Q1 3x6 Q3 3x8 Re 35x0.5 RL 12x2.5 Imax 16 b10 | 17.8 mA |
+| 2 | 505440 | 21502 | Q1 3x10 Q3 3x6 Re 30x0.5 RL 12x2.5 Imax 16 b12 | 17.8 mA |
+| 3 | 505440 | 23148 | Q1 4x8 Q3 3x8 Re 30x0.5 RL 12x2.5 Imax 16 b12 | 17.8 mA |
 
 A candidate is judged in stages: the record loader, the dc rows and rules, code 5's gain and IIP3, and then the other codes and the bandwidth. It stops at the first stage where it misses, so a row of a later stage counts only the candidates that reached it.
 
 - Round 1: the candidates that miss each row or rule are gain 131320, gain_range 5762, iip3 205660, record 157248, supply 30576, table 42432, tail_budget 30576.
   Of the 202176 candidates of less I_max than the best's 16 mA, 0 meet every row, and they miss gain 75676, iip3 116480, record 79872.
-- Round 2: the candidates that miss each row or rule are gain 136210, gain_range 4596, iip3 203008, record 157248, supply 30576, table 42432, tail_budget 30576.
-  Of the 202176 candidates of less I_max than the best's 16 mA, 0 meet every row, and they miss gain 77840, iip3 115388, record 79872.
-- Round 3: the candidates that miss each row or rule are gain 137331, gain_range 4612, iip3 202956, record 157248, supply 30576, table 42432, tail_budget 30576.
-  Of the 202176 candidates of less I_max than the best's 16 mA, 0 meet every row, and they miss gain 78355, iip3 115388, record 79872.
+- Round 2: the candidates that miss each row or rule are gain 131224, gain_range 1470, iip3 205116, record 157248, supply 30576, table 42432, tail_budget 30576.
+  Of the 202176 candidates of less I_max than the best's 16 mA, 0 meet every row, and they miss gain 75632, iip3 115936, record 79872.
+- Round 3: the candidates that miss each row or rule are gain 135142, gain_range 554, iip3 201656, record 157248, supply 30576, table 42432, tail_budget 30576.
+  Of the 202176 candidates of less I_max than the best's 16 mA, 0 meet every row, and they miss gain 77396, iip3 115388, record 79872.
 
-The layout generators draw each candidate before it runs, in ranking order, and these ranked above the ones that ran but do not draw. No DRC ran on the ones that drew.
-
-| round | candidate | why it does not draw |
-|---|---|---|
-| 1 | Q1 3x6 Q3 3x8 Re 35x0.5 RL 12x2.5 Imax 16 b10 | vga_dac: via region (0.545, -2.685; 0.835, -2.400) holds 0 Via1 cuts, 0.28 mA needs 1 |
-| 1 | Q1 3x6 Q3 3x8 Re 35x0.5 RL 12x2.5 Imax 16 b8 | vga_bias: the cascode chain ends at (-63.080, -31.735; -62.620, -31.435), on the VSS strip (-64.400, -36.305; -59.980, -29.295) |
-| 1 | Q1 3x6 Q3 3x8 Re 35x0.5 RL 12x2.5 Imax 16 b6 | vga_bias: the cascode chain ends at (-63.080, -31.725; -62.620, -31.425), on the VSS strip (-64.400, -36.305; -59.980, -29.295) |
-| 1 | Q1 3x6 Q3 3x10 Re 35x0.5 RL 12x2.5 Imax 16 b10 | vga_dac: via region (0.545, -2.685; 0.835, -2.400) holds 0 Via1 cuts, 0.28 mA needs 1 |
-| 1 | Q1 3x6 Q3 4x6 Re 35x0.5 RL 12x2.5 Imax 16 b10 | vga_dac: via region (0.545, -2.685; 0.835, -2.400) holds 0 Via1 cuts, 0.28 mA needs 1 |
-| 1 | Q1 3x6 Q3 4x6 Re 35x0.5 RL 12x2.5 Imax 16 b8 | vga_bias: the cascode chain ends at (-67.930, -31.735; -67.470, -31.435), on the VSS strip (-69.250, -36.305; -64.830, -29.295) |
-| 1 | Q1 3x6 Q3 3x10 Re 35x0.5 RL 12x2.5 Imax 16 b8 | vga_bias: the cascode chain ends at (-74.180, -31.835; -73.720, -31.535), on the VSS strip (-75.500, -36.305; -71.080, -29.295) |
-| 1 | Q1 3x6 Q3 4x6 Re 35x0.5 RL 12x2.5 Imax 16 b6 | vga_bias: the cascode chain ends at (-67.930, -31.725; -67.470, -31.425), on the VSS strip (-69.250, -36.305; -64.830, -29.295) |
-| 1 | Q1 3x6 Q3 3x10 Re 35x0.5 RL 12x2.5 Imax 16 b6 | vga_bias: the cascode chain ends at (-74.180, -31.825; -73.720, -31.525), on the VSS strip (-75.500, -36.305; -71.080, -29.295) |
-| 1 | Q1 3x6 Q3 2x10 Re 35x0.5 RL 12x2.5 Imax 16 b10 | vga_dac: via region (0.545, -2.685; 0.835, -2.400) holds 0 Via1 cuts, 0.28 mA needs 1 |
-| 1 | Q1 3x6 Q3 4x8 Re 35x0.5 RL 12x2.5 Imax 16 b10 | vga_dac: via region (0.545, -2.685; 0.835, -2.400) holds 0 Via1 cuts, 0.28 mA needs 1 |
-| 1 | Q1 3x6 Q3 2x10 Re 35x0.5 RL 12x2.5 Imax 16 b8 | vga_bias: the cascode chain ends at (-51.980, -31.645; -51.520, -31.345), on the VSS strip (-53.300, -36.305; -48.880, -29.295) |
-| 1 | Q1 3x6 Q3 2x10 Re 35x0.5 RL 12x2.5 Imax 16 b6 | vga_bias: the cascode chain ends at (-51.980, -31.635; -51.520, -31.335), on the VSS strip (-53.300, -36.305; -48.880, -29.295) |
-| 1 | Q1 3x6 Q3 4x8 Re 35x0.5 RL 12x2.5 Imax 16 b8 | vga_bias: the cascode chain ends at (-82.730, -31.865; -82.270, -31.565), on the VSS strip (-84.050, -36.305; -79.630, -29.295) |
-| 1 | Q1 3x6 Q3 4x8 Re 35x0.5 RL 12x2.5 Imax 16 b6 | vga_bias: the cascode chain ends at (-82.730, -31.855; -82.270, -31.555), on the VSS strip (-84.050, -36.305; -79.630, -29.295) |
-| 1 | Q1 3x6 Q3 3x6 Re 35x0.5 RL 12x2.5 Imax 16 b10 | vga_dac: via region (0.545, -2.685; 0.835, -2.400) holds 0 Via1 cuts, 0.28 mA needs 1 |
-| 1 | Q1 3x6 Q3 3x6 Re 35x0.5 RL 12x2.5 Imax 16 b8 | vga_bias: the cascode chain ends at (-51.980, -31.585; -51.520, -31.285), on the VSS strip (-53.300, -36.305; -48.880, -29.295) |
-| 1 | Q1 3x6 Q3 3x6 Re 35x0.5 RL 12x2.5 Imax 16 b6 | vga_bias: the cascode chain ends at (-51.980, -31.575; -51.520, -31.275), on the VSS strip (-53.300, -36.305; -48.880, -29.295) |
-| 1 | Q1 3x6 Q3 4x10 Re 35x0.5 RL 12x2.5 Imax 16 b10 | vga_dac: via region (0.545, -2.685; 0.835, -2.400) holds 0 Via1 cuts, 0.28 mA needs 1 |
-| 1 | Q1 3x6 Q3 4x10 Re 35x0.5 RL 12x2.5 Imax 16 b8 | vga_bias: the cascode chain ends at (-97.530, -31.965; -97.070, -31.665), on the VSS strip (-98.850, -36.305; -94.430, -29.295) |
-| 1 | Q1 3x6 Q3 4x10 Re 35x0.5 RL 12x2.5 Imax 16 b6 | vga_bias: the cascode chain ends at (-97.530, -31.955; -97.070, -31.655), on the VSS strip (-98.850, -36.305; -94.430, -29.295) |
-| 1 | Q1 3x10 Q3 3x6 Re 30x0.5 RL 12x2.5 Imax 16 b8 | vga: via region (-74.180, 6.305; -73.720, 6.400) is too small |
-| 1 | Q1 3x10 Q3 3x6 Re 30x0.5 RL 12x2.5 Imax 16 b10 | vga_dac: via region (0.545, -2.685; 0.835, -2.400) holds 0 Via1 cuts, 0.28 mA needs 1 |
-| 1 | Q1 3x10 Q3 3x6 Re 30x0.5 RL 12x2.5 Imax 16 b6 | vga: via region (-74.180, 6.325; -73.720, 6.400) is too small |
-| 1 | Q1 3x10 Q3 2x10 Re 30x0.5 RL 12x2.5 Imax 16 b8 | vga: via region (-74.180, 6.225; -73.720, 6.400) holds 0 Via1 cuts, 0.23 mA needs 1 |
-| 1 | Q1 3x10 Q3 2x10 Re 30x0.5 RL 12x2.5 Imax 16 b10 | vga_dac: via region (0.545, -2.685; 0.835, -2.400) holds 0 Via1 cuts, 0.28 mA needs 1 |
-| 1 | Q1 3x10 Q3 2x10 Re 30x0.5 RL 12x2.5 Imax 16 b6 | vga: via region (-74.180, 6.245; -73.720, 6.400) holds 0 Via1 cuts, 0.23 mA needs 1 |
-| 1 | Q1 3x10 Q3 4x6 Re 30x0.5 RL 12x2.5 Imax 16 b10 | vga_dac: via region (0.545, -2.685; 0.835, -2.400) holds 0 Via1 cuts, 0.28 mA needs 1 |
-| 1 | Q1 3x10 Q3 3x8 Re 30x0.5 RL 12x2.5 Imax 16 b10 | vga_dac: via region (0.545, -2.685; 0.835, -2.400) holds 0 Via1 cuts, 0.28 mA needs 1 |
-| 2 | Q1 4x8 Q3 3x6 Re 30x0.5 RL 12x2.5 Imax 16 b8 | vga: via region (-82.730, 6.365; -82.270, 6.400) is too small |
-| 2 | Q1 4x8 Q3 3x6 Re 30x0.5 RL 12x2.5 Imax 16 b10 | vga_dac: via region (0.545, -2.685; 0.835, -2.400) holds 0 Via1 cuts, 0.28 mA needs 1 |
-| 2 | Q1 4x8 Q3 3x6 Re 30x0.5 RL 12x2.5 Imax 16 b6 | vga: via region (-82.730, 6.385; -82.270, 6.400) is too small |
-| 2 | Q1 4x8 Q3 2x10 Re 30x0.5 RL 12x2.5 Imax 16 b8 | vga: via region (-82.730, 6.285; -82.270, 6.400) holds 0 Via1 cuts, 0.23 mA needs 1 |
-| 2 | Q1 4x8 Q3 2x10 Re 30x0.5 RL 12x2.5 Imax 16 b10 | vga_dac: via region (0.545, -2.685; 0.835, -2.400) holds 0 Via1 cuts, 0.28 mA needs 1 |
-| 2 | Q1 4x8 Q3 2x10 Re 30x0.5 RL 12x2.5 Imax 16 b6 | vga: via region (-82.730, 6.305; -82.270, 6.400) is too small |
-| 2 | Q1 4x8 Q3 4x6 Re 30x0.5 RL 12x2.5 Imax 16 b8 | vga: via region (-82.730, 6.145; -82.270, 6.400) holds 0 Via1 cuts, 0.23 mA needs 1 |
-| 2 | Q1 4x8 Q3 3x8 Re 30x0.5 RL 12x2.5 Imax 16 b8 | vga: via region (-82.730, 6.145; -82.270, 6.400) holds 0 Via1 cuts, 0.23 mA needs 1 |
-| 2 | Q1 4x8 Q3 4x6 Re 30x0.5 RL 12x2.5 Imax 16 b10 | vga_dac: via region (0.545, -2.685; 0.835, -2.400) holds 0 Via1 cuts, 0.28 mA needs 1 |
-| 2 | Q1 4x8 Q3 3x8 Re 30x0.5 RL 12x2.5 Imax 16 b10 | vga_dac: via region (0.545, -2.685; 0.835, -2.400) holds 0 Via1 cuts, 0.28 mA needs 1 |
-| 2 | Q1 4x8 Q3 4x6 Re 30x0.5 RL 12x2.5 Imax 16 b6 | vga: via region (-82.730, 6.145; -82.270, 6.400) holds 0 Via1 cuts, 0.23 mA needs 1 |
-| 2 | Q1 4x8 Q3 3x8 Re 30x0.5 RL 12x2.5 Imax 16 b6 | vga: via region (-82.730, 6.145; -82.270, 6.400) holds 0 Via1 cuts, 0.23 mA needs 1 |
-| 2 | Q1 4x8 Q3 3x10 Re 30x0.5 RL 12x2.5 Imax 16 b10 | vga_dac: via region (0.545, -2.685; 0.835, -2.400) holds 0 Via1 cuts, 0.28 mA needs 1 |
-| 3 | Q1 4x8 Q3 3x10 Re 30x0.5 RL 12x2.5 Imax 16 b10 | vga_dac: via region (0.545, -2.685; 0.835, -2.400) holds 0 Via1 cuts, 0.28 mA needs 1 |
-| 3 | Q1 4x8 Q3 4x8 Re 30x0.5 RL 12x2.5 Imax 16 b10 | vga_dac: via region (0.545, -2.685; 0.835, -2.400) holds 0 Via1 cuts, 0.28 mA needs 1 |
+The layout generators drew every candidate that the search took to run, before it ran. No DRC ran on them.
 
 The targets of each round moved by the model's error, model less schematic, in each row's unit.
 
@@ -134,39 +87,39 @@ The targets of each round moved by the model's error, model less schematic, in e
 | 1 | vce_ramp | -0.000 | -0.000 | -0.000 |
 | 1 | vbc | -0.002 | -0.002 | -0.014 |
 | 1 | tail_budget | -0.530 | -0.443 | -0.640 |
-| 2 | gain | +0.112 | +0.135 | +0.080 |
-| 2 | gain_range | +0.549 | +0.087 | +1.806 |
-| 2 | monotonic | +0.013 | -0.014 | +0.092 |
-| 2 | bandwidth | +6.195 | +5.042 | +7.840 |
-| 2 | iip3 | +0.640 | +0.666 | +0.595 |
-| 2 | supply | -0.491 | -0.471 | -0.551 |
+| 2 | gain | +0.031 | +0.065 | -0.013 |
+| 2 | gain_range | +0.372 | +0.036 | +1.348 |
+| 2 | monotonic | +0.011 | -0.011 | +0.081 |
+| 2 | bandwidth | +7.458 | +6.172 | +9.244 |
+| 2 | iip3 | +0.726 | +0.736 | +0.705 |
+| 2 | supply | -0.457 | -0.427 | -0.527 |
 | 2 | vce_dc | -0.000 | -0.000 | -0.000 |
-| 2 | vce_ramp | -0.000 | +0.002 | -0.000 |
-| 2 | vbc | -0.007 | -0.002 | -0.014 |
-| 2 | tail_budget | -0.485 | -0.470 | -0.540 |
-| 3 | gain | +0.122 | +0.147 | +0.091 |
-| 3 | gain_range | +0.553 | +0.088 | +1.815 |
-| 3 | monotonic | +0.013 | -0.014 | +0.093 |
-| 3 | bandwidth | +5.869 | +4.770 | +7.448 |
-| 3 | iip3 | +0.634 | +0.663 | +0.588 |
-| 3 | supply | -0.498 | -0.479 | -0.558 |
+| 2 | vce_ramp | -0.000 | +0.003 | -0.000 |
+| 2 | vbc | -0.002 | -0.002 | -0.013 |
+| 2 | tail_budget | -0.452 | -0.426 | -0.517 |
+| 3 | gain | +0.101 | +0.125 | +0.069 |
+| 3 | gain_range | +0.317 | +0.039 | +1.114 |
+| 3 | monotonic | +0.018 | -0.003 | +0.080 |
+| 3 | bandwidth | +6.328 | +5.132 | +8.033 |
+| 3 | iip3 | +0.596 | +0.622 | +0.552 |
+| 3 | supply | -0.507 | -0.483 | -0.575 |
 | 3 | vce_dc | -0.000 | -0.000 | -0.000 |
 | 3 | vce_ramp | -0.000 | +0.004 | -0.000 |
-| 3 | vbc | -0.002 | -0.002 | -0.014 |
-| 3 | tail_budget | -0.491 | -0.477 | -0.546 |
+| 3 | vbc | -0.013 | -0.002 | -0.015 |
+| 3 | tail_budget | -0.502 | -0.483 | -0.565 |
 
 | round | candidate | on the schematic |
 |---|---|---|
 | 0 | the base record | meets every row with its band |
-| 1 | Q1 3x10 Q3 4x6 Re 30x0.5 RL 12x2.5 Imax 16 b8 | meets every row with its band |
-| 1 | Q1 3x10 Q3 3x8 Re 30x0.5 RL 12x2.5 Imax 16 b8 | meets every row with its band |
-| 1 | Q1 3x10 Q3 4x6 Re 30x0.5 RL 12x2.5 Imax 16 b6 | meets every row with its band |
-| 2 | Q1 4x8 Q3 3x10 Re 30x0.5 RL 12x2.5 Imax 16 b8 | meets every row with its band |
-| 2 | Q1 4x8 Q3 3x10 Re 30x0.5 RL 12x2.5 Imax 16 b6 | meets every row with its band |
-| 2 | Q1 4x8 Q3 4x8 Re 30x0.5 RL 12x2.5 Imax 16 b8 | meets every row with its band |
-| 3 | Q1 4x8 Q3 3x10 Re 30x0.5 RL 12x2.5 Imax 16 b8 | meets every row with its band |
-| 3 | Q1 4x8 Q3 3x10 Re 30x0.5 RL 12x2.5 Imax 16 b6 | meets every row with its band |
-| 3 | Q1 4x8 Q3 4x8 Re 30x0.5 RL 12x2.5 Imax 16 b6 | meets every row with its band |
+| 1 | Q1 3x6 Q3 3x8 Re 35x0.5 RL 12x2.5 Imax 16 b10 | meets every row with its band |
+| 1 | Q1 3x6 Q3 3x8 Re 35x0.5 RL 12x2.5 Imax 16 b8 | meets every row with its band |
+| 1 | Q1 3x6 Q3 3x8 Re 35x0.5 RL 12x2.5 Imax 16 b6 | meets every row with its band |
+| 2 | Q1 3x10 Q3 3x6 Re 30x0.5 RL 12x2.5 Imax 16 b12 | meets every row with its band |
+| 2 | Q1 3x10 Q3 3x6 Re 30x0.5 RL 12x2.5 Imax 16 b10 | meets every row with its band |
+| 2 | Q1 3x10 Q3 3x6 Re 30x0.5 RL 12x2.5 Imax 16 b8 | meets every row with its band |
+| 3 | Q1 4x8 Q3 3x8 Re 30x0.5 RL 12x2.5 Imax 16 b12 | meets every row with its band |
+| 3 | Q1 4x8 Q3 3x8 Re 30x0.5 RL 12x2.5 Imax 16 b10 | meets every row with its band |
+| 3 | Q1 4x8 Q3 3x8 Re 30x0.5 RL 12x2.5 Imax 16 b8 | meets every row with its band |
 
 ## Chosen point
 
@@ -175,17 +128,17 @@ The chosen point is the confirmed candidate of least code-5 supply current that 
 | | chosen point | base record |
 |---|---|---|
 | Q1, Q2 | 4 x Nx = 8 | 2 x Nx = 10 |
-| Q3, Q4 | 3 x Nx = 10 | 2 x Nx = 10 |
+| Q3, Q4 | 3 x Nx = 8 | 2 x Nx = 10 |
 | Re | 30 x 0.5 um, 6.66 ohm | 45 x 0.5 um, 4.44 ohm |
 | RL | 12 x 2.5 um, 59.95 ohm | 12 x 2.04 um, 49.99 ohm |
-| I_min | 1.6000 mA | 2.0000 mA |
+| I_min | 2.2857 mA | 2.0000 mA |
 | I_max | 16.0000 mA | 20.0000 mA |
-| mirror unit | w = 6 um | w = 7.5 um |
-| base leg | 8 units | 8 units |
-| RREF | l = 48.82 um, 12613 ohm | l = 39 um, 10090 ohm |
-| switches a step | 32 um | 40 um |
-| cascode network | top 9.13 um, bottom 37.04 um | top 9.21 um, bottom 36.96 um |
-| cascode level, no load | 2.636 V, 3815 ohm | 2.630 V, 3839 ohm |
+| mirror unit | w = 5.71 um | w = 7.5 um |
+| base leg | 12 units | 8 units |
+| RREF | l = 51.27 um, 13242 ohm | l = 39 um, 10090 ohm |
+| switches a step | 30.48 um | 40 um |
+| cascode network | top 9.08 um, bottom 37.09 um | top 9.21 um, bottom 36.96 um |
+| cascode level, no load | 2.639 V, 3800 ohm | 2.630 V, 3839 ohm |
 | input dividers | top 33.26 um, bottom 29.43 um | top 32.8 um, bottom 29 um |
 | input level, no load | 1.550 V, 7999 ohm | 1.549 V, 7886 ohm |
 | code-5 supply on the model, fast | 17.8 mA | 22.2 mA |
@@ -197,7 +150,7 @@ The cascode window is the range of the cascode network's ratio of VDD that keeps
 | point | window, ratio of VDD | network's ratio | network | source resistance |
 |---|---|---|---|---|
 | base record | 0.7851 to 0.8173 | 0.7970 | top 9.21 um, bottom 36.96 um | 3839 ohm |
-| chosen point | 0.7796 to 0.8168 | 0.7987 | top 9.13 um, bottom 37.04 um | 3815 ohm |
+| chosen point | 0.7797 to 0.8190 | 0.7998 | top 9.08 um, bottom 37.09 um | 3800 ohm |
 
 ## Rows on the schematic
 
@@ -207,42 +160,42 @@ Each margin is the schematic's figure against the limit and its guard band, posi
 
 | row | corner | limit and band | model | schematic | margin |
 |---|---|---|---|---|---|
-| gain | typical | at least 12.5000 dB | 13.3332 | 13.2110 | +0.7110 |
-| gain | slow | at least 12.5000 dB | 12.7881 | 12.6410 | +0.1410 |
-| gain | fast | at least 12.5000 dB | 13.8434 | 13.7520 | +1.2520 |
-| gain_range | typical | at least 6.5000 dB | 10.7825 | 10.2300 | +3.7300 |
-| gain_range | slow | at least 6.5000 dB | 10.8887 | 10.8010 | +4.3010 |
-| gain_range | fast | at least 6.5000 dB | 10.6534 | 8.8386 | +2.3386 |
-| monotonic | typical | at least 0.6000 dB | 1.0907 | 1.0776 | +0.4776 |
-| monotonic | slow | at least 0.6000 dB | 1.1020 | 1.1157 | +0.5157 |
-| monotonic | fast | at least 0.6000 dB | 1.0777 | 0.9847 | +0.3847 |
-| bandwidth | typical | at least 8.8000 GHz | 25.8415 | 19.9720 | +11.1720 |
-| bandwidth | slow | at least 8.8000 GHz | 22.6232 | 17.8520 | +9.0520 |
-| bandwidth | fast | at least 8.8000 GHz | 30.0383 | 22.5900 | +13.7900 |
-| iip3 | typical | at least -4.0000 dBm | -2.7629 | -3.3967 | +0.6033 |
-| iip3 | slow | at least -4.0000 dBm | -3.0532 | -3.7160 | +0.2840 |
-| iip3 | fast | at least -4.0000 dBm | -2.5295 | -3.1174 | +0.8826 |
-| supply | typical | at most 23.5000 mA | 15.8022 | 16.3000 | +7.2000 |
-| supply | slow | at most 23.5000 mA | 14.0040 | 14.4830 | +9.0170 |
-| supply | fast | at most 23.5000 mA | 17.7995 | 18.3570 | +5.1430 |
-| vce_dc | typical | at most 1.4500 V | 1.3744 | 1.3746 | +0.0754 |
-| vce_dc | slow | at most 1.4500 V | 1.3859 | 1.3860 | +0.0640 |
-| vce_dc | fast | at most 1.4500 V | 1.3676 | 1.3678 | +0.0822 |
-| vce_ramp | typical | at most 1.4500 V | 1.3744 | 1.3746 | +0.0754 |
-| vce_ramp | slow | at most 1.4500 V | 1.3912 | 1.3860 | +0.0640 |
-| vce_ramp | fast | at most 1.4500 V | 1.3676 | 1.3678 | +0.0822 |
+| gain | typical | at least 12.5000 dB | 13.3324 | 13.2240 | +0.7240 |
+| gain | slow | at least 12.5000 dB | 12.7871 | 12.6550 | +0.1550 |
+| gain | fast | at least 12.5000 dB | 13.8429 | 13.7650 | +1.2650 |
+| gain_range | typical | at least 6.5000 dB | 8.3883 | 8.0690 | +1.5690 |
+| gain_range | slow | at least 6.5000 dB | 8.4695 | 8.4304 | +1.9304 |
+| gain_range | fast | at least 6.5000 dB | 8.2820 | 7.1614 | +0.6614 |
+| monotonic | typical | at least 0.6000 dB | 0.9310 | 0.9124 | +0.3124 |
+| monotonic | slow | at least 0.6000 dB | 0.9403 | 0.9428 | +0.3428 |
+| monotonic | fast | at least 0.6000 dB | 0.9198 | 0.8387 | +0.2387 |
+| bandwidth | typical | at least 8.8000 GHz | 26.2253 | 20.2440 | +11.4440 |
+| bandwidth | slow | at least 8.8000 GHz | 22.9435 | 18.0990 | +9.2990 |
+| bandwidth | fast | at least 8.8000 GHz | 30.5009 | 22.9010 | +14.1010 |
+| iip3 | typical | at least -4.0000 dBm | -2.7603 | -3.3519 | +0.6481 |
+| iip3 | slow | at least -4.0000 dBm | -3.0498 | -3.6696 | +0.3304 |
+| iip3 | fast | at least -4.0000 dBm | -2.5276 | -3.0727 | +0.9273 |
+| supply | typical | at most 23.5000 mA | 15.7931 | 16.3070 | +7.1930 |
+| supply | slow | at most 23.5000 mA | 13.9960 | 14.4870 | +9.0130 |
+| supply | fast | at most 23.5000 mA | 17.7892 | 18.3700 | +5.1300 |
+| vce_dc | typical | at most 1.4500 V | 1.3681 | 1.3684 | +0.0816 |
+| vce_dc | slow | at most 1.4500 V | 1.3826 | 1.3829 | +0.0671 |
+| vce_dc | fast | at most 1.4500 V | 1.3591 | 1.3595 | +0.0905 |
+| vce_ramp | typical | at most 1.4500 V | 1.3681 | 1.3684 | +0.0816 |
+| vce_ramp | slow | at most 1.4500 V | 1.3875 | 1.3829 | +0.0671 |
+| vce_ramp | fast | at most 1.4500 V | 1.3591 | 1.3595 | +0.0905 |
 | mos_dc | typical | at most 1.3200 V | not run | 1.3200 | +0.0000 |
 | mos_dc | slow | at most 1.3200 V | not run | 1.3200 | +0.0000 |
 | mos_dc | fast | at most 1.3200 V | not run | 1.3200 | +0.0000 |
 | mos_ramp | typical | at most 1.3200 V | not run | 1.3200 | +0.0000 |
 | mos_ramp | slow | at most 1.3200 V | not run | 1.3200 | +0.0000 |
 | mos_ramp | fast | at most 1.3200 V | not run | 1.3200 | +0.0000 |
-| vbc | typical | at most 0.0000 V | -0.2461 | -0.2436 | +0.2436 |
-| vbc | slow | at most 0.0000 V | -0.2452 | -0.2435 | +0.2435 |
-| vbc | fast | at most 0.0000 V | -0.2117 | -0.1977 | +0.1977 |
-| tail_budget | typical | at most 22.6000 mA | 15.2669 | 15.7580 | +6.8420 |
-| tail_budget | slow | at most 22.6000 mA | 13.5216 | 13.9990 | +8.6010 |
-| tail_budget | fast | at most 22.6000 mA | 17.2021 | 17.7480 | +4.8520 |
+| vbc | typical | at most 0.0000 V | -0.2410 | -0.2340 | +0.2340 |
+| vbc | slow | at most 0.0000 V | -0.2393 | -0.2373 | +0.2373 |
+| vbc | fast | at most 0.0000 V | -0.2022 | -0.1875 | +0.1875 |
+| tail_budget | typical | at most 22.6000 mA | 15.2669 | 15.7760 | +6.8240 |
+| tail_budget | slow | at most 22.6000 mA | 13.5216 | 14.0120 | +8.5880 |
+| tail_budget | fast | at most 22.6000 mA | 17.2021 | 17.7730 | +4.8270 |
 
 ### Base record
 
@@ -293,24 +246,24 @@ The small-signal gain of each code from the model against the ac bench, which re
 
 | corner | code | gain, model | gain, schematic | difference | IIP3, model | IIP3, schematic | difference |
 |---|---|---|---|---|---|---|---|
-| typical | 0 | 2.55 dB | 2.98 dB | -0.43 dB |  |  |  |
-| typical | 1 | 7.96 dB | 7.86 dB | +0.11 dB |  |  |  |
-| typical | 2 | 9.62 dB | 9.45 dB | +0.17 dB |  |  |  |
-| typical | 3 | 10.71 dB | 10.53 dB | +0.18 dB |  |  |  |
-| typical | 4 | 11.80 dB | 11.63 dB | +0.17 dB |  |  |  |
-| typical | 5 | 13.33 dB | 13.21 dB | +0.12 dB | -2.76 dBm | -3.40 dBm | +0.63 dB |
-| slow | 0 | 1.90 dB | 1.84 dB | +0.06 dB |  |  |  |
-| slow | 1 | 7.37 dB | 7.11 dB | +0.26 dB |  |  |  |
-| slow | 2 | 9.04 dB | 8.78 dB | +0.26 dB |  |  |  |
-| slow | 3 | 10.14 dB | 9.90 dB | +0.24 dB |  |  |  |
-| slow | 4 | 11.24 dB | 11.03 dB | +0.22 dB |  |  |  |
-| slow | 5 | 12.79 dB | 12.64 dB | +0.15 dB | -3.05 dBm | -3.72 dBm | +0.66 dB |
-| fast | 0 | 3.19 dB | 4.91 dB | -1.72 dB |  |  |  |
-| fast | 1 | 8.54 dB | 8.81 dB | -0.27 dB |  |  |  |
-| fast | 2 | 10.17 dB | 10.21 dB | -0.04 dB |  |  |  |
-| fast | 3 | 11.25 dB | 11.19 dB | +0.06 dB |  |  |  |
-| fast | 4 | 12.33 dB | 12.23 dB | +0.10 dB |  |  |  |
-| fast | 5 | 13.84 dB | 13.75 dB | +0.09 dB | -2.53 dBm | -3.12 dBm | +0.59 dB |
+| typical | 0 | 4.94 dB | 5.15 dB | -0.21 dB |  |  |  |
+| typical | 1 | 8.67 dB | 8.60 dB | +0.07 dB |  |  |  |
+| typical | 2 | 10.01 dB | 9.89 dB | +0.12 dB |  |  |  |
+| typical | 3 | 10.94 dB | 10.80 dB | +0.14 dB |  |  |  |
+| typical | 4 | 11.91 dB | 11.77 dB | +0.14 dB |  |  |  |
+| typical | 5 | 13.33 dB | 13.22 dB | +0.11 dB | -2.76 dBm | -3.35 dBm | +0.59 dB |
+| slow | 0 | 4.32 dB | 4.22 dB | +0.09 dB |  |  |  |
+| slow | 1 | 8.09 dB | 7.90 dB | +0.19 dB |  |  |  |
+| slow | 2 | 9.44 dB | 9.24 dB | +0.20 dB |  |  |  |
+| slow | 3 | 10.38 dB | 10.18 dB | +0.20 dB |  |  |  |
+| slow | 4 | 11.36 dB | 11.17 dB | +0.18 dB |  |  |  |
+| slow | 5 | 12.79 dB | 12.65 dB | +0.13 dB | -3.05 dBm | -3.67 dBm | +0.62 dB |
+| fast | 0 | 5.56 dB | 6.60 dB | -1.04 dB |  |  |  |
+| fast | 1 | 9.24 dB | 9.47 dB | -0.23 dB |  |  |  |
+| fast | 2 | 10.56 dB | 10.61 dB | -0.05 dB |  |  |  |
+| fast | 3 | 11.48 dB | 11.45 dB | +0.03 dB |  |  |  |
+| fast | 4 | 12.44 dB | 12.36 dB | +0.08 dB |  |  |  |
+| fast | 5 | 13.84 dB | 13.77 dB | +0.08 dB | -2.53 dBm | -3.07 dBm | +0.55 dB |
 
 ### Base record
 
@@ -334,4 +287,97 @@ The small-signal gain of each code from the model against the ac bench, which re
 | fast | 3 | 12.42 dB | 12.46 dB | -0.04 dB |  |  |  |
 | fast | 4 | 13.49 dB | 13.49 dB | +0.00 dB |  |  |  |
 | fast | 5 | 14.99 dB | 15.02 dB | -0.03 dB | -2.55 dBm | -3.29 dBm | +0.74 dB |
+
+## Planted faults
+
+The model predicts the figure of each planted fault at every corner and its catch margin, how far the figure lies beyond the row that must catch it. A positive margin is a catch. A margin under 1 dB, or under 50 mV for the cascode short, is a thin catch, and signoff/pending lists it as a known miss. The design is never made weaker to widen a catch.
+
+- half_degeneration halves each Re and adds 4 % of the drawn Re of emitter wiring in series, what the layout allows the emitter path and the tail plate together. Code 5's IIP3 on the model's dc solution at the corner is judged against the iip3 row's limit.
+- undersized_tail takes code 5's tail at a quarter of the model's at the corner. Its gain is judged against the gain row's limit.
+- gm3_sign flips gm3 in the model's Taylor coefficients at every code, and make trust judges it at 1.2/0 V against the transient with bands of 2 dB of IIP3 and 1 dB of gain. Where the schematic ran, the mean of the twotone bench's runs at 1.08/0 V and 1.32/0 V stands in for code 5's transient. At codes 0 to 4, and wherever nothing ran, the clean model stands in, which leaves out the model's own error at that code as make trust measures it (the model note, The gm3 sign fault).
+- cascode_short joins VCAS to OUTN. By hand, the joint sits where RL and the cascode network carry half the code-0 tail, and Q1's VCE is the joint less the input's level, with the VBE difference of Q1 and Q3 from their areas. It is judged against the vce_dc row's limit.
+
+Where a point ran on the schematic, the figures of half_degeneration and undersized_tail are the model's less its error at code 5 on the clean point, the error that moves the search's targets. That error holds the level pair too, since the gain and iip3 rows take their worst pair, 0.9/0.3 V, and the model runs 1.2/0 V. The extracted DAC gives less tail than the schematic, which would lower both figures, so leaving it out errs thin. Where nothing ran, the model alone stands in. It reads IIP3 above the schematic (Model error of each code), so its margins err thinner still.
+
+### Chosen point
+
+| fault | row | corner | predicted | limit | catch margin |
+|---|---|---|---|---|---|
+| half_degeneration | iip3 | typical | -7.38 dBm, the model's -6.79 less its error of +0.59 dB | at least -5 dBm | +2.382 dB |
+| undersized_tail | gain | typical | 7.60 dB, the model's 7.71 less its error of +0.11 dB | at least 12 dB | +4.400 dB |
+| gm3_sign | trust, code 0 | typical | -18.00 dBm, 3.44 dB | 2 dB of -14.54 dBm, 1 dB of 4.23 dB (clean model) | +1.458 dB |
+| gm3_sign | trust, code 1 | typical | -14.86 dBm, 7.91 dB | 2 dB of -11.59 dBm, 1 dB of 8.30 dB (clean model) | +1.266 dB |
+| gm3_sign | trust, code 2 | typical | -13.17 dBm, 9.49 dB | 2 dB of -9.96 dBm, 1 dB of 9.76 dB (clean model) | +1.210 dB |
+| gm3_sign | trust, code 3 | typical | -11.71 dBm, 10.57 dB | 2 dB of -8.53 dBm, 1 dB of 10.76 dB (clean model) | +1.178 dB |
+| gm3_sign | trust, code 4 | typical | -9.81 dBm, 11.67 dB | 2 dB of -6.65 dBm, 1 dB of 11.79 dB (clean model) | +1.154 dB |
+| gm3_sign | trust, code 5 | typical | -5.90 dBm, 13.23 dB | 2 dB of -3.03 dBm, 1 dB of 13.27 dB (schematic) | +0.878 dB |
+| cascode_short | vce_dc | typical | 1.662 V, by hand | at most 1.5 V | +0.162 V |
+| half_degeneration | iip3 | slow | -7.56 dBm, the model's -6.94 less its error of +0.62 dB | at least -5 dBm | +2.556 dB |
+| undersized_tail | gain | slow | 6.92 dB, the model's 7.05 less its error of +0.13 dB | at least 12 dB | +5.084 dB |
+| gm3_sign | trust, code 0 | slow | -18.04 dBm, 2.80 dB | 2 dB of -14.57 dBm, 1 dB of 3.60 dB (clean model) | +1.474 dB |
+| gm3_sign | trust, code 1 | slow | -14.97 dBm, 7.30 dB | 2 dB of -11.69 dBm, 1 dB of 7.71 dB (clean model) | +1.283 dB |
+| gm3_sign | trust, code 2 | slow | -13.32 dBm, 8.90 dB | 2 dB of -10.09 dBm, 1 dB of 9.18 dB (clean model) | +1.229 dB |
+| gm3_sign | trust, code 3 | slow | -11.88 dBm, 9.99 dB | 2 dB of -8.68 dBm, 1 dB of 10.19 dB (clean model) | +1.199 dB |
+| gm3_sign | trust, code 4 | slow | -10.02 dBm, 11.10 dB | 2 dB of -6.85 dBm, 1 dB of 11.23 dB (clean model) | +1.179 dB |
+| gm3_sign | trust, code 5 | slow | -6.23 dBm, 12.68 dB | 2 dB of -3.29 dBm, 1 dB of 12.72 dB (schematic) | +0.940 dB |
+| cascode_short | vce_dc | slow | 1.664 V, by hand | at most 1.5 V | +0.164 V |
+| half_degeneration | iip3 | fast | -7.24 dBm, the model's -6.70 less its error of +0.55 dB | at least -5 dBm | +2.241 dB |
+| undersized_tail | gain | fast | 8.23 dB, the model's 8.31 less its error of +0.08 dB | at least 12 dB | +3.767 dB |
+| gm3_sign | trust, code 0 | fast | -17.94 dBm, 4.07 dB | 2 dB of -14.49 dBm, 1 dB of 4.86 dB (clean model) | +1.445 dB |
+| gm3_sign | trust, code 1 | fast | -14.75 dBm, 8.49 dB | 2 dB of -11.50 dBm, 1 dB of 8.88 dB (clean model) | +1.252 dB |
+| gm3_sign | trust, code 2 | fast | -13.04 dBm, 10.05 dB | 2 dB of -9.84 dBm, 1 dB of 10.31 dB (clean model) | +1.195 dB |
+| gm3_sign | trust, code 3 | fast | -11.55 dBm, 11.12 dB | 2 dB of -8.39 dBm, 1 dB of 11.30 dB (clean model) | +1.162 dB |
+| gm3_sign | trust, code 4 | fast | -9.62 dBm, 12.20 dB | 2 dB of -6.49 dBm, 1 dB of 12.32 dB (clean model) | +1.136 dB |
+| gm3_sign | trust, code 5 | fast | -5.65 dBm, 13.75 dB | 2 dB of -2.81 dBm, 1 dB of 13.79 dB (schematic) | +0.841 dB |
+| cascode_short | vce_dc | fast | 1.660 V, by hand | at most 1.5 V | +0.160 V |
+
+- half_degeneration: the least margin is +2.241 dB (fast, iip3).
+- undersized_tail: the least margin is +3.767 dB (fast, gain).
+- gm3_sign: the least margin is +0.841 dB (fast, trust, code 5).
+- cascode_short: the least margin is +0.160 V (fast, vce_dc).
+
+These catches of the chosen point are thin, each a listed miss under its row of signoff/pending.
+
+- `manvel:fault:gm3_margin`: trust, code 5 at typical by 0.88 dB, trust, code 5 at slow by 0.94 dB, trust, code 5 at fast by 0.84 dB.
+
+### Current record
+
+| fault | row | corner | predicted | limit | catch margin |
+|---|---|---|---|---|---|
+| half_degeneration | iip3 | typical | -6.55 dBm, the model's -5.79 less its error of +0.76 dB | at least -5 dBm | +1.545 dB |
+| undersized_tail | gain | typical | 8.85 dB, the model's 8.87 less its error of +0.02 dB | at least 12 dB | +3.147 dB |
+| gm3_sign | trust, code 0 | typical | -19.31 dBm, 1.80 dB | 2 dB of -15.70 dBm, 1 dB of 2.87 dB (clean model) | +1.609 dB |
+| gm3_sign | trust, code 1 | typical | -15.54 dBm, 8.24 dB | 2 dB of -12.23 dBm, 1 dB of 8.70 dB (clean model) | +1.306 dB |
+| gm3_sign | trust, code 2 | typical | -13.62 dBm, 10.17 dB | 2 dB of -10.39 dBm, 1 dB of 10.47 dB (clean model) | +1.232 dB |
+| gm3_sign | trust, code 3 | typical | -11.99 dBm, 11.42 dB | 2 dB of -8.80 dBm, 1 dB of 11.63 dB (clean model) | +1.193 dB |
+| gm3_sign | trust, code 4 | typical | -9.92 dBm, 12.64 dB | 2 dB of -6.75 dBm, 1 dB of 12.77 dB (clean model) | +1.166 dB |
+| gm3_sign | trust, code 5 | typical | -5.74 dBm, 14.29 dB | 2 dB of -3.02 dBm, 1 dB of 14.41 dB (schematic) | +0.725 dB |
+| cascode_short | vce_dc | typical | 1.690 V, by hand | at most 1.5 V | +0.190 V |
+| half_degeneration | iip3 | slow | -6.54 dBm, the model's -5.76 less its error of +0.78 dB | at least -5 dBm | +1.537 dB |
+| undersized_tail | gain | slow | 8.14 dB, the model's 8.20 less its error of +0.07 dB | at least 12 dB | +3.865 dB |
+| gm3_sign | trust, code 0 | slow | -19.30 dBm, 1.18 dB | 2 dB of -15.68 dBm, 1 dB of 2.25 dB (clean model) | +1.620 dB |
+| gm3_sign | trust, code 1 | slow | -15.56 dBm, 7.62 dB | 2 dB of -12.24 dBm, 1 dB of 8.09 dB (clean model) | +1.321 dB |
+| gm3_sign | trust, code 2 | slow | -13.66 dBm, 9.56 dB | 2 dB of -10.41 dBm, 1 dB of 9.86 dB (clean model) | +1.249 dB |
+| gm3_sign | trust, code 3 | slow | -12.04 dBm, 10.81 dB | 2 dB of -8.83 dBm, 1 dB of 11.02 dB (clean model) | +1.214 dB |
+| gm3_sign | trust, code 4 | slow | -10.00 dBm, 12.02 dB | 2 dB of -6.81 dBm, 1 dB of 12.16 dB (clean model) | +1.193 dB |
+| gm3_sign | trust, code 5 | slow | -5.91 dBm, 13.67 dB | 2 dB of -3.11 dBm, 1 dB of 13.76 dB (schematic) | +0.803 dB |
+| cascode_short | vce_dc | slow | 1.692 V, by hand | at most 1.5 V | +0.192 V |
+| half_degeneration | iip3 | fast | -6.65 dBm, the model's -5.91 less its error of +0.74 dB | at least -5 dBm | +1.650 dB |
+| undersized_tail | gain | fast | 9.53 dB, the model's 9.50 less its error of -0.03 dB | at least 12 dB | +2.466 dB |
+| gm3_sign | trust, code 0 | fast | -19.33 dBm, 2.42 dB | 2 dB of -15.73 dBm, 1 dB of 3.49 dB (clean model) | +1.601 dB |
+| gm3_sign | trust, code 1 | fast | -15.55 dBm, 8.84 dB | 2 dB of -12.25 dBm, 1 dB of 9.30 dB (clean model) | +1.297 dB |
+| gm3_sign | trust, code 2 | fast | -13.62 dBm, 10.77 dB | 2 dB of -10.40 dBm, 1 dB of 11.07 dB (clean model) | +1.220 dB |
+| gm3_sign | trust, code 3 | fast | -11.98 dBm, 12.02 dB | 2 dB of -8.80 dBm, 1 dB of 12.23 dB (clean model) | +1.178 dB |
+| gm3_sign | trust, code 4 | fast | -9.89 dBm, 13.24 dB | 2 dB of -6.75 dBm, 1 dB of 13.37 dB (clean model) | +1.147 dB |
+| gm3_sign | trust, code 5 | fast | -5.68 dBm, 14.89 dB | 2 dB of -3.02 dBm, 1 dB of 15.05 dB (schematic) | +0.655 dB |
+| cascode_short | vce_dc | fast | 1.689 V, by hand | at most 1.5 V | +0.189 V |
+
+- half_degeneration: the least margin is +1.537 dB (slow, iip3).
+- undersized_tail: the least margin is +2.466 dB (fast, gain).
+- gm3_sign: the least margin is +0.655 dB (fast, trust, code 5).
+- cascode_short: the least margin is +0.189 V (fast, vce_dc).
+
+These catches of the current record are thin, each a listed miss under its row of signoff/pending.
+
+- `manvel:fault:gm3_margin`: trust, code 5 at typical by 0.73 dB, trust, code 5 at slow by 0.80 dB, trust, code 5 at fast by 0.65 dB.
 
