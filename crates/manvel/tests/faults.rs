@@ -44,7 +44,7 @@ impl Inputs {
 const CORNERS: [&str; 3] = ["typical", "slow", "fast"];
 
 /// The record's clean code 5 on the schematic in the make size run of doc/sizing.md (Model error of each
-/// code, Current record): IIP3 at the twotone bench's worst pair and gain at the ac bench's, at typical, slow
+/// code, of the record written by hand): IIP3 at the twotone bench's worst pair and gain at the ac bench's, at typical, slow
 /// and fast.
 const SCHEMATIC_IIP3_DBM: [f64; 3] = [-3.34, -3.48, -3.29];
 const SCHEMATIC_GAIN_DB: [f64; 3] = [14.37, 13.70, 15.02];
@@ -252,7 +252,7 @@ fn the_section_names_each_thin_catch_with_its_pending_row() {
     let points = [
         Point { name: "chosen point".to_string(), measured: false, catches: vec![catch(Fault::CascodeShort, "fast", 0.19)] },
         Point {
-            name: "current record".to_string(),
+            name: "base record".to_string(),
             measured: false,
             catches: vec![catch(Fault::HalfDegeneration, "slow", 0.48), catch(Fault::HalfDegeneration, "fast", 1.2)],
         },
@@ -263,7 +263,7 @@ fn the_section_names_each_thin_catch_with_its_pending_row() {
         "## Planted faults",
         "### Chosen point",
         "Every catch of the chosen point is at least 1 dB",
-        "### Current record",
+        "### Base record",
         "- `manvel:fault:half_degeneration_margin`: row at slow by 0.48 dB.",
         "This run has no schematic run.",
     ] {
@@ -274,19 +274,29 @@ fn the_section_names_each_thin_catch_with_its_pending_row() {
 
 // The model alone on the record, as make size-check runs it, and each thin catch has its row.
 #[test]
-fn every_thin_catch_of_the_record_is_a_listed_miss() {
-    let inputs = inputs();
+fn every_thin_catch_of_the_written_record_is_a_listed_miss() {
+    // The report of make size names the pending row of every thin catch of the chosen point, the record it
+    // wrote.
+    let report = read(&root().join("doc/sizing.md"));
     let pending = read(&root().join("signoff/pending"));
+    let section = report.split("## Planted faults").nth(1).expect("doc/sizing.md has no Planted faults section");
+    let chosen = section.split("### Base record").next().unwrap();
+    assert!(chosen.contains("### Chosen point"), "the section has no chosen point");
+    let rows: Vec<&str> = chosen
+        .lines()
+        .filter_map(|line| line.strip_prefix("- `"))
+        .filter_map(|line| line.split('`').next())
+        .collect();
+    for row in &rows {
+        assert!(pending.lines().any(|line| line.starts_with(&format!("{row} "))), "signoff/pending lacks {row}");
+    }
+
+    // Each thin catch of the base record on the model alone comes out in the same list form.
+    let inputs = inputs();
     let catches = faults::catches(&inputs.model(), &inputs.base, &Schematic::default()).unwrap();
     assert_eq!(catches.len(), 3 * 9);
-    for catch in catches.iter().filter(|catch| catch.thin()) {
-        println!("{} {} at {}: {:.2} {}", catch.fault.name(), catch.row, catch.corner, catch.margin, catch.fault.unit());
-        assert!(
-            pending.lines().any(|line| line.starts_with(&format!("{} ", catch.fault.pending()))),
-            "signoff/pending lacks {}",
-            catch.fault.pending()
-        );
-    }
+    let thin: Vec<_> = catches.iter().filter(|catch| catch.thin()).map(|catch| catch.fault.pending()).collect();
+    assert!(thin.contains(&"manvel:fault:half_degeneration_margin"), "{thin:?}");
 }
 
 // MISSING INPUTS

@@ -258,10 +258,13 @@ fn a_missing_record_fails_in_the_spectrum() {
 
 // COMPARING AN EARLIER RUN
 
+/// The spectrum case was captured for the model of the record written by hand, so these tests run on it.
+const HAND: &str = "designs/vga_hand.toml";
+
 /// A trust folder with the op file of the schematic at typical and the same spectrum at every code.
 fn earlier_run(test: &str) -> PathBuf {
     let folder = test_folder(test);
-    let run = manvel(&["op", "--corner", "typical", "--out", text(&folder.join("op_run"))]);
+    let run = manvel(&["op", "--design", HAND, "--corner", "typical", "--out", text(&folder.join("op_run"))]);
     assert!(run.status.success(), "manvel op failed: {}", String::from_utf8_lossy(&run.stderr));
     std::fs::copy(op::path(&folder.join("op_run"), "typical"), folder.join(trust::OP_FILE)).unwrap();
     for code in 0..op::CODES {
@@ -273,12 +276,11 @@ fn earlier_run(test: &str) -> PathBuf {
 }
 
 fn compare(folder: &Path) -> std::process::Output {
-    manvel(&["trust", "--compare", "--out", text(folder)])
+    manvel(&["trust", "--design", HAND, "--compare", "--out", text(folder)])
 }
 
 /// Every code reads 14.42 dB and -3.00 dBm, so only code 5 lies within the bands.
 #[test]
-#[ignore = "known miss manvel:test:sized_record, run with --ignored"]
 fn an_earlier_run_is_compared_again_and_fails_on_its_count() {
     let folder = earlier_run("an_earlier_run_is_compared_again_and_fails_on_its_count");
     let run = compare(&folder);
@@ -289,7 +291,7 @@ fn an_earlier_run_is_compared_again_and_fails_on_its_count() {
     assert_eq!(stdout.lines().filter(|line| line.contains("is outside the bands")).count(), 5, "{stdout}");
     assert!(stdout.contains("| 5 | 14.34 dB | 14.42 dB |"), "{stdout}");
 
-    let run = manvel(&["trust", "--compare", "--figures", "--out", text(&folder)]);
+    let run = manvel(&["trust", "--design", HAND, "--compare", "--figures", "--out", text(&folder)]);
     assert!(run.status.success(), "--figures failed on a low count: {}", String::from_utf8_lossy(&run.stderr));
     let figures = spice::read_values(&String::from_utf8_lossy(&run.stdout)).expect("stdout holds more than figures");
     assert!(figures.contains(&("codes".to_string(), 1.0)), "{figures:?}");

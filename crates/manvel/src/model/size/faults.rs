@@ -378,7 +378,7 @@ pub struct Point {
     pub catches: Vec<Catch>,
 }
 
-/// The catches of the chosen point, where there is one, and of the current record.
+/// The catches of the chosen point, where there is one, and of the base record.
 pub fn points(model: &Model, outcome: &Outcome) -> anyhow::Result<Vec<Point>> {
     let none = Schematic::default();
     let chosen = match outcome.chosen {
@@ -390,7 +390,7 @@ pub fn points(model: &Model, outcome: &Outcome) -> anyhow::Result<Vec<Point>> {
         let record = evaluation.record.as_ref().ok_or_else(|| anyhow!("the chosen point has no record"))?;
         points.push(point("chosen point", model, record, schematic)?);
     }
-    points.push(point("current record", model, model.base, &outcome.record.schematic)?);
+    points.push(point("base record", model, model.base, &outcome.record.schematic)?);
     Ok(points)
 }
 

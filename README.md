@@ -413,9 +413,6 @@ figure to the measured one or to a hand calculation.
 - The gm3 sign fault is caught at every code, but by less than 1 dB beyond the IIP3 band at codes 3 to 5,
   because the pair's third-order term is mostly the gm2 interaction through the tail. `signoff/pending`
   lists it as `manvel:fault:gm3_margin`.
-- On the model alone the half_degeneration fault is predicted caught by less than 1 dB at every corner,
-  0.76 dB at slow, though signoff catches it by 1.96 dB there. `signoff/pending` lists it as
-  `manvel:fault:half_degeneration_margin`.
 - The extracted DAC gives about 5 % less code-5 tail than the schematic, from the rails and risers in
   series with the switches. The rows above are judged with that loss.
 
