@@ -3,7 +3,7 @@ use std::process::Command;
 
 use manvel::extracted::Extracted;
 use manvel::{kit, layout, netlist, record};
-use tiler::{Layer, Nets, Point, Rect, Tile};
+use tiler::{Layer, Nets, Piece, Point, Rect, Tile};
 
 /// Magic and the hand figure agree within this share, which a factor of 2 in either whole figure, or in the
 /// contact bar that holds most of both, lies far outside. Twice the Via1 term lifts the emitter figure by
@@ -111,17 +111,28 @@ fn emitter_path(tile: &Tile, nets: &Nets, emitter: &str, resistor: &str) -> Figu
     }
 }
 
-/// The current runs sideways along the tail plate from the label at the centre to the middle of Re.
+/// The current runs sideways along the tail plate from the label at the centre to the middle of Re. A plate deeper
+/// than the slit rule allows is drawn as bars, and the ribs across the slits between them leave only short openings,
+/// so the bars that reach from the label to Re carry the current as one plate of their depth together.
 fn tail_path(tile: &Tile, nets: &Nets, resistor: &str) -> (Figure, f64) {
     let at = label_at(tile, "TAIL");
     let instance = tile.instances.iter().position(|instance| instance.name == resistor).unwrap();
     let terminal = tile.terminal(instance, "A").unwrap().rect;
-    let plate = shape_at(nets, "TAIL", Layer::Metal1, at);
-    let metal1 = kit::METAL1_SHEET_OHM * (terminal.center().x - at.x).abs() as f64 / plate.height() as f64;
+    shape_at(nets, "TAIL", Layer::Metal1, at);
+    let reach = Rect::new(at.x.min(terminal.center().x), at.y, at.x.max(terminal.center().x), at.y);
+    let bars: Vec<Rect> = nets
+        .net("TAIL")
+        .into_iter()
+        .filter(|member| matches!(member.piece, Piece::Shape(_)) && member.layer == Layer::Metal1)
+        .filter(|member| member.rect.left <= reach.left && member.rect.right >= reach.right)
+        .map(|member| member.rect)
+        .collect();
+    let depth: i64 = bars.iter().map(|bar| bar.height()).sum();
+    let metal1 = kit::METAL1_SHEET_OHM * reach.width() as f64 / depth as f64;
     let contacts = kit::CONT_OHM / contact_cuts(tile, instance, "A");
     let path = Figure {
         hand_ohm: metal1 + contacts,
-        parts: format!("Metal1 {metal1:.4}, contact bar {contacts:.4} ohm"),
+        parts: format!("Metal1 {metal1:.4} in {} bars {:.3} um deep, contact bar {contacts:.4} ohm", bars.len(), tiler::um(depth)),
     };
     (path, metal1)
 }

@@ -22,10 +22,12 @@ const LABEL: Nm = 2000;
 const MARKER: Nm = 400;
 
 /// Metal1 30 um wide both ways needs a slit (Slt.c.M1), so a deeper plate is drawn as bars of at most 29.9 um
-/// with a slit of WIDE_SPACE between them, joined across each slit by ribs. The hand-written record's plate of
-/// 29.82 um passes the kit's DRC whole.
+/// with a slit of WIDE_SPACE between them. The slit is open for SLIT every RIB_PITCH and the ribs between fill
+/// the rest, so that the bars carry the current as one plate. Ribs of 2 um every 10 um left the plate of the
+/// sized record 0.15 ohm from each Re in Magic's extraction, against 0.13 ohm for the bars as one plate. The
+/// hand-written record's plate of 29.82 um passes the kit's DRC whole.
 const PLATE_MAX: Nm = 29_900;
-const RIB: Nm = 2000;
+const SLIT: Nm = 2000;
 const RIB_PITCH: Nm = 10_000;
 
 /// Draws vga_core, mirror-symmetric about x = 0: input pair, cascodes above, loads at the top, degeneration
@@ -185,14 +187,21 @@ fn slit_plate(tile: &mut Tile, left: Nm, top: Nm, depth: Nm, ma: f64) -> Result<
     slits.pop();
 
     // RIBS
-    let mut x = 0;
-    while x + RIB / 2 <= -left {
-        for centre in if x == 0 { vec![0] } else { vec![-x, x] } {
-            for &(bottom, top) in &slits {
-                tile.rect(Layer::Metal1, Rect::new(centre - RIB / 2, bottom, centre + RIB / 2, top))?;
-            }
-        }
+    // The slit is open for SLIT at the centre and then every RIB_PITCH outwards, and a rib fills each stretch
+    // between two openings and out to the ends.
+    let mut openings = vec![(-SLIT / 2, SLIT / 2)];
+    let mut x = RIB_PITCH;
+    while x + SLIT / 2 + SLIT <= -left {
+        openings.push((x - SLIT / 2, x + SLIT / 2));
+        openings.insert(0, (-x - SLIT / 2, -x + SLIT / 2));
         x += RIB_PITCH;
+    }
+    let mut from = left;
+    for (start, end) in openings.iter().copied().chain([(-left, -left)]) {
+        for &(bottom, top) in &slits {
+            tile.rect(Layer::Metal1, Rect::new(from, bottom, start, top))?;
+        }
+        from = end;
     }
     Ok(Rect::new(left, y + WIDE_SPACE, -left, top))
 }
