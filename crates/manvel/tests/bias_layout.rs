@@ -359,13 +359,16 @@ fn the_hand_currents_agree_with_the_record() {
     assert!(both_ma <= record::BIAS_MA_MAX, "both networks draw {both_ma:.4} mA");
 }
 
+/// The input joint's pad over RIT one grid step thinner than its current needs, at its own top edge.
 #[test]
-fn an_input_joint_as_deep_as_the_terminal_is_caught() {
+fn an_input_joint_one_grid_step_too_thin_is_caught() {
     let (record, mut tile) = drawn();
+    let currents = bias_currents(&record);
+    let thin = needs_nm(currents.input_ma + currents.base_ma) - tiler::rules::GRID;
     let end = tile.terminal(instance(&tile, "RIT1"), "A").unwrap().rect;
     for (layer, rect) in tile.shapes.iter_mut() {
         if *layer == Layer::Metal1 && rect.intersection(&end) == Some(end) {
-            *rect = Rect::new(rect.left, end.bottom, rect.right, end.top);
+            *rect = Rect::new(rect.left, rect.top - thin, rect.right, rect.top);
         }
     }
     let found = width_faults(&record, &tile);

@@ -169,17 +169,32 @@ fn every_leg_and_switch_has_its_schematic_width_and_length() {
     assert!(found.is_empty(), "{found:#?}");
 }
 
+/// The leg-5 mirror one unit short draws the schematic's leg less one unit of the record.
 #[test]
-#[ignore = "known miss manvel:test:sized_record, run with --ignored"]
 fn a_missing_unit_is_caught() {
     let (record, mut tile) = drawn();
     tile.instances.retain(|instance| instance.name != "M5_L16");
     let found = size_faults(&record, &tile);
-    assert_eq!(found, vec!["M5 draws 232.5 um, the schematic says 240".to_string()]);
+    assert_eq!(found.len(), 1, "{found:#?}");
+    let figures: Vec<f64> = found[0]
+        .strip_prefix("M5 draws ")
+        .and_then(|rest| rest.split_once(" um, the schematic says "))
+        .map(|(drawn, schematic)| [drawn, schematic].iter().map(|figure| figure.parse().unwrap()).collect())
+        .unwrap_or_else(|| panic!("{found:#?}"));
+    let leg_um = netlist::vga_dac(&record)
+        .devices
+        .iter()
+        .find_map(|device| match device {
+            Device::Nmos(m) if m.name == "M5" => Some(m.w_um),
+            _ => None,
+        })
+        .unwrap();
+    assert!((figures[1] - leg_um).abs() < 1e-6, "{found:#?} against a leg of {leg_um} um");
+    assert!((figures[0] - (leg_um - record.dac.unit.w_um)).abs() < 1e-6, "{found:#?}");
 }
 
 // CURRENTS
-// Each figure comes from the schematic, the record's tail budget and the process limits, apart from the layout
+// Each figure comes from the schematic, the record's tail at the fast corner and the process limits, apart from the layout
 // code: 1 mA per um of Metal1, 2 mA per um of Metal2 and 0.4 mA a Via1 cut (JMAXM1, JMAXM2 and the Via1
 // current of the kit's process specification). The 0.16 um Metal1 stripe of a PCell carries 0.16 mA.
 
@@ -197,6 +212,7 @@ struct Currents {
     /// every schematic nmos by name
     device_ma: BTreeMap<String, f64>,
     reference_ma: f64,
+    tail_ma: f64,
     total_ma: f64,
 }
 
@@ -219,7 +235,8 @@ fn currents(record: &record::Record) -> Currents {
         }
     }
     let units: f64 = mirror.values().map(|(w, _)| w / unit_w).sum();
-    let unit_ma = record::TAIL_MAX_MA / units;
+    let tail_ma = common::fast_tail_ma(record);
+    let unit_ma = tail_ma / units;
     let mut device_ma = BTreeMap::new();
     device_ma.insert("MREF".to_string(), reference_ma);
     let mut leg_of_source = BTreeMap::new();
@@ -236,7 +253,7 @@ fn currents(record: &record::Record) -> Currents {
             }
         }
     }
-    Currents { device_ma, reference_ma, total_ma: record::TAIL_MAX_MA + reference_ma }
+    Currents { device_ma, reference_ma, tail_ma, total_ma: tail_ma + reference_ma }
 }
 
 fn needs_nm(ma: f64, per_um: f64) -> i64 {
@@ -293,7 +310,7 @@ fn width_faults(record: &record::Record, tile: &Tile) -> Vec<String> {
 
     // The TAIL bus takes half the tail to wherever the core joins it, and each VSS trunk half of all.
     match label_plate("TAIL", Layer::Metal2) {
-        Some(tail) => check(&mut found, "TAIL Metal2 height".into(), tail.height(), needs_nm(record::TAIL_MAX_MA / 2.0, METAL2_MA_PER_UM)),
+        Some(tail) => check(&mut found, "TAIL Metal2 height".into(), tail.height(), needs_nm(currents.tail_ma / 2.0, METAL2_MA_PER_UM)),
         None => found.push("no Metal2 under the TAIL pin".into()),
     }
     let trunks: Vec<Rect> = tile
@@ -395,22 +412,32 @@ fn width_faults(record: &record::Record, tile: &Tile) -> Vec<String> {
 }
 
 #[test]
-fn wires_carry_the_budget_current() {
+fn wires_carry_the_fast_corner_tail() {
     let (record, tile) = drawn();
     let found = width_faults(&record, &tile);
     assert!(found.is_empty(), "{found:#?}");
 }
 
+/// On the hand-written record, whose tail at the fast corner stops at the 22.6 mA budget.
 #[test]
-#[ignore = "known miss manvel:test:sized_record, run with --ignored"]
-fn the_hand_figures_are_those_of_the_record() {
+fn the_hand_figures_are_those_of_the_hand_record() {
     // 80 output units share 22.6 mA, and 3.3 V over 39 um of rppd at its lowest is 0.3591 mA
-    let (record, _) = drawn();
+    let record = record::load(&common::root().join("designs/vga_hand.toml")).unwrap();
     let currents = currents(&record);
+    assert_eq!(currents.tail_ma, 22.6);
     assert!((currents.device_ma["MB"] - 8.0 * 22.6 / 80.0).abs() < 1e-9);
     assert!((currents.device_ma["S55"] - 32.0 * 22.6 / 80.0).abs() < 1e-9);
     assert!((currents.device_ma["S15"] - 12.0 * 22.6 / 80.0).abs() < 1e-9);
     assert!((currents.reference_ma - 3.3 / (10210.0 * 0.9) * 1000.0).abs() < 1e-9);
+}
+
+/// On the sized record the tail at the fast corner is I_max with the reference rppd 10 % low and the word's excess.
+#[test]
+fn the_tail_of_the_sized_record_is_its_own() {
+    let (record, _) = drawn();
+    let currents = currents(&record);
+    assert!((currents.tail_ma - (record.tail.max_ma / 0.9 + 0.8)).abs() < 1e-9, "{} mA", currents.tail_ma);
+    assert!(currents.tail_ma < 22.6);
 }
 
 /// Replaces every top-cell shape equal to `from` by `to`.
@@ -462,6 +489,27 @@ fn a_layout_for_a_quarter_of_the_current_is_caught() {
         "GATE rail Metal1 height",
         "S15_R collector Metal2 height",
     ] {
+        assert!(found.iter().any(|line| line.starts_with(what)), "{what} missed: {found:#?}");
+    }
+}
+
+/// The TAIL bus and a VSS trunk one grid step narrower than drawn, at the edge away from their joins.
+#[test]
+fn a_bus_and_a_trunk_one_grid_step_too_narrow_are_caught() {
+    let (record, mut tile) = drawn();
+    let nets = Nets::trace(&tile).unwrap();
+    let tail = plate_under(&tile, "TAIL", Layer::Metal2);
+    redraw(&mut tile, Layer::Metal2, tail, Rect::new(tail.left, tail.bottom + tiler::rules::GRID, tail.right, tail.top));
+    let label = tile.labels.iter().find(|label| label.text == "VSS").unwrap().rect;
+    let trunk = nets.plate("VSS", Layer::Metal2, label.center()).unwrap();
+    let narrowed = if trunk.center().x < 0 {
+        Rect::new(trunk.left + tiler::rules::GRID, trunk.bottom, trunk.right, trunk.top)
+    } else {
+        Rect::new(trunk.left, trunk.bottom, trunk.right - tiler::rules::GRID, trunk.top)
+    };
+    redraw(&mut tile, Layer::Metal2, trunk, narrowed);
+    let found = width_faults(&record, &tile);
+    for what in ["TAIL Metal2 height", "VSS trunk Metal2 width"] {
         assert!(found.iter().any(|line| line.starts_with(what)), "{what} missed: {found:#?}");
     }
 }

@@ -172,7 +172,7 @@ fn a_label_moved_to_a_collector_is_caught() {
 }
 
 // WIRE WIDTHS
-// Each width comes from the record's tail budget and the process limits, apart from the layout code. The
+// Each width comes from the record's tail at the fast corner and the process limits, apart from the layout code. The
 // limits are 1 mA per um of Metal1, 2 mA per um of Metal2 and 0.4 mA a Via1 cut (JMAXM1, JMAXM2 and the
 // Via1 current of the kit's process specification), and a base carries a fiftieth of its collector current.
 
@@ -181,8 +181,8 @@ const METAL2_MA_PER_UM: f64 = 2.0;
 const VIA1_MA: f64 = 0.4;
 const BETA_FLOOR: f64 = 50.0;
 
-fn side_ma() -> f64 {
-    record::TAIL_MAX_MA / 2.0
+fn side_ma(record: &record::Record) -> f64 {
+    common::fast_tail_ma(record) / 2.0
 }
 
 /// The top-cell shape of `layer` under the label of `net`.
@@ -208,9 +208,9 @@ fn needs_um(ma: f64, per_um: f64) -> i64 {
     tiler::nm(ma / per_um)
 }
 
-/// Checks every branch plate and via group of vga_core against the current it carries at the budget.
-fn width_faults(tile: &Tile) -> Vec<String> {
-    let side = side_ma();
+/// Checks every branch plate and via group of vga_core against the current it carries at the fast corner.
+fn width_faults(record: &record::Record, tile: &Tile) -> Vec<String> {
+    let side = side_ma(record);
     let base = side / BETA_FLOOR;
     let vias = (side / VIA1_MA).ceil() as usize;
     let nets = match Nets::trace(tile) {
@@ -265,24 +265,42 @@ fn width_faults(tile: &Tile) -> Vec<String> {
 }
 
 #[test]
-fn wires_carry_the_budget_current() {
-    let (_, tile) = drawn();
-    let found = width_faults(&tile);
+fn wires_carry_the_fast_corner_tail() {
+    let (record, tile) = drawn();
+    let found = width_faults(&record, &tile);
     assert!(found.is_empty(), "{found:#?}");
 }
 
 #[test]
 fn a_narrowed_supply_plate_is_caught() {
-    let (_, mut tile) = drawn();
+    let (record, mut tile) = drawn();
     let supply = plate(&tile, &Nets::trace(&tile).unwrap(), "VDD", Layer::Metal1);
-    let narrowed = Rect::new(supply.left, supply.top - tiler::nm(side_ma() / 4.0), supply.right, supply.top);
+    let narrowed = Rect::new(supply.left, supply.top - tiler::nm(side_ma(&record) / 4.0), supply.right, supply.top);
     for shape in &mut tile.shapes {
         if shape.0 == Layer::Metal1 && shape.1 == supply {
             shape.1 = narrowed;
         }
     }
-    let found = width_faults(&tile);
+    let found = width_faults(&record, &tile);
     assert!(found.iter().any(|line| line.starts_with("VDD Metal1 height")), "{found:#?}");
+}
+
+/// The supply plate and each output plate one grid step lower than drawn, at their own top edge.
+#[test]
+fn plates_one_grid_step_too_narrow_are_caught() {
+    let (record, tile) = drawn();
+    let nets = Nets::trace(&tile).unwrap();
+    for (net, what) in [("VDD", "VDD Metal1 height"), ("OUTN", "OUTN Metal1 height"), ("OUTP", "OUTP Metal1 height")] {
+        let mut narrowed = Tile { name: tile.name.clone(), views: tile.views.clone(), instances: tile.instances.clone(), shapes: tile.shapes.clone(), labels: tile.labels.clone() };
+        let drawn = plate(&tile, &nets, net, Layer::Metal1);
+        for shape in &mut narrowed.shapes {
+            if shape.0 == Layer::Metal1 && shape.1 == drawn {
+                shape.1 = Rect::new(drawn.left, drawn.bottom + tiler::rules::GRID, drawn.right, drawn.top);
+            }
+        }
+        let found = width_faults(&record, &narrowed);
+        assert!(found.iter().any(|line| line.starts_with(what)), "{what} missed: {found:#?}");
+    }
 }
 
 // RESISTOR PLATES

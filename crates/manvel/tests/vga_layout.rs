@@ -306,7 +306,7 @@ fn every_port_is_a_pin_once() {
 }
 
 // JOIN CURRENTS
-// From the record's tail budget, the schematic's rppd and the process limits, apart from the layout code: the
+// From the record's tail at the fast corner, the schematic's rppd and the process limits, apart from the layout code: the
 // tail strap carries the whole tail at 2 mA per um of Metal2, each half of the VSS bar half the tail, the
 // reference and the return of one bias side at 1 mA per um of Metal1, and each Via1 cut 0.4 mA. The supply
 // feed carries the reference and one bias side on the left, and its cuts in the middle both sides and the
@@ -372,7 +372,7 @@ fn join_faults(record: &record::Record, tile: &Tile) -> Vec<String> {
         Err(error) => return vec![format!("{error:#}")],
     };
     let bias = bias_currents(record);
-    let tail_ma = record::TAIL_MAX_MA;
+    let tail_ma = common::fast_tail_ma(record);
     let reference_ma = reference_ma_max(record);
     let half_vss_ma = (tail_ma + reference_ma) / 2.0 + bias.ground_ma();
 
@@ -510,7 +510,7 @@ fn a_join_for_a_quarter_of_the_current_is_caught() {
     let feed = supply_feed(&nets).unwrap();
 
     let mut narrow = drawn().1;
-    let quarter = needs_nm(record::TAIL_MAX_MA / 4.0, 2.0);
+    let quarter = needs_nm(common::fast_tail_ma(&record) / 4.0, 2.0);
     for (layer, rect) in narrow.shapes.iter_mut() {
         if *layer == Layer::Metal2 && *rect == strap {
             *rect = Rect::new(rect.center().x - quarter / 2, rect.bottom, rect.center().x + quarter / 2, rect.top);

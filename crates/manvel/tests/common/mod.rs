@@ -125,10 +125,22 @@ pub fn simulate(folder: &Path, bench: &str, corner: &str, run: &str, defines: &[
     spice::read_values(&line.split(',').collect::<Vec<_>>().join("\n")).unwrap_or_else(|error| panic!("signoff's line `{line}`: {error}"))
 }
 
+// TAIL AT THE FAST CORNER
+// The record's largest tail with the reference rppd 10 % low at res_bcs, and the excess of a word with several
+// lines hot (0.71 mA at typical on the schematic, signoff/pending, manvel:test:word_levels), never above the
+// 22.6 mA budget of the tail_budget row.
+
+pub const WORD_EXCESS_MA: f64 = 0.8;
+pub const TAIL_BUDGET_MA: f64 = 22.6;
+
+pub fn fast_tail_ma(record: &manvel::record::Record) -> f64 {
+    (record.tail.max_ma / 0.9 + WORD_EXCESS_MA).min(TAIL_BUDGET_MA)
+}
+
 // BIAS CURRENTS
 // One side of vga_bias at the fast corner, from the schematic's rppd: 260 ohm a square and 35 ohm um at each
 // end at res_typ, on a body 12 nm wider than drawn in the kit's model, all 10 % lower at res_bcs, with 3.3 V
-// across. A base carries a fiftieth of its side's 11.3 mA at the tail budget.
+// across. A base carries a fiftieth of its side's half of the record's tail at the fast corner.
 
 pub struct BiasCurrents {
     pub input_ma: f64,
@@ -165,7 +177,7 @@ pub fn bias_currents(record: &manvel::record::Record) -> BiasCurrents {
     BiasCurrents {
         input_ma: 3.3 / input_ohm * 1000.0,
         cascode_ma: 3.3 / cascode_ohm * 1000.0,
-        base_ma: 22.6 / 2.0 / 50.0,
+        base_ma: fast_tail_ma(record) / 2.0 / 50.0,
     }
 }
 
