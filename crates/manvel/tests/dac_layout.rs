@@ -656,7 +656,6 @@ fn a_unit_without_its_pad_is_caught() {
 // LABELS
 
 #[test]
-#[ignore = "known miss manvel:test:sized_record, run with --ignored"]
 fn ports_are_pins_on_their_edges_and_inner_nets_are_labelled() {
     let (record, tile) = drawn();
     let found = label_faults(&record, &tile);

@@ -347,23 +347,6 @@ pub fn draw(record: &Record, cells: &Path) -> Result<Tile> {
         }
     }
 
-    // PINS D0 TO D5
-    let edge = line_rects[lines - 1].bottom - PIN - LINE_GAP;
-    for code in 0..=lines {
-        let name = format!("D{code}");
-        let want = (code as Nm * 2 - lines as Nm) * PIN_PITCH / 2;
-        let reach = if code == 0 { edge + PIN } else { line_rects[code - 1].top };
-        let spans = tile.free_spans(Layer::Metal1, edge, reach, -span, span, METAL1_WIDE_SPACE);
-        let at = nearest(&spans, want, PIN).ok_or_else(|| anyhow!("vga_dac: no room for the {name} pin"))?;
-        let stub = Rect::new(tiler::rules::snap_down(at - PIN / 2), edge, tiler::rules::snap_down(at - PIN / 2) + PIN, reach);
-        tile.rect(Layer::Metal1, stub)?;
-        if code > 0 {
-            let line = line_rects[code - 1];
-            tile.via1_array(Rect::new(stub.left, line.bottom, stub.right, line.top), 0.0)?;
-        }
-        tile.port(Layer::Metal1, &name, Rect::new(stub.left, edge, stub.right, edge + PIN));
-    }
-
     // REFERENCE
     // The rppd stands at the left end with its VDD end at the top edge. Its lower end feeds the GATE rail,
     // which carries the reference current to MREF's drain.
@@ -381,6 +364,25 @@ pub fn draw(record: &Record, cells: &Path) -> Result<Tile> {
     tile.wire(Layer::Metal1, landing, landing.height(), budget.reference_ma)?;
     let gate_riser = Rect::new(riser_x, landing.bottom, riser_x + gate_width, gate_rail.top);
     tile.wire(Layer::Metal1, gate_riser, gate_riser.width(), budget.reference_ma)?;
+
+    // PINS D0 TO D5
+    // The pins sit on the bottom edge of the cell, which a long RREF may take below the lines.
+    let below = tile.bbox().ok_or_else(|| anyhow!("vga_dac: nothing drawn before the pins"))?.bottom;
+    let edge = (line_rects[lines - 1].bottom - PIN - LINE_GAP).min(below);
+    for code in 0..=lines {
+        let name = format!("D{code}");
+        let want = (code as Nm * 2 - lines as Nm) * PIN_PITCH / 2;
+        let reach = if code == 0 { edge + PIN } else { line_rects[code - 1].top };
+        let spans = tile.free_spans(Layer::Metal1, edge, reach, -span, span, METAL1_WIDE_SPACE);
+        let at = nearest(&spans, want, PIN).ok_or_else(|| anyhow!("vga_dac: no room for the {name} pin"))?;
+        let stub = Rect::new(tiler::rules::snap_down(at - PIN / 2), edge, tiler::rules::snap_down(at - PIN / 2) + PIN, reach);
+        tile.rect(Layer::Metal1, stub)?;
+        if code > 0 {
+            let line = line_rects[code - 1];
+            tile.via1_array(Rect::new(stub.left, line.bottom, stub.right, line.top), 0.0)?;
+        }
+        tile.port(Layer::Metal1, &name, Rect::new(stub.left, edge, stub.right, edge + PIN));
+    }
 
     // PORTS AND NET LABELS
     tile.port(Layer::Metal2, "TAIL", Rect::new(-LABEL / 2, top - LABEL, LABEL / 2, top));
