@@ -5,11 +5,12 @@ mod common;
 use common::root;
 
 // SAMPLE OF THE SPACE
-// The device cells of the sample come from `make extremes-records`, which writes them for the same records into
-// build/extremes/sample/cells.
+// The device cells of the sample come from `make extremes-records`, which writes them into
+// build/extremes/sample/cells for the sample of the search's base, the hand-written record, so the test takes
+// its sample from that record too.
 
 fn sample() -> Vec<record::Record> {
-    let base = record::load(&root().join("designs/vga.toml")).unwrap();
+    let base = record::load(&root().join("designs/vga_hand.toml")).unwrap();
     let space = manvel::model::size::space::load(&root().join("designs/vga_search.toml")).unwrap();
     extremes::sample(&base, &space).unwrap()
 }
@@ -81,6 +82,6 @@ fn the_supply_plate_takes_the_record_s_own_side_current() {
 
 #[test]
 fn the_hand_record_keeps_the_budget() {
-    let record = record::load(&root().join("designs/vga.toml")).unwrap();
+    let record = record::load(&root().join("designs/vga_hand.toml")).unwrap();
     assert_eq!(layout::tail_ma(&record), record::TAIL_MAX_MA);
 }
