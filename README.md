@@ -357,6 +357,20 @@ for that bar, so the last column is Magic's figure less that credit. The emitter
 bound. On the tail side the plate itself adds 0.088 ohm, and the contact bar's share above the credit
 takes the path to 2.3 %.
 
+The sized record's Re is 30 um wide (6.665 ohm, a share of 0.133 ohm), and its centre lies 39.8 um from the
+middle, so the tail plate needs 32.8 um of Metal1. Metal1 over 30 um wide both ways needs a slit (Slt.c.M1), so
+the plate is drawn as two bars of 16.575 um with a 0.6 um slit between them. The slit is open for 2 um every
+10 um and ribs fill the rest, so the bars carry the current as one plate. The test runs on the sized record as
+follows.
+
+| path, each side | Magic | by hand | added over the schematic |
+|---|---|---|---|
+| emitters to Re | 0.2135 ohm | 0.2173 ohm | 0.0635 ohm, 0.95 % of Re |
+| TAIL label to Re | 0.3262 ohm | 0.3025 ohm | 0.1762 ohm, 2.6 % of Re |
+
+The contact bar is 0.1705 ohm by hand (88 cuts) against a credit of 0.150 ohm. The plate is 0.132 ohm by hand,
+and Magic's tail path lies 7.8 % above the hand figure, within the test's 15 %.
+
 ### Faults
 
 The fault `undersized_tail` draws every output leg of the mirror at a quarter of its width, in the
