@@ -23,9 +23,8 @@ const MARKER: Nm = 400;
 
 /// Metal1 30 um wide both ways needs a slit (Slt.c.M1), so a deeper plate is drawn as bars of at most 29.9 um
 /// with a slit of WIDE_SPACE between them. The slit is open for SLIT every RIB_PITCH and the ribs between fill
-/// the rest, so that the bars carry the current as one plate. Ribs of 2 um every 10 um left the plate of the
-/// sized record 0.15 ohm from each Re in Magic's extraction, against 0.13 ohm for the bars as one plate. The
-/// hand-written record's plate of 29.82 um passes the kit's DRC whole.
+/// the rest, so that the bars carry the current as one plate. The hand-written record's plate of 29.82 um passes
+/// the kit's DRC whole.
 const PLATE_MAX: Nm = 29_900;
 const SLIT: Nm = 2000;
 const RIB_PITCH: Nm = 10_000;

@@ -60,8 +60,9 @@ axis but for RREF and the riser to it.
   crosses the columns between it and the strip's outer end.
 - The VSS bar reaches the VSS strips of vga_bias where the core and its bias networks are wider than the
   DAC, and the riser to RREF then runs outside them.
-- A tail plate deeper than 29.9 um is drawn as bars with 0.6 um slits and ribs across them, since Metal1 more
-  than 30 um wide both ways needs a slit (Slt.c.M1). The bars together keep the plate's depth.
+- A tail plate deeper than 29.9 um is drawn as bars with 0.6 um slits between them, since Metal1 more than
+  30 um wide both ways needs a slit (Slt.c.M1). Each slit is open for 2 um every 10 um and ribs fill the rest,
+  so the bars together keep the plate's depth.
 
 The cell is 173.3 um wide and 121.4 um tall (21042 um2). The DAC sets the width, and the bias networks fit
 in the free space beside the core. In `vga_bias` alone the two sides are separate pieces, and signoff
