@@ -60,8 +60,9 @@ axis but for RREF and the riser to it.
   crosses the columns between it and the strip's outer end.
 - The VSS bar reaches the VSS strips of vga_bias where the core and its bias networks are wider than the
   DAC, and the riser to RREF then runs outside them.
-- A tail plate deeper than 29.9 um is drawn as bars with 0.6 um slits and ribs across them, since Metal1 more
-  than 30 um wide both ways needs a slit (Slt.c.M1). The bars together keep the plate's depth.
+- A tail plate deeper than 29.9 um is drawn as bars with 0.6 um slits between them, since Metal1 more than
+  30 um wide both ways needs a slit (Slt.c.M1). Each slit is open for 2 um every 10 um and ribs fill the rest,
+  so the bars together keep the plate's depth.
 
 The cell is 173.3 um wide and 121.4 um tall (21042 um2). The DAC sets the width, and the bias networks fit
 in the free space beside the core. In `vga_bias` alone the two sides are separate pieces, and signoff
@@ -356,6 +357,20 @@ rppd model takes 4.5 ohm um off each end on an extracted netlist (`postsim=1`, 0
 for that bar, so the last column is Magic's figure less that credit. The emitter wiring meets the 2 %
 bound. On the tail side the plate itself adds 0.088 ohm, and the contact bar's share above the credit
 takes the path to 2.3 %.
+
+The sized record's Re is 30 um wide (6.665 ohm, a share of 0.133 ohm), and its centre lies 39.8 um from the
+middle, so the tail plate needs 32.8 um of Metal1. Metal1 over 30 um wide both ways needs a slit (Slt.c.M1), so
+the plate is drawn as two bars of 16.575 um with a 0.6 um slit between them. The slit is open for 2 um every
+10 um and ribs fill the rest, so the bars carry the current as one plate. The test runs on the sized record as
+follows.
+
+| path, each side | Magic | by hand | added over the schematic |
+|---|---|---|---|
+| emitters to Re | 0.2135 ohm | 0.2173 ohm | 0.0635 ohm, 0.95 % of Re |
+| TAIL label to Re | 0.3262 ohm | 0.3025 ohm | 0.1762 ohm, 2.6 % of Re |
+
+The contact bar is 0.1705 ohm by hand (88 cuts) against a credit of 0.150 ohm. The plate is 0.132 ohm by hand,
+and Magic's tail path lies 7.8 % above the hand figure, within the test's 15 %.
 
 ### Faults
 
