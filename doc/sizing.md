@@ -1,6 +1,6 @@
 # Sizing of vga
 
-`manvel size --design designs/vga_hand.toml --space designs/vga_search.toml --op build/op/hand --table build/op/table.toml --rounds 3 --confirm 3 --jobs 7 --out build/size --write designs/vga.toml --report doc/sizing.md` wrote this report. Its figures come from that run. It read these files.
+`manvel size --design designs/vga_hand.toml --space designs/vga_search.toml --op build/op/hand --table build/op/table.toml --rounds 3 --confirm 3 --jobs 6 --out build/size --write designs/vga.toml --report doc/sizing.md` wrote this report. Its figures come from that run. It read these files.
 
 | input | file | SHA-256 |
 |---|---|---|
@@ -12,7 +12,7 @@ It wrote the record of the chosen point. A test holds the committed record to th
 
 | output | file | SHA-256 |
 |---|---|---|
-| written record | `designs/vga.toml` | `8384655a97d980186a934168a640256b4559b5707ee75122cfb1f661908faae5` |
+| written record | `designs/vga.toml` | `c42768c5ca2240e0a99210996dd4a71c86314df0c4f500a92ff67af6fd66c8ae` |
 
 ## The search
 
@@ -340,7 +340,7 @@ These catches of the chosen point are thin, each a listed miss under its row of 
 
 - `manvel:fault:gm3_margin`: trust, code 5 at typical by 0.88 dB, trust, code 5 at slow by 0.94 dB, trust, code 5 at fast by 0.84 dB.
 
-### Current record
+### Base record
 
 | fault | row | corner | predicted | limit | catch margin |
 |---|---|---|---|---|---|
@@ -377,7 +377,7 @@ These catches of the chosen point are thin, each a listed miss under its row of 
 - gm3_sign: the least margin is +0.655 dB (fast, trust, code 5).
 - cascode_short: the least margin is +0.189 V (fast, vce_dc).
 
-These catches of the current record are thin, each a listed miss under its row of signoff/pending.
+These catches of the base record are thin, each a listed miss under its row of signoff/pending.
 
 - `manvel:fault:gm3_margin`: trust, code 5 at typical by 0.73 dB, trust, code 5 at slow by 0.80 dB, trust, code 5 at fast by 0.65 dB.
 
