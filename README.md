@@ -3,7 +3,9 @@
 MANVEL sizes, draws and signs off bias-controlled SiGe gain stages on IHP SG13G2. Its first product is a
 2.4 GHz differential variable-gain amplifier whose gain is set by a six-level tail-current DAC. This
 landing holds the whole block `vga`, built from the design record through schematic, layout and sign-off.
-It joins the gain core `vga_core`, the bias DAC `vga_dac` and the bias networks `vga_bias`.
+It joins the gain core `vga_core`, the bias DAC `vga_dac` and the bias networks `vga_bias`. `manvel size`
+wrote the design record `designs/vga.toml` from the hand-written one, and the sections below describe the
+sized record.
 
 ## The design
 
@@ -17,15 +19,17 @@ VCAS and TAIL are inner nets.
 |---|---|---|
 | VDD | supply | 3.3 V |
 | VSS | supply | ground and substrate |
-| INP, INN | input | differential input, set on chip to 1.55 V through 7.9 kohm, AC coupled by the source through 10 pF to 22 pF |
+| INP, INN | input | differential input, set on chip to 1.55 V through 8.0 kohm, AC coupled by the source through 10 pF to 22 pF |
 | OUTP, OUTN | output | differential output into 100 ohm differential, AC coupled by the bench |
 | D0 to D5 | input | one-hot DAC code, VIH 0.9 V and VIL 0.3 V, D5 the highest gain |
 
-The input coupling capacitors belong to the source. 22 pF is the largest that the start-up allows. A larger
-one holds the inputs low while VDD rises, and the input pair's VCE grows with it, to 1.37 V with 22 pF and
-1.50 V with 33 pF at the slow corner on the schematic (ramp bench). 10 pF is the smallest we state, 6.6 ohm
-at 2.4 GHz, and the ac bench runs with it, where the gain is lowest (0.05 dB below 22 pF on the schematic
-at typical).
+The input coupling capacitors belong to the source. 22 pF is the largest we state. A larger one holds the
+inputs low while VDD rises, and the input pair's VCE grows with it. On the schematic at typical the input
+pair peaks at 1.20 V with 10 pF and at 1.35 V with 22 pF (ramp bench, the test
+`larger_coupling_lifts_the_input_pair_peak`). The largest VCE of any device through the ramp, with either
+capacitor, is 1.383 V at the slow corner, against the row's 1.5 V less its 50 mV band (make size on the
+schematic). 10 pF is the smallest we state, 6.6 ohm at 2.4 GHz, and the ac bench runs with it, where the
+gain is lowest.
 
 Under a layout fault a net keeps its name only where it is a port or carries a label, so every net that
 a bench probes is labelled in the top cell with the flattened name that signoff gives it.
@@ -62,39 +66,52 @@ axis but for RREF and the riser to it.
   DAC, and the riser to RREF then runs outside them.
 - A tail plate deeper than 29.9 um is drawn as bars with 0.6 um slits between them, since Metal1 more than
   30 um wide both ways needs a slit (Slt.c.M1). Each slit is open for 2 um every 10 um and ribs fill the rest,
-  so the bars together keep the plate's depth.
+  so the bars together keep the plate's depth. The sized core's plate is two bars of 16.575 um.
 
-The cell is 173.3 um wide and 121.4 um tall (21042 um2). The DAC sets the width, and the bias networks fit
+The cell is 178.6 um wide and 123.1 um tall (21992 um2). The DAC sets the width, and the bias networks fit
 in the free space beside the core. In `vga_bias` alone the two sides are separate pieces, and signoff
 takes VDD, VSS and VCAS as joined by the level above (`joined` in `signoff/vga.toml`).
 
 ### Bias networks
 
 `vga_bias` holds two rppd networks on VDD, all of w = 0.5 um. The cascode network is one divider of a top
-segment (l = 9.21 um) and a bottom segment (l = 36.96 um), built as two mirror halves in parallel, each half
-two top and two bottom segments in series. Each input has a divider of its own (l = 32.8 um and 29 um). One
-shared divider with a resistor to each input would draw more current for the same droop.
+segment (l = 9.08 um) and a bottom segment (l = 37.09 um), built as two mirror halves in parallel, each half
+two top and two bottom segments in series. Each input has a divider of its own (l = 33.26 um and 29.43 um).
+One shared divider with a resistor to each input would draw more current for the same droop. The cell's box
+is 173.8 um by 64.7 um and holds the core's place between its two sides.
 
 | network | level at 3.3 V | source resistance | current, typical | current, fast | time constant |
 |---|---|---|---|---|---|
-| cascode base VCAS | 2.630 V | 3.84 kohm | 0.139 mA | 0.154 mA | 3.9 ns with 1 pF |
-| each input | 1.549 V | 7.89 kohm | 0.104 mA | 0.116 mA | 79 ns with 10 pF, 173 ns with 22 pF |
-| both | | | 0.348 mA | 0.386 mA | |
+| cascode base VCAS | 2.639 V | 3.80 kohm | 0.139 mA | 0.155 mA | 3.8 ns with 1 pF |
+| each input | 1.550 V | 7.999 kohm | 0.103 mA | 0.114 mA | 80 ns with 10 pF, 176 ns with 22 pF |
+| both | | | 0.345 mA | 0.383 mA | |
 
 The levels, source resistances and currents are the kit's typical rppd by hand, and the test
-`levels_and_resistances_match_hand_calculation` finds the same to 0.1 % in ngspice. The fast-corner
-currents come from ngspice (`networks_draw_within_their_share_at_the_fast_corner`). The time constants are
-the source resistance with a known load, and ngspice agrees to 0.8 %.
+`levels_and_resistances_match_hand_calculation` finds the same to 0.1 % in ngspice. The fast-corner current
+of each network is the loader's estimate, its typical current with the rppd 10 % under its sheet
+resistance, and ngspice gives 0.3825 mA for both against the estimate's 0.3829 mA
+(`networks_draw_within_their_share_at_the_fast_corner`). The time constants are the source resistance with
+a known load, and ngspice agrees to 0.8 %.
 
-- The cascode network sits at 2.63 V with no load. The base current of Q3 and Q4 pulls it down by about
-  0.1 V at code 5, where the output sits lowest, and by a few millivolts at code 0, where VCE of the cascode
-  is largest. The droop widens the window between vbc at code 5 and VCE at code 0.
-- VCAS carries well under 1 pF. The four cascode devices add about 76 fF each at code 5 in ngspice, and
-  the extraction of vga puts 22 fF of wiring on the net, so the network follows VDD within 4 ns, inside the
-  plan's 11 ns.
-- Each input network's 7.89 kohm is under the 8 kohm at which 25 uA of base current drops 0.2 V. It sets
-  the start-up time constant with the coupling capacitor, which bounds the capacitor at 22 pF.
-- Both networks draw 0.386 mA at the fast corner, within the 0.4 mA that the 24 mA supply row leaves them.
+`manvel size` derived both networks from the hand-written record (Sizing).
+
+- The cascode network keeps the hand record's series resistance, 23.7 kohm, and so its current. Its ratio
+  of VDD, 0.7998, sits in the middle of the window of 0.7797 to 0.8190 that keeps the VCE rows and vbc with
+  their bands at every code and corner on the model (Sizing of vga, Chosen point), and its source resistance
+  follows.
+- The cascode network sits at 2.639 V with no load. The base current of Q3 and Q4 pulls it down to 2.566 V
+  at code 5 with a 14.8 mA tail on the schematic at typical (`cascode_vce_matches_hand_calculation`), where
+  the output sits lowest, and by about 11 mV at code 0, where VCE of the cascode is largest (by hand at a
+  beta of 800, `ramp_vce_lies_between_the_settled_cascode_and_the_row`). The droop widens the window between
+  vbc at code 5 and VCE at code 0.
+- The six cascode devices add about 54 fF each to VCAS at code 5 (`manvel op` on the schematic at typical),
+  0.32 pF in all, which leaves 0.68 pF of the bench's 1 pF for wiring. With 1 pF the network follows VDD
+  within 3.8 ns, inside the plan's 11 ns.
+- Each input divider sits at 1.55 V. Its source resistance is the one across which the base current of the
+  largest code-5 tail drops 0.2 V, capped at the loader's 8 kohm, and the cap binds, so each input sees
+  7.999 kohm. With the coupling capacitor it sets the start-up time constant, which bounds the capacitor at
+  22 pF.
+- Both networks draw 0.383 mA at the fast corner, within the 0.4 mA that the 24 mA supply row leaves them.
 
 The record loader refuses an input network over 8 kohm and networks that would draw more than 0.4 mA with
 the rppd 10 % under its typical sheet resistance.
@@ -102,9 +119,11 @@ the rppd 10 % under its typical sheet resistance.
 ### vga_core
 
 `vga_core` is a differential pair of npn13G2 with rppd emitter degeneration, cascoded by a second npn13G2
-pair and loaded by rppd resistors to VDD. Each of Q1 to Q4 is two Nx = 10 devices in parallel, which
-keeps IC/IKF at 0.22 with 10 mA a side. The tail current source, the cascode base and the input common
-mode come from outside the core. Inside vga the DAC feeds TAIL and the bias networks feed VCAS, INP and INN.
+pair and loaded by rppd resistors to VDD. Q1 and Q2 are each four Nx = 8 devices in parallel, and Q3 and
+Q4 each three. With 8 mA a side at I_max that is IC/IKF 0.11 in the input pair and 0.15 in the cascode,
+and 0.16 and 0.21 at the loader's 11.3 mA a side. The tail current source, the cascode base and the input
+common mode come from outside the core. Inside vga the DAC feeds TAIL and the bias networks feed VCAS, INP
+and INN.
 
 | port | direction | function |
 |---|---|---|
@@ -117,29 +136,46 @@ mode come from outside the core. Inside vga the DAC feeds TAIL and the bias netw
 
 The layout also labels the inner nets C1, C2 (collectors of Q1 and Q2) and E1, E2 (their emitters), so
 that benches can probe every collector-emitter voltage on the extracted netlist and under a layout fault.
+The layout is 158.2 um wide and 66.4 um tall (10499 um2).
 
 | device | size | from |
 |---|---|---|
-| Q1 to Q4 | 2 x npn13G2 Nx = 10 each | IC/IKF at most 0.3 |
-| Re | rppd w = 45 um, l = 0.5 um, 4.4 ohm | IIP3 at the fast corner, and at least the device's 1.8 ohm at hbt_wcs |
-| RL | rppd w = 12 um, l = 2.04 um, 50 ohm | gain and the cascode-base window, 1 mA per um in the Metal1 that feeds it |
-| tail | 2 mA to 20 mA, by the DAC | the supply budget of 22.6 mA at code 5, fast corner |
-| cascode base | 2.63 V at VDD = 3.3 V with no load, from vga_bias | the window between vbc at 22.6 mA and VCE at 2 mA |
+| Q1, Q2 | 4 x npn13G2 Nx = 8 each | the least supply of the search, IC/IKF at most 0.3 |
+| Q3, Q4 | 3 x npn13G2 Nx = 8 each | the least supply of the search, IC/IKF at most 0.3 |
+| Re | rppd w = 30 um, l = 0.5 um, 6.66 ohm | IIP3 at the slow corner, and at least the input devices' 1.13 ohm at hbt_wcs |
+| RL | rppd w = 12 um, l = 2.5 um, 59.9 ohm | gain at the slow corner, 1 mA per um in the Metal1 that feeds it |
+| tail | 2.29 mA to 16 mA, by the DAC | the least code-5 supply that meets every row, within the budget of 22.6 mA at code 5, fast corner |
+| cascode base | 2.639 V at VDD = 3.3 V with no load, from vga_bias | the middle of the window between vbc at code 5 and VCE at code 0 |
 
-`designs/vga.toml` holds these numbers. It is written by hand until `manvel size` exists. The first core
-had Re = 3.3 ohm and RL = 55 ohm, which left IIP3 at -5.56 dBm at the fast corner. Re, RL and the cascode
-base now follow the schematic study of the first review (design review, finding 11).
+`manvel size` wrote `designs/vga.toml` from the hand-written record `designs/vga_hand.toml`, the base of
+its search (Sizing). It chose these sizes as the point of least code-5 supply that meets every row with its
+guard band on the schematic at every corner, and its report, Sizing of vga, sets them beside the hand record
+with every derived value and the reasons. Gain and IIP3 at the slow corner bind it, at 12.66 dB and -3.67 dBm
+against 12.5 dB and -4 dBm with their bands (make size on the schematic). RL is the longest of the search
+space, and below 16 mA of I_max no candidate of the space meets every row on the model. The input devices'
+1.13 ohm is the kit's re of 4.53 ohm a device at hbt_wcs over four in parallel (`manvel op` at the slow
+corner).
+
+The hand record came from the first core, which had Re = 3.3 ohm and RL = 55 ohm and left IIP3 at
+-5.56 dBm at the fast corner. Its Re of 4.4 ohm, RL of 50 ohm and cascode base follow the schematic study
+of the first review (design review, finding 11).
 
 ### Bias DAC
 
-`vga_dac` is the tail mirror and its six-level DAC. An rppd from VDD (RREF, w = 1 um, l = 39 um) feeds the
-diode-connected unit MREF. The base leg MB and the unary legs M1 to M5 mirror it into TAIL, and each
-unary leg's source S_j goes to VSS through one switch for each of D_j to D5, so the tail follows the
-highest hot line. A unit is sg13_lv_nmos with w = 7.5 um and l = 1 um. A step of (I_max - I_min)/18 is four
-units, so every leg is an even count of units, and the mirror ratio is 80 against one reference unit. RREF
-sets the code-5 tail at 19.1 mA at typical on the schematic, and keeps the largest tail of any word within
-the 22.6 mA budget at the fast corner. The record loader refuses a DAC whose base leg is not a whole number
-of units, whose mirror ratio is under 50, or whose reference could carry more than 1.2 mA per um.
+`vga_dac` is the tail mirror and its six-level DAC. An rppd from VDD (RREF, w = 1 um, l = 51.27 um,
+13.24 kohm) feeds the diode-connected unit MREF. The base leg MB and the unary legs M1 to M5 mirror it into
+TAIL, and each unary leg's source S_j goes to VSS through one switch for each of D_j to D5, so the tail
+follows the highest hot line. A unit is sg13_lv_nmos with w = 5.71 um and l = 1 um. A step of
+(I_max - I_min)/18, 0.762 mA, is four units, so every leg is an even count of units. The base leg is 12
+units, and the mirror ratio 84 against one reference unit.
+
+The DAC keeps the hand record's current density, so the unit width and the switch width a step scale with
+the step current, and the mirror's gate voltage and the switches' drop stay those of the hand record. RREF
+carries I_max over the mirror ratio, 0.190 mA, with the hand record's 2.52 V across it. The code-5 tail is
+15.45 mA at typical on the schematic (`tail_of_code_5_matches_hand_calculation`), and the largest tail of
+any word is 15.78 mA at typical and 17.77 mA at the fast corner, within the 22.6 mA budget (make size on the
+schematic). The record loader refuses a DAC whose base leg is not a whole number of units, whose mirror
+ratio is under 50, or whose reference could carry more than 1.2 mA per um.
 
 | port | direction | function |
 |---|---|---|
@@ -148,18 +184,22 @@ of units, whose mirror ratio is under 50, or whose reference could carry more th
 | TAIL | output | the drains of the mirror, joined to the TAIL plate of `vga_core` from above |
 | D0 to D5 | input | one-hot code, of which D0 drives nothing, since code 0 is the base leg alone |
 
-| device | size | carries at the 22.6 mA budget |
+| device | size | carries at the record's largest tail, 18.58 mA |
 |---|---|---|
-| MREF | 1 unit | 0.359 mA, VDD over RREF at its lowest |
-| MB, M1 to M5 | 8, 12, 8, 8, 12 and 32 units | 0.2825 mA a unit |
-| switches of leg j | (3, 2, 2, 3 or 8) x 40 um, l = 0.13 um, 4 fingers of 10 um a step | the whole leg, alone |
+| MREF | 1 unit | at most 0.277 mA, VDD over RREF at its lowest |
+| MB, M1 to M5 | 12, 12, 8, 8, 12 and 32 units | 0.221 mA a unit |
+| switches of leg j | (3, 2, 2, 3 or 8) x 30.48 um, l = 0.13 um, 4 fingers of 7.62 um a step | the whole leg, alone |
 
-The layout is 173.3 um by 51.5 um (8929 um2). One row of 83 units runs under the TAIL bus, with MREF in the
-centre, the legs interleaved in mirror pairs about it and a dummy at each end on VSS. One GatPoly strap
-with a Cont on every finger joins the gates. Rails for VSS, GATE and S1 to S5 run under the row, and the
-switches sit below them as mirror halves, each half rising to its leg's rail. The VSS bus and the code
-lines run along the bottom, VSS trunks at both ends and RREF at the left end reach the top edge, and D0 to
-D5 are pins on the bottom edge. GATE and S1 to S5 are labelled for the benches.
+The record's largest tail is I_max over 0.9, for RREF 10 % under its typical sheet resistance, with 0.8 mA
+more for the largest word, at the fast corner.
+
+The layout is 178.6 um by 53.5 um (9554 um2). One row of 87 units, 164.2 um long, runs under the TAIL bus,
+with MREF in the centre, the legs interleaved in mirror pairs about it and a dummy at each end on VSS. One
+GatPoly strap with a Cont on every finger joins the gates. Rails for VSS, GATE and S1 to S5 run under the
+row, and the switches sit below them in a row of 125.7 um as mirror halves, each half rising to its leg's
+rail. The VSS bus and the code lines run below the switches, and VSS trunks at both ends and RREF at the
+left end reach the top edge. RREF reaches 12 um further down than the code lines and sets the bottom edge,
+and D0 to D5 are pins on that edge. GATE and S1 to S5 are labelled for the benches.
 
 Every Via1 pad, strip, rail, bus and trunk is sized for its current at the record's largest tail at the fast
 corner, and every rail holds at least one row of Via1 cuts, and no length of a
