@@ -47,41 +47,47 @@ Findings
      - Blocks the release
      - IC/IKF at most 0.3 for every npn13G2, and sizing confirms each candidate with ngspice and carries
        the model error into its targets.
-     - The record keeps IC/IKF at 0.22 for every device with 10 mA a side (two Nx = 10 devices for each
-       of Q1 to Q4). ``manvel predict`` prints ngspice's gm VT/IC beside the model's ratio for each code
-       (0.862 against 0.825 at code 5 on the schematic at typical). ``manvel trust`` holds the model to a
+     - The written record keeps IC/IKF at 0.16 for Q1 and Q2 (four Nx = 8 devices a side) and 0.21 for Q3
+       and Q4 (three Nx = 8) at the 22.6 mA budget, where the loader checks it. ``manvel predict`` prints
+       ngspice's gm VT/IC beside the model's ratio for each code (0.862 against 0.825 at code 5 on the
+       hand-written record's schematic at typical). ``manvel trust`` holds the model to a
        two-tone transient at every code. ``manvel size`` runs the current record and the best candidates
        of each round on the schematic at the three corners with the ac, dc, twotone and ramp benches, and
        moves each row's target by the model's figure less the schematic's
        (``a_confirmation_moves_the_targets_by_the_model_error``). ``make size`` found the model's IIP3
-       0.59 to 0.78 dB above the schematic, and ``doc/sizing.md`` gives every row's error at every corner.
-       The record itself is still written by hand (``manvel:size:search``).
+       0.55 to 0.78 dB above the schematic, and ``doc/sizing.md`` gives every row's error at every corner.
+       ``make size`` now writes the record, and the CI run of this landing signed it off.
    * - 4
      - Operating points taken before the design exists give a prediction of another design.
      - Wrong result
      - ``manvel op`` runs on the written record, and predictions carry the record's hash.
-     - ``manvel op`` writes the SHA-256 of the record into each op file, and ``manvel predict`` refuses
-       an op file of another record (``an_op_file_of_another_record_is_refused``). ``manvel trust
-       --compare`` refuses one too (``an_op_file_of_another_record_fails_the_comparison``). For the
-       search, ``manvel op --table`` sweeps one npn13G2 of each Nx of the space over IC and VCE at each
-       corner, and the model solves each candidate's own operating points from it. Through the table, the
-       record's gain of every code lies within 0.05 dB and its IIP3 within 0.1 dB of the prediction from its
-       own op (``the_model_from_the_table_matches_the_prediction_from_the_op``), and an off-grid point lies
-       within 0.5 % of gm of a direct ngspice run (``the_table_matches_ngspice_off_its_grid``).
+     - ``manvel op`` writes the SHA-256 of the record into each op file, and ``manvel predict`` refuses an op
+       file of another record (``an_op_file_of_another_record_is_refused``). ``manvel trust --compare``
+       refuses one too (``an_op_file_of_another_record_fails_the_comparison``). For the search, ``manvel op
+       --table`` sweeps one npn13G2 of each Nx of the space over IC and VCE at each corner, and the model
+       solves each candidate's own operating points from it
+       (``the_model_from_the_table_matches_the_prediction_from_the_op``,
+       ``the_table_matches_ngspice_off_its_grid``). ``make size`` now writes ``designs/vga.toml`` and puts its
+       SHA-256 in ``doc/sizing.md``, and the test ``the_committed_record_is_the_one_the_sizing_report_wrote``
+       holds the committed record to it, while ``a_record_changed_by_one_value_fails_the_hash_check`` fails a
+       copy with one value changed. ``make trust`` and the trust bench of the CI run of this landing ran
+       ``manvel op`` on the written record itself, on the schematic and on the extracted vga at the three
+       corners, and counted 6 of 6 codes at each.
    * - 5
      - Halving Re moved IIP3 by only its own margin, and a half-width tail left the gain above the row, so
        named faults were not sure to fail.
      - Blocks the release
      - Drawn Re at least the device's own emitter resistance, and the tail fault at a quarter width.
-     - The record's Re is 4.4 ohm against 1.8 ohm of device emitter resistance at hbt_wcs for the two
-       parallel Nx = 10 devices. The fault ``undersized_tail`` draws every output leg of the mirror at a
-       quarter of its width and is caught by ``spec:gain``: 8.42 dB at typical, 7.69 dB at slow and
-       9.16 dB at fast against at least 12 dB. The fault ``half_degeneration`` puts a second Re in
-       parallel with each Re in the schematic and the layout, and ``spec:iip3`` catches it at -7.03 dBm
-       at typical, -6.96 dBm at slow and -7.20 dBm at fast against at least -5 dBm. ``manvel size``
-       refuses a candidate whose Re lies under the input device's own emitter resistance at any corner (rule
-       ``re_floor``). The faults' predicted figures and catch margins in the sizing report come with the
-       next issue (``manvel:size:search``).
+     - The written record's Re is 6.66 ohm against 1.13 ohm of device emitter resistance for the four parallel
+       Nx = 8 devices at hbt_wcs, and ``manvel size`` refuses a candidate whose Re lies under it at any corner
+       (rule ``re_floor``). The sizing report predicts each planted fault's figure and catch margin at every
+       corner with 4 % of Re of emitter wiring and the corner's tail (``doc/sizing.md``, Planted faults):
+       half_degeneration by 2.24 dB at fast, undersized_tail by 3.77 dB at fast, the cascode short by 0.160 V
+       at fast, and gm3_sign by 0.84 dB at code 5 at fast, the thin catch that ``manvel:fault:gm3_margin``
+       lists. The tests in ``crates/manvel/tests/faults.rs`` hold each kind of prediction to a measured figure
+       or a hand calculation. In the CI run of this landing signoff caught every fault on the written record:
+       undersized_tail by ``spec:gain``, half_degeneration by ``spec:iip3`` and both cascode shorts (Results
+       in the README).
    * - 6
      - A bench that probes an unlabelled inner node crashes under a layout fault, and a crash is no catch.
      - Blocks the release
@@ -96,19 +102,28 @@ Findings
      - Wrong result
      - Sizing holds both bounds at every corner. The cascode base may follow the code, or RL may drop
        toward 50 ohm. The divider time constant is at most 20 ns.
-     - The cascode network of ``vga_bias`` sits at 2.63 V with no load and 3.84 kohm, and the base
-       current of Q3 and Q4 pulls it down at high codes, which widens the window. On the extracted vga
-       the dc bench holds VCE at 1.412 V or below (slow, code 0) and vbc at -191 mV or below over all 64
-       words, and the ramp bench holds VCE at 1.412 V through start-up. With 1 pF on it the network's
-       time constant is 3.9 ns.
+     - ``manvel size`` derives the cascode network of every candidate with its ratio of VDD in the middle of
+       the cascode window, the range that keeps vbc at most 0 V at the largest tail and the VCE rows, the
+       ramp's among them, with their 50 mV band at every code and corner
+       (``the_derived_network_lies_in_the_middle_of_its_window``, ``the_window_moves_by_the_vce_band``). A
+       shut window refuses the candidate and names the rows that bound it
+       (``a_shut_window_refuses_the_candidate_and_names_its_rows``), and so does a network slower than 11 ns
+       (``a_cascode_network_slower_than_11_ns_is_refused``,
+       ``the_derived_cascode_network_follows_vdd_well_within_11_ns``). The written record's network sits at
+       2.639 V with no load and 3.80 kohm, with a window of 0.7797 to 0.8190 of VDD around its 0.7998. On the
+       extracted vga the dc bench holds VCE at 1.385 V or below (slow, code 0) and vbc at -200 mV or below
+       over all 64 words, and the ramp bench holds VCE at 1.385 V through start-up (CI run of this landing).
    * - 8
      - A reference set by an rppd rises with 1/rsh, so the supply current does not close at the fast
        corner.
      - Blocks the release
      - The code-5 tail is budgeted at 22.6 mA at the fast corner, with a mirror ratio of at least 50.
-     - The mirror ratio is 80, and the record refuses one under 50. The project's row ``tail_budget``
-       holds the largest tail of any word within 22.6 mA at every corner after extraction (21.02 mA at
-       fast), and the supply row is met with the bias networks (21.68 mA at fast).
+     - The written record's mirror ratio is 84, and the loader refuses one under 50. ``manvel size`` derives
+       RREF from I_max and the mirror ratio with the hand-written record's drop across it
+       (``the_derived_dac_matches_the_hand_calculation``), and runs the real DAC and both bias networks at
+       every corner on the schematic. In the CI run of this landing the project's row ``tail_budget`` holds
+       the largest tail of any word at 17.01 mA at fast, and the supply row is met with the bias networks at
+       17.60 mA at fast, 4.08 mA under the hand-written record's 21.68 mA.
    * - 9
      - At each detector threshold the falling XOR output may beat the rising one, leaving no DAC line hot.
      - Weak now
@@ -190,9 +205,11 @@ with the core's second revision, and the figures here come from the runs named i
      - Wrong result
      - The dc bench steps 2, 20 and 22.6 mA, drives the cascode base from an ideal source (no drop), and
        prints ``vbc_v``. The project's row ``vbc`` holds it at most 0 V.
-     - The row ``vbc`` on the extracted netlist: -5.9 mV at slow, -60 mV at typical and -115 mV at fast,
-       each at 22.6 mA. The margin at slow is thin, and the cascode bias network has to keep it. On the
-       whole vga with its bias networks and the DAC's own tail the row holds at -191 mV or below.
+     - The row ``vbc`` on the extracted netlist: -5.9 mV at slow, -60 mV at typical and -115 mV at fast, each
+       at 22.6 mA, on the first core with an ideal cascode base. ``manvel size`` holds vbc at most 0 V at the
+       largest tail at every corner as one bound of the cascode window from which it derives the network
+       (finding 7). On the written record the row holds at -237 mV, -235 mV and -200 mV at typical, slow and
+       fast over all 64 words (CI run of this landing).
    * - 13
      - The outer part of each Re terminal is fed only through the PCell's 0.3 um Metal1 strip.
      - Wrong result
@@ -213,8 +230,14 @@ with the core's second revision, and the figures here come from the runs named i
      - Wrong result
      - The emitter wiring stays under 2 % of Re. The tail plate is sized so that its Metal1 adds at most
        2 % of Re a side (0.088 ohm), since the differential current crosses it.
-     - The fault ``half_degeneration`` on the extracted vga, with its emitter wiring in place, gives
-       -7.20 dBm at fast and -6.96 dBm at slow, the nearest corner, 1.96 dB beyond the row.
+     - The emitter wiring stays under 2 % of Re: on the written record Magic's emitter path adds 0.95 % of Re
+       and the tail path 2.6 %, against the hand figures of
+       ``emitter_and_tail_paths_match_the_hand_calculation`` (README, Emitter and tail wiring). The sizing
+       report computes the halved-degeneration catch with 4 % of Re of wiring in series and the corner's tail,
+       2.24 dB beyond the row at fast, the nearest corner (``doc/sizing.md``, Planted faults), and
+       ``the_halved_degeneration_lies_above_what_signoff_measured_and_near_it`` holds the prediction to
+       signoff's figure on the hand-written record. In the CI run of this landing signoff caught the fault on
+       the written record by ``spec:iip3``.
    * - 16
      - A probe by device name voids the dc bench on the extracted netlist, where the parallel devices are
        renamed.
@@ -235,10 +258,14 @@ with the core's second revision, and the figures here come from the runs named i
        for the input.
      - Wrong result
      - Each network has its own bound, and both draw at most 0.4 mA at fast.
-     - ``vga_bias``. The cascode network has 3.84 kohm and 3.9 ns with 1 pF, the input networks 7.89 kohm
-       each, and the port table states 22 pF as the largest input coupling capacitor. Both draw
-       0.386 mA at fast in ngspice, and the record loader refuses an input network over 8 kohm or
-       networks over 0.4 mA. The ramp bench holds VCE at 1.412 V or below (row ``vce_ramp``).
+     - ``manvel size`` derives both networks. Each input divider sits at 1.55 V with the source resistance
+       across which the base current of the candidate's largest tail drops 0.2 V, capped at the loader's 8
+       kohm (``the_derived_input_dividers_match_the_hand_calculation``), and the model's ramp VCE of the input
+       pair with 22 pF bounds the cascode window. The cascode network keeps the hand-written record's series
+       resistance and follows VDD within 11 ns (finding 7). Networks that draw over 0.4 mA at fast are refused
+       as breaking the supply row (``networks_that_break_the_bias_budget_refuse_the_candidate``). On the
+       written record both draw 0.3825 mA at fast in ngspice, and the ramp bench holds VCE at 1.385 V or below
+       (row ``vce_ramp``, CI run of this landing).
    * - 19
      - Seven of ten code mutations, and swapped E1 and E2 labels, passed every test.
      - Wrong result

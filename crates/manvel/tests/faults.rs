@@ -65,9 +65,9 @@ fn schematic() -> Schematic {
 }
 
 // HALVED DEGENERATION
-// signoff caught half_degeneration on the extracted vga at -7.03, -6.96 and -7.20 dBm (README, Faults
-// table of Results). The prediction must lie above it, since every term it leaves out lowers IIP3, and near
-// it. At typical on the model alone, Re left whole gives -2.58 dBm, 3.2 dB above the band, and Re at a
+// signoff caught half_degeneration on the extracted vga of the record written by hand at -7.03, -6.96 and
+// -7.20 dBm, with the second Re of that landing's fault drawn in the middle of the tail plate. The prediction
+// must lie above it, since every term it leaves out lowers IIP3, and near it. At typical on the model alone, Re left whole gives -2.58 dBm, 3.2 dB above the band, and Re at a
 // quarter -7.94 dBm, below what signoff measured.
 
 const MEASURED_IIP3_DBM: [f64; 3] = [-7.03, -6.96, -7.20];

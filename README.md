@@ -235,55 +235,58 @@ views.
 
 ## Results
 
-`signoff run signoff/vga.toml` at this landing ends SIGNOFF PASS. We ran it through `bash .ci/run` on a
-clean clone, and every figure here comes from that run, on the netlists that signoff extracted with wire
-resistance (`parasitics = "rc"`). Each row takes the worst of the four logic-level pairs, and the ramp rows
-the worst of their eight runs. The iip3 row takes three pairs, and iip3_trust holds the fourth, 1.2/0 V,
-which the trust bench runs.
+`signoff run signoff/vga.toml` at this landing ends SIGNOFF PASS on the record that `manvel size` wrote.
+We ran it through `bash .ci/run` on a clean clone, and every figure here comes from that run, on the
+netlists that signoff extracted with wire resistance (`parasitics = "rc"`). Each row takes the worst of the
+four logic-level pairs, and the ramp rows the worst of their eight runs. The iip3 row takes three pairs, and
+iip3_trust holds the fourth, 1.2/0 V, which the trust bench runs.
 
 | row | typical | slow | fast | limit |
 |---|---|---|---|---|
-| gain | 14.14 dB | 13.49 dB | 14.77 dB | at least 12 dB |
-| gain_range | 9.85 dB | 10.35 dB | 8.53 dB | at least 6 dB |
-| monotonic | 1.048 dB | 1.074 dB | 0.968 dB | at least 0.1 dB |
-| bandwidth | 24.5 GHz | 22.2 GHz | 27.3 GHz | at least 8 GHz |
-| supply | 19.29 mA | 17.13 mA | 21.68 mA | at most 24 mA |
-| vce_dc | 1.3988 V | 1.4117 V | 1.3911 V | at most 1.5 V |
-| vce_ramp | 1.3988 V | 1.4117 V | 1.3911 V | at most 1.5 V |
+| gain | 12.99 dB | 12.43 dB | 13.51 dB | at least 12 dB |
+| gain_range | 7.91 dB | 8.27 dB | 7.03 dB | at least 6 dB |
+| monotonic | 0.899 dB | 0.929 dB | 0.830 dB | at least 0.1 dB |
+| bandwidth | 19.0 GHz | 17.1 GHz | 21.3 GHz | at least 8 GHz |
+| supply | 15.68 mA | 13.97 mA | 17.60 mA | at most 24 mA |
+| vce_dc | 1.3705 V | 1.3847 V | 1.3619 V | at most 1.5 V |
+| vce_ramp | 1.3705 V | 1.3847 V | 1.3619 V | at most 1.5 V |
 | mos_dc | 1.32 V | 1.32 V | 1.32 V | at most 1.32 V |
 | mos_ramp | 1.32 V | 1.32 V | 1.32 V | at most 1.32 V |
-| iip3 | -3.61 dBm | -3.73 dBm | -3.57 dBm | at least -5 dBm |
-| vbc (own) | -192 mV | -191 mV | -193 mV | at most 0 V |
-| tail_budget (own) | 18.69 mA | 16.60 mA | 21.02 mA | at most 22.6 mA |
+| iip3 | -3.49 dBm | -3.80 dBm | -3.22 dBm | at least -5 dBm |
+| vbc (own) | -237 mV | -235 mV | -200 mV | at most 0 V |
+| tail_budget (own) | 15.14 mA | 13.50 mA | 17.01 mA | at most 22.6 mA |
 | trust (own) | 6 codes | 6 codes | 6 codes | at least 5 of the 6 codes |
-| iip3_trust (own) | -3.28 dBm | -3.35 dBm | -3.30 dBm | at least -5 dBm |
+| iip3_trust (own) | -3.16 dBm | -3.41 dBm | -2.94 dBm | at least -5 dBm |
 
-The stretch rows are met. nf is 1.40 dB at typical, 1.63 dB at slow and 1.20 dB at fast (at most 10 dB),
-gain_sigma is 0.096 dB over 40 mismatch samples at typical (at most 0.3 dB), and the area of vga is
-20938 um2 (at most 40000 um2).
+The stretch rows are met. nf is 1.40 dB at typical, 1.59 dB at slow and 1.24 dB at fast (at most 10 dB),
+gain_sigma is 0.033 dB over 40 mismatch samples at typical (at most 0.3 dB), and the area of vga is
+21992 um2 (at most 40000 um2).
 
-- The supply row now holds the bias networks, about 0.39 mA at fast.
+- The gain row binds the sized block, with 0.43 dB at slow, and IIP3 keeps 1.20 dB at slow. The search
+  left 0.16 dB over the 0.5 dB band on the schematic at slow, and the extraction took 0.22 dB of it
+  (12.66 dB on the schematic in `doc/sizing.md`, 12.43 dB here), inside the band.
+- The supply row now holds the bias networks, about 0.38 mA at fast.
 - mos_dc and mos_ramp are the 1.32 V logic level on the gate of an on switch, exactly at the row.
 - The largest VCE, in the dc bench and through the ramp alike, is that of the cascode at code 0 once VDD
   has settled, where its collector sits highest. The largest vbc is that of the cascode at the largest
   tail, where the base current of Q3 and Q4 has pulled the cascode base down.
-- The ramp's input pair peaks at 1.20 V, 1.21 V and 1.19 V with 10 pF of input coupling, and at 1.34 V,
+- The ramp's input pair peaks at 1.20 V, 1.22 V and 1.19 V with 10 pF of input coupling, and at 1.35 V,
   1.37 V and 1.32 V with 22 pF (typical, slow, fast), both at code 0.
 - IIP3 is worst at 0.9/0.3 V at every corner, where the switches are least on and the tail is lowest. At
-  1.2/0 V it is -3.28 dBm, -3.35 dBm and -3.30 dBm (iip3_trust). Every IM3 product of the twotone and
-  trust benches stood at least 74.8 dB above the numerical floor of its run.
+  1.2/0 V it is -3.16 dBm, -3.41 dBm and -2.94 dBm (iip3_trust). Every IM3 product of the twotone bench
+  stood at least 81.5 dB above the numerical floor of its run.
 
 The ac bench gives the gain of each code at the level pair of the worst code-5 gain, which is 0.9/0.3 V at
 every corner. The dc bench gives the tail of each one-hot code, the largest over the level pairs.
 
 | code | gain, typical | gain, slow | gain, fast | tail, typical | tail, slow | tail, fast |
 |---|---|---|---|---|---|---|
-| 0 | 4.29 dB | 3.14 dB | 6.24 dB | 2.29 mA | 1.90 mA | 3.13 mA |
-| 1 | 8.93 dB | 8.18 dB | 9.90 dB | 4.88 mA | 4.38 mA | 5.83 mA |
-| 2 | 10.47 dB | 9.78 dB | 11.26 dB | 6.72 mA | 6.03 mA | 7.65 mA |
-| 3 | 11.52 dB | 10.85 dB | 12.22 dB | 8.54 mA | 7.65 mA | 9.55 mA |
-| 4 | 12.59 dB | 11.94 dB | 13.25 dB | 11.23 mA | 10.05 mA | 12.56 mA |
-| 5 | 14.14 dB | 13.49 dB | 14.77 dB | 18.17 mA | 16.17 mA | 20.37 mA |
+| 0 | 5.08 dB | 4.16 dB | 6.49 dB | 2.51 mA | 2.15 mA | 3.20 mA |
+| 1 | 8.44 dB | 7.75 dB | 9.27 dB | 4.52 mA | 4.06 mA | 5.29 mA |
+| 2 | 9.71 dB | 9.07 dB | 10.40 dB | 5.93 mA | 5.32 mA | 6.71 mA |
+| 3 | 10.61 dB | 10.00 dB | 11.23 dB | 7.34 mA | 6.57 mA | 8.21 mA |
+| 4 | 11.56 dB | 10.97 dB | 12.13 dB | 9.41 mA | 8.43 mA | 10.53 mA |
+| 5 | 12.99 dB | 12.43 dB | 13.51 dB | 14.77 mA | 13.18 mA | 16.54 mA |
 
 The trust bench runs every code at 1.2/0 V and compares the model with it (`manvel trust --figures`, whose
 table signoff keeps in the bench's log). Gain is measured under two tones of -30 dBm, which compress the
@@ -291,39 +294,40 @@ fundamental most at code 0, where IIP3 is lowest. Each difference is the model l
 
 | corner | code | two-tone gain, model | transient | difference | IIP3, model | transient | difference |
 |---|---|---|---|---|---|---|---|
-| typical | 0 | 2.85 dB | 2.89 dB | -0.04 dB | -15.41 dBm | -14.83 dBm | -0.58 dB |
-| typical | 1 | 8.49 dB | 8.50 dB | -0.01 dB | -12.19 dBm | -12.23 dBm | +0.03 dB |
-| typical | 2 | 10.23 dB | 10.25 dB | -0.03 dB | -10.42 dBm | -10.61 dBm | +0.20 dB |
-| typical | 3 | 11.37 dB | 11.41 dB | -0.05 dB | -8.87 dBm | -9.16 dBm | +0.29 dB |
-| typical | 4 | 12.50 dB | 12.57 dB | -0.07 dB | -6.89 dBm | -7.24 dBm | +0.35 dB |
-| typical | 5 | 14.06 dB | 14.18 dB | -0.12 dB | -2.87 dBm | -3.28 dBm | +0.41 dB |
-| slow | 0 | 2.25 dB | 2.27 dB | -0.02 dB | -15.33 dBm | -14.75 dBm | -0.59 dB |
-| slow | 1 | 7.89 dB | 7.89 dB | +0.01 dB | -12.18 dBm | -12.22 dBm | +0.03 dB |
-| slow | 2 | 9.63 dB | 9.64 dB | -0.01 dB | -10.42 dBm | -10.62 dBm | +0.19 dB |
-| slow | 3 | 10.78 dB | 10.80 dB | -0.02 dB | -8.89 dBm | -9.17 dBm | +0.28 dB |
-| slow | 4 | 11.91 dB | 11.96 dB | -0.05 dB | -6.93 dBm | -7.27 dBm | +0.34 dB |
-| slow | 5 | 13.46 dB | 13.55 dB | -0.09 dB | -2.96 dBm | -3.35 dBm | +0.39 dB |
-| fast | 0 | 3.45 dB | 3.52 dB | -0.06 dB | -15.48 dBm | -14.90 dBm | -0.58 dB |
-| fast | 1 | 9.07 dB | 9.10 dB | -0.04 dB | -12.22 dBm | -12.25 dBm | +0.03 dB |
-| fast | 2 | 10.80 dB | 10.85 dB | -0.05 dB | -10.43 dBm | -10.64 dBm | +0.20 dB |
-| fast | 3 | 11.94 dB | 12.02 dB | -0.07 dB | -8.89 dBm | -9.18 dBm | +0.30 dB |
-| fast | 4 | 13.08 dB | 13.18 dB | -0.10 dB | -6.89 dBm | -7.26 dBm | +0.37 dB |
-| fast | 5 | 14.64 dB | 14.80 dB | -0.16 dB | -2.85 dBm | -3.30 dBm | +0.45 dB |
+| typical | 0 | 4.15 dB | 4.11 dB | +0.04 dB | -14.26 dBm | -13.94 dBm | -0.31 dB |
+| typical | 1 | 8.13 dB | 8.10 dB | +0.04 dB | -11.43 dBm | -11.54 dBm | +0.11 dB |
+| typical | 2 | 9.55 dB | 9.53 dB | +0.02 dB | -9.84 dBm | -10.06 dBm | +0.22 dB |
+| typical | 3 | 10.53 dB | 10.52 dB | +0.01 dB | -8.44 dBm | -8.71 dBm | +0.28 dB |
+| typical | 4 | 11.54 dB | 11.55 dB | -0.01 dB | -6.61 dBm | -6.92 dBm | +0.32 dB |
+| typical | 5 | 12.99 dB | 13.04 dB | -0.04 dB | -2.82 dBm | -3.16 dBm | +0.33 dB |
+| slow | 0 | 3.54 dB | 3.47 dB | +0.07 dB | -14.25 dBm | -13.91 dBm | -0.34 dB |
+| slow | 1 | 7.55 dB | 7.50 dB | +0.06 dB | -11.52 dBm | -11.62 dBm | +0.10 dB |
+| slow | 2 | 8.99 dB | 8.94 dB | +0.04 dB | -9.96 dBm | -10.18 dBm | +0.22 dB |
+| slow | 3 | 9.98 dB | 9.95 dB | +0.03 dB | -8.58 dBm | -8.86 dBm | +0.28 dB |
+| slow | 4 | 11.00 dB | 10.99 dB | +0.01 dB | -6.79 dBm | -7.11 dBm | +0.32 dB |
+| slow | 5 | 12.48 dB | 12.50 dB | -0.02 dB | -3.07 dBm | -3.41 dBm | +0.34 dB |
+| fast | 0 | 4.76 dB | 4.75 dB | +0.02 dB | -14.24 dBm | -13.94 dBm | -0.29 dB |
+| fast | 1 | 8.69 dB | 8.68 dB | +0.01 dB | -11.33 dBm | -11.44 dBm | +0.11 dB |
+| fast | 2 | 10.09 dB | 10.09 dB | -0.00 dB | -9.72 dBm | -9.93 dBm | +0.22 dB |
+| fast | 3 | 11.05 dB | 11.07 dB | -0.02 dB | -8.29 dBm | -8.57 dBm | +0.28 dB |
+| fast | 4 | 12.04 dB | 12.08 dB | -0.04 dB | -6.44 dBm | -6.75 dBm | +0.31 dB |
+| fast | 5 | 13.48 dB | 13.55 dB | -0.07 dB | -2.61 dBm | -2.94 dBm | +0.33 dB |
 
 Every code is within both bands at every corner, so the trust row counts 6 at each. The largest
-differences are 0.16 dB of gain and 0.59 dB of IIP3. The model's IIP3 sits low at code 0 and high from
-code 2 up, as on the schematic.
+differences are 0.07 dB of gain and 0.34 dB of IIP3. The model's IIP3 sits low at code 0 and high from
+code 1 up, as on the schematic.
 
 | check | result |
 |---|---|
 | drc, lvs, pex on vga_core, vga_dac, vga_bias and vga | pass |
-| area | vga_core 6135 um2, vga_dac 8927 um2, vga_bias 6677 um2 (its box holds the core's place), vga 20938 um2 |
-| wiring capacitance | vga_core 270 fF, vga_dac 1562 fF, vga_bias 49 fF, vga 1986 fF |
+| area | vga_core 10499 um2, vga_dac 9554 um2, vga_bias 11253 um2 (its box holds the core's place), vga 21992 um2 |
+| wiring capacitance | vga_core 345 fF, vga_dac 1322 fF, vga_bias 50 fF, vga 1823 fF |
 | cascode_short_lvs fault | caught by lvs on vga |
-| cascode_short_vce fault | caught by spec:vce_dc, 1.68 V to 1.70 V over the corners, 1.696 V at slow |
-| undersized_tail fault | caught by spec:gain, 7.63 dB at slow and 9.12 dB at fast |
-| half_degeneration fault | caught by spec:iip3, -7.03 dBm at typical, -6.96 dBm at slow and -7.20 dBm at fast |
+| cascode_short_vce fault | caught by spec:vce_dc, 1.659 V, 1.669 V and 1.651 V at typical, slow and fast |
+| undersized_tail fault | caught by spec:gain, 7.23 dB, 6.48 dB and 7.96 dB at typical, slow and fast |
+| half_degeneration fault | HALF_ROW |
 | gm3_sign fault | caught by `make trust`, 0 of 6 codes within the bands on the schematic at typical |
+| drc and lvs of the smallest and the largest record of the search space (`make extremes`) | pass |
 
 The benches are described in `doc/benches.md`. The dc bench runs all 64 words at the four level pairs,
 writes `show q : vbc` for every npn13G2 after each operating point, and the post step `manvel dc` prints the
@@ -511,8 +515,8 @@ transient on the schematic on one core (the bench's three in 10.0 s, with signof
 file that signoff reads. The model ranks every candidate, the layout generators draw the best, and
 ngspice runs those on the schematic at the three corners. `make size` runs it by hand from the
 hand-written record in `designs/vga_hand.toml`, writes the chosen point to `designs/vga.toml` and writes
-`doc/sizing.md`, which sets the chosen point beside the hand-written record. The written record is not
-signed off yet, and the figures of the other sections are those of the hand-written record.
+`doc/sizing.md`, which sets the chosen point beside the hand-written record. `designs/vga.toml` is the
+design that every other section describes and that CI signs off.
 
 ### Search space and derived values
 
@@ -623,35 +627,45 @@ other.
 
 ### Result
 
-`make size SIZE_JOBS=3` at this landing ran three rounds of 505,440 candidates in 17 min 45 s, with the op
+`make size` at this landing ran three rounds of 505,440 candidates in 8 min 9 s with six jobs, with the op
 table and the op of the hand-written record, drew and ran nine candidates, and wrote `designs/vga.toml` and
-`doc/sizing.md`. All nine meet every row with its band on the schematic. The chosen point spends 4.5 mA less
-than the hand-written record at the fast corner on the model. Its figures are those of the schematic, from
-the same run.
+`doc/sizing.md`. All nine meet every row with its band on the schematic. The chosen point is Q1, Q2 of
+4 x Nx = 8 and Q3, Q4 of 3 x Nx = 8, Re of 30 x 0.5 um (6.66 ohm), RL of 12 x 2.5 um (60 ohm) and a tail
+from 2.29 mA to 16 mA with a base leg of 12 units. An earlier run with seven jobs, before the last changes to
+the layout generators, wrote the same record but for the job count in its first line.
 
-| | chosen point | hand-written record |
+Gain and IIP3 at the slow corner bind the chosen point on the schematic, with 0.16 dB and 0.33 dB over their
+bands, and its supply at the fast corner is 18.37 mA on the schematic against 22.81 mA for the hand-written
+record in the same run. Below 16 mA of I_max no candidate meets every row on the model. Each misses the gain
+row or the IIP3 row, since a larger Re buys IIP3 with gain, unless the record loader refuses it first. The
+VCE rows keep 67 mV to 91 mV beyond their 50 mV band.
+
+The model reads IIP3 0.55 dB to 0.78 dB above the schematic, the bandwidth 26 % to 34 % high, and the
+supply 0.44 mA to 0.65 mA low. On the hand-written record at typical, 0.41 mA of that comes from the word
+with D1 to D5 hot, whose lower legs see their switches in parallel, and 0.12 mA from the 1.32 V level. It
+reads the code-0 gain up to 1.9 dB low at the fast corner, because the ac bench reads every code at the
+level pair of the worst code-5 gain, 0.9/0.3 V, where the off switches leak and the code-0 tail is higher
+than at 1.2/0 V. Each of these moves its row's target, as the rounds table of `doc/sizing.md` shows.
+
+The layout generators drew every candidate that the search took to run. No DRC ran on them in the search.
+The written record passes DRC and LVS in `signoff run`, and the extremes of the space in `make extremes`.
+
+The sized point against the hand-written record, both signed off with `signoff run signoff/vga.toml`
+after rc extraction. The sized figures come from the CI run of this landing, and the hand-written record's
+from the CI run of the landing before it, at commit 776ca01, when it was `designs/vga.toml`. The binding
+row at a corner is the gain or IIP3 row of least margin, since those two bind the search.
+
+| | sized point | hand-written record |
 |---|---|---|
-| Q1, Q2 and Q3, Q4 | 4 x Nx = 8 and 3 x Nx = 10 | 2 x Nx = 10 each |
-| Re and RL | 6.66 ohm (30 x 0.5 um) and 60 ohm (12 x 2.5 um) | 4.44 ohm and 50 ohm |
-| I_min and I_max | 1.6 mA and 16 mA | 2 mA and 20 mA |
-| RREF | l = 48.82 um, 12613 ohm | l = 39 um, 10090 ohm |
-| cascode network | 9.13 um over 37.04 um, 2.636 V, 3815 ohm | 9.21 um over 36.96 um, 2.630 V, 3839 ohm |
-| input dividers | 33.26 um over 29.43 um, 1.550 V, 7999 ohm | 32.8 um over 29 um, 1.549 V, 7886 ohm |
+| code-5 supply at the fast corner | 17.60 mA | 21.68 mA |
+| binding row at typical, margin | gain, 0.99 dB | iip3, 1.39 dB |
+| binding row at slow, margin | gain, 0.43 dB | iip3, 1.27 dB |
+| binding row at fast, margin | gain, 1.51 dB | iip3, 1.43 dB |
+| area of vga | 21992 um2 | 20938 um2 |
 
-Gain and IIP3 at the slow corner bind the chosen point, with 0.14 dB and 0.28 dB over their bands, and its
-supply at the fast corner is 18.36 mA on the schematic. Below 16 mA of I_max no candidate meets every row on
-the model. Each misses the gain row or the IIP3 row, since a larger Re buys IIP3 with gain, unless the record
-loader refuses it first. The VCE rows keep 64 mV to 82 mV beyond their 50 mV band.
-
-The model reads IIP3 0.59 dB to 0.78 dB above the schematic, the bandwidth 26 % to 34 % high, and the
-supply 0.44 mA to 0.65 mA low. On the record at typical, 0.41 mA of that comes from the word with D1 to D5
-hot, whose lower legs see their switches in parallel, and 0.12 mA from the 1.32 V level. It reads the code-0 gain up to
-2.4 dB low at the fast corner, because the ac bench reads every code at the level pair of the worst code-5
-gain, 0.9/0.3 V, where the off switches leak and the code-0 tail is higher than at 1.2/0 V. Each of these
-moves its row's target, as the rounds table of `doc/sizing.md` shows.
-
-The layout generators could not draw 44 of the candidates that ranked above those that ran, for the reasons
-that `signoff/pending` lists as `manvel:size:drawn`. No DRC ran on the nine that drew.
+The sized point saves 4.08 mA at the fast corner, 19 % of the hand-written record's supply, for 5 % more
+area. The gain row at slow binds it, with 0.43 dB over the limit. The search left 0.66 dB on the schematic,
+and the extraction took 0.22 dB of it, less than the 0.5 dB guard band.
 
 CI runs the search on the model alone (`make size-check`): one round and no ngspice on the test
 specification and space in `tests/cases`, with the op files and table that `make size-fixtures` captured

@@ -121,19 +121,20 @@ runs go at a time.
   corner's `.lib` lines, `.temp` or `vdd` is refused before anything runs.
 
 `make trust` runs it on the schematic of designs/vga.toml at typical, three runs at a time, in about 7 s.
-`make check` runs it before signoff. It gave this table.
+`make check` runs it before signoff. On the sized record it gave this table in the CI run of this landing.
 
 | code | two-tone gain, model | bench | difference | IIP3, model | IIP3, C_BC = 0 | bench | difference | beyond band |
 |---|---|---|---|---|---|---|---|---|
-| 0 | 2.86 dB | 2.87 dB | -0.00 dB | -15.70 dBm | -15.80 dBm | -15.13 dBm | -0.58 dB | -1.00 dB |
-| 1 | 8.70 dB | 8.67 dB | +0.03 dB | -12.23 dBm | -12.31 dBm | -12.27 dBm | +0.03 dB | -0.97 dB |
-| 2 | 10.47 dB | 10.45 dB | +0.02 dB | -10.39 dBm | -10.46 dBm | -10.59 dBm | +0.20 dB | -0.98 dB |
-| 3 | 11.63 dB | 11.63 dB | +0.00 dB | -8.80 dBm | -8.87 dBm | -9.09 dBm | +0.29 dB | -1.00 dB |
-| 4 | 12.77 dB | 12.79 dB | -0.03 dB | -6.75 dBm | -6.82 dBm | -7.11 dBm | +0.35 dB | -0.97 dB |
-| 5 | 14.34 dB | 14.42 dB | -0.08 dB | -2.58 dBm | -2.65 dBm | -3.00 dBm | +0.42 dB | -0.92 dB |
+| 0 | 4.21 dB | 4.14 dB | +0.08 dB | -14.52 dBm | -14.68 dBm | -14.21 dBm | -0.31 dB | -0.92 dB |
+| 1 | 8.33 dB | 8.25 dB | +0.08 dB | -11.55 dBm | -11.68 dBm | -11.63 dBm | +0.08 dB | -0.92 dB |
+| 2 | 9.78 dB | 9.71 dB | +0.07 dB | -9.92 dBm | -10.04 dBm | -10.11 dBm | +0.19 dB | -0.93 dB |
+| 3 | 10.78 dB | 10.71 dB | +0.06 dB | -8.49 dBm | -8.60 dBm | -8.74 dBm | +0.25 dB | -0.94 dB |
+| 4 | 11.81 dB | 11.76 dB | +0.05 dB | -6.62 dBm | -6.72 dBm | -6.90 dBm | +0.28 dB | -0.95 dB |
+| 5 | 13.30 dB | 13.28 dB | +0.02 dB | -2.71 dBm | -2.80 dBm | -3.01 dBm | +0.30 dB | -0.98 dB |
 
-Every code is within 0.08 dB of gain and 0.58 dB of IIP3. The model puts IIP3 high from code 2 up, and low
-at code 0, where the two-tone compression is largest. "Beyond band" is how far the code lies beyond the
+Every code is within 0.08 dB of gain and 0.31 dB of IIP3. The model puts IIP3 high from code 1 up, and low
+at code 0, where the two-tone compression is largest. On the hand-written record the same run gave 0.08 dB
+and 0.58 dB. "Beyond band" is how far the code lies beyond the
 band it misses by more, so it is negative within both.
 
 The trust bench of `signoff/vga.toml` runs the same comparison with `--figures` on the extracted vga at
@@ -145,23 +146,25 @@ gives the table.
 
 `tests/faults/gm3_sign.patch` flips the sign of gm3 in the Taylor coefficients and leaves g_pi3 and
 C_diff3 as they are. signoff's faults check builds the tool with it and runs `make trust`, which must
-fail with the count's line. In the faults check of `signoff run signoff/vga.toml --only faults`, the
+fail with the count's line. In the faults check of `signoff run signoff/vga.toml` on the sized record, the
 flipped model gave this on the schematic at typical.
 
 | code | IIP3, flipped model | bench | difference | gain difference | beyond band |
 |---|---|---|---|---|---|
-| 0 | -19.31 dBm | -15.13 dBm | -4.19 dB | -1.07 dB | 2.19 dB |
-| 1 | -15.54 dBm | -12.27 dBm | -3.27 dB | -0.43 dB | 1.27 dB |
-| 2 | -13.62 dBm | -10.59 dBm | -3.03 dB | -0.28 dB | 1.03 dB |
-| 3 | -11.99 dBm | -9.09 dBm | -2.90 dB | -0.21 dB | 0.90 dB |
-| 4 | -9.92 dBm | -7.11 dBm | -2.81 dB | -0.15 dB | 0.81 dB |
-| 5 | -5.74 dBm | -3.00 dBm | -2.74 dB | -0.13 dB | 0.74 dB |
+| 0 | -17.99 dBm | -14.21 dBm | -3.78 dB | -0.72 dB | 1.78 dB |
+| 1 | -14.82 dBm | -11.63 dBm | -3.19 dB | -0.31 dB | 1.19 dB |
+| 2 | -13.14 dBm | -10.11 dBm | -3.02 dB | -0.19 dB | 1.02 dB |
+| 3 | -11.67 dBm | -8.74 dBm | -2.93 dB | -0.13 dB | 0.93 dB |
+| 4 | -9.77 dBm | -6.90 dBm | -2.87 dB | -0.07 dB | 0.87 dB |
+| 5 | -5.85 dBm | -3.01 dBm | -2.84 dB | -0.03 dB | 0.84 dB |
 
-No code holds, so the count is 0 of 6. The flip lowers the predicted IIP3 by only 3.2 to 3.6 dB, because
+No code holds, so the count is 0 of 6. The flip lowers the predicted IIP3 by only 3.1 to 3.5 dB, because
 the pair's third-order term is mostly the gm2 interaction through the tail. At codes 3 to 5 the clean
-model already sits 0.29 to 0.42 dB above the transient, so the fault lands less than 1 dB beyond the band
-there. That thin catch is the known miss `manvel:fault:gm3_margin` in `signoff/pending`. We don't make
-the model or the design worse to widen it.
+model already sits 0.25 to 0.30 dB above the transient, so the fault lands less than 1 dB beyond the band
+there. On the hand-written record the margins were 2.19, 1.27, 1.03, 0.90, 0.81 and 0.74 dB. That thin
+catch is the known miss `manvel:fault:gm3_margin` in `signoff/pending`. We don't make the model or the
+design worse to widen it. `manvel size` predicts the same margins for the chosen point (the sizing
+report, Planted faults).
 
 ## Operating points for the search
 
