@@ -85,17 +85,17 @@ Findings
        half_degeneration by 2.24 dB at fast, undersized_tail by 3.77 dB at fast, the cascode short by 0.160 V
        at fast, and gm3_sign by 0.84 dB at code 5 at fast, the thin catch that ``manvel:fault:gm3_margin``
        lists. The tests in ``crates/manvel/tests/faults.rs`` hold each kind of prediction to a measured figure
-       or a hand calculation. In the CI run of this landing signoff caught every fault on the written record:
-       undersized_tail by ``spec:gain``, half_degeneration by ``spec:iip3`` and both cascode shorts (Results
-       in the README).
+       or a hand calculation. signoff catches every fault on the written record: undersized_tail by
+       ``spec:gain`` with 4.04 dB to spare at fast, half_degeneration by ``spec:iip3`` with 2.78 dB at fast,
+       and both cascode shorts (README, Faults).
    * - 6
      - A bench that probes an unlabelled inner node crashes under a layout fault, and a crash is no catch.
      - Blocks the release
      - The layout labels the collector and emitter nets of every npn13G2 in its top cell, and the
        benches probe those nets.
      - The layout test ``collector_and_emitter_nets_are_labelled``. On the whole vga, where the cascode
-       base is an inner net, the cascode short is caught by lvs and by ``spec:vce_dc`` (1.68 V to
-       1.70 V over the corners).
+       base is an inner net, the cascode short is caught by lvs and by ``spec:vce_dc`` (1.65 V to
+       1.67 V over the corners on the written record).
    * - 7
      - A cascode base at 2.75 V saturates Q3 at code 5, and the legal window for a fixed divider is only
        tens of millivolts over the corners.
@@ -236,8 +236,9 @@ with the core's second revision, and the figures here come from the runs named i
        report computes the halved-degeneration catch with 4 % of Re of wiring in series and the corner's tail,
        2.24 dB beyond the row at fast, the nearest corner (``doc/sizing.md``, Planted faults), and
        ``the_halved_degeneration_lies_above_what_signoff_measured_and_near_it`` holds the prediction to
-       signoff's figure on the hand-written record. In the CI run of this landing signoff caught the fault on
-       the written record by ``spec:iip3``.
+       signoff's figure on the hand-written record. signoff catches the fault on the written record by
+       ``spec:iip3``, -7.84, -7.95 and -7.78 dBm at typical, slow and fast, 2.78 dB beyond the row at fast,
+       with each Re drawn at twice its width (README, Faults).
    * - 16
      - A probe by device name voids the dc bench on the extracted netlist, where the parallel devices are
        renamed.

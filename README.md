@@ -325,7 +325,7 @@ code 1 up, as on the schematic.
 | cascode_short_lvs fault | caught by lvs on vga |
 | cascode_short_vce fault | caught by spec:vce_dc, 1.659 V, 1.669 V and 1.651 V at typical, slow and fast |
 | undersized_tail fault | caught by spec:gain, 7.23 dB, 6.48 dB and 7.96 dB at typical, slow and fast |
-| half_degeneration fault | HALF_ROW |
+| half_degeneration fault | caught by spec:iip3, -7.84 dBm, -7.95 dBm and -7.78 dBm at typical, slow and fast |
 | gm3_sign fault | caught by `make trust`, 0 of 6 codes within the bands on the schematic at typical |
 | drc and lvs of the smallest and the largest record of the search space (`make extremes`) | pass |
 
@@ -419,53 +419,58 @@ and Magic's tail path lies 7.8 % above the hand figure, within the test's 15 %.
 ### Faults
 
 The fault `undersized_tail` draws every output leg of the mirror at a quarter of its width, in the
-schematic and in the layout, and signoff catches it by the gain row at all three corners, by 2.88 dB at
-the fast corner.
+schematic and in the layout, and signoff catches it by the gain row at all three corners, by 4.04 dB at
+the fast corner, the nearest.
 
-The fault `half_degeneration` puts a second Re in parallel with each Re, in the schematic and in the
-layout, so each side's drawn degeneration falls to half. The second Re lies in the middle of the tail
-plate, its upper end in a slot of the plate with a Metal2 rise to the emitter strap. The faulty layout
-passes DRC and LVS, so the extracted netlist that signoff judges is the circuit we meant. signoff catches
-it by the iip3 row at every corner, by 1.96 dB beyond the row at slow, the nearest.
+The fault `half_degeneration` draws each Re at twice the record's width, in the schematic and in the
+layout, and makes the device cell for it, so each side's drawn degeneration falls to half and the layout
+generator sizes its plates and landings as for any drawn Re. The faulty layout passes DRC and LVS, so the
+extracted netlist that signoff judges is the circuit we meant. signoff catches it by the iip3 row at every
+corner, by 2.78 dB beyond the row at fast, the nearest. We first drew the fault as a second Re beside each
+Re, joined in Metal1 to its landing and to the tail plate. The current of that Re then ran along thin
+Metal1 to the vias, which left it well above Re, and signoff caught the fault by only 0.62 dB at fast
+(-5.62 dBm), against the 2.24 dB that the sizing report predicts for half the degeneration.
 
 The fault `gm3_sign` flips the sign of gm3 in the model's Taylor coefficients. signoff's faults check
 builds the tool with it and runs `make trust`, which counts 0 of 6 codes and fails. Its catch margins,
-how far each code lies beyond its bands, are 2.19, 1.27, 1.03, 0.90, 0.81 and 0.74 dB for codes 0 to 5
+how far each code lies beyond its bands, are 1.78, 1.19, 1.02, 0.93, 0.87 and 0.84 dB for codes 0 to 5
 on the schematic at typical (`doc/model.md`).
 
 The fault `cascode_short` draws Metal1 from the cascode base strip of vga_core into its OUTN plate. On vga
 the cascode base is an inner net, so signoff extracts the faulty layout and judges it twice. lvs finds
 the short ("port OUTN also has 2 npn13g2 base, 2 rppd end; unmatched nets of the schematic: vcas"), and the
-dc bench gives 1.68 V to 1.70 V of VCE against the 1.5 V row, since the 50 ohm load now holds the cascode
+dc bench gives 1.65 V to 1.67 V of VCE against the 1.5 V row, since the 60 ohm load now holds the cascode
 base near VDD and Q1 takes the rest. The cargo test `cascode_short_lifts_vce_over_the_row` draws the same
-short in the schematic and sees 1.69 V at typical.
+short in the schematic.
 
-`manvel size` predicts every fault at every corner, for the chosen point and the record, and its report
-gives a table of fault, row, corner, predicted figure, limit and catch margin under Planted faults. The
-margin is how far the figure lies beyond the row that must catch the fault, or beyond make trust's bands
-for gm3_sign. The model halves Re with 4 % of Re of emitter wiring in series, quarters the code-5 tail and
-flips gm3 in Taylor coefficients of its own, and the cascode short is a hand calculation of the joint that
-RL and the cascode network hold. Where a point ran on the schematic, the model's error at code 5 comes off
-the first two. Every assumption errs towards a thin catch.
+`manvel size` predicts every fault at every corner, for the chosen point and the base record, and its
+report gives a table of fault, row, corner, predicted figure, limit and catch margin under Planted faults.
+The margin is how far the figure lies beyond the row that must catch the fault, or beyond make trust's
+bands for gm3_sign. The model halves Re with 4 % of Re of emitter wiring in series, quarters the code-5
+tail and flips gm3 in Taylor coefficients of its own, and the cascode short is a hand calculation of the
+joint that RL and the cascode network hold. Where a point ran on the schematic, the model's error at code 5
+comes off the first two. Every assumption errs towards a thin catch.
 
-On the record the model alone gives these figures, at typical, slow and fast where three are given. The
-gm3_sign margins are those against make trust's transient at typical.
+For the written record the report of `make size` gives these predictions, beside what the CI run of this
+landing measured on the extracted vga (gm3_sign on the schematic at typical, code 5).
 
-| fault | predicted | measured |
+| fault | predicted, typical, slow, fast | measured, typical, slow, fast |
 |---|---|---|
-| half_degeneration | -5.79, -5.76 and -5.91 dBm, 0.76 dB beyond the row at slow | -7.03, -6.96 and -7.20 dBm by signoff |
-| undersized_tail | 8.87, 8.20 and 9.50 dB | 7.63 dB at slow and 9.12 dB at fast by signoff |
-| gm3_sign | 2.18, 1.27, 1.03, 0.90, 0.81 and 0.74 dB beyond the bands at codes 0 to 5 | 2.19, 1.27, 1.03, 0.90, 0.81 and 0.74 dB by make trust |
-| cascode_short | 1.690, 1.692 and 1.689 V | 1.69 V at typical on the schematic, 1.68 V to 1.70 V extracted |
+| half_degeneration | -7.38, -7.56 and -7.24 dBm | -7.84, -7.95 and -7.78 dBm |
+| undersized_tail | 7.60, 6.92 and 8.23 dB | 7.23, 6.48 and 7.96 dB |
+| gm3_sign | 0.88, 0.94 and 0.84 dB beyond the bands | 0.84 dB at typical |
+| cascode_short | 1.662, 1.664 and 1.660 V | 1.659, 1.669 and 1.651 V |
 
-The model alone puts the half_degeneration catch under 1 dB at every corner. Less the model's IIP3 error on
-the schematic it is 1.53 dB to 1.65 dB. The cargo tests in `crates/manvel/tests/faults.rs` hold each
-figure to the measured one or to a hand calculation.
+Every prediction of the two rows lies above the measured figure, on the side of a thin catch, and the
+cascode short lies within 6 mV. The half_degeneration figures were measured by `signoff run --only spec`
+on the faulty design in a copy of the project, with the patch that the faults check of CI applies. The cargo tests in `crates/manvel/tests/faults.rs` hold each kind of figure to one that signoff
+measured on the hand-written record or to a hand calculation.
 
 ### Known misses
 
 - With several DAC lines hot the lower legs see their switches in parallel, so the tail sits above the
-  level of the highest line, by up to 0.71 mA at typical on the schematic. The test
+  level of the highest line, by up to 0.56 mA at typical on the schematic (0.71 mA on the hand-written
+  record). The test
   `every_word_takes_the_level_of_its_highest_line` holds each word to 0.2 mA, fails, and is ignored, and
   `signoff/pending` lists it as `manvel:test:word_levels`. Every word still lies nearer its own level than
   any other.
@@ -675,7 +680,8 @@ in `tests/fixtures/size`.
 
 The layout sizes every wire for the record's own largest tail at the fast corner. That is I_max over 0.9, the
 rppd reference at its lowest sheet resistance, with 0.8 mA more for the largest word above the code-5 level
-(0.71 mA at typical, `manvel:test:word_levels`), and never above the 22.6 mA budget. The hand-written record
+(0.71 mA at typical on the hand-written record, `manvel:test:word_levels`), and never above the 22.6 mA
+budget. The hand-written record
 stays at the budget. The chosen point of `make size` (I_max = 16 mA) takes 18.58 mA, 9.29 mA a side. The tail
 plate keeps the emitter path under 2 % of Re whatever the current (design review, finding 14).
 
