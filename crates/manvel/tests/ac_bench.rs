@@ -11,10 +11,10 @@ use common::{figure, root, simulate, test_folder, write_schematics, NPN_NF, NPN_
 const REFERENCE_VGS_V: f64 = 0.7;
 const LOAD_OHM: f64 = 50.0;
 
-/// By hand the code-5 gain is 14.94 dB and the bench gives 14.37 dB at its worst level pair on the
+/// By hand the code-5 gain is 13.79 dB and the bench gives 13.22 dB at its worst level pair on the
 /// schematic at the typical corner. The hand leaves out self-heating, the switch drop of VIH = 0.9 V,
 /// the base resistance and the input's loss at 2.4 GHz, and each lowers the bench's figure. A factor of
-/// 2 in the gain is 6 dB, twice RL is +2.5 dB and twice Re is -3.5 dB, all outside a band of 1 dB.
+/// 2 in the gain is 6 dB, twice RL is +2.2 dB and twice Re is -4.1 dB, all outside a band of 1 dB.
 const GAIN_BAND_DB: f64 = 1.0;
 
 // CODE-5 GAIN BY HAND

@@ -10,9 +10,9 @@ use common::{root, read, simulate, test_folder, write_schematics, NPN_NF, NPN_IS
 
 const VCE_LIMIT_V: f64 = 1.5;
 
-/// The cascode VCE at code 5 by hand is 1.0677 V with the bench's own 18.34 mA, and the bench gives
-/// 1.0718 V on the schematic at the typical corner, 4 mV apart. Twice the tail moves the hand figure by
-/// -427 mV and half of it by +205 mV, twice RL by -459 mV and half of it by +229 mV, so a 20 mV band
+/// The cascode VCE at code 5 by hand is 1.1128 V with the bench's own 14.79 mA, and the bench gives
+/// 1.1166 V on the schematic at the typical corner, 4 mV apart. Twice the tail moves the hand figure by
+/// -416 mV and half of it by +199 mV, twice RL by -443 mV and half of it by +222 mV, so a 20 mV band
 /// catches every one.
 const CASCODE_AGREEMENT_V: f64 = 0.020;
 
@@ -179,7 +179,7 @@ fn tail_of_code_5_matches_hand_calculation() {
 
 /// The tail that the dc bench takes from the VSS return, less the two reference points, agrees with a 0 V
 /// source in series with the tail in a copy of vga. It reads low by the cascode network's droop over its
-/// bottom resistor, 5 uA at code 5 on the schematic at typical. A factor of 2 in the input dividers'
+/// bottom resistor, 4 uA at code 5 on the schematic at typical. A factor of 2 in the input dividers'
 /// share would move it by 0.2 mA.
 const SENSE_AGREEMENT_MA: f64 = 0.02;
 

@@ -89,9 +89,9 @@ fn predict_prints_every_code_of_the_schematic() {
     }
 }
 
-// The dc bench's tail at D5 alone and 1.2/0 V, over the four input devices, is the collector current of
-// each less its base current. A wrong device count or a tail read at another code misses by a quarter or
-// more.
+// The dc bench's tail at D5 alone and 1.2/0 V, over the eight input devices, is the collector current of
+// each less its base current. A device count wrong by one or a tail read at another code misses by an
+// eighth or more.
 const COLLECTOR_SHARE: f64 = 0.01;
 
 #[test]

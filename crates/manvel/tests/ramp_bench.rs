@@ -19,16 +19,16 @@ const VCE_LIMIT_V: f64 = 1.5;
 /// cascode base.
 const NPN_BETA: f64 = 800.0;
 
-/// By hand the settled cascode VCE at code 0 is 1.3961 V and the input sits at 1.5396 V. The bench gives
-/// 1.3951 V and 1.5381 V at the end of the 10 pF run at 0.9/0.3 V on the schematic at the typical corner.
-/// The hand takes the record's 2 mA code-0 tail where the bench carries 2.3 mA, which moves each by about
-/// 1 mV. A tail twice as large moves the hand VCE by -32 mV, and the input without its base current
-/// droop sits 10 mV higher.
+/// By hand the settled cascode VCE at code 0 is 1.3683 V and the input sits at 1.5386 V. The bench gives
+/// 1.3665 V and 1.5374 V at the end of the 10 pF run at 0.9/0.3 V on the schematic at the typical corner.
+/// The hand takes the record's 2.29 mA code-0 tail where the bench carries 2.53 mA, which moves the VCE by
+/// about 3 mV and the input by about 1 mV. A tail twice as large moves the hand VCE by -38 mV, and the
+/// input without its base current droop sits 11 mV higher.
 const SETTLED_BAND_V: f64 = 0.020;
 
-/// At code 5 the 22 pF runs peak at 1.3118 V and 1.3097 V and the 10 pF runs at 1.1911 V and 1.1902 V,
+/// At code 5 the 22 pF runs peak at 1.3241 V and 1.3224 V and the 10 pF runs at 1.1951 V and 1.1943 V,
 /// since the larger capacitor holds the inputs back longer while the collectors rise. At code 0 the input
-/// pair peaks at 1.3453 V and 1.3456 V with 22 pF and at 1.2021 V and 1.2022 V with 10 pF. The settled
+/// pair peaks at 1.3494 V and 1.3496 V with 22 pF and at 1.2043 V and 1.2044 V with 10 pF. The settled
 /// levels do not depend on the capacitor, so a deck that read only the end of each run would show no
 /// difference.
 const COUPLING_LIFT_V: f64 = 0.05;

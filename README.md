@@ -340,37 +340,38 @@ transient at every code at 1.2/0 V beside `manvel op`, and compares the model wi
 noise figure at 2.4 GHz and code 5 from 50 ohm a side.
 
 The tests compare each kind of figure that signoff does not simulate again with a hand calculation or a
-second simulation, on the schematic at typical.
+second simulation, on the schematic at typical. A row's figures are those of the sized record unless it names
+the hand-written record or an element of its own.
 
 | figure | bench | by hand | band |
 |---|---|---|---|
-| cascode VCE at code 5, with the bench's own tail and cascode base | 1.1476 V | 1.1445 V | 20 mV, where a factor of 2 in the tail or RL moves the hand figure by at least 205 mV |
-| code-5 tail, from RREF and the mirror ratio of 80, with 0.7 V for the diode | 19.20 mA | 20.61 mA | 15 %, where a factor of 2 is -50 % or +100 % |
-| code-5 tail, against a 0 V source in series with the tail | 18.370 mA | 18.375 mA in the source | 20 uA, where a factor of 2 in the input dividers' share is 0.2 mA |
-| code-5 gain, from gm, Re with the device's re, RL in parallel with 50 ohm and the input divider's share | 14.37 dB | 14.94 dB | 1 dB, where a factor of 2 is 6 dB |
-| levels of the bias networks, VCAS and each input | 2.6300 V, 1.5494 V | 2.6300 V, 1.5494 V | 5 mV |
-| source resistances of the bias networks | 3.839 kohm, 7.887 kohm | 3.839 kohm, 7.886 kohm | 1 %, where a factor of 2 in any resistor moves one by a tenth or more |
-| time constants with 1 pF on VCAS and 10 pF on each input | 3.87 ns, 78.9 ns | 3.84 ns, 78.9 ns | 5 % |
-| current of both networks | 0.3475 mA | 0.3475 mA | 1 % |
-| settled cascode VCE at code 0 at the end of the ramp | 1.3951 V | 1.3961 V | 20 mV |
-| input at the end of the ramp with 10 pF | 1.5381 V | 1.5396 V, the divider less 7.9 kohm times a base current at beta 800 | 20 mV |
-| code-5 gain at 1.2/0 V under two tones, against the ac bench | 14.417 dB | 14.467 dB from ac | 0.5 dB, where a factor of 2 in either reference is 6 dB |
+| cascode VCE at code 5, with the bench's own tail and cascode base | 1.1166 V | 1.1128 V | 20 mV, where a factor of 2 in the tail or RL moves the hand figure by at least 199 mV |
+| code-5 tail, from RREF and the mirror ratio of 84, with 0.7 V for the diode | 15.45 mA | 16.49 mA | 15 %, where a factor of 2 is -50 % or +100 % |
+| code-5 tail, against a 0 V source in series with the tail | 14.787 mA | 14.791 mA in the source | 20 uA, where a factor of 2 in the input dividers' share is 0.2 mA |
+| code-5 gain, from gm, Re with the device's re, RL in parallel with 50 ohm and the input divider's share | 13.22 dB | 13.79 dB | 1 dB, where a factor of 2 is 6 dB |
+| levels of the bias networks, VCAS and each input | 2.6392 V, 1.5501 V | 2.6392 V, 1.5501 V | 5 mV |
+| source resistances of the bias networks | 3.800 kohm, 7.999 kohm | 3.800 kohm, 7.999 kohm | 1 %, where a factor of 2 in any resistor moves one by a tenth or more |
+| time constants with 1 pF on VCAS and 10 pF on each input | 3.83 ns, 80.0 ns | 3.80 ns, 80.0 ns | 5 % |
+| current of both networks | 0.3446 mA | 0.3446 mA | 1 % |
+| settled cascode VCE at code 0 at the end of the ramp | 1.3665 V | 1.3683 V | 20 mV |
+| input at the end of the ramp with 10 pF | 1.5374 V | 1.5386 V, the divider less 8.0 kohm times a base current at beta 800 | 20 mV |
+| code-5 gain at 1.2/0 V under two tones, against the ac bench | 13.275 dB | 13.326 dB from ac | 0.5 dB, where a factor of 2 in either reference is 6 dB |
 | noise figure of an ideal element, a 100 ohm resistor across the inputs read without noise | 3.1243 dB | 3.1243 dB | 0.02 dB, where the bench temperature in place of 290 K is 0.08 dB |
 | gain and IIP3 of an ideal cubic element in `benches/spectrum.py` | | | 0.05 dB |
 | two-tone gain and IIP3 of the same element from the model, against `benches/spectrum.py` | 13.953 dB, -0.013 dBm | 13.953 dB, -0.013 dBm from the spectrum | 0.1 dB, where the half circuit's EMF taken as the power costs 6 dB |
 | one npn13G2 stage, Nx = 10, Re = 5 ohm, 5 mA, model against a two-tone transient | 10.553 dB, -1.855 dBm | 10.701 dB, -1.780 dBm from ngspice | 0.5 dB of gain, 1 dB of IIP3 |
-| TAIL admittance from `manvel op` with an ideal tail and 2 pF, at 4.8 GHz | j 60.53 mS | j 60.32 mS | 3 %, where a factor of 2 is 50 % |
-| IC a device at code 5 from `manvel op`, against the dc bench's tail over four devices | 4.7643 mA | 4.7695 mA | 1 %, where a wrong count is 25 % |
+| TAIL admittance from `manvel op` with an ideal tail and 2 pF, at 4.8 GHz | j 60.46 mS | j 60.32 mS | 3 %, where a factor of 2 is 50 % |
+| IC a device at code 5 from `manvel op`, against the dc bench's tail over eight devices | 1.9175 mA | 1.9194 mA | 1 %, where a count wrong by one is 12 % or more |
 | the model's nodal solver against the paper's equations 10, 14, 15, 19, 20 and 21 | | | 1e-9 relative |
-| code-5 gain and IIP3 of the record through the op table, against `manvel predict` on its own op | 14.386 dB, -2.581 dBm | 14.385 dB, -2.581 dBm | 0.05 dB and 0.1 dB at every code and corner |
+| code-5 gain and IIP3 of the hand-written record through the op table, against `manvel predict` on its own op | 14.386 dB, -2.581 dBm | 14.385 dB, -2.581 dBm | 0.05 dB and 0.1 dB at every code and corner |
 | gm of one Nx = 10 device at 3 mA and 1.1 V, between the table's points, against one ngspice run there | 101.01 mS | 101.04 mS | 0.5 %, where the next point of the grid lies 19 % away in current |
-| the model's code-5 tail and supply and its largest VCE, against the dc bench (D5 alone, and D0 alone, at 1.2/0 V) | 19.084 mA, 19.670 mA, 1.3967 V | 19.078 mA, 19.672 mA, 1.3967 V | 5 %, 0.1 mA and 20 mV, where a factor of 2 in the reference branch is 0.24 mA |
-| the model's ramp VCE of the input pair against the ramp bench with 22 pF | 1.3549 V | 1.3456 V | 50 mV, where a factor of 2 in the 0.27 V lag is 0.13 V |
-| the input's lag at the end of the ramp, 1.549 V through 7887 ohm and 50 ohm into 22 pF | 0.26958 V | 0.26958 V | 1e-4 V |
-| the model's bandwidth at code 5 against the ac bench, the worst level pair | 33.03 GHz | 25.79 GHz | above it and under 1.45 times it, which a factor of 2 leaves |
-| the cascode's VCE with the network moved to the window's lower bound, against the 1.45 V target | 1.4485 V | 1.45 V | 10 mV, where a slope wrong by 2 stops 20 mV short |
-| a candidate's DAC unit, RREF and a cascode network at 0.8 of VDD, derived by manvel and by hand | 5.85 um, 50.05 um, 37.10 um | the same | 10 nm |
-| the gain target after 0.4 dB of model error at slow | 12.9 dB | 12 dB + 0.5 dB + 0.4 dB | 1e-12 |
+| the model's code-5 tail and supply and its largest VCE on the hand-written record, against the dc bench (D5 alone, and D0 alone, at 1.2/0 V) | 19.084 mA, 19.670 mA, 1.3967 V | 19.078 mA, 19.672 mA, 1.3967 V | 5 %, 0.1 mA and 20 mV, where a factor of 2 in the reference branch is 0.24 mA |
+| the model's ramp VCE of the input pair on the hand-written record, against the ramp bench with 22 pF | 1.3549 V | 1.3456 V | 50 mV, where a factor of 2 in the 0.27 V lag is 0.13 V |
+| the input's lag at the end of the ramp, the hand-written record's 1.549 V through 7887 ohm and 50 ohm into 22 pF | 0.26958 V | 0.26958 V | 1e-4 V |
+| the model's bandwidth at code 5 on the hand-written record, against the ac bench, the worst level pair | 33.03 GHz | 25.79 GHz | above it and under 1.45 times it, which a factor of 2 leaves |
+| the cascode's VCE on the hand-written record with the network moved to the window's lower bound, against the 1.45 V target | 1.4485 V | 1.45 V | 10 mV, where a slope wrong by 2 stops 20 mV short |
+| a candidate's DAC unit, RREF and a cascode network at 0.8 of VDD, derived from the hand-written record by manvel and by hand | 5.85 um, 50.05 um, 37.10 um | the same | 10 nm |
+| the gain target after 0.4 dB of model error at slow, on the hand-written record | 12.9 dB | 12 dB + 0.5 dB + 0.4 dB | 1e-12 |
 
 ### Emitter and tail wiring
 
