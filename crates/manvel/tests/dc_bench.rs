@@ -19,8 +19,10 @@ const CASCODE_AGREEMENT_V: f64 = 0.020;
 /// signoff prints five digits, and two runs of one deck agree to them.
 const SAME_SHARE: f64 = 5e-4;
 
-/// Two words of one level need agree only to a tenth of the smallest step of the record, two units of
-/// (20 mA - 2 mA)/18.
+/// Two words of one level need agree only to a fraction of the smallest step of the record. The hand-written
+/// record's smallest step was two units of (20 mA - 2 mA)/18, a tenth of which is 0.2 mA, and the written
+/// record's is about 1.37 mA at 0.9/0.3 V, of which 0.2 mA is a seventh. The test below holds the step to five
+/// times the tolerance.
 const LEVEL_TOLERANCE_MA: f64 = 0.2;
 
 /// Writes a copy of the dc bench into `folder` after `edit`, which must change it.
