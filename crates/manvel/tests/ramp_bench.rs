@@ -14,9 +14,10 @@ use common::{
 
 const VCE_LIMIT_V: f64 = 1.5;
 
-/// The kit's npn13G2 near 0.5 mA a device at Nx = 10 has a beta of 800 in the input pair and 980 in the
-/// cascode at typical (`show q : beta` at code 0). We take 800 for both, which adds 2 mV of droop to the
-/// cascode base.
+/// The kit's npn13G2 near 0.5 mA a device at Nx = 10 had a beta of 800 in the input pair and 980 in the
+/// cascode at typical (`show q : beta` at code 0 of the hand-written record). We take 800 for both, which
+/// adds about 2 mV of droop to the cascode base. The written record's Nx = 8 devices near 0.3 mA were not
+/// read again.
 const NPN_BETA: f64 = 800.0;
 
 /// By hand the settled cascode VCE at code 0 is 1.3683 V and the input sits at 1.5386 V. The bench gives
