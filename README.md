@@ -732,12 +732,12 @@ the benchmark `make bench-predict` and the sizing search `make size` are run by 
 | `crates/spice` | the netlister and the reader of `name = value` lines |
 | `crates/tiler` | placement with the kit's spacing rules, wires, vias, labels, net tracing and GDS through gds21 |
 | `crates/volterra` | the Volterra kernels on a nodal admittance matrix, the paper's two-node stage and the half circuits of vga, with no I/O |
-| `crates/manvel` | the command line, the design record, the netlists and layouts of vga_core, vga_dac, vga_bias and vga, the post steps of the ac, dc and ramp benches, the reader of extracted netlists, `manvel op` with its table, `manvel predict`, `manvel trust` and `manvel size` |
+| `crates/manvel` | the command line, the design record, the netlists and layouts of vga_core, vga_dac, vga_bias and vga (`layout/`, `netlist/`), the post steps of the ac, dc and ramp benches, the reader of extracted netlists, the model commands `manvel op` with its table, `manvel predict`, `manvel trust` and `manvel size` (`model/`), and `manvel extremes` |
 | `pcells/` | KLayout Python that writes SG13_dev device cells, and the tap and nmos spacing studies |
-| `designs/` | design records and the sizing search's space |
+| `designs/` | the record that `make size` wrote (`vga.toml`), the hand-written record it starts from (`vga_hand.toml`) and the sizing search's space |
 | `benches/vga` | ngspice decks that signoff runs, the study decks, and the configuration of the sizing search's schematic runs |
 | `benches/spectrum.py` | the numpy FFT of the two-tone runs, with its tests |
-| `signoff/` | the configuration, the locked limits and `pending` |
+| `signoff/` | the configurations of vga and of the drawn extremes, the locked limits and `pending` |
 | `doc/` | the design review table, the tap and nmos spacing notes, the note on the benches, the model note and the sizing report |
 | `tests/cases`, `tests/faults` | test inputs we write and the planted fault patches, among them the gm3 sign flip in `crates/volterra` |
 | `tests/fixtures` | ngspice output captured for the tests |
