@@ -336,14 +336,15 @@ that gives every cell no layout. The README gives the same figures on the extrac
 ## Known miss
 
 Several hot lines do not give exactly the level of the highest one. Each extra hot line puts another switch
-in parallel in the lower legs, so their sources sit closer to VSS and they carry more. On the schematic at
-typical, with all of D1 to D5 hot at 0.9/0.3 V, the tail is 0.71 mA above the D5 level. The smallest step
-between levels is about 1.8 mA, so the test `every_word_takes_the_level_of_its_highest_line`, which holds
-every word to 0.2 mA of its level, fails for 154 of the 256 rows. It is ignored in `cargo test` and listed
+in parallel in the lower legs, so their sources sit closer to VSS and they carry more. On the schematic of
+the written record at typical, with all of D1 to D5 hot at 0.9/0.3 V, the tail is 0.56 mA above the D5
+level. The smallest step between levels is about 1.37 mA, so the test
+`every_word_takes_the_level_of_its_highest_line`, which holds every word to 0.2 mA of its level, fails for
+128 of the 256 rows. On the hand-written record it was 0.71 mA and 154 rows. It is ignored in `cargo test` and listed
 in `signoff/pending` as `manvel:test:word_levels`. The test
 `every_word_lies_nearest_the_level_of_its_highest_line` passes: every word lies nearer its own level than
 any other.
 
-A schematic trial with switches twice and four times as wide left 0.42 mA and 0.22 mA at 0.9/0.3 V, and at
-four times the leakage at VIL = 0.3 V lifted the code-0 tail to 2.65 mA at typical. That trial ran with RREF
-at 38 um.
+A schematic trial on the hand-written record with switches twice and four times as wide left 0.42 mA and
+0.22 mA at 0.9/0.3 V, and at four times the leakage at VIL = 0.3 V lifted the code-0 tail to 2.65 mA at
+typical. That trial ran with RREF at 38 um.
