@@ -376,13 +376,16 @@ the hand-written record or an element of its own.
 ### Emitter and tail wiring
 
 vga_core is extracted with wire resistance (`parasitics = "rc"`). Wiring in series with Re adds to the
-degeneration without tracking the rppd over corners, so we hold it under 2 % of Re (0.089 ohm).
+degeneration without tracking the rppd over corners, so we hold it under 2 % of Re, 0.133 ohm for the
+written record's Re of 30 um (6.665 ohm).
 
-- A Metal1 landing covers each Re terminal from end to end, and 327 Via1 cuts in three rows run along all
-  of it, so no PCell strip carries branch current. The Metal2 plate above spans the emitters and the
-  landing.
-- The differential current crosses the tail plate from one Re to the other. The plate is 29.5 um tall, so
-  its Metal1 from the centre to each Re is 0.088 ohm.
+- A Metal1 landing covers each Re terminal from end to end, with rows of Via1 cuts along all of it, so no
+  PCell strip carries branch current. The Metal2 plate above spans the emitters and the landing.
+- The differential current crosses the tail plate from one Re to the other. The centre of each Re lies
+  39.8 um from the middle, so the plate needs 32.8 um of Metal1 to keep the share. Metal1 over 30 um wide
+  both ways needs a slit (Slt.c.M1), so the plate is drawn as two bars of 16.575 um with a 0.6 um slit
+  between them. The slit is open for 2 um every 10 um and ribs fill the rest, so the bars carry the current
+  as one plate.
 - signoff attaches the terminals of an npn13G2 at its net's label, with no wire resistance (its pex note),
   and Magic hangs the net's resistance from there. The E1 and E2 labels therefore sit at the centre of
   their pair's emitters.
@@ -390,32 +393,21 @@ degeneration without tracking the rppd over corners, so we hold it under 2 % of 
 The cargo test `emitter_and_tail_paths_match_the_hand_calculation` runs `signoff extract` in its own
 folder and solves the extracted wire resistors between the emitters and Re, and between the TAIL label
 and Re. It compares each with a hand calculation from the drawn plates, the Via1 count and the PCell's
-contact bar, using the sheet and cut resistances of Magic's rules in the kit (typical).
-
-| path, each side | Magic | by hand | added over the schematic |
-|---|---|---|---|
-| emitters to Re | 0.1426 ohm | 0.1491 ohm | 0.0426 ohm, 0.96 % of Re |
-| TAIL label to Re | 0.2021 ohm | 0.2016 ohm | 0.1021 ohm, 2.3 % of Re |
-
-Most of each figure is the rppd's own contact bar (0.1136 ohm by hand, 132 cuts at 15 ohm). The kit's
-rppd model takes 4.5 ohm um off each end on an extracted netlist (`postsim=1`, 0.100 ohm at w = 45 um)
-for that bar, so the last column is Magic's figure less that credit. The emitter wiring meets the 2 %
-bound. On the tail side the plate itself adds 0.088 ohm, and the contact bar's share above the credit
-takes the path to 2.3 %.
-
-The sized record's Re is 30 um wide (6.665 ohm, a share of 0.133 ohm), and its centre lies 39.8 um from the
-middle, so the tail plate needs 32.8 um of Metal1. Metal1 over 30 um wide both ways needs a slit (Slt.c.M1), so
-the plate is drawn as two bars of 16.575 um with a 0.6 um slit between them. The slit is open for 2 um every
-10 um and ribs fill the rest, so the bars carry the current as one plate. The test runs on the sized record as
-follows.
+contact bar, using the sheet and cut resistances of Magic's rules in the kit (typical), within 15 %.
 
 | path, each side | Magic | by hand | added over the schematic |
 |---|---|---|---|
 | emitters to Re | 0.2135 ohm | 0.2173 ohm | 0.0635 ohm, 0.95 % of Re |
 | TAIL label to Re | 0.3262 ohm | 0.3025 ohm | 0.1762 ohm, 2.6 % of Re |
 
-The contact bar is 0.1705 ohm by hand (88 cuts) against a credit of 0.150 ohm. The plate is 0.132 ohm by hand,
-and Magic's tail path lies 7.8 % above the hand figure, within the test's 15 %.
+Most of each figure is the rppd's own contact bar, 0.1705 ohm by hand (88 cuts). The kit's rppd model takes
+4.5 ohm um off each end on an extracted netlist (`postsim=1`, 0.150 ohm at w = 30 um) for that bar, so the
+last column is Magic's figure less that credit. The emitter wiring meets the 2 % bound. On the tail side the
+plate is 0.132 ohm by hand, just within the share, and Magic's tail path lies 7.8 % above the hand figure,
+which takes the path to 2.6 % of Re with the contact bar's share above the credit.
+
+On the hand-written record (Re of 45 um, a plate 29.5 um tall drawn whole) the same test gave 0.1426 ohm
+against 0.1491 ohm from the emitters, 0.96 % of Re, and 0.2021 ohm against 0.2016 ohm from TAIL, 2.3 %.
 
 ### Faults
 
