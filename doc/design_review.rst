@@ -221,10 +221,11 @@ with the core's second revision, and the figures here come from the runs named i
      - Blocks the release
      - ``parasitics = "rc"`` on vga_core, the landing above, and the E1 and E2 labels at the centre of
        their emitters, where signoff attaches the npn13G2 terminals.
-     - The test ``emitter_and_tail_paths_match_the_hand_calculation``: 0.1426 ohm from Magic against
-       0.1491 ohm by hand, within a 15 % band. Less the 0.100 ohm that the rppd model takes off an
-       extracted end, the wiring adds 0.0426 ohm, 0.96 % of Re. A known miss: a hand term with half the
-       Via1 resistance moves the figure by only 9 % and stays inside the band.
+     - The test ``emitter_and_tail_paths_match_the_hand_calculation``, on the written record: 0.2135 ohm
+       from Magic against 0.2173 ohm by hand, within a 15 % band. Less the 0.150 ohm that the rppd model
+       takes off an extracted end, the wiring adds 0.0635 ohm, 0.95 % of Re (0.1426 ohm, 0.1491 ohm and
+       0.96 % on the hand-written record). A known miss: a hand term with half the Via1 resistance moved the
+       figure by only 9 % on the hand-written record and stayed inside the band.
    * - 15
      - With 0.44 ohm of emitter wiring, halving Re moves IIP3 by only 0.59 dB at fast.
      - Wrong result
