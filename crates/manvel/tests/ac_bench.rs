@@ -1,8 +1,8 @@
 use manvel::kit;
-use manvel::record::{self, IKF_PER_NX_MA};
+use manvel::record;
 
 mod common;
-use common::{figure, root, simulate, test_folder, write_schematics, NPN_NF, NPN_RE_PER_NX4_OHM, BOLTZMANN_J_PER_K, ELECTRON_CHARGE_C, typical_corner};
+use common::{figure, hand_gain_db, root, simulate, test_folder, typical_corner, write_schematics};
 
 // HAND TERMS
 // The code-5 tail as in the dc bench test: the mirror ratio times (VDD - 0.7 V)/RREF. Each load sees RL in parallel
@@ -30,21 +30,8 @@ fn gain_of_code_5_matches_hand_calculation() {
 
     let reference_a = (vdd - REFERENCE_VGS_V) / kit::rppd_ohm(record.dac.reference.w_um, record.dac.reference.l_um);
     let side_a = record.dac.mirror_ratio(&record.tail) * reference_a / 2.0;
-    let thermal_v = BOLTZMANN_J_PER_K * (temp_c + 273.15) / ELECTRON_CHARGE_C;
-    let injection = side_a / record.input_pair.parallel as f64 / (IKF_PER_NX_MA * 1e-3 * record.input_pair.nx as f64);
-    let gm = side_a / (NPN_NF * thermal_v) * (1.0 + injection) / (1.0 + 2.0 * injection);
-    let device_re_ohm = NPN_RE_PER_NX4_OHM * 4.0 / record.input_pair.nx as f64 / record.input_pair.parallel as f64;
-    let degeneration_ohm = kit::rppd_ohm(record.degeneration.w_um, record.degeneration.l_um);
-    let transconductance = 1.0 / (1.0 / gm + degeneration_ohm + device_re_ohm);
-    let rl = kit::rppd_ohm(record.load.w_um, record.load.l_um);
-    let output_ohm = rl * LOAD_OHM / (rl + LOAD_OHM);
-    let input_share = record.bias.input_ohm() / (record.bias.input_ohm() + LOAD_OHM);
-    let hand_db = 20.0 * (2.0 * input_share * transconductance * output_ohm).log10();
-    println!(
-        "side {:.3} mA, IC/IKF {injection:.3}, 1/gm {:.3} ohm, Re {degeneration_ohm:.3} ohm, re {device_re_ohm:.3} ohm, load {output_ohm:.2} ohm, input share {input_share:.4}",
-        side_a * 1e3,
-        1.0 / gm
-    );
+    let hand_db = hand_gain_db(&record, side_a, temp_c, LOAD_OHM);
+    println!("side {:.3} mA", side_a * 1e3);
     println!("code-5 gain by hand {hand_db:.2} dB");
 
     let folder = test_folder("gain_of_code_5_matches_hand_calculation");

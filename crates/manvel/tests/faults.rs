@@ -1,44 +1,19 @@
 mod common;
 
 use std::collections::BTreeMap;
-use std::path::PathBuf;
 
-use common::{read, root, BOLTZMANN_J_PER_K, ELECTRON_CHARGE_C, NPN_NF, NPN_RE_PER_NX4_OHM};
-use manvel::kit;
+use common::{hand_gain_db, read, root, size_inputs, SizeInputs as Inputs};
 use manvel::model::size::confirm::Schematic;
-use manvel::model::size::evaluate::{self as model, Baseline, Model};
+use manvel::model::size::evaluate::Model;
 use manvel::model::size::faults::{self, Catch, Fault, Point, TwoTone};
-use manvel::model::size::spec::{self, Figure, Specification};
-use manvel::model::table::{self, TableFile};
-use manvel::record::{self, Record, IKF_PER_NX_MA};
+use manvel::model::size::spec::Figure;
 
 // FIXTURES
-// The op files and table in tests/fixtures/size are those of the record, against the locked limits.
-
-fn fixtures() -> PathBuf {
-    root().join("tests/fixtures/size")
-}
-
-struct Inputs {
-    spec: Specification,
-    table: TableFile,
-    baseline: Baseline,
-    base: Record,
-}
+// The op files and table in tests/fixtures/size are those of the hand-written record, against the locked
+// limits.
 
 fn inputs() -> Inputs {
-    let spec = spec::load(&root().join("signoff/vga.limits.toml")).unwrap();
-    let design = fixtures().join("vga.toml");
-    let base = record::load(&design).unwrap();
-    let table = table::load(&fixtures().join(table::FILE), &spec.corners).unwrap();
-    let baseline = model::baseline(&base, &model::load_ops(&fixtures(), &design, &spec).unwrap()).unwrap();
-    Inputs { spec, table, baseline, base }
-}
-
-impl Inputs {
-    fn model(&self) -> Model<'_> {
-        Model { spec: &self.spec, table: &self.table, baseline: &self.baseline, base: &self.base }
-    }
+    size_inputs("signoff/vga.limits.toml")
 }
 
 const CORNERS: [&str; 3] = ["typical", "slow", "fast"];
@@ -111,19 +86,8 @@ fn the_wiring_is_the_share_of_the_emitter_path_and_the_tail_plate_together() {
 // worst level pair (README, Faults table of Results), below the prediction.
 
 fn quartered_by_hand(inputs: &Inputs, corner: &str) -> f64 {
-    let record = &inputs.base;
-    let (_, points) = inputs.model().dc_figures(record, corner).unwrap();
-    let side_a = points[5].tail_ma * 1e-3 / 4.0 / 2.0;
-    let thermal_v = BOLTZMANN_J_PER_K * (27.0 + 273.15) / ELECTRON_CHARGE_C;
-    let injection = side_a / record.input_pair.parallel as f64 / (IKF_PER_NX_MA * 1e-3 * record.input_pair.nx as f64);
-    let gm = side_a / (NPN_NF * thermal_v) * (1.0 + injection) / (1.0 + 2.0 * injection);
-    let device_re_ohm = NPN_RE_PER_NX4_OHM * 4.0 / record.input_pair.nx as f64 / record.input_pair.parallel as f64;
-    let degeneration_ohm = kit::rppd_ohm(record.degeneration.w_um, record.degeneration.l_um);
-    let transconductance = 1.0 / (1.0 / gm + degeneration_ohm + device_re_ohm);
-    let rl = kit::rppd_ohm(record.load.w_um, record.load.l_um);
-    let output_ohm = rl * 50.0 / (rl + 50.0);
-    let input_share = record.bias.input_ohm() / (record.bias.input_ohm() + 50.0);
-    20.0 * (2.0 * input_share * transconductance * output_ohm).log10()
+    let (_, points) = inputs.model().dc_figures(&inputs.base, corner).unwrap();
+    hand_gain_db(&inputs.base, points[5].tail_ma * 1e-3 / 4.0 / 2.0, 27.0, 50.0)
 }
 
 #[test]

@@ -3,46 +3,20 @@ mod common;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
-use common::{read, root, test_folder};
+use common::{read, root, size_fixtures as fixtures, size_inputs as inputs, test_folder, SizeInputs as Inputs};
 use manvel::record::{self, Pair, Resistor};
 use manvel::model::size::confirm::{self, Schematic};
-use manvel::model::size::evaluate::{self as model, Baseline, Model, Shifts};
+use manvel::model::size::evaluate::{self as model, Model, Shifts};
 use manvel::model::size::search::{self, Settings};
 use manvel::model::size::report;
 use manvel::model::size::space::{self, Candidate, Space};
 use manvel::model::size::spec::{self, Bound, Figure, Specification};
-use manvel::model::table::{self, TableFile};
+use manvel::model::table;
 
 // FIXTURES
 // The op files and table in tests/fixtures/size were made by make size-fixtures from the copy of the
 // record beside them, and dc_typical.txt, ramp_typical.txt and ac_sweep_typical.txt are the dc, ramp and
 // ac benches' tables of that record on its schematic at typical, from the schematic runs of make size.
-
-fn fixtures() -> PathBuf {
-    root().join("tests/fixtures/size")
-}
-
-struct Inputs {
-    spec: Specification,
-    table: TableFile,
-    baseline: Baseline,
-    base: record::Record,
-}
-
-fn inputs(limits: &str) -> Inputs {
-    let spec = spec::load(&root().join(limits)).unwrap();
-    let design = fixtures().join("vga.toml");
-    let base = record::load(&design).unwrap();
-    let table = table::load(&fixtures().join(table::FILE), &spec.corners).unwrap();
-    let baseline = model::baseline(&base, &model::load_ops(&fixtures(), &design, &spec).unwrap()).unwrap();
-    Inputs { spec, table, baseline, base }
-}
-
-impl Inputs {
-    fn model(&self) -> Model<'_> {
-        Model { spec: &self.spec, table: &self.table, baseline: &self.baseline, base: &self.base }
-    }
-}
 
 fn test_space() -> Space {
     space::load(&root().join("tests/cases/size_space.toml")).unwrap()

@@ -195,3 +195,55 @@ pub fn drawn(draw: fn(&manvel::record::Record, &Path) -> anyhow::Result<tiler::T
 pub fn instance(tile: &tiler::Tile, name: &str) -> usize {
     tile.instances.iter().position(|instance| instance.name == name).unwrap_or_else(|| panic!("no instance {name}"))
 }
+
+// SIZING FIXTURES
+// The op files and table in tests/fixtures/size are those of the hand-written record, captured by
+// make size-fixtures.
+
+pub fn size_fixtures() -> PathBuf {
+    root().join("tests/fixtures/size")
+}
+
+pub struct SizeInputs {
+    pub spec: manvel::model::size::spec::Specification,
+    pub table: manvel::model::table::TableFile,
+    pub baseline: manvel::model::size::evaluate::Baseline,
+    pub base: manvel::record::Record,
+}
+
+/// The model's inputs from the fixtures against the limits file `limits`, a path from the repository's root.
+pub fn size_inputs(limits: &str) -> SizeInputs {
+    use manvel::model::size::{evaluate, spec};
+    use manvel::model::table;
+    let spec = spec::load(&root().join(limits)).unwrap();
+    let design = size_fixtures().join("vga.toml");
+    let base = manvel::record::load(&design).unwrap();
+    let table = table::load(&size_fixtures().join(table::FILE), &spec.corners).unwrap();
+    let baseline = evaluate::baseline(&base, &evaluate::load_ops(&size_fixtures(), &design, &spec).unwrap()).unwrap();
+    SizeInputs { spec, table, baseline, base }
+}
+
+impl SizeInputs {
+    pub fn model(&self) -> manvel::model::size::evaluate::Model<'_> {
+        manvel::model::size::evaluate::Model { spec: &self.spec, table: &self.table, baseline: &self.baseline, base: &self.base }
+    }
+}
+
+// HAND GAIN
+
+/// The code-5 gain by hand with `side_a` a side at `temp_c`: gm with nf and high injection, the drawn Re and
+/// the device's re in series, RL in parallel with `load_ohm`, and the input divider's share of the source.
+pub fn hand_gain_db(record: &manvel::record::Record, side_a: f64, temp_c: f64, load_ohm: f64) -> f64 {
+    use manvel::kit;
+    let thermal_v = BOLTZMANN_J_PER_K * (temp_c + 273.15) / ELECTRON_CHARGE_C;
+    let injection =
+        side_a / record.input_pair.parallel as f64 / (manvel::record::IKF_PER_NX_MA * 1e-3 * record.input_pair.nx as f64);
+    let gm = side_a / (NPN_NF * thermal_v) * (1.0 + injection) / (1.0 + 2.0 * injection);
+    let device_re_ohm = NPN_RE_PER_NX4_OHM * 4.0 / record.input_pair.nx as f64 / record.input_pair.parallel as f64;
+    let degeneration_ohm = kit::rppd_ohm(record.degeneration.w_um, record.degeneration.l_um);
+    let transconductance = 1.0 / (1.0 / gm + degeneration_ohm + device_re_ohm);
+    let rl = kit::rppd_ohm(record.load.w_um, record.load.l_um);
+    let output_ohm = rl * load_ohm / (rl + load_ohm);
+    let input_share = record.bias.input_ohm() / (record.bias.input_ohm() + load_ohm);
+    20.0 * (2.0 * input_share * transconductance * output_ohm).log10()
+}
