@@ -258,17 +258,11 @@ impl Short {
     /// from the model.
     pub fn of(model: &Model, record: &Record, corner: &str) -> anyhow::Result<Short> {
         let table = model.table.corner(corner)?;
-        let baseline = model
-            .baseline
-            .corners
-            .iter()
-            .find(|c| c.name == corner)
-            .ok_or_else(|| anyhow!("no op of corner {corner}"))?;
         let (_, points) = model.dc_figures(record, corner)?;
         let bias = &record.bias;
         let top = table.rppd_ohm(bias.w_um, bias.cascode_top_l_um);
         let bottom = table.rppd_ohm(bias.w_um, bias.cascode_bottom_l_um);
-        let (input_top, input_bottom) = (baseline.input_top_ohm, baseline.input_bottom_ohm);
+        let (input_top, input_bottom) = (table.rppd_ohm(bias.w_um, bias.input_top_l_um), table.rppd_ohm(bias.w_um, bias.input_bottom_l_um));
         let area = |pair: &crate::record::Pair| (pair.nx * pair.parallel) as f64;
         Ok(Short {
             vdd_v: table.vdd_v,
