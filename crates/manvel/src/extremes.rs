@@ -12,9 +12,6 @@ use crate::record::{self, Pair, Record, Resistor, BIAS_MA_MAX, INPUT_OHM_MAX, VD
 pub const SMALLEST_CASCODE_RATIO: f64 = 0.83;
 pub const LARGEST_CASCODE_RATIO: f64 = 0.77;
 
-/// Lengths are drawn to 10 nm.
-const LENGTH_STEP_UM: f64 = space::LENGTH_STEP_UM;
-
 /// The record of a point of the space with the base record's bias networks. Every record here comes through
 /// this one call of `derive`.
 pub fn record_of(base: &Record, candidate: &Candidate) -> Record {
@@ -81,18 +78,6 @@ fn ic_over_ikf(pair: &Pair) -> f64 {
     record::SIDE_MAX_MA / pair.parallel as f64 / (record::IKF_PER_NX_MA * pair.nx as f64)
 }
 
-fn steps() -> f64 {
-    (1.0 / LENGTH_STEP_UM).round()
-}
-
-fn snap_up(value: f64) -> f64 {
-    (value * steps() - 1e-6).ceil() / steps()
-}
-
-fn snap_down(value: f64) -> f64 {
-    (value * steps() + 1e-6).floor() / steps()
-}
-
 /// The cascode network at the smallest split and the input networks at the record's level, every segment
 /// shortened by one factor until both draw the loader's 0.4 mA at the fast corner. Each length is then rounded
 /// up, which keeps the current under it.
@@ -100,10 +85,10 @@ fn shortest_bias(base: &Record) -> anyhow::Result<record::Bias> {
     let (top, bottom) = cascode_split(base, SMALLEST_CASCODE_RATIO);
     let scaled = |factor: f64| {
         let mut bias = base.bias.clone();
-        bias.cascode_top_l_um = snap_up((top * factor).max(record::RPPD_L_MIN_UM));
-        bias.cascode_bottom_l_um = snap_up((bottom * factor).max(record::RPPD_L_MIN_UM));
-        bias.input_top_l_um = snap_up((base.bias.input_top_l_um * factor).max(record::RPPD_L_MIN_UM));
-        bias.input_bottom_l_um = snap_up((base.bias.input_bottom_l_um * factor).max(record::RPPD_L_MIN_UM));
+        bias.cascode_top_l_um = space::snap_up((top * factor).max(record::RPPD_L_MIN_UM));
+        bias.cascode_bottom_l_um = space::snap_up((bottom * factor).max(record::RPPD_L_MIN_UM));
+        bias.input_top_l_um = space::snap_up((base.bias.input_top_l_um * factor).max(record::RPPD_L_MIN_UM));
+        bias.input_bottom_l_um = space::snap_up((base.bias.input_bottom_l_um * factor).max(record::RPPD_L_MIN_UM));
         bias
     };
     let draws = |factor: f64| scaled(factor).supply_ma(1.0 - kit::RPPD_SPREAD);
@@ -132,8 +117,8 @@ fn longest_bias(base: &Record) -> record::Bias {
     let mut bias = base.bias.clone();
     let ratio = base.bias.input_v() / VDD_V;
     let w = bias.w_um;
-    bias.input_top_l_um = snap_down(kit::rppd_length_um(w, INPUT_OHM_MAX / ratio));
-    bias.input_bottom_l_um = snap_down(kit::rppd_length_um(w, INPUT_OHM_MAX / (1.0 - ratio)));
+    bias.input_top_l_um = space::snap_down(kit::rppd_length_um(w, INPUT_OHM_MAX / ratio));
+    bias.input_bottom_l_um = space::snap_down(kit::rppd_length_um(w, INPUT_OHM_MAX / (1.0 - ratio)));
     let (top, bottom) = cascode_split(base, LARGEST_CASCODE_RATIO);
     bias.cascode_top_l_um = top;
     bias.cascode_bottom_l_um = bottom;

@@ -221,9 +221,15 @@ fn snap(value: f64) -> f64 {
 }
 
 /// To 10 nm, never longer, so that a resistance stays under the bound it was derived for.
-fn snap_down(value: f64) -> f64 {
+pub fn snap_down(value: f64) -> f64 {
     let steps = (1.0 / LENGTH_STEP_UM).round();
     ((value * steps) + 1e-6).floor() / steps
+}
+
+/// To 10 nm, never shorter, so that a current stays under the bound it was derived for.
+pub fn snap_up(value: f64) -> f64 {
+    let steps = (1.0 / LENGTH_STEP_UM).round();
+    ((value * steps) - 1e-6).ceil() / steps
 }
 
 /// The unit current of a record's DAC in mA, a step over its units.
