@@ -397,3 +397,26 @@ fn a_view_name_drops_the_float_noise_of_a_product() {
     assert_eq!(layout::view_name("nmos", &[("w", 1.5 * 32.82), ("l", 0.13), ("ng", 6.0)]), "nmos_w49p23_l0p13_ng6");
     assert_eq!(layout::view_name("rppd", &[("w", 0.5), ("l", 36.96)]), "rppd_w0p5_l36p96");
 }
+
+// SLIT RULE
+// Metal1 wider than 30 um both ways needs a slit (the kit's Slt.c.M1). The written record's tail plate needs
+// 32.8 um of depth, so the generator draws it as bars, and no Metal1 rectangle of the core may exceed 30 um
+// both ways. signoff's DRC judges the merged shapes.
+
+const SLIT_FREE_NM: i64 = 30_000;
+
+fn needs_a_slit(tile: &Tile) -> Vec<Rect> {
+    tile.shapes
+        .iter()
+        .filter(|(layer, rect)| *layer == Layer::Metal1 && rect.width() > SLIT_FREE_NM && rect.height() > SLIT_FREE_NM)
+        .map(|(_, rect)| *rect)
+        .collect()
+}
+
+#[test]
+fn no_metal1_rectangle_needs_a_slit() {
+    let (_, mut tile) = drawn();
+    assert_eq!(needs_a_slit(&tile), Vec::<Rect>::new());
+    tile.shapes.push((Layer::Metal1, Rect::new(0, 0, SLIT_FREE_NM + 10, SLIT_FREE_NM + 10)));
+    assert_eq!(needs_a_slit(&tile).len(), 1, "a plate just past the rule both ways");
+}
