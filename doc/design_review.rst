@@ -82,7 +82,7 @@ Findings
        Nx = 8 devices at hbt_wcs, and ``manvel size`` refuses a candidate whose Re lies under it at any corner
        (rule ``re_floor``). The sizing report predicts each planted fault's figure and catch margin at every
        corner with 4 % of Re of emitter wiring and the corner's tail (``doc/sizing.md``, Planted faults):
-       half_degeneration by 2.24 dB at fast, undersized_tail by 3.77 dB at fast, the cascode short by 0.160 V
+       half_degeneration by 2.24 dB at fast, undersized_tail by 3.77 dB at fast, the cascode short by 0.159 V
        at fast, and gm3_sign by 0.84 dB at code 5 at fast, the thin catch that ``manvel:fault:gm3_margin``
        lists. The tests in ``crates/manvel/tests/faults.rs`` hold each kind of prediction to a measured figure
        or a hand calculation. signoff catches every fault on the written record: undersized_tail by

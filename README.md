@@ -452,10 +452,10 @@ landing measured on the extracted vga (gm3_sign on the schematic at typical, cod
 | half_degeneration | -7.38, -7.56 and -7.24 dBm | -7.84, -7.95 and -7.78 dBm |
 | undersized_tail | 7.60, 6.92 and 8.23 dB | 7.23, 6.48 and 7.96 dB |
 | gm3_sign | 0.88, 0.94 and 0.84 dB beyond the bands | 0.84 dB at typical |
-| cascode_short | 1.662, 1.664 and 1.660 V | 1.659, 1.669 and 1.651 V |
+| cascode_short | 1.661, 1.663 and 1.659 V | 1.659, 1.669 and 1.651 V |
 
 Every prediction of the two rows lies above the measured figure, on the side of a thin catch, and the
-cascode short lies within 6 mV. The half_degeneration figures were measured by `signoff run --only spec`
+cascode short lies within 8 mV. The half_degeneration figures were measured by `signoff run --only spec`
 on the faulty design in a copy of the project, with the patch that the faults check of CI applies. The cargo tests in `crates/manvel/tests/faults.rs` hold each kind of figure to one that signoff
 measured on the hand-written record or to a hand calculation.
 
@@ -625,12 +625,13 @@ other.
 
 ### Result
 
-`make size` at this landing ran three rounds of 505,440 candidates in 8 min 9 s with six jobs, with the op
-table and the op of the hand-written record, drew and ran nine candidates, and wrote `designs/vga.toml` and
-`doc/sizing.md`. All nine meet every row with its band on the schematic. The chosen point is Q1, Q2 of
+The last `make size` at this landing ran three rounds of 505,440 candidates with six jobs in 13 min 33 s,
+with the op table and the op of the hand-written record, drew and ran nine candidates, and wrote
+`designs/vga.toml` and `doc/sizing.md`. All nine meet every row with its band on the schematic. The chosen point is Q1, Q2 of
 4 x Nx = 8 and Q3, Q4 of 3 x Nx = 8, Re of 30 x 0.5 um (6.66 ohm), RL of 12 x 2.5 um (60 ohm) and a tail
-from 2.29 mA to 16 mA with a base leg of 12 units. An earlier run with seven jobs, before the last changes to
-the layout generators, wrote the same record but for the job count in its first line.
+from 2.29 mA to 16 mA with a base leg of 12 units. Two earlier runs, one with seven jobs before the last changes to
+the layout generators and one with six jobs in 8 min 9 s, wrote the same record, the first but for the job
+count in its first line.
 
 Gain and IIP3 at the slow corner bind the chosen point on the schematic, with 0.16 dB and 0.33 dB over their
 bands, and its supply at the fast corner is 18.37 mA on the schematic against 22.81 mA for the hand-written

@@ -311,7 +311,7 @@ Where a point ran on the schematic, the figures of half_degeneration and undersi
 | gm3_sign | trust, code 3 | typical | -11.71 dBm, 10.57 dB | 2 dB of -8.53 dBm, 1 dB of 10.76 dB (clean model) | +1.178 dB |
 | gm3_sign | trust, code 4 | typical | -9.81 dBm, 11.67 dB | 2 dB of -6.65 dBm, 1 dB of 11.79 dB (clean model) | +1.154 dB |
 | gm3_sign | trust, code 5 | typical | -5.90 dBm, 13.23 dB | 2 dB of -3.03 dBm, 1 dB of 13.27 dB (schematic) | +0.878 dB |
-| cascode_short | vce_dc | typical | 1.662 V, by hand | at most 1.5 V | +0.162 V |
+| cascode_short | vce_dc | typical | 1.661 V, by hand | at most 1.5 V | +0.161 V |
 | half_degeneration | iip3 | slow | -7.56 dBm, the model's -6.94 less its error of +0.62 dB | at least -5 dBm | +2.556 dB |
 | undersized_tail | gain | slow | 6.92 dB, the model's 7.05 less its error of +0.13 dB | at least 12 dB | +5.084 dB |
 | gm3_sign | trust, code 0 | slow | -18.04 dBm, 2.80 dB | 2 dB of -14.57 dBm, 1 dB of 3.60 dB (clean model) | +1.474 dB |
@@ -320,7 +320,7 @@ Where a point ran on the schematic, the figures of half_degeneration and undersi
 | gm3_sign | trust, code 3 | slow | -11.88 dBm, 9.99 dB | 2 dB of -8.68 dBm, 1 dB of 10.19 dB (clean model) | +1.199 dB |
 | gm3_sign | trust, code 4 | slow | -10.02 dBm, 11.10 dB | 2 dB of -6.85 dBm, 1 dB of 11.23 dB (clean model) | +1.179 dB |
 | gm3_sign | trust, code 5 | slow | -6.23 dBm, 12.68 dB | 2 dB of -3.29 dBm, 1 dB of 12.72 dB (schematic) | +0.940 dB |
-| cascode_short | vce_dc | slow | 1.664 V, by hand | at most 1.5 V | +0.164 V |
+| cascode_short | vce_dc | slow | 1.663 V, by hand | at most 1.5 V | +0.163 V |
 | half_degeneration | iip3 | fast | -7.24 dBm, the model's -6.70 less its error of +0.55 dB | at least -5 dBm | +2.241 dB |
 | undersized_tail | gain | fast | 8.23 dB, the model's 8.31 less its error of +0.08 dB | at least 12 dB | +3.767 dB |
 | gm3_sign | trust, code 0 | fast | -17.94 dBm, 4.07 dB | 2 dB of -14.49 dBm, 1 dB of 4.86 dB (clean model) | +1.445 dB |
@@ -329,12 +329,12 @@ Where a point ran on the schematic, the figures of half_degeneration and undersi
 | gm3_sign | trust, code 3 | fast | -11.55 dBm, 11.12 dB | 2 dB of -8.39 dBm, 1 dB of 11.30 dB (clean model) | +1.162 dB |
 | gm3_sign | trust, code 4 | fast | -9.62 dBm, 12.20 dB | 2 dB of -6.49 dBm, 1 dB of 12.32 dB (clean model) | +1.136 dB |
 | gm3_sign | trust, code 5 | fast | -5.65 dBm, 13.75 dB | 2 dB of -2.81 dBm, 1 dB of 13.79 dB (schematic) | +0.841 dB |
-| cascode_short | vce_dc | fast | 1.660 V, by hand | at most 1.5 V | +0.160 V |
+| cascode_short | vce_dc | fast | 1.659 V, by hand | at most 1.5 V | +0.159 V |
 
 - half_degeneration: the least margin is +2.241 dB (fast, iip3).
 - undersized_tail: the least margin is +3.767 dB (fast, gain).
 - gm3_sign: the least margin is +0.841 dB (fast, trust, code 5).
-- cascode_short: the least margin is +0.160 V (fast, vce_dc).
+- cascode_short: the least margin is +0.159 V (fast, vce_dc).
 
 These catches of the chosen point are thin, each a listed miss under its row of signoff/pending.
 
