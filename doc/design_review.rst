@@ -393,3 +393,18 @@ These points came up while the DAC was built and joined to the core, on the sche
 - The joined cell labels every probed net with its flattened name. The test
   ``every_probed_net_is_labelled_with_its_flattened_name`` reads every ``xdut.`` probe of the ac and dc
   decks and fails where vga has no label for it.
+
+Conditions of use
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Failing case
+     - Fix
+     - Covered by
+   * - No document gave the VDD rise time, the series inductance at the inputs or the temperature, and
+       outside each the vga misses a row or oscillates.
+     - The port table and Results state them.
+     - No bench runs outside them.

@@ -17,9 +17,9 @@ VCAS and TAIL are inner nets.
 
 | port | direction | function |
 |---|---|---|
-| VDD | supply | 3.3 V |
+| VDD | supply | 3.3 V, rising from 0 in 1 us or longer |
 | VSS | supply | ground and substrate |
-| INP, INN | input | differential input, set on chip to 1.55 V through 8.0 kohm, AC coupled by the source through 10 pF to 22 pF |
+| INP, INN | input | differential input, set on chip to 1.55 V through 8.0 kohm, AC coupled by the source through 10 pF to 22 pF, with no series inductance |
 | OUTP, OUTN | output | differential output into 100 ohm differential, AC coupled by the bench |
 | D0 to D5 | input | one-hot DAC code, VIH 0.9 V and VIL 0.3 V, D5 the highest gain |
 
@@ -30,6 +30,13 @@ pair peaks at 1.20 V with 10 pF and at 1.35 V with 22 pF (ramp bench, the test
 capacitor, is 1.383 V at the slow corner, against the row's 1.5 V less its 50 mV band (make size on the
 schematic). 10 pF is the smallest we state, 6.6 ohm at 2.4 GHz, and the ac bench runs with it, where the
 gain is lowest.
+
+A faster rise of VDD holds the inputs low in the same way, and the input pair's VCE then exceeds the 1.5 V
+row.
+
+The source must reach INP and INN without series inductance. With a bond wire or package lead in series
+with each input, the input common mode oscillates at the higher codes, because Q1 and Q2 act as emitter
+followers into the capacitance on TAIL.
 
 Under a layout fault a net keeps its name only where it is a port or carries a label, so every net that
 a bench probes is labelled in the top cell with the flattened name that signoff gives it.
@@ -241,6 +248,9 @@ netlists that signoff extracted with wire resistance (`parasitics = "rc"`). Each
 four logic-level pairs, and the ramp rows the worst of their eight runs. The iip3 row takes three pairs, and
 iip3_trust holds the fourth, 1.2/0 V, which the trust bench runs.
 
+Every figure is at 27 C. At 125 C and the fast corner, with VIL of 0.3 V, the off switches leak into the
+code-0 tail and the gain range falls below 6 dB.
+
 | row | typical | slow | fast | limit |
 |---|---|---|---|---|
 | gain | 12.99 dB | 12.43 dB | 13.51 dB | at least 12 dB |
@@ -252,7 +262,7 @@ iip3_trust holds the fourth, 1.2/0 V, which the trust bench runs.
 | vce_ramp | 1.3705 V | 1.3847 V | 1.3619 V | at most 1.5 V |
 | mos_dc | 1.32 V | 1.32 V | 1.32 V | at most 1.32 V |
 | mos_ramp | 1.32 V | 1.32 V | 1.32 V | at most 1.32 V |
-| iip3 | -3.49 dBm | -3.80 dBm | -3.22 dBm | at least -5 dBm |
+| iip3 (code 5) | -3.49 dBm | -3.80 dBm | -3.22 dBm | at least -5 dBm |
 | vbc (own) | -237 mV | -235 mV | -200 mV | at most 0 V |
 | tail_budget (own) | 15.14 mA | 13.50 mA | 17.01 mA | at most 22.6 mA |
 | trust (own) | 6 codes | 6 codes | 6 codes | at least 5 of the 6 codes |
